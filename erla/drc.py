@@ -1,0 +1,82 @@
+"""Kit DRC: run_drc.py --no_density (all rule decks, extra rules included) and its verdict.
+
+run_drc.py exits 1 on violations. The verdict here is read from both the exit code and the
+result database (<stem>_<top>_full.lyrdb): its <item> count, and its <category> entries, which
+prove the rules really ran.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit
+
+
+@dataclass
+class DrcResult:
+    gds: Path
+    top: str
+    violations: int
+    categories: int
+    rules: dict = field(default_factory=dict)   # rule name -> count
+    returncode: int = 0
+
+    @property
+    def clean(self) -> bool:
+        return self.violations == 0 and self.categories > 0 and self.returncode == 0
+
+
+def _parse_lyrdb(path: Path) -> tuple[int, int, dict]:
+    text = path.read_text()
+    cats = re.findall(r"<category>\s*<name>([^<]+)</name>", text)
+    counts: dict = {}
+    for m in re.finditer(r"<item>.*?<category>'?([^<']+)'?</category>", text, re.S):
+        counts[m.group(1)] = counts.get(m.group(1), 0) + 1
+    return sum(counts.values()), len(cats), counts
+
+
+def run(gds: Path, run_dir: Path, top: str | None = None) -> DrcResult:
+    """Run the kit's DRC on `gds` (its top cell, or `top`) in `run_dir`."""
+    gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    cmd = [kit.python_exe(), str(kit.path("run_drc")), f"--path={gds}", f"--run_dir={run_dir}",
+           "--no_density", "--mp=1"]
+    if top:
+        cmd.append(f"--topcell={top}")
+    p = subprocess.run(cmd, cwd=run_dir, env=kit.env(), capture_output=True, text=True)
+    (run_dir / "run_drc.stdout.log").write_text(p.stdout + p.stderr)
+    dbs = sorted(run_dir.glob("*_full.lyrdb"))
+    if not dbs:
+        raise RuntimeError(f"DRC wrote no *_full.lyrdb in {run_dir} (exit {p.returncode}):\n{p.stdout[-2000:]}{p.stderr[-2000:]}")
+    n, cats, counts = _parse_lyrdb(dbs[0])
+    if cats == 0:
+        raise RuntimeError(f"DRC result {dbs[0]} has no rule categories: the rules did not run")
+    if p.returncode not in (0, 1) or (p.returncode == 1) != (n > 0):
+        raise RuntimeError(f"DRC exit {p.returncode} disagrees with {n} items in {dbs[0]}")
+    return DrcResult(gds, top or "", n, cats, counts, p.returncode)
+
+
+def main(argv=None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(description="Kit DRC on one GDS")
+    ap.add_argument("gds")
+    ap.add_argument("--run-dir", required=True)
+    ap.add_argument("--top")
+    a = ap.parse_args(argv)
+    try:
+        res = run(Path(a.gds), Path(a.run_dir), a.top)
+    except kit.NoKit as e:
+        print(e, file=sys.stderr)
+        return 2
+    print(f"DRC {a.gds}: {res.violations} violations {res.rules or ''}")
+    return 0 if res.clean else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,537 @@
+"""Verilog models of the ERLA cells (SPEC S-6.5): verilog/erla_stdcell.v.
+
+    python3 -m erla.verilog            write verilog/erla_stdcell.v from cells/*/cell.toml + lib/*.lib
+    python3 -m erla.verilog check      committed = regenerated, and every specify delay equals its
+                                       Liberty value at the figure point (exit 1 with the problems)
+
+One module per cell in the kit's sg13g2_stdcell.v style: `timescale, `celldefine, the function
+as gate primitives (from cell.toml ``functions``, Liberty syntax), and a specify block with one
+edge-sensitive path per input edge and output, ``(posedge A => (Y : A)) = (rise, fall);``.
+
+Delays. Each path's (rise, fall) is the Liberty ``cell_rise`` / ``cell_fall`` of that arc
+(output pin, related_pin) at the figure point of spec/erla.toml [conventions]: input slew
+``figure_slew``, output load ``figure_load`` x drive (drive k from cell.toml ``drive`` or the
+name's ``_k``: the load index of drive k is the drive-1 index x k, so this is an index point;
+off-grid points are interpolated bilinearly). Every delay is written in min:typ:max form:
+
+    min = typ corner, typ = typ corner (lib/erla_stdcell_typ_1p20V_27C.lib),
+    max = slow corner (lib/erla_stdcell_slow_1p08V_125C.lib).
+
+min repeats typ because no fast corner is characterized yet (SPEC S-4 lists fast as a goal).
+Simulators pick typ by default (iverilog -T typ); ``-T max`` gives the slow corner. The numbers
+are written exactly as read (shortest round-trip text of the Liberty value); `timescale 1ns/1ps.
+
+The Liberty is read by a small reader here (groups, simple and complex attributes) -- enough
+for the kit's format, which erla/liberty.py writes.
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from . import build, kit, spec
+from .spec import ROOT
+
+VERILOG_PATH = ROOT / "verilog" / "erla_stdcell.v"
+LIB_DIR = ROOT / "lib"
+TIMESCALE = "1ns/1ps"
+# min:typ:max slots -> corner (spec corner names)
+MTM = ("tt", "tt", "slow")
+
+
+class VerilogError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------- Liberty reader
+class Group:
+    """A Liberty group: ``kind (args) { attrs; subgroups }``."""
+
+    def __init__(self, kind: str, args: list):
+        self.kind, self.args = kind, args
+        self.attrs: dict = {}        # simple: name -> str; complex: name -> [list of arg lists]
+        self.groups: list = []
+
+    def sub(self, kind: str, name: str | None = None) -> list:
+        return [g for g in self.groups if g.kind == kind and (name is None or (g.args and g.args[0] == name))]
+
+    def one(self, kind: str, name: str | None = None) -> "Group":
+        s = self.sub(kind, name)
+        if len(s) != 1:
+            raise VerilogError(f"expected one {kind}({name or ''}) in {self.kind}({','.join(self.args)}), "
+                               f"found {len(s)}")
+        return s[0]
+
+
+_TOK = re.compile(r'"(?:[^"\\]|\\.)*"|[A-Za-z0-9_.\-+!&|^*\'\[\]$]+|[(){}:;,]')
+
+
+def _unquote(t: str) -> str:
+    return t[1:-1] if len(t) >= 2 and t[0] == '"' else t
+
+
+def read_liberty(text: str) -> Group:
+    """Parse a Liberty text into its top group (the library)."""
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"\\\s*\n", " ", text)
+    toks = _TOK.findall(text)
+    pos = 0
+
+    def args_until_close():
+        nonlocal pos
+        out = []
+        while toks[pos] != ")":
+            if toks[pos] != ",":
+                out.append(_unquote(toks[pos]))
+            pos += 1
+        pos += 1
+        return out
+
+    def body(g: Group):
+        nonlocal pos
+        while pos < len(toks):
+            t = toks[pos]
+            if t == "}":
+                pos += 1
+                return
+            name = t
+            pos += 1
+            if toks[pos] == ":":
+                pos += 1
+                val = []
+                while toks[pos] != ";":
+                    val.append(_unquote(toks[pos]))
+                    pos += 1
+                pos += 1
+                g.attrs[name] = " ".join(val)
+            elif toks[pos] == "(":
+                pos += 1
+                a = args_until_close()
+                if pos < len(toks) and toks[pos] == "{":
+                    pos += 1
+                    sub = Group(name, a)
+                    body(sub)
+                    g.groups.append(sub)
+                else:
+                    if pos < len(toks) and toks[pos] == ";":
+                        pos += 1
+                    g.attrs.setdefault(name, []).append(a)
+            else:
+                raise VerilogError(f"Liberty: unexpected token {toks[pos]!r} after {name!r}")
+
+    root = Group("root", [])
+    body(root)
+    libs = root.sub("library")
+    if len(libs) != 1:
+        raise VerilogError("Liberty: expected one library group")
+    return libs[0]
+
+
+def _floats(s: str) -> list[float]:
+    return [float(x) for x in re.split(r"[,\s]+", s.strip()) if x]
+
+
+def table_at(table: Group, templates: dict, slew: float, load: float) -> float:
+    """Value of an NLDM table (input_net_transition x total_output_net_capacitance) at a point."""
+    tpl = templates.get(table.args[0] if table.args else "")
+    var = {}
+    idx = {}
+    for k in (1, 2):
+        if tpl is not None and f"variable_{k}" in tpl.attrs:
+            var[k] = tpl.attrs[f"variable_{k}"]
+        src = table.attrs.get(f"index_{k}") or (tpl.attrs.get(f"index_{k}") if tpl else None)
+        if src is None:
+            raise VerilogError(f"table {table.kind} has no index_{k}")
+        idx[k] = _floats(src[0][0])
+    rows = [_floats(r) for r in table.attrs["values"][0]]
+    if var.get(1, "input_net_transition") != "input_net_transition":
+        # template ordered load first: transpose
+        idx[1], idx[2] = idx[2], idx[1]
+        rows = [list(c) for c in zip(*rows)]
+    return _bilinear(idx[1], idx[2], rows, slew, load)
+
+
+def _bracket(xs: list[float], x: float) -> tuple[int, int, float]:
+    for i, v in enumerate(xs):
+        if abs(v - x) <= 1e-12 * max(1.0, abs(x)):
+            return i, i, 0.0
+    if not xs[0] < x < xs[-1]:
+        raise VerilogError(f"{x} outside the table index {xs[0]}..{xs[-1]}")
+    i = max(k for k, v in enumerate(xs) if v < x)
+    return i, i + 1, (x - xs[i]) / (xs[i + 1] - xs[i])
+
+
+def _bilinear(i1, i2, rows, x1, x2) -> float:
+    a0, a1, fa = _bracket(i1, x1)
+    b0, b1, fb = _bracket(i2, x2)
+    if fa == 0 and fb == 0:
+        return rows[a0][b0]
+    top = rows[a0][b0] * (1 - fb) + rows[a0][b1] * fb
+    bot = rows[a1][b0] * (1 - fb) + rows[a1][b1] * fb
+    return top * (1 - fa) + bot * fa
+
+
+def drive(name: str, definition: dict) -> int:
+    if "drive" in definition:
+        return int(definition["drive"])
+    m = re.search(r"_(\d+)$", name)
+    return int(m.group(1)) if m else 1
+
+
+def figure_point(name: str, definition: dict) -> tuple[float, float]:
+    c = spec.conventions()
+    return c["figure_slew"], round(c["figure_load"] * drive(name, definition), 9)
+
+
+def lib_path(corner: str) -> Path:
+    return LIB_DIR / spec.corner(corner)["lib"]
+
+
+def figure_delays(lib: Group, name: str, definition: dict) -> dict:
+    """{(output, related_pin, timing_type, when): (cell_rise, cell_fall)} at the figure point."""
+    templates = {g.args[0]: g for g in lib.sub("lu_table_template")}
+    cells = lib.sub("cell", name)
+    if len(cells) != 1:
+        raise VerilogError(f"the Liberty {lib.args} has {len(cells)} cell groups named {name}")
+    slew, load = figure_point(name, definition)
+    out = {}
+    for pin in cells[0].sub("pin"):
+        for t in pin.sub("timing"):
+            key = (pin.args[0], t.attrs.get("related_pin", ""), t.attrs.get("timing_type", "combinational"),
+                   t.attrs.get("when", ""))
+            if key in out:
+                raise VerilogError(f"{name}: two timing groups for {key}")
+            try:
+                out[key] = (table_at(t.one("cell_rise"), templates, slew, load),
+                            table_at(t.one("cell_fall"), templates, slew, load))
+            except VerilogError as e:
+                raise VerilogError(f"{name} {key}: {e}") from None
+    return out
+
+
+def read_libs(lib_paths: dict | None = None) -> dict:
+    """{corner: parsed library} for the corners the min:typ:max slots use."""
+    lib_paths = lib_paths or {c: lib_path(c) for c in dict.fromkeys(MTM)}
+    out = {}
+    for c in dict.fromkeys(MTM):
+        p = Path(lib_paths[c])
+        if not p.is_file():
+            raise VerilogError(f"no Liberty file {p} for corner {c} (written by python3 -m erla.char)")
+        out[c] = read_liberty(p.read_text())
+    return out
+
+
+# ----------------------------------------------------------------------------- functions
+def _parse_func(func: str):
+    """Liberty boolean function -> AST: ('var', n) | ('const', b) | ('not', x) | (op, a, b)."""
+    toks = re.findall(r"[A-Za-z_][A-Za-z0-9_\[\]]*|[!&*|+^()']|[01]", func)
+    pos = 0
+
+    def peek():
+        return toks[pos] if pos < len(toks) else None
+
+    def take():
+        nonlocal pos
+        pos += 1
+        return toks[pos - 1]
+
+    def unary():
+        t = take()
+        if t == "!":
+            v = ("not", unary())
+        elif t == "(":
+            v = expr()
+            if take() != ")":
+                raise VerilogError(f"unbalanced parentheses in {func!r}")
+        elif t in ("0", "1"):
+            v = ("const", t == "1")
+        elif t is not None and re.match(r"[A-Za-z_]", t):
+            v = ("var", t)
+        else:
+            raise VerilogError(f"cannot parse function {func!r}")
+        while peek() == "'":
+            take()
+            v = ("not", v)
+        return v
+
+    def term():
+        v = unary()
+        while peek() is not None and (peek() in ("&", "*", "!", "(") or re.match(r"[A-Za-z_01]", peek())):
+            if peek() in ("&", "*"):
+                take()
+            v = ("and", v, unary())
+        return v
+
+    def xor():
+        v = term()
+        while peek() == "^":
+            take()
+            v = ("xor", v, term())
+        return v
+
+    def expr():
+        v = xor()
+        while peek() in ("|", "+"):
+            take()
+            v = ("or", v, xor())
+        return v
+
+    v = expr()
+    if pos != len(toks):
+        raise VerilogError(f"trailing tokens in function {func!r}")
+    return v
+
+
+def _vars(ast) -> list:
+    if ast[0] == "var":
+        return [ast[1]]
+    if ast[0] == "const":
+        return []
+    return [v for a in ast[1:] for v in _vars(a)]
+
+
+def _flatten(ast, op):
+    """Operands of a chain of the same associative op: and(and(a,b),c) -> [a, b, c]."""
+    if ast[0] == op:
+        return _flatten(ast[1], op) + _flatten(ast[2], op)
+    return [ast]
+
+
+def primitives(out: str, ast, wires: list) -> list[str]:
+    """Gate-primitive lines driving `out` from an AST (intermediate wires appended to `wires`)."""
+    lines: list[str] = []
+
+    def net(a) -> str:
+        if a[0] == "var":
+            return a[1]
+        if a[0] == "const":
+            return "1'b1" if a[1] else "1'b0"
+        w = f"int_fwire_{len(wires)}"
+        wires.append(w)
+        emit(w, a)
+        return w
+
+    def emit(target, a):
+        if a[0] in ("var", "const"):
+            lines.append(f"\tbuf ({target}, {net(a)});")
+        elif a[0] == "not":
+            inner = a[1]
+            if inner[0] in ("and", "or", "xor"):
+                ops = [net(x) for x in _flatten(inner, inner[0])]
+                prim = {"and": "nand", "or": "nor", "xor": "xnor"}[inner[0]]
+                lines.append(f"\t{prim} ({target}, {', '.join(ops)});")
+            else:
+                lines.append(f"\tnot ({target}, {net(inner)});")
+        else:
+            ops = [net(x) for x in _flatten(a, a[0])]
+            lines.append(f"\t{a[0]} ({target}, {', '.join(ops)});")
+
+    emit(out, ast)
+    return lines
+
+
+def _vexpr(ast) -> str:
+    """Verilog expression of an AST (for specify conditions)."""
+    k = ast[0]
+    if k == "var":
+        return ast[1]
+    if k == "const":
+        return "1'b1" if ast[1] else "1'b0"
+    if k == "not":
+        return f"!{_vexpr(ast[1])}" if ast[1][0] == "var" else f"!({_vexpr(ast[1])})"
+    op = {"and": "&&", "or": "||", "xor": "^"}[k]
+    return f"({_vexpr(ast[1])} {op} {_vexpr(ast[2])})"
+
+
+# ----------------------------------------------------------------------------- writing
+def vnum(x: float) -> str:
+    """A delay as written: the shortest text that reads back as the same float."""
+    s = repr(float(x))
+    if "e" in s or "E" in s:
+        s = f"{x:.12f}".rstrip("0")
+    return s if "." in s else s + ".0"
+
+
+def module_text(name: str, definition: dict, libs: dict) -> str:
+    d = definition
+    inputs, outputs = list(d.get("inputs", [])), list(d.get("outputs", []))
+    funcs = d.get("functions", {})
+    missing = [o for o in outputs if o not in funcs]
+    if missing:
+        raise VerilogError(f"{name}: cell.toml gives no function for output(s) {missing}; "
+                           "erla/verilog.py models combinational cells (functions = {{OUT = \"...\"}})")
+    delays = {c: figure_delays(libs[c], name, d) for c in libs}
+    keys = list(delays[MTM[1]])
+    for c in libs:
+        if set(delays[c]) != set(keys):
+            raise VerilogError(f"{name}: timing arcs differ between corners: "
+                               f"{sorted(set(delays[c]) ^ set(keys))}")
+    slew, load = figure_point(name, d)
+    L = [f"// type: {d.get('function', name)}",
+         f"`timescale {TIMESCALE}",
+         "`celldefine",
+         "//*****************************************************************",
+         "//   technology       : SG13G2 (ERLA)",
+         f"//   module name      : {name}",
+         f"//   cell_description : {d.get('function', '')}",
+         "//*****************************************************************",
+         "",
+         f"module {name} ({', '.join(outputs + inputs)});",
+         "",
+         f"\toutput {', '.join(outputs)};",
+         f"\tinput {', '.join(inputs)};",
+         "",
+         "\t// Function"]
+    wires: list = []
+    body = []
+    for o in outputs:
+        ast = _parse_func(funcs[o])
+        unknown = [v for v in _vars(ast) if v not in inputs]
+        if unknown:
+            raise VerilogError(f"{name}: function of {o} names {unknown}, which are no inputs")
+        body += primitives(o, ast, wires)
+    if wires:
+        L.append(f"\twire {', '.join(wires)};")
+        L.append("")
+    L += body
+    L += ["",
+          f"\t// Timing: (rise, fall) = Liberty cell_rise, cell_fall at input slew {slew} ns,",
+          f"\t// load {load} pF; min:typ:max = {MTM[0]}:{MTM[1]}:{MTM[2]} corner Liberty.",
+          "",
+          "\tspecify"]
+    order = {p: i for i, p in enumerate(outputs)}
+    iorder = {p: i for i, p in enumerate(inputs)}
+    for key in sorted(keys, key=lambda k: (order.get(k[0], 99), iorder.get(k[1], 99), k[2], k[3])):
+        out, rel, ttype, when = key
+        if rel not in inputs or out not in outputs:
+            raise VerilogError(f"{name}: Liberty arc {rel}->{out} names a pin the cell.toml lacks")
+        if ttype != "combinational":
+            raise VerilogError(f"{name}: timing_type {ttype} ({rel}->{out}) not modelled yet")
+        rise = ":".join(vnum(delays[c][key][0]) for c in MTM)
+        fall = ":".join(vnum(delays[c][key][1]) for c in MTM)
+        cond = f"if ({_vexpr(_parse_func(when))}) " if when else ""
+        for edge in ("posedge", "negedge"):
+            L.append(f"\t\t{cond}({edge} {rel} => ({out} : {rel})) = ({rise}, {fall});")
+    L += ["\tendspecify",
+          "",
+          "endmodule",
+          "`endcelldefine",
+          ""]
+    return "\n".join(L)
+
+
+HEADER = """\
+// ERLA standard cells for IHP SG13G2: functional models with specify delays.
+// Generated by erla/verilog.py from cells/<cell>/cell.toml and the Liberty files
+// lib/{typ} (min, typ) and lib/{slow} (max); do not edit.
+
+"""
+
+
+def verilog_text(libs: dict | None = None, cells=None) -> str:
+    libs = libs or read_libs()
+    parts = [HEADER.format(typ=spec.corner("tt")["lib"], slow=spec.corner("slow")["lib"])]
+    for name in sorted(cells or build.cell_names()):
+        parts.append(module_text(name, build.definition(name), libs))
+        parts.append("\n")
+    return "".join(parts).rstrip("\n") + "\n"
+
+
+def generate(out: Path = VERILOG_PATH, libs: dict | None = None) -> Path:
+    text = verilog_text(libs)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
+# ----------------------------------------------------------------------------- checking
+_PATH = re.compile(r"^\s*(?:if\s*\((?P<cond>.*)\)\s*)?\(\s*(?P<edge>posedge|negedge)?\s*(?P<rel>\w+)\s*"
+                   r"=>\s*\(\s*(?P<out>\w+)\s*:\s*\w+\s*\)\s*\)\s*=\s*\((?P<rise>[^,]+),(?P<fall>[^)]+)\)\s*;",
+                   re.M)
+
+
+def specify_delays(text: str) -> dict:
+    """{module: {(out, rel, edge, cond): ((rise min,typ,max), (fall min,typ,max))}} of a Verilog text."""
+    out: dict = {}
+    for m in re.finditer(r"(?ms)^module\s+(\w+)\b(.*?)^endmodule", text):
+        paths = {}
+        spec_m = re.search(r"(?s)specify(.*?)endspecify", m.group(2))
+        for p in _PATH.finditer(spec_m.group(1) if spec_m else ""):
+            def mtm(s):
+                v = [float(x) for x in s.strip().split(":")]
+                return tuple(v * 3) if len(v) == 1 else tuple(v)
+            key = (p["out"], p["rel"], p["edge"] or "", (p["cond"] or "").strip())
+            paths[key] = (mtm(p["rise"]), mtm(p["fall"]))
+        out[m.group(1)] = paths
+    return out
+
+
+def check(text: str, libs: dict, cells=None) -> list[str]:
+    """Problems of a Verilog text against the Liberty files ([] = every delay equals its Liberty
+    value at the figure point, in its min:typ:max slot, and every Liberty arc has its paths)."""
+    P = []
+    got = specify_delays(text)
+    for name in sorted(cells or build.cell_names()):
+        if name not in got:
+            P.append(f"{name}: no module in the Verilog")
+            continue
+        d = build.definition(name)
+        want = {c: figure_delays(libs[c], name, d) for c in libs}
+        seen = set()
+        for key in want[MTM[1]]:
+            out, rel, ttype, when = key
+            cond = _vexpr(_parse_func(when)) if when else ""
+            for edge in ("posedge", "negedge"):
+                k = (out, rel, edge, cond)
+                seen.add(k)
+                if k not in got[name]:
+                    P.append(f"{name}: no specify path ({edge} {rel} => {out}) {cond}")
+                    continue
+                (r, f) = got[name][k]
+                for slot, c in enumerate(MTM):
+                    for what, have, lib_v in (("rise", r[slot], want[c][key][0]),
+                                              ("fall", f[slot], want[c][key][1])):
+                        if abs(have - lib_v) > 1e-12 * max(1.0, abs(lib_v)):
+                            P.append(f"{name}: ({edge} {rel} => {out}) {what} "
+                                     f"{['min', 'typ', 'max'][slot]} = {have} ns, Liberty {c} cell_{what} "
+                                     f"at the figure point = {lib_v} ns")
+        for k in sorted(set(got[name]) - seen):
+            P.append(f"{name}: specify path {k} has no Liberty arc")
+    return P
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("what", nargs="?", default="write", choices=["write", "check"])
+    ap.add_argument("--out", type=Path, default=VERILOG_PATH)
+    a = ap.parse_args(argv)
+    try:
+        kit.kit_dir()
+        libs = read_libs()
+        if a.what == "write":
+            print(generate(a.out, libs))
+            return 0
+        fresh = verilog_text(libs)
+        P = [] if a.out.is_file() else [f"{a.out} does not exist"]
+        if not P:
+            text = a.out.read_text()
+            if text != fresh:
+                P.append(f"{a.out} differs from the regenerated Verilog (python3 -m erla.verilog)")
+            P += check(text, libs)
+        for p in P:
+            print(p)
+        print("Verilog check:", "FAIL" if P else "pass")
+        return 1 if P else 0
+    except kit.NoKit as e:
+        print(e, file=sys.stderr)
+        return 2
+    except VerilogError as e:
+        print(f"verilog: {e}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,172 @@
+"""LEF view (SPEC S-6.5, S-6.7): committed = regenerated, LEF matches the GDS, damage is caught."""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from erla import build, kit, lef
+from erla.spec import ROOT
+
+CASES = tomllib.loads((ROOT / "tests" / "cases" / "damaged_views.toml").read_text())
+
+
+@pytest.fixture(scope="module")
+def gds(tmp_path_factory):
+    """Every ERLA cell built into a fresh folder."""
+    return lef.build_all(out_dir=tmp_path_factory.mktemp("gds"))
+
+
+@pytest.fixture(scope="module")
+def text(gds):
+    return lef.lef_text(gds)
+
+
+def test_committed_lef_equals_regenerated(text):
+    assert lef.LEF_PATH.is_file(), "lef/erla_stdcell.lef is not committed: run python3 -m erla.lef"
+    assert lef.LEF_PATH.read_text() == text, "committed LEF differs: run python3 -m erla.lef"
+
+
+def test_byte_stable(gds, text, tmp_path):
+    again = lef.build_all(out_dir=tmp_path / "again")
+    assert lef.lef_text(again) == text
+    for name in gds:
+        assert Path(gds[name]).read_bytes() == Path(again[name]).read_bytes()
+
+
+def test_every_cell_has_a_macro(text):
+    assert sorted(lef.parse(text)) == build.cell_names()
+
+
+def test_lef_matches_gds(gds, text):
+    assert lef.check(text, gds) == []
+
+
+def test_macro_is_gds_cell(gds, text):
+    """MACRO name = GDS cell name = FOREIGN, ORIGIN 0 0 at the prBoundary origin, SIZE = prBoundary."""
+    macros = lef.parse(text)
+    for name, path in gds.items():
+        ly = db.Layout()
+        ly.read(str(path))
+        assert ly.cell(name) is not None
+        bnd = db.Region(ly.cell(name).begin_shapes_rec(ly.layer(*kit.layer("prBoundary", "boundary"))))
+        b = bnd.bbox()
+        m = macros[name]
+        assert m["foreign"] == name and m["foreign_at"] == (0, 0)
+        assert m["origin"] == (0, 0) and (b.left, b.bottom) == (0, 0)
+        assert m["size"] == (b.width(), b.height())
+        assert m["site"] == "CoreSite" and m["class"] == "CORE"
+
+
+def test_pins_and_directions(text):
+    macros = lef.parse(text)
+    for name in build.cell_names():
+        d = build.definition(name)
+        pins = macros[name]["pins"]
+        assert set(pins) == set(d["inputs"]) | set(d["outputs"]) | {"VDD", "VSS"}
+        for p in d["inputs"]:
+            assert pins[p]["direction"] == "INPUT" and pins[p]["use"] == "SIGNAL"
+        for p in d["outputs"]:
+            assert pins[p]["direction"] == "OUTPUT" and pins[p]["use"] == "SIGNAL"
+        assert pins["VDD"]["use"] == "POWER" and pins["VSS"]["use"] == "GROUND"
+        assert pins["VDD"]["shape"] == pins["VSS"]["shape"] == "ABUTMENT"
+
+
+def test_inverter_antenna(text):
+    """erla_inv_1: gate area = (Wn + Wp) L on A; drain diffusion on Y (both drains)."""
+    pins = lef.parse(text)["erla_inv_1"]["pins"]
+    d = build.definition("erla_inv_1")
+    gate = float(re.search(r"ANTENNAGATEAREA (\S+)", " ".join(pins["A"]["antenna"])).group(1))
+    assert gate == pytest.approx((d["nmos_w"] + d["pmos_w"]) * d["l"], abs=1e-6)
+    diff = float(re.search(r"ANTENNADIFFAREA (\S+)", " ".join(pins["Y"]["antenna"])).group(1))
+    assert diff > 0
+
+
+def test_antenna_reproduces_kit_lef():
+    """The antenna areas computed from the kit's GDS equal the kit's own LEF on every signal pin."""
+    macros = lef.parse(kit.path("stdcell_lef").read_text())
+    n = 0
+    for name, m in sorted(macros.items()):
+        sig = {p: v for p, v in m["pins"].items() if p not in lef.POWER}
+        d = {"inputs": [p for p, v in sig.items() if v["direction"] == "INPUT"],
+             "outputs": [p for p, v in sig.items() if v["direction"] != "INPUT"]}
+        g = lef.read_cell(kit.path("stdcell_gds"), name, d)
+        for p, v in sig.items():
+            ant = " ".join(v["antenna"])
+            kg = re.search(r"ANTENNAGATEAREA (\S+)", ant)
+            kd = re.search(r"ANTENNADIFFAREA (\S+)", ant)
+            assert g.gate_area[p] / 1e6 == pytest.approx(float(kg.group(1)) if kg else 0, abs=1e-4), (name, p)
+            assert g.diff_area[p] / 1e6 == pytest.approx(float(kd.group(1)) if kd else 0, abs=1e-4), (name, p)
+            n += 1
+    assert n > 250
+
+
+# ----------------------------------------------------------------------------- damaged copies
+def test_pin_moved_off_its_shape(gds, text):
+    c = CASES["lef_pin_moved"]
+    bad = lef.moved_pin(text, c["cell"], c["pin"], c["dx"], c["dy"])
+    problems = lef.check(bad, gds)
+    assert any(f"PIN {c['pin']}" in p and "off the GDS" in p for p in problems), problems
+
+
+def test_pin_moved_just_past_limit(gds, text):
+    """A 5 nm move of any pin of any cell, in each direction, fails; an exact copy passes."""
+    c = CASES["lef_pin_moved"]
+    macros = lef.parse(text)
+    for name in build.cell_names():
+        for pin in macros[name]["pins"]:
+            for dx, dy in c["limit_moves"]:
+                problems = lef.check(lef.moved_pin(text, name, pin, dx, dy), gds)
+                assert any(f"PIN {pin}" in p for p in problems), (name, pin, dx, dy)
+            dx, dy = c["exact"]
+            assert lef.check(lef.moved_pin(text, name, pin, dx, dy), gds) == []
+
+
+def _edit(text: str, cell: str, old: str, new: str) -> str:
+    start = text.index(f"MACRO {cell}\n")
+    end = text.index(f"END {cell}\n", start)
+    body = text[start:end]
+    assert old in body, old
+    return text[:start] + body.replace(old, new, 1) + text[end:]
+
+
+@pytest.mark.parametrize("edit", CASES["lef_edits"]["edits"], ids=lambda e: e[1])
+def test_lef_edit_caught(gds, text, edit):
+    bad = _edit(text, CASES["lef_edits"]["cell"], *edit)
+    assert lef.check(bad, gds) != []
+
+
+def test_gds_renamed_caught(gds, text, tmp_path):
+    c = CASES["lef_gds"]
+    ly = db.Layout()
+    ly.read(str(gds[c["cell"]]))
+    ly.rename_cell(ly.cell(c["cell"]).cell_index(), c["rename_to"])
+    p = tmp_path / "renamed.gds"
+    ly.write(str(p))
+    problems = lef.check(text, {**gds, c["cell"]: p})
+    assert any("no cell named" in x for x in problems), problems
+
+
+def test_gds_shifted_caught(gds, text, tmp_path):
+    c = CASES["lef_gds"]
+    ly = db.Layout()
+    ly.read(str(gds[c["cell"]]))
+    dx, dy = (round(v * 1000) for v in c["shift"])
+    ly.cell(c["cell"]).transform(db.Trans(dx, dy))
+    p = tmp_path / "shifted.gds"
+    ly.write(str(p))
+    problems = lef.check(text, {**gds, c["cell"]: p})
+    assert any("origin" in x for x in problems), problems
+
+
+def test_nokit_message():
+    env = {**os.environ, "PDK_ROOT": "/nonexistent/erla-nokit"}
+    p = subprocess.run([sys.executable, "-m", "erla.lef", "check"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    assert p.returncode == 2 and "nokit" in p.stderr
