@@ -391,6 +391,7 @@ class FlowResult:
 def run_flow(work: Path, views: Views, cores: int = DEFAULT_CORES, clean: bool = True,
              timeout: float = 900) -> FlowResult:
     """ORFS from Verilog to 6_final.gds in ``work`` (WORK_HOME), one make target per stage."""
+    work = Path(work).resolve()
     env = kit.env()
     fh = flow_home()
     if clean and work.exists():
@@ -434,6 +435,7 @@ _ERLA_LINE = re.compile(r"^ERLA (\S+) (.*)$", re.M)
 def run_sta(odb: Path, sdc: Path, corner: str, setup: dict, out: Path, timeout: float = 600) -> dict:
     """Timing at one corner on OpenRCX parasitics; returns slacks (ns) and limit-violation counts.
     Raises BlockError if the run fails, a figure is missing, or parasitics are not annotated."""
+    odb, sdc, out = Path(odb).resolve(), Path(sdc).resolve(), Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     cs = setup[corner]
     env = kit.env()
@@ -490,13 +492,16 @@ def timing_problems(r: dict) -> list[str]:
     return p
 
 
-def run_drc(gds: Path, run_dir: Path, cores: int = DEFAULT_CORES, timeout: float = 1200) -> dict:
-    """The kit's KLayout DRC, all decks but density. Verdict from the exit code and the lyrdb."""
+def run_drc(gds: Path, run_dir: Path, cores: int = DEFAULT_CORES, timeout: float = 1200,
+            topcell: str = BLOCK) -> dict:
+    """The kit's KLayout DRC, all decks (extra rules included) but density, nothing waived.
+    Verdict: exit code 0, no <item> in the lyrdb, and <category> entries present (rules ran)."""
+    gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     cmd = [kit.python_exe(), str(kit.path("run_drc")), f"--path={gds}", f"--run_dir={run_dir}",
-           "--no_density", f"--mp={cores}", f"--topcell={BLOCK}"]
+           "--no_density", f"--mp={cores}", f"--topcell={topcell}"]
     log = run_dir / "run_drc.out"
     rc, dt = _run(cmd, log, kit.env(), run_dir, timeout, "DRC")
     dbs = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
@@ -506,7 +511,8 @@ def run_drc(gds: Path, run_dir: Path, cores: int = DEFAULT_CORES, timeout: float
     items = len(re.findall(r"<item>", text))
     categories = len(re.findall(r"<category>", text))
     violated = re.search(r"Violated rules are : (.*)", log.read_text(errors="replace"))
-    rules = sorted(set(re.findall(r"<category>([^<]+)</category>", text.split("<items>", 1)[-1])))
+    rules = sorted({c.strip("'\"") for c in
+                    re.findall(r"<category>([^<]+)</category>", text.split("<items>", 1)[-1])})
     return {"exit": rc, "violations": items, "categories": categories, "lyrdb": str(dbs[0]),
             "violated_rules": violated.group(1) if violated else "", "rules_hit": rules,
             "seconds": round(dt, 1), "log": str(log), "clean": rc == 0 and items == 0 and categories > 0}
@@ -520,6 +526,7 @@ write_cdl -include_fillers -masters {{{masters}}} {out}
 def write_lvs_netlist(odb: Path, views: Views, run_dir: Path, timeout: float = 600) -> tuple[Path, float]:
     """OpenROAD's CDL of the routed database (fillers included), with the kit's and ERLA's cell
     CDLs appended: the reference netlist of the block's LVS."""
+    odb, run_dir = Path(odb).resolve(), Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     masters = [kit.path("stdcell_cdl"), views.cdl]
     top = run_dir / f"{BLOCK}.top.cdl"
@@ -538,6 +545,7 @@ def write_lvs_netlist(odb: Path, views: Views, run_dir: Path, timeout: float = 6
 def lvs_compare(gds: Path, netlist: Path, run_dir: Path, timeout: float = 900) -> dict:
     """The kit's KLayout LVS, deep mode, strict ports (never --ignore_top_ports_mismatch).
     Its exit code is 0 even on a mismatch: the verdict is read from its log."""
+    gds, netlist, run_dir = Path(gds).resolve(), Path(netlist).resolve(), Path(run_dir).resolve()
     run = run_dir / "run"
     if run.exists():
         shutil.rmtree(run)
@@ -567,6 +575,85 @@ def run_lvs(odb: Path, gds: Path, views: Views, run_dir: Path, timeout: float = 
     return r
 
 
+_READ_BACK_TCL = """foreach lib {{{libs}}} {{ read_liberty $lib }}
+read_verilog {netlist}
+link_design {top}
+read_sdc {sdc}
+write_sdc -no_timestamp {out}
+"""
+
+
+def sta_read_back(sdc: str, netlist: Path, libs: list, out_dir: Path, timeout: float = 120) -> str:
+    """OpenSTA reads an SDC text on the given netlist and writes back what it understood."""
+    out_dir, netlist = Path(out_dir).resolve(), Path(netlist).resolve()
+    out_dir.mkdir(parents=True, exist_ok=True)
+    (out_dir / "in.sdc").write_text(sdc)
+    tcl = out_dir / "read_back.tcl"
+    tcl.write_text(_READ_BACK_TCL.format(libs=" ".join(str(p) for p in libs), netlist=netlist, top=BLOCK,
+                                         sdc=out_dir / "in.sdc", out=out_dir / "out.sdc"))
+    log = out_dir / "sta.log"
+    rc, _ = _run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], log, kit.env(), out_dir, timeout,
+                 "OpenSTA read-back")
+    if rc != 0 or not (out_dir / "out.sdc").is_file():
+        raise BlockError(f"OpenSTA read-back failed (exit {rc}):\n{_tail(log)}")
+    return (out_dir / "out.sdc").read_text()
+
+
+def _lef_sizes(*lefs: Path) -> dict:
+    sizes = {}
+    for f in lefs:
+        for name, w, h in re.findall(r"^MACRO (\S+)\s.*?^\s*SIZE ([\d.]+) BY ([\d.]+)", Path(f).read_text(),
+                                     re.M | re.S):
+            sizes[name] = (float(w), float(h))
+    return sizes
+
+
+def placement_report(def_path: Path, views: Views) -> dict:
+    """Where the ERLA cells sit in the routed block: count per master, orientations, and which
+    cells abut each one left and right in its row (kit logic, kit fill, or ERLA)."""
+    text = Path(def_path).read_text()
+    dbu = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
+    sizes = _lef_sizes(kit.path("stdcell_lef"), views.lef)
+    comps = []
+    sec = text.split("COMPONENTS", 1)[1].split("END COMPONENTS", 1)[0]
+    for name, master, x, y, orient in re.findall(
+            r"-\s+(\S+)\s+(\S+)\s+.*?\+\s+(?:PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)", sec):
+        if master in sizes:
+            w = round(sizes[master][0] * dbu)
+            comps.append((name, master, int(x), int(y), int(x) + w, orient))
+    rows: dict[int, list] = {}
+    for c in comps:
+        rows.setdefault(c[3], []).append(c)
+    right = {}
+    left = {}
+    for row in rows.values():
+        row.sort(key=lambda c: c[2])
+        for a, b in zip(row, row[1:]):
+            if a[4] == b[2]:
+                right[a[0]] = b[1]
+                left[b[0]] = a[1]
+
+    def kind(m):
+        if m is None:
+            return "none"
+        if m.startswith("erla_"):
+            return "erla"
+        return "fill" if re.match(r"sg13g2_(fill|decap)", m) else "kit"
+
+    erla = [c for c in comps if c[1].startswith("erla_")]
+    out = {"erla_instances": len(erla), "erla_masters": {}, "orientations": {}, "neighbours": {},
+           "abut_kit_logic": 0, "abut_erla": 0}
+    for name, master, x, y, x1, orient in erla:
+        out["erla_masters"][master] = out["erla_masters"].get(master, 0) + 1
+        out["orientations"][orient] = out["orientations"].get(orient, 0) + 1
+        nb = (left.get(name), right.get(name))
+        out["neighbours"][name] = {"orient": orient, "left": nb[0], "right": nb[1]}
+        kinds = {kind(m) for m in nb}
+        out["abut_kit_logic"] += "kit" in kinds
+        out["abut_erla"] += "erla" in kinds
+    return out
+
+
 # ----------------------------------------------------------------------------- the whole run
 def default_cores() -> int:
     """NUM_CORES for the flow and DRC: $ERLA_CORES, else 4 (the machine is shared)."""
@@ -588,7 +675,7 @@ def run(cores: int | None = None, views: Views | None = None, work: Path | None 
     if views.missing():
         raise BlockError("ERLA views missing (build them first, e.g. python3 -m erla.build gds): "
                          + ", ".join(views.missing()))
-    work = (build_dir() / "block" / "work") if work is None else Path(work)
+    work = (build_dir() / "block" / "work") if work is None else Path(work).resolve()
     setup = corner_setup(views)
     t0 = time.monotonic()
     flow = run_flow(work, views, cores, clean)
@@ -596,6 +683,9 @@ def run(cores: int | None = None, views: Views | None = None, work: Path | None 
               "work": str(work), "gds": str(flow.gds), "odb": str(flow.odb), "sdc": str(flow.sdc),
               "stage_seconds": dict(flow.stage_seconds), "sta": {}}
     problems = []
+    result["placement"] = placement_report(flow.results / "6_final.def", views)
+    if result["placement"]["erla_instances"] < 1:
+        problems.append("no ERLA cell in the routed block")
     for corner in setup:
         r = run_sta(flow.odb, flow.sdc, corner, setup, work / "sta" / corner)
         result["sta"][corner] = r
@@ -634,6 +724,10 @@ def summary(r: dict) -> str:
     d, l = r["drc"], r["lvs"]
     lines.append(f"  DRC: {d['violations']} violations, {d['categories']} categories, exit {d['exit']}")
     lines.append(f"  LVS: {'match' if l['match'] else 'MISMATCH'}")
+    pl = r.get("placement", {})
+    if pl:
+        lines.append(f"  ERLA cells: {pl['erla_masters']}, orientations {pl['orientations']}, "
+                     f"{pl['abut_kit_logic']} abut kit logic cells, {pl['abut_erla']} abut ERLA cells")
     lines.append("  times: " + ", ".join(f"{k} {v}s" for k, v in r["stage_seconds"].items()))
     for p in r.get("problems", []):
         lines.append(f"  PROBLEM: {p}")

@@ -170,3 +170,33 @@ def test_nokit_message():
     p = subprocess.run([sys.executable, "-m", "erla.lef", "check"], cwd=ROOT, env=env,
                        capture_output=True, text=True)
     assert p.returncode == 2 and "nokit" in p.stderr
+
+
+def test_openroad_reads_the_lef(tmp_path):
+    """OpenROAD reads the committed LEF after the kit's LEFs, without a warning, as CORE macros on
+    CoreSite with the pins and directions of cell.toml."""
+    kit_lef = kit.path("stdcell_lef").parent
+    tcl = tmp_path / "read.tcl"
+    tcl.write_text(
+        f"read_lef {kit_lef / 'sg13g2_tech.lef'}\nread_lef {kit_lef / 'sg13g2_stdcell.lef'}\n"
+        f"read_lef {lef.LEF_PATH}\n"
+        "foreach name {" + " ".join(build.cell_names()) + "} {\n"
+        "  set m [[ord::get_db] findMaster $name]\n"
+        '  puts "M $name [$m getWidth] [$m getHeight] [[$m getSite] getName] [$m getType]"\n'
+        '  foreach t [$m getMTerms] { puts "P $name [$t getName] [$t getSigType] [$t getIoType]" }\n'
+        "}\nexit\n")
+    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], env=kit.env(),
+                       capture_output=True, text=True, timeout=120)
+    out = p.stdout + p.stderr
+    assert p.returncode == 0, out
+    assert "WARNING" not in out and "ERROR" not in out, out
+    macros = lef.parse(lef.LEF_PATH.read_text())
+    for name in build.cell_names():
+        w, h = macros[name]["size"]
+        assert f"M {name} {w} {h} CoreSite CORE" in out
+        d = build.definition(name)
+        for pin in d["inputs"]:
+            assert f"P {name} {pin} SIGNAL INPUT" in out
+        for pin in d["outputs"]:
+            assert f"P {name} {pin} SIGNAL OUTPUT" in out
+        assert f"P {name} VDD POWER INOUT" in out and f"P {name} VSS GROUND INOUT" in out

@@ -31,3 +31,40 @@ edits = [
 cell = "erla_inv_1"
 rename_to = "erla_inv_1_x"       # GDS cell name no longer the MACRO name
 shift = [0.005, 0.0]             # whole cell moved 5 nm: origin no longer at the LEF origin
+
+# ---- originality (tests/test_original.py) -------------------------------------------------
+[original]
+kit_cell = "sg13g2_inv_1"        # copied from the kit GDS at test time (never committed) ...
+as_name = "erla_inv_1"           # ... under an ERLA name: must be reported equal (as drawn and mirrored)
+moves = [[0.005, 0.0], [0.0, 0.005], [-0.005, 0.0], [0.0, -0.005]]   # one shape moved: must be different
+layers = ["Activ", "GatPoly", "Metal1"]   # every drawn shape of these layers is moved in turn
+
+# ---- Verilog delays against the Liberty (tests/test_verilog.py) ----------------------------
+[liberty_delay]
+# every value of one table of the cell's Liberty scaled; the committed Verilog must then fail
+# its check. 0.5 is the S-6.7 case; 1.001 / 0.999 sit just past the limit (the delays must be equal).
+cell = "erla_inv_1"
+tables = ["cell_rise", "cell_fall"]
+factors = [0.5, 2.0, 1.001, 0.999]
+corners = ["tt", "slow"]
+
+# ---- functional check after extraction (tests/test_funcsim.py) -----------------------------
+[funcsim_netlist]
+# the extracted netlist damaged (erla.funcsim.damaged); each must fail at every corner
+cell = "erla_inv_1"
+cases = [
+  { op = "cut_node", node = "Y" },                  # output node cut from the devices
+  { op = "cut_node", node = "A" },                  # input node cut from the gates
+  { op = "swap_ports", a = "A", b = "Y" },          # input and output swapped
+  { op = "remove_devices", model = "sg13_lv_nmos" },   # pull-down gone: only half the vectors wrong
+  { op = "remove_devices", model = "sg13_lv_pmos" },   # pull-up gone
+]
+
+[funcsim_model]
+# the Verilog model damaged instead (the expected values must come from simulating it)
+cell = "erla_inv_1"
+replace = ["not (Y, A);", "buf (Y, A);"]
+
+[funcsim_layout]
+# damaged layouts of tests/cases/damaged_layout.toml (erla/damage.py) the check must catch
+cases = ["labels_swapped", "only_contact_removed"]

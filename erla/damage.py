@@ -1,0 +1,71 @@
+"""Damaged copies of a generated cell, from the recipes in tests/cases/damaged_layout.toml.
+
+Every check ERLA runs must catch its damaged copy (SPEC S-6.7). The recipes are data; this
+module only knows the operations: bar_beside_pin, remove_cont_on, swap_pins.
+"""
+from __future__ import annotations
+
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+
+from . import build, kit, template
+from .geom import add_box, box, li, new_layout, snap, write_gds
+from .spec import ROOT
+
+RECIPES = ROOT / "tests" / "cases" / "damaged_layout.toml"
+
+
+def recipes() -> dict:
+    with open(RECIPES, "rb") as f:
+        return tomllib.load(f)
+
+
+def bar_beside_pin(cell: db.Cell, pin: str, gap_rule: str, gap_delta: float) -> None:
+    """A legal Metal1 bar (M1.a wide, M1.d area) right of `pin`, at gap = rule + delta."""
+    b = template.pin_boxes(cell)[pin][0]
+    um = cell.layout().dbu
+    x0 = snap(b.right * um + kit.rule(gap_rule) + gap_delta)
+    w = kit.rule("M1.a")
+    h = snap(kit.rule("M1.d") / w + 0.05)
+    yc = snap(b.center().y * um)
+    add_box(cell, "Metal1", box(x0, snap(yc - h / 2), snap(x0 + w), snap(yc + h / 2)))
+
+
+def remove_cont_on(cell: db.Cell, layer: str) -> int:
+    """Remove every Cont that sits on `layer` (e.g. the only contact of the gate)."""
+    ly = cell.layout()
+    region = db.Region(cell.shapes(li(ly, layer)))
+    cont = cell.shapes(li(ly, "Cont"))
+    gone = [s for s in cont.each() if region.interacting(db.Region(s.box)).count()]
+    if not gone:
+        raise ValueError(f"no Cont on {layer} in {cell.name}")
+    for s in gone:
+        cont.erase(s)
+    return len(gone)
+
+
+def swap_pins(cell: db.Cell, pins: list) -> None:
+    """Swap the labels of two pins (each label moves to the other pin's box)."""
+    a, b = pins
+    texts = [s for s in cell.shapes(li(cell.layout(), "Metal1", "text")).each() if s.is_text()]
+    for t in texts:
+        if t.text_string in (a, b):
+            t.text_string = b if t.text_string == a else a
+
+
+OPS = {"bar_beside_pin": bar_beside_pin, "remove_cont_on": remove_cont_on, "swap_pins": swap_pins}
+
+
+def make(case: str, out: Path) -> Path:
+    """Write the damaged copy named `case` (a section of the recipes) as GDS to `out`."""
+    rec = dict(recipes()[case])
+    name = rec.pop("cell")
+    op = OPS[rec.pop("op")]
+    for k in ("catch", "rule", "grader_loses"):
+        rec.pop(k, None)
+    ly = new_layout()
+    cell = build.generator(name).build(ly, name)
+    op(cell, **rec)
+    return write_gds(ly, out, cell)

@@ -1,0 +1,311 @@
+"""Block spine erla_block (SPEC S-2 lab 6, S-6.8, S-8): flow, timing at both corners, DRC, LVS,
+the SDC/derates/limits/corner-RC comparison with spec/erla.toml, and the nokit stop.
+
+The block flow runs once per session (fixture ``block``); NUM_CORES from $ERLA_CORES (default 4).
+Every damaged case is made here at test time from the real inputs; nothing damaged is committed.
+"""
+from __future__ import annotations
+
+import copy
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from erla import block, kit
+from erla.spec import ROOT, spec
+
+B = spec()["block"]
+
+# One step just past each S-8 value, by kind of quantity: 1 ps, 0.1 fF, a derate of 0.001
+# (0.95 -> 0.949 / 0.951), one fanout.
+STEP = {
+    "clock_period": 0.001, "clock_transition": 0.001, "clock_uncertainty": 0.001,
+    "input_delay": 0.001, "output_delay": 0.001, "input_transition": 0.001,
+    "max_transition": 0.001,
+    "output_load": 0.0001, "max_capacitance": 0.0001,
+    "derate_early": 0.001, "derate_late": 0.001,
+    "max_fanout": 1,
+}
+NUMERIC = sorted(STEP)
+
+
+# ----------------------------------------------------------------------------- the one flow run
+@pytest.fixture(scope="session")
+def block_run():
+    """erla_block through flow, STA (tt, slow), DRC and LVS, once; failures are reported by the tests."""
+    return block.run(check=False)
+
+
+def test_block_flow_ran(block_run):
+    r = block_run
+    assert Path(r["gds"]).is_file() and Path(r["odb"]).is_file()
+    assert set(block.FLOW_STAGES) <= set(r["stage_seconds"])
+    print(block.summary(r))
+
+
+def test_every_erla_inverter_kept(block_run):
+    """All 8 hand-instantiated erla_inv_1 survive to the routed netlist (none removed)."""
+    final_v = Path(block_run["odb"]).with_suffix(".v").read_text()
+    insts = re.findall(r"^\s*erla_inv_1\s+(\S+)", final_v, re.M)
+    src = block.VERILOG.read_text()
+    assert len(insts) == 8, insts
+    assert "erla_inv_1" in src
+    assert block_run["placement"]["erla_instances"] == 8
+
+
+@pytest.mark.parametrize("corner", list(B["corner_rc"]))
+def test_timing_met(block_run, corner):
+    """Setup and hold met at the corner on OpenRCX parasitics of the corner's RC rules; limits kept."""
+    r = block_run["sta"][corner]
+    print(f"{corner}: setup WS {r['setup_ws']} ns, hold WS {r['hold_ws']} ns ({r['rc']} RC)")
+    assert r["rc"] == B["corner_rc"][corner]
+    assert Path(r["rc_rules"]).name == f"{kit.KIT_NAME}.{B['corner_rc'][corner]}.magic.rules"
+    assert r["endpoints"] >= 9          # 4 D pins, 4 RESET_B (recovery), output q
+    assert r["unannotated_drivers"] == 0
+    assert Path(r["spef"]).stat().st_size > 0
+    assert block.timing_problems(r) == []
+    assert r["setup_ws"] >= 0 and r["hold_ws"] >= 0
+
+
+@pytest.mark.parametrize("corner", list(B["corner_rc"]))
+def test_opensta_read_our_sdc_as_spec(block_run, corner):
+    """What OpenSTA understood of the SDC (its write_sdc after read_sdc) equals the spec."""
+    text = Path(block_run["sta"][corner]["read_back_sdc"]).read_text()
+    assert block.compare_sdc(block.parse_sdc(text)) == []
+
+
+def test_drc_clean(block_run):
+    d = block_run["drc"]
+    assert d["categories"] > 0, "no rule category in the lyrdb: the decks did not run"
+    assert d["exit"] == 0 and d["violations"] == 0, d
+    # the maximal deck (extra rules) ran too
+    text = Path(d["lyrdb"]).read_text()
+    for rule in ("Gat.c", "M1.d", "NW.c", "pSD.i", "LU.a"):
+        assert f"<name>{rule}</name>" in text, f"{rule} not checked"
+
+
+def test_lvs_match(block_run):
+    l = block_run["lvs"]
+    assert l["match"], l
+    assert not l["port_mismatch"]
+
+
+def test_no_problems(block_run):
+    assert block_run["problems"] == []
+
+
+# ----------------------------------------------------------------------------- LVS and DRC catch damage
+def _damaged_netlist(src: Path, dst: Path, edit) -> Path:
+    dst.write_text(edit(src.read_text()))
+    return dst
+
+
+def test_lvs_catches_swapped_inputs(block_run, tmp_path):
+    """d and rst_n swapped in the reference: the verdict must be a mismatch (exit code is 0 anyway)."""
+    src = Path(block_run["lvs"]["netlist"])
+
+    def swap(t):
+        m = re.search(r"^\.SUBCKT erla_block .*?^\.ENDS", t, re.M | re.S)
+        lines = m.group(0).splitlines()
+        n = 1
+        while n < len(lines) and lines[n].startswith("+"):
+            n += 1                      # the .SUBCKT header keeps its port order
+        body = "\n".join(lines[n:])
+        body = re.sub(r"(?<=\s)d(?=\s)", "@@D@@", body)
+        body = re.sub(r"(?<=\s)rst_n(?=\s)", "d", body)
+        body = body.replace("@@D@@", "rst_n")
+        return t.replace(m.group(0), "\n".join(lines[:n]) + "\n" + body)
+
+    bad = _damaged_netlist(src, tmp_path / "swapped.cdl", swap)
+    assert bad.read_text() != src.read_text()
+    r = block.lvs_compare(Path(block_run["gds"]), bad, tmp_path / "lvs")
+    assert not r["match"], r
+
+
+def test_lvs_checks_inside_the_erla_cell(block_run, tmp_path):
+    """erla_inv_1's PMOS removed from its CDL: LVS compares the cell's devices, so it must mismatch."""
+    src = Path(block_run["lvs"]["netlist"])
+
+    def cut(t):
+        m = re.search(r"^\.SUBCKT erla_inv_1 .*?^\.ENDS", t, re.M | re.S)
+        sub = m.group(0)
+        new = "\n".join(l for l in sub.splitlines() if "sg13_lv_pmos" not in l)
+        assert new != sub
+        return t.replace(sub, new)
+
+    bad = _damaged_netlist(src, tmp_path / "cut.cdl", cut)
+    r = block.lvs_compare(Path(block_run["gds"]), bad, tmp_path / "lvs")
+    assert not r["match"], r
+
+
+def test_drc_catches_spacing(tmp_path):
+    """Two Metal1 boxes one grid step (5 nm) closer than M1.b in a cell named like the block:
+    run_drc must report it; the same boxes at exactly M1.b pass."""
+    space = kit.rule("M1.b")
+    grid = 0.005
+    results = {}
+    for name, gap in (("short", space - grid), ("exact", space)):
+        ly = db.Layout()
+        ly.dbu = 0.001
+        top = ly.create_cell(block.BLOCK)
+        m1 = ly.layer(*kit.layer("Metal1"))
+        top.shapes(m1).insert(db.DBox(0, 0, 1.0, 1.0))
+        top.shapes(m1).insert(db.DBox(1.0 + gap, 0, 2.0 + gap, 1.0))
+        gds = tmp_path / f"{name}.gds"
+        ly.write(str(gds))
+        results[name] = block.run_drc(gds, tmp_path / f"drc_{name}", cores=1)
+    assert not results["short"]["clean"] and results["short"]["violations"] >= 1
+    assert "M1.b" in results["short"]["rules_hit"], results["short"]
+    assert results["exact"]["clean"], results["exact"]
+
+
+# ----------------------------------------------------------------------------- SDC against the spec
+def test_verilog_ports():
+    src = block.VERILOG.read_text()
+    ins = re.findall(r"input\s+wire\s+(\w+)", src)
+    outs = re.findall(r"output\s+wire\s+(\w+)", src)
+    assert tuple(ins) == block.INPUTS and tuple(outs) == block.OUTPUTS
+    assert B["clock_port"] in ins and re.search(rf"module\s+{B['name']}\b", src)
+
+
+def test_generated_sdc_matches_spec():
+    assert block.compare_sdc(block.parse_sdc(block.sdc_text())) == []
+
+
+def test_sdc_numbers_come_from_the_spec_file():
+    """Every S-8 value appears in the SDC as the spec file states it (changing the spec changes it)."""
+    text = block.sdc_text()
+    for key in NUMERIC:
+        assert re.search(rf"(?<![\d.]){re.escape(block._num(B[key]))}(?![\d])", text), key
+    b2 = dict(B, clock_period=B["clock_period"] * 2)
+    assert block.compare_sdc(block.parse_sdc(block.sdc_text(b2))) != []
+
+
+def _nudged(key, sign):
+    b = dict(B)
+    b[key] = B[key] + sign * STEP[key]
+    return b
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+@pytest.mark.parametrize("key", NUMERIC)
+def test_sdc_just_past_each_value_fails(key, sign):
+    """An SDC with one value one step off (1 ps, 0.1 fF, derate 0.001, one fanout) is reported,
+    and for that item only."""
+    errs = block.compare_sdc(block.parse_sdc(block.sdc_text(_nudged(key, sign))))
+    assert errs, f"{key} {sign:+d} step not caught"
+    keys = {e.split(":", 1)[0] for e in errs}
+    # the clock's own port transition comes from clock_transition too
+    allowed = {key, "clock_port_transition"} if key == "clock_transition" else {key}
+    assert keys == allowed, errs
+
+
+@pytest.mark.parametrize("case", [
+    "clock_on_d", "no_net_derate", "no_cell_derate", "cell_derate_0.949", "rst_n_no_input_delay",
+    "output_delay_other_clock", "no_max_fanout", "hold_uncertainty_off",
+])
+def test_sdc_structural_damage_fails(case):
+    t = block.sdc_text()
+    clk = B["clock_port"]
+    if case == "clock_on_d":
+        t = t.replace(f"[get_ports {clk}]\n", "[get_ports d]\n", 1)
+    elif case == "no_net_derate":
+        t = "\n".join(l for l in t.splitlines() if "-net_delay" not in l)
+    elif case == "no_cell_derate":
+        t = "\n".join(l for l in t.splitlines() if "-cell_delay" not in l)
+    elif case == "cell_derate_0.949":
+        t = t.replace(f"-early -cell_delay {block._num(B['derate_early'])}", "-early -cell_delay 0.949")
+    elif case == "rst_n_no_input_delay":
+        t = t.replace(f"set_input_delay {block._num(B['input_delay'])} -clock {clk} [all_inputs -no_clocks]",
+                      f"set_input_delay {block._num(B['input_delay'])} -clock {clk} [get_ports d]")
+    elif case == "output_delay_other_clock":
+        t = t.replace(f"set_output_delay {block._num(B['output_delay'])} -clock {clk}",
+                      f"set_output_delay {block._num(B['output_delay'])} -clock vclk")
+    elif case == "no_max_fanout":
+        t = "\n".join(l for l in t.splitlines() if not l.startswith("set_max_fanout"))
+    elif case == "hold_uncertainty_off":
+        t += f"set_clock_uncertainty -hold {B['clock_uncertainty'] + 0.001} [get_clocks {clk}]\n"
+    assert t != block.sdc_text()
+    assert block.compare_sdc(block.parse_sdc(t)), case
+
+
+@pytest.mark.parametrize("key", ["clock_period", "derate_early", "derate_late", "max_capacitance",
+                                 "max_fanout", "output_load", "input_delay"])
+def test_opensta_read_back_of_damage_fails(block_run, tmp_path, key):
+    """The damaged SDC read by OpenSTA and written back is still caught (units, rounding)."""
+    res = Path(block_run["odb"]).parent
+    libs = [p for p in block.corner_setup()["tt"]["libs"]]
+    good = block.sta_read_back(block.sdc_text(), res / "6_final.v", libs, tmp_path / "good")
+    assert block.compare_sdc(block.parse_sdc(good)) == []
+    bad = block.sta_read_back(block.sdc_text(_nudged(key, -1)), res / "6_final.v", libs, tmp_path / "bad")
+    assert block.compare_sdc(block.parse_sdc(bad)), f"{key}: OpenSTA's copy not caught"
+
+
+# ----------------------------------------------------------------------------- corners and RC
+def test_corner_rc_pairs_match_spec():
+    assert block.compare_corners(block.corner_setup()) == []
+    assert set(block.corner_setup()) == {"tt", "slow"}
+
+
+@pytest.mark.parametrize("damage", ["rc_swapped", "lib_swapped", "corner_missing", "min_rules",
+                                    "spec_inconsistent"])
+def test_corner_rc_damage_fails(damage):
+    setup = copy.deepcopy(block.corner_setup())
+    s = copy.deepcopy(spec())
+    if damage == "rc_swapped":
+        setup["tt"]["rc_rules"], setup["slow"]["rc_rules"] = setup["slow"]["rc_rules"], setup["tt"]["rc_rules"]
+    elif damage == "lib_swapped":
+        setup["tt"]["libs"], setup["slow"]["libs"] = setup["slow"]["libs"], setup["tt"]["libs"]
+    elif damage == "corner_missing":
+        del setup["slow"]
+    elif damage == "min_rules":
+        setup["slow"]["rc_rules"] = Path(str(setup["slow"]["rc_rules"]).replace(".max.", ".min."))
+    elif damage == "spec_inconsistent":
+        s["corners"]["slow"]["block_rc"] = "nom"
+    assert block.compare_corners(setup, s), damage
+
+
+@pytest.mark.parametrize("field,value,ok", [
+    ("setup_ws", 0.0, True), ("setup_ws", -0.0001, False),
+    ("hold_ws", 0.0, True), ("hold_ws", -0.0001, False),
+    ("max_slew_violations", 1, False), ("max_cap_violations", 1, False),
+    ("max_fanout_violations", 1, False), ("unannotated_drivers", 1, False), ("endpoints", 0, False),
+])
+def test_timing_gate_limits(field, value, ok):
+    r = {"corner": "tt", "setup_ws": 0.5, "hold_ws": 0.1, "max_slew_violations": 0,
+         "max_cap_violations": 0, "max_fanout_violations": 0, "unannotated_drivers": 0, "endpoints": 9}
+    r[field] = value
+    assert (block.timing_problems(r) == []) == ok
+
+
+def test_config_mk_value_lines_have_no_comments():
+    for line in block.CONFIG_MK.read_text().splitlines():
+        if "=" in line and not line.lstrip().startswith("#"):
+            assert "#" not in line, line
+
+
+# ----------------------------------------------------------------------------- nokit
+def test_nokit_runner(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(kit.NoKit, match="nokit"):
+        block.run(work=tmp_path / "w")
+    assert not (tmp_path / "w").exists()
+
+
+def test_nokit_unknown_kit(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.NoKit, match="nokit"):
+        block.run(work=tmp_path / "w")
+
+
+def test_nokit_cli(tmp_path):
+    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    p = subprocess.run([sys.executable, "-m", "erla.block", "--work", str(tmp_path / "w")], cwd=ROOT,
+                       env=env, capture_output=True, text=True, timeout=60)
+    assert p.returncode != 0
+    assert "nokit" in p.stderr

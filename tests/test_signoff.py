@@ -1,0 +1,48 @@
+"""Sign-off of every ERLA cell (SPEC S-6.2, S-6.3, S-6.7): the kit's DRC on each cell alone,
+on an abutment array beside kit cells and on the PCell grid; strict-port LVS against the hand
+schematic; and the damaged copies of tests/cases/damaged_layout.toml caught by the named check."""
+from __future__ import annotations
+
+import pytest
+
+from erla import arrays, build, damage, drc, lvs
+
+
+@pytest.mark.parametrize("name", build.cell_names())
+def test_drc_cell_alone(cell_gds, run_root, name):
+    res = drc.run(cell_gds[name], run_root / "drc" / name)
+    assert res.categories > 50, "the rule decks did not all run"
+    assert res.clean, res.rules
+
+
+def test_drc_abutment_array(run_root):
+    gds, top = arrays.build_array(out=run_root / "gds" / "erla_abut.gds")
+    res = drc.run(gds, run_root / "drc" / top, top)
+    assert res.clean, res.rules
+
+
+def test_drc_pcell_grid(run_root):
+    gds, top = arrays.build_pcell_grid(out=run_root / "gds" / "erla_pcell_grid.gds")
+    res = drc.run(gds, run_root / "drc" / top, top)
+    assert res.clean, res.rules
+
+
+@pytest.mark.parametrize("name", build.cell_names())
+def test_lvs_matches_hand_schematic(cell_gds, run_root, name):
+    res = lvs.run(cell_gds[name], build.schematic(name), run_root / "lvs" / name)
+    assert res.clean, res.log
+
+
+@pytest.mark.parametrize("case", list(damage.recipes()))
+def test_damaged_copy_is_caught(run_root, case):
+    rec = damage.recipes()[case]
+    gds = damage.make(case, run_root / "damaged" / f"{case}.gds")
+    if rec["catch"] in ("drc", "none"):
+        res = drc.run(gds, run_root / "damaged" / f"drc_{case}")
+        if rec["catch"] == "none":
+            assert res.clean, res.rules
+        else:
+            assert not res.clean and rec["rule"] in res.rules, res.rules
+    if rec["catch"] in ("lvs", "none"):
+        res = lvs.run(gds, build.schematic(rec["cell"]), run_root / "damaged" / f"lvs_{case}")
+        assert res.clean == (rec["catch"] == "none"), res.log

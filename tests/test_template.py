@@ -1,0 +1,68 @@
+"""Every ERLA cell keeps the stated template numbers (SPEC S-3), and the check catches a
+departure of one manufacturing grid step (5 nm) in each of them."""
+from __future__ import annotations
+
+import klayout.db as db
+import pytest
+
+from erla import build, template
+from erla.geom import li, new_layout
+from erla.spec import template as T
+
+
+_KEEP = []   # klayout cells do not keep their layout alive
+
+
+def load(gds, name):
+    ly = db.Layout()
+    ly.read(str(gds))
+    _KEEP.append(ly)
+    return ly.cell(name)
+
+
+@pytest.mark.parametrize("name", build.cell_names())
+def test_cell_keeps_the_template(cell_gds, name):
+    assert template.check(load(cell_gds[name], name)) == []
+
+
+def test_stated_numbers_are_the_kits_template():
+    """The spec's template numbers are those measured on the kit's cells (KIT-NOTES): rails
+    0.44, NWell 1.75..4.17 with 0.24 overhang, pSD 1.76..3.60."""
+    t = T()
+    assert (t["row_height"], t["site_width"], t["rail_width"]) == (3.78, 0.48, 0.44)
+    assert template.pin_tracks(3) == [0.48, 0.96]
+
+
+def shift_layer(cell, name, purpose, dx, dy, only_text=None):
+    ly = cell.layout()
+    sh = cell.shapes(li(ly, name, purpose))
+    for s in list(sh.each()):
+        if only_text is None or (s.is_box() and any(
+                s.box.contains(t.text.trans.disp.to_p()) for t in cell.shapes(li(ly, "Metal1", "text")).each()
+                if t.is_text() and t.text.string == only_text)):
+            s.transform(db.Trans(dx, dy))
+
+
+def _fresh():
+    ly = new_layout()
+    _KEEP.append(ly)
+    return build.generator("erla_inv_1").build(ly, "erla_inv_1")
+
+
+# (what, function that damages the cell by one 5 nm grid step)
+DAMAGES = {
+    "NWell 5 nm up": lambda c: shift_layer(c, "NWell", "drawing", 0, 5),
+    "pSD 5 nm down": lambda c: shift_layer(c, "pSD", "drawing", 0, -5),
+    "pin A 5 nm off track": lambda c: [shift_layer(c, "Metal1", p, 5, 0, only_text="A") for p in ("pin",)],
+    "VDD rail pin 5 nm low": lambda c: shift_layer(c, "Metal1", "pin", 0, -5, only_text="VDD"),
+    "prBoundary 5 nm wide": lambda c: [s.__setattr__("box", s.box.enlarged(db.Vector(5, 0)).moved(5, 0))
+                                       for s in c.shapes(li(c.layout(), "prBoundary", "boundary")).each()],
+}
+
+
+@pytest.mark.parametrize("what", list(DAMAGES))
+def test_one_grid_step_off_is_caught(what):
+    cell = _fresh()
+    assert template.check(cell) == []
+    DAMAGES[what](cell)
+    assert template.check(cell), what

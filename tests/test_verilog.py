@@ -1,0 +1,110 @@
+"""Verilog model (SPEC S-6.5): its delays come from the Liberty files at the figure point."""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+import tomllib
+
+import pytest
+
+from erla import build, spec
+from erla import verilog as vmod
+from erla.spec import ROOT
+
+CASE = tomllib.loads((ROOT / "tests" / "cases" / "damaged_views.toml").read_text())["liberty_delay"]
+
+
+@pytest.fixture(scope="module")
+def libs():
+    return vmod.read_libs()
+
+
+@pytest.fixture(scope="module")
+def committed():
+    assert vmod.VERILOG_PATH.is_file(), "verilog/erla_stdcell.v is not committed: python3 -m erla.verilog"
+    return vmod.VERILOG_PATH.read_text()
+
+
+def test_committed_equals_regenerated(libs, committed):
+    assert committed == vmod.verilog_text(libs), "stale: run python3 -m erla.verilog"
+
+
+def test_byte_stable(libs):
+    assert vmod.verilog_text(libs) == vmod.verilog_text(vmod.read_libs())
+
+
+def test_every_cell_has_a_module(committed):
+    assert sorted(vmod.specify_delays(committed)) == build.cell_names()
+
+
+def test_delays_equal_liberty_at_figure_point(libs, committed):
+    assert vmod.check(committed, libs) == []
+
+
+def _figure_value(lib_text: str, cell: str, table: str) -> float:
+    """The table value at the figure point, found by hand in the Liberty text (index positions
+    of figure_slew in index_1 and figure_load x drive in index_2): independent of the reader."""
+    c = spec.conventions()
+    body = lib_text[re.search(rf'cell\s*\(\s*"?{cell}"?\s*\)', lib_text).start():]
+    g = re.search(rf'{table}\s*\([^)]*\)\s*\{{\s*index_1\s*\(\s*"([^"]*)"\s*\)\s*;\s*'
+                  rf'index_2\s*\(\s*"([^"]*)"\s*\)\s*;\s*values\s*\((.*?)\)\s*;', body, re.S)
+    i1 = [float(x) for x in g.group(1).split(",")]
+    i2 = [float(x) for x in g.group(2).split(",")]
+    rows = [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]*)"', g.group(3))]
+    load = c["figure_load"] * vmod.drive(cell, build.definition(cell))
+    return rows[min(range(len(i1)), key=lambda k: abs(i1[k] - c["figure_slew"]))][
+        min(range(len(i2)), key=lambda k: abs(i2[k] - load))]
+
+
+def test_delays_against_liberty_text(committed):
+    """Each min:typ:max slot holds its corner's cell_rise / cell_fall (read independently)."""
+    got = vmod.specify_delays(committed)
+    for name in build.cell_names():
+        for corner_slot, corner in enumerate(vmod.MTM):
+            text = vmod.lib_path(corner).read_text()
+            rise, fall = _figure_value(text, name, "cell_rise"), _figure_value(text, name, "cell_fall")
+            for (r, f) in got[name].values():
+                assert r[corner_slot] == rise and f[corner_slot] == fall
+
+
+def test_simulated_delays(tmp_path, committed, libs):
+    """Icarus with -gspecify applies them: A rises -> Y falls after cell_fall, and so on (1 ps)."""
+    assert shutil.which("iverilog"), "iverilog is not on PATH"
+    d = build.definition("erla_inv_1")
+    tb = tmp_path / "tb.v"
+    tb.write_text("`timescale 1ns/1ps\nmodule tb; reg A; wire Y; erla_inv_1 dut(.Y(Y), .A(A));\n"
+                  "initial begin A = 0; #5 A = 1; #5 A = 0; #5 $finish; end\n"
+                  'always @(Y) $display("T %0t %b", $realtime, Y);\nendmodule\n')
+    for slot, corner in (("typ", "tt"), ("max", "slow")):
+        exe = tmp_path / f"{slot}.vvp"
+        subprocess.run(["iverilog", "-gspecify", f"-T{slot}", "-o", str(exe), str(tb),
+                        str(vmod.VERILOG_PATH)], check=True)
+        out = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, check=True).stdout
+        ev = [(int(t), v) for t, v in re.findall(r"T (\d+) ([01x])", out)]
+        (rise, fall), = vmod.figure_delays(libs[corner], "erla_inv_1", d).values()
+        assert (5000 + round(fall * 1000), "0") in ev, (corner, ev)
+        assert (10000 + round(rise * 1000), "1") in ev, (corner, ev)
+
+
+# ----------------------------------------------------------------------------- damaged Liberty
+@pytest.mark.parametrize("corner", CASE["corners"])
+@pytest.mark.parametrize("table", CASE["tables"])
+@pytest.mark.parametrize("factor", CASE["factors"])
+def test_scaled_liberty_delay_caught(committed, libs, corner, table, factor):
+    text = vmod.lib_path(corner).read_text()
+    bad = dict(libs)
+    bad[corner] = vmod.read_liberty(vmod.scaled_liberty(text, CASE["cell"], table, factor))
+    problems = vmod.check(committed, bad)
+    assert problems, (corner, table, factor)
+    assert all(table.split("_")[1] in p for p in problems)
+
+
+def test_swapped_rise_fall_caught(committed, libs):
+    text = vmod.lib_path("tt").read_text()
+    swapped = re.sub(r"\bcell_(rise|fall)\b", lambda m: "cell_" + ("fall" if m.group(1) == "rise" else "rise"), text)
+    assert vmod.check(committed, {**libs, "tt": vmod.read_liberty(swapped)}) != []
+
+
+def test_corners_swapped_caught(committed, libs):
+    assert vmod.check(committed, {"tt": libs["slow"], "slow": libs["tt"]}) != []
