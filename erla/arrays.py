@@ -32,14 +32,23 @@ def row_sequence(ly: db.Layout, erla: list[str], neighbours: list[str]) -> list[
 
 
 def build_array(erla: list[str] | None = None, neighbours: list[str] | None = None,
-                out: Path | None = None, top: str = "erla_abut") -> tuple[Path, str]:
-    """Write the abutment array GDS; returns (path, top cell name)."""
+                out: Path | None = None, top: str = "erla_abut", sources: dict | None = None) -> tuple[Path, str]:
+    """Write the abutment array GDS; returns (path, top cell name).
+
+    sources: {cell name: GDS path} for cells read from a file (a lab submission) rather than
+    drawn by their generator."""
     erla = erla or build.cell_names()
     neighbours = neighbours or KIT_NEIGHBOURS
+    sources = sources or {}
     ly = new_layout()
     ly.read(str(kit.path("stdcell_gds")))
     for name in erla:
-        build.generator(name).build(ly, name)
+        if name in sources:
+            ly.read(str(sources[name]))
+            if ly.cell(name) is None:
+                raise ValueError(f"{sources[name]} holds no cell {name}")
+        else:
+            build.generator(name).build(ly, name)
     topc = ly.create_cell(top)
     h = dbu(template()["row_height"])
     seq = row_sequence(ly, erla, neighbours)

@@ -104,8 +104,9 @@ def views_from_dir(d: Path | str) -> Views:
 
 
 # ----------------------------------------------------------------------------- SDC
-def _num(v: float) -> str:
-    return repr(float(v)) if not float(v).is_integer() or isinstance(v, float) else str(int(v))
+def _num(v: float | int) -> str:
+    """A spec number as the SDC states it: integers bare, floats exactly as Python reads them."""
+    return str(v) if isinstance(v, int) else repr(float(v))
 
 
 def sdc_text(b: dict | None = None) -> str:
@@ -181,7 +182,7 @@ def parse_sdc(text: str) -> dict:
     # join continuation lines
     text = re.sub(r"\\\n", " ", text)
     for raw in text.splitlines():
-        line = raw.split("#", 1)[0].strip() if not raw.strip().startswith("#") else ""
+        line = raw.split("#", 1)[0].strip()
         if not line:
             continue
         toks = _TOKEN.findall(line)
@@ -198,10 +199,10 @@ def parse_sdc(text: str) -> dict:
             return None
 
         if cmd == "create_clock":
-            add("clock_period", float(opt("-period")), tg, flags)
+            per = opt("-period")
+            add("clock_period", float(per) if per and _FLOAT.match(per) else None, tg, flags)
             name = opt("-name")
-            ports = {p for p in tg}
-            add("clock_port", None, ports, {f"name={name.strip('{}') if name else ''}"})
+            add("clock_port", None, tg, {f"name={name.strip('{}') if name else ''}"})
         elif cmd == "set_clock_transition" and nums:
             add("clock_transition", nums[0], tg, flags)
         elif cmd == "set_clock_uncertainty" and nums:

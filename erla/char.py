@@ -9,8 +9,9 @@ Flow, per spec corner (models, VDD, temperature, Magic style from spec/erla.toml
    (its schematic netlist from libs.ref/sg13g2_stdcell/spice) is simulated at the corner, driven
    by an ideal linear ramp of the figure slew and loaded by the figure load (spec conventions).
    Its output rising and falling edges are captured, normalised to 0..1, clipped to the rails and
-   made monotonic, and sampled at fixed voltage levels (0, 0.5 %, 1 %, 2 %, ... 98 %, 99 %,
-   99.5 %, 100 %; the 0 and 100 % points where the edge is within 0.01 % of the rail).
+   made monotonic, and sampled at fixed voltage levels (0.5 %, 1 %, 2 %, ... 98 %, 99 %, 99.5 %);
+   the 0 % and 100 % points continue the first and last segments' slopes (so the PWL does not
+   carry the buffer's slow start and exponential tail below 0.5 % of VDD).
    For a requested slew S the edge is stretched linearly in time by S / (its 20-80 % time), so
    the PWL's 20-80 % slew is S (20 % and 80 % are breakpoints: exact). One shape per corner.
 3. One transient per (slew, load) point: input rises (edge 1), then falls (edge 2), each followed
@@ -60,13 +61,12 @@ from . import spice
 # ---------------------------------------------------------------- constants (no spec numbers)
 DRIVER_CELL = "sg13g2_buf_1"       # the kit's characterization driver (ReleaseNotes Rev0.1.0)
 SHAPE_LEVELS = np.array([0.0, 0.005] + [k / 100 for k in range(1, 100)] + [0.995, 1.0])
-SHAPE_EPS = 1e-4                   # 0 % / 100 % points: edge within 0.01 % of the rail
 TSTEP_DIV = 20                     # max time step = slew / TSTEP_DIV ...
 TSTEP_MIN = 0.5e-12                # ... clamped to [TSTEP_MIN, TSTEP_MAX] (s)
 TSTEP_MAX = 5e-12
 T_START = 0.05e-9                  # first input edge starts here (s)
-SETTLE_BASE = 0.3e-9               # settling window after an edge: SETTLE_BASE + SETTLE_PER_F*C_L
-SETTLE_PER_F = 30e-9 / 1e-12       # 30 ns per pF
+SETTLE_BASE = 0.3e-9               # settling window after an edge (s): SETTLE_BASE + ...
+SETTLE_PER_PF = 30e-9              # ... SETTLE_PER_PF * C_L (pF)
 SETTLE_TOL = 0.01                  # output must end within 1 % of VDD of its rail
 SETTLE_RETRIES = 3                 # window doublings before giving up
 
@@ -264,14 +264,15 @@ def shape_from_wave(t: np.ndarray, v: np.ndarray, vdd: float, rising: bool) -> S
     if not rising:
         u = 1.0 - u
     u = np.maximum.accumulate(u)
-    if u[-1] < 1 - SHAPE_EPS or u[0] > SHAPE_EPS:
+    if u[-1] < SHAPE_LEVELS[-2] or u[0] > SHAPE_LEVELS[1]:
         raise CharError(f"driver edge does not span the rails (from {u[0]:.4f} to {u[-1]:.4f})")
     keep = np.concatenate(([True], np.diff(u) > 0))
     tk, uk = t[keep], u[keep]
-    levels = SHAPE_LEVELS.copy()
-    lv = levels.copy()
-    lv[0], lv[-1] = SHAPE_EPS, 1 - SHAPE_EPS
-    times = np.interp(lv, uk, tk)
+    levels = SHAPE_LEVELS
+    times = np.interp(levels, uk, tk)
+    # 0 % and 100 %: extend the first/last segment's slope (no slow start, no long tail)
+    times[0] = times[1] - (times[2] - times[1]) * (levels[1] - levels[0]) / (levels[2] - levels[1])
+    times[-1] = times[-2] + (times[-2] - times[-3]) * (levels[-1] - levels[-2]) / (levels[-2] - levels[-3])
     times = times - times[0]
     if np.any(np.diff(times) <= 0):
         raise CharError("driver edge sampled to non-increasing times")
@@ -366,7 +367,7 @@ def arc_job(job: dict) -> dict:
     fall = stretch(Shape(np.array(job["shape"]["fall"][0]), np.array(job["shape"]["fall"][1])),
                    job["slew"], lo, hi)
     cl = job["load"]
-    settle = SETTLE_BASE + SETTLE_PER_F * cl
+    settle = SETTLE_BASE + SETTLE_PER_PF * cl
     e1, e2 = job["out_edges"]            # output edge on input rise / fall: "RISE" / "FALL"
     wdir = _wdir(job)
     stem = f"arc_{c['name']}_{job['tag']}"
@@ -387,7 +388,8 @@ def arc_job(job: dict) -> dict:
                       v1a=spice.fmt(ends(e1)[0]), v1b=spice.fmt(ends(e1)[1]),
                       v2a=spice.fmt(ends(e2)[0]), v2b=spice.fmt(ends(e2)[1]),
                       w1a=spice.fmt(w1a), w1b=spice.fmt(w2a), w2a=spice.fmt(w2a),
-                      w2b=spice.fmt(tstop), h1=spice.fmt(h1), h2=spice.fmt(h2))
+                      w2b=spice.fmt(tstop - tstep_for(job["slew"])),  # AT=tstop may miss
+                      h1=spice.fmt(h1), h2=spice.fmt(h2))
         m = spice.run_bench("arc1", params, wdir, stem=stem)
         final1 = vdd if e1 == "RISE" else 0.0
         final2 = vdd if e2 == "RISE" else 0.0
@@ -581,6 +583,76 @@ def _assemble(cd, n, c, area, pin, points, slews, loads, res, opts) -> dict:
             "cells": {cd.name: cell}}
 
 
+# ---------------------------------------------------------------- calibration against the kit
+CALIB_CELL = "sg13g2_inv_1"
+CALIB_GROUPS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def calibrate(corners=None, jobs: int | None = None, run_root=None) -> list[dict]:
+    """Characterize the kit's sg13g2_inv_1 (GDS read from the kit now, Magic-extracted like ours)
+    at the spec's calib_points, each corner at its kit Liberty's own temperature, and return
+    one row per (corner, group, point): ours, kit, ratio = ours / kit.
+    """
+    from . import liberty
+    conv = spec.conventions()
+    corners = corners or spec.corners()
+    run_root = Path(run_root) if run_root else spec.build_dir() / "char" / "calib"
+    gds = ex.kit_cell_gds(CALIB_CELL, run_root)
+    points = [tuple(p) for p in conv["calib_points"]]
+    kits, temps = {}, {}
+    for n in corners:
+        klib = liberty.read(kit.kit_dir() / "libs.ref" / spec.spec()["kit"]["stdcell_lib"] / "lib"
+                            / spec.corner(n)["kit_lib"], cells=[CALIB_CELL])
+        oc = klib.sub("operating_conditions")[0]
+        if abs(float(oc.get("voltage")) - spec.corner(n)["vdd"]) > 1e-9:
+            raise CharError(f"kit Liberty {spec.corner(n)['kit_lib']} is at {oc.get('voltage')} V, "
+                            f"corner {n} at {spec.corner(n)['vdd']} V")
+        temps[n] = float(oc.get("temperature"))
+        kits[n] = liberty.flat(klib)
+    data = characterize(CALIB_CELL, gds, corners,
+                        Options(jobs=jobs or jobs_default(), points=points, temps=temps,
+                                leakage=False), run_root=run_root)
+    rows = []
+    slews, loads = index_slews(), index_loads(1)
+    for n in corners:
+        t = data[n]["cells"][CALIB_CELL]["pins"]["Y"]["timing"][0]["tables"]
+        for g in CALIB_GROUPS:
+            ref = kits[n][f"{CALIB_CELL}/Y/timing[A,combinational]/{g}"]
+            for s, l in points:
+                i, j = slews.index(s), loads.index(l)
+                ours, k = t[g][i][j], float(ref[i, j])
+                rows.append({"corner": n, "temp": temps[n], "group": g, "slew": s, "load": l,
+                             "ours": ours, "kit": k, "ratio": ours / k})
+    return rows
+
+
+# ---------------------------------------------------------------- committed vs regenerated
+def check_committed(cell: str, gds, lib_dir="lib", corners=None, opts: Options | None = None,
+                    run_root=None) -> dict:
+    """Regenerate `cell` and compare it with the committed Liberty files in lib_dir (S-6.5).
+
+    Returns {corner: [mismatch, ...]} (empty lists when every value of the cell lies within
+    spec gates lib_rel or lib_abs for times). A missing file or cell is a mismatch.
+    """
+    from . import liberty
+    corners = corners or spec.corners()
+    data = characterize(cell, gds, corners, opts, run_root=run_root)
+    out = {}
+    for n in corners:
+        p = Path(lib_dir) / spec.corner(n)["lib"]
+        if not p.is_file():
+            out[n] = [f"{p}: no committed Liberty file"]
+            continue
+        committed = liberty.read(p)
+        if not committed.sub("cell", cell):
+            out[n] = [f"{p}: holds no cell {cell}"]
+            continue
+        mine = {k: v for k, v in liberty.flat(committed).items() if k.startswith(cell + "/")}
+        regen = liberty.flat(liberty.parse(liberty.write_library(data[n])))
+        out[n] = liberty.compare(mine, regen)
+    return out
+
+
 # ---------------------------------------------------------------- CLI
 def main(argv=None) -> int:
     from . import liberty
@@ -589,27 +661,36 @@ def main(argv=None) -> int:
     ap.add_argument("--cell", required=True)
     ap.add_argument("--gds", required=True)
     ap.add_argument("--corners", nargs="+", default=None, help="spec corner names (default: all)")
-    ap.add_argument("--out", default="lib/")
+    ap.add_argument("--out", default="lib/", help="folder of the Liberty files")
     ap.add_argument("--jobs", type=int, default=None, help="workers (default env ERLA_JOBS or cpu count)")
+    ap.add_argument("--check", action="store_true",
+                    help="do not write: compare the committed files in --out with a regeneration")
     a = ap.parse_args(argv)
     try:
         kit.kit_dir()
         corners = a.corners or spec.corners()
         t0 = time.monotonic()
         opts = Options(jobs=a.jobs or jobs_default())
-        data = characterize(a.cell, a.gds, corners, opts)
         outdir = Path(a.out)
+        if a.check:
+            bad = check_committed(a.cell, a.gds, outdir, corners, opts)
+            for n, rows in bad.items():
+                print(f"{n}: {spec.corner(n)['lib']}: {len(rows)} value(s) outside the gates")
+                for r in rows[:20]:
+                    print(f"  {r}")
+            return 1 if any(bad.values()) else 0
+        data = characterize(a.cell, a.gds, corners, opts)
         outdir.mkdir(parents=True, exist_ok=True)
         for n in corners:
             p = outdir / spec.corner(n)["lib"]
-            p.write_text(liberty.write_library(data[n]))
+            p.write_text(liberty.write_library(liberty.merge_cells(p, data[n])))
             print(p)
         print(f"characterized {a.cell} at {', '.join(corners)} with {opts.jobs} workers "
               f"in {time.monotonic() - t0:.1f} s")
     except kit.NoKit as e:
         print(f"erla.char: {e}", file=sys.stderr)
         return 2
-    except (CharError, ex.ExtractError, spice.SpiceError) as e:
+    except (CharError, ex.ExtractError, spice.SpiceError, FileNotFoundError) as e:
         print(f"erla.char: {e}", file=sys.stderr)
         return 1
     return 0

@@ -130,8 +130,11 @@ def run_bench(name: str, params: dict, run_dir, stem: str | None = None) -> dict
             params["tstop"] = fmt(tstop)
             params["tstop_ns"] = fmt(tstop * 1e9)
         deck = render(name, params)
-        out = run_deck(deck, run_dir, stem)
         names = meas_names(deck)
+        if tstop0 is not None and "tlast" not in names:
+            raise SpiceError(f"bench {name} has a tstop but no 'tlast' measure (MAX of a node "
+                             "whose voltage is time in ns) to check its last time point")
+        out = run_deck(deck, run_dir, stem)
         if tstop0 is None:
             return parse(out, names)
         if _aborted(out):

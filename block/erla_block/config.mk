@@ -31,7 +31,9 @@ export ADDITIONAL_TYP_LIBS = $(ERLA_TYP_LIB)
 export ADDITIONAL_SLOW_LIBS = $(ERLA_SLOW_LIB)
 export ADDITIONAL_GDS = $(ERLA_GDS)
 
-# The kit's own views from $PDK_ROOT (the platform folder holds an older copy)
+# The kit's own views from $PDK_ROOT (the platform folder holds copies of an older revision);
+# the platform keeps its tracks, PDN, tap and fill scripts
+export TECH_LEF = $(ERLA_KIT)/lef/sg13g2_tech.lef
 export SC_LEF = $(ERLA_KIT)/lef/sg13g2_stdcell.lef
 export TYP_LIB_FILES = $(ERLA_KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(ADDITIONAL_TYP_LIBS)
 export SLOW_LIB_FILES = $(ERLA_KIT)/lib/sg13g2_stdcell_slow_1p08V_125C.lib $(ADDITIONAL_SLOW_LIBS)

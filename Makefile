@@ -1,0 +1,58 @@
+# ERLA — Edge-Register Layout Academy. `make help` lists the targets.
+# The kit: $PDK_ROOT/ihp-sg13g2 (PDK is set to ihp-sg13g2 here whatever the machine says).
+export PDK := ihp-sg13g2
+export OMP_NUM_THREADS := 1
+PY ?= python3
+JOBS ?= $(shell nproc)
+export ERLA_JOBS ?= $(JOBS)
+CELLS ?= $(notdir $(patsubst %/cell.toml,%,$(wildcard cells/*/cell.toml)))
+LAB ?= 1
+SUB ?=
+
+.PHONY: all help setup gds drc lvs lib lef verilog views block figures pictures grade test clean
+
+all: setup gds drc lvs views block figures ## the main job: build, sign off and characterize every cell, print the figure table
+
+help: ## this list
+	@grep -E '^[a-z-]+:.*##' $(MAKEFILE_LIST) | sed 's/:.*##/\t/' | expand -t 14
+
+setup: ## install what ERLA uses (apt and pip) on a fresh machine
+	bash scripts/setup.sh
+
+gds: ## write build/gds/<cell>.gds for every cell
+	$(PY) -m erla.build gds $(CELLS)
+
+drc: gds ## kit DRC (run_drc.py --no_density) on every cell and on the abutment array
+	$(PY) -m erla.signoff drc
+
+lvs: gds ## kit LVS (run_lvs.py, strict ports) of every cell against its hand schematic
+	$(PY) -m erla.signoff lvs
+
+lib: gds ## characterize every cell at tt and slow into lib/*.lib (ngspice on Magic extraction)
+	$(PY) -m erla.char --all --out lib/
+
+lef: gds ## write lef/erla_stdcell.lef from the GDS
+	$(PY) -m erla.lef write
+
+verilog: lib ## write verilog/erla_stdcell.v, delays from the Liberty files
+	$(PY) -m erla.verilog write
+
+views: lib lef verilog ## Liberty, LEF and Verilog
+
+block: views ## place and route erla_block with OpenROAD; STA at both corners; DRC + LVS of the merged GDS
+	$(PY) -m erla.block --cores $(JOBS)
+
+figures: ## print the figure table (ERLA cells beside the kit's) and write reports/figures.md
+	$(PY) -m erla.figures
+
+pictures: gds ## PNG of every cell's layout into reports/
+	$(PY) -m erla.signoff pictures
+
+grade: ## grade a lab submission: make grade LAB=1 SUB=path/to/cell.gds (default: the reference)
+	ERLA_SUB=$(SUB) $(PY) -m pytest -q -p no:cacheprovider labs/lab$(LAB)_*/
+
+test: setup ## run every test (what CI runs)
+	$(PY) -m pytest -q
+
+clean: ## remove build/
+	rm -rf build

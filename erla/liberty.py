@@ -1,0 +1,509 @@
+"""Liberty writer and reader for the ERLA libraries (SPEC S-3, S-5, S-6.5).
+
+Writer: ``write_library(data) -> str`` from the dict erla.char produces:
+
+    {"name": "erla_stdcell_typ_1p20V_27C", "process": 1.0, "voltage": 1.2, "temperature": 27,
+     "slews": [...7 ns], "loads": [...7 pF],
+     "thresholds": {"delay": 0.5, "lower": 0.2, "upper": 0.8, "derate": 1.0},
+     "cells": {"erla_inv_1": {
+         "area": µm², "cell_leakage_power": pW, "leakage": [("A&!Y", pW), ...],
+         "pins": {"A": {"direction": "input", "capacitance": pF, "rise_capacitance": pF,
+                        "fall_capacitance": pF, "rise_capacitance_range": (lo, hi),
+                        "fall_capacitance_range": (lo, hi), "max_transition": ns,
+                        ["internal_power": [{"tables": {"rise_power": [7], ...}}]]},
+                  "Y": {"direction": "output", "function": "!A", "max_transition": ns,
+                        "max_capacitance": pF,
+                        "timing": [{"related_pin": "A", "timing_sense": "negative_unate",
+                                    "timing_type": "combinational",
+                                    "tables": {"cell_rise": 7x7 rows=slews, cols=loads, ...}}],
+                        "internal_power": [{"related_pin": "A",
+                                            "tables": {"rise_power": 7x7, "fall_power": 7x7}}]}}}}}
+
+Header like the kit's (units ns/pF/V/uA/pW/kohm, thresholds 50 % and 20/80 %, slew_derate 1,
+templates TIMING_DELAY_7x7ds1, POWER_7x7ds1, passive_POWER_7x1ds1, CONSTRAINT_4x4,
+mpw_CONSTRAINT_4x4; every table states its own index_1/index_2 as the kit's do), plus
+voltage_map and pg_pin groups. Values carry VALUE_DIGITS significant digits: byte-stable.
+
+Reader: ``parse(text)`` -> a Group tree for any Liberty file (the kit's too);
+``library_data(tree)`` -> the dict above (for our own files, to merge cells);
+``flat(tree)`` -> {"cell/pin/group/...": float or 2-D array}; ``compare(committed, regen)``
+lists every value outside the spec's gates (1 % or 0.5 ps).
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import spec
+
+VALUE_DIGITS = 5
+INDENT = "  "
+TIME_GROUPS = {"cell_rise", "cell_fall", "rise_transition", "fall_transition",
+               "max_transition", "rise_constraint", "fall_constraint"}
+TABLE_GROUPS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER_GROUPS = ("rise_power", "fall_power")
+
+
+class LibertyError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------- writer
+def num(x: float, digits: int = VALUE_DIGITS) -> str:
+    """A stable number text: `digits` significant digits, no '-0'."""
+    if x is None:
+        raise LibertyError("a value is missing (table not fully characterized)")
+    s = f"{float(x):.{digits}g}"
+    return "0" if s in ("-0", "0", "-0.0") else s
+
+
+def idx(xs) -> str:
+    return ", ".join(num(x, 10) for x in xs)
+
+
+def _units() -> dict:
+    return spec.conventions()["units"]
+
+
+class _W:
+    def __init__(self):
+        self.lines: list[str] = []
+        self.level = 0
+
+    def line(self, s: str):
+        self.lines.append(INDENT * self.level + s)
+
+    def attr(self, k, v, quote=False):
+        self.line(f'{k} : "{v}";' if quote else f"{k} : {v};")
+
+    def open(self, head: str):
+        self.line(head + " {")
+        self.level += 1
+
+    def close(self):
+        self.level -= 1
+        self.line("}")
+
+    def table(self, group: str, template: str, rows, idx1, idx2=None):
+        self.open(f"{group} ({template})")
+        self.line(f'index_1 ("{idx(idx1)}");')
+        if idx2 is not None:
+            self.line(f'index_2 ("{idx(idx2)}");')
+        rows = [rows] if idx2 is None else rows
+        self.line("values ( \\")
+        body = [f'{INDENT}"' + ", ".join(num(v) for v in r) + '"' for r in rows]
+        for i, b in enumerate(body):
+            self.line(b + (", \\" if i < len(body) - 1 else " \\"))
+        self.line(");")
+        self.close()
+
+
+def write_library(data: dict) -> str:
+    """The Liberty text of one corner's library (see the module doc for `data`)."""
+    conv = spec.conventions()
+    u = _units()
+    th = data["thresholds"]
+    slews, loads = data["slews"], data["loads"]
+    cslews = conv["constraint_slews"]
+    name = data["name"]
+    w = _W()
+    w.open(f"library ({name})")
+    w.attr("comment", "ERLA standard cells; characterized by erla.char (Magic extraction, "
+                      "kit buf_1-shaped input waveforms, ngspice with the kit models)", quote=True)
+    w.attr("delay_model", "table_lookup")
+    m = re.fullmatch(r"(\d+)\s*([a-zA-Z]+)", u["capacitance"])
+    w.line(f"capacitive_load_unit ({m.group(1)},{m.group(2).lower()});")
+    w.attr("current_unit", u["current"], quote=True)
+    w.attr("leakage_power_unit", u["leakage"], quote=True)
+    w.attr("pulling_resistance_unit", u["resistance"], quote=True)
+    w.attr("time_unit", u["time"], quote=True)
+    w.attr("voltage_unit", u["voltage"], quote=True)
+    w.attr("default_cell_leakage_power", 0)
+    w.attr("default_fanout_load", 1)
+    w.attr("default_inout_pin_cap", 0)
+    w.attr("default_input_pin_cap", 0)
+    w.attr("default_leakage_power_density", 0)
+    w.attr("default_max_capacitance", num(loads[-1], 10))
+    w.attr("default_max_fanout", spec.spec()["block"]["max_fanout"])
+    w.attr("default_max_transition", num(slews[-1], 10))
+    w.attr("default_output_pin_cap", 0)
+    w.attr("in_place_swap_mode", "match_footprint")
+    pct = lambda x: num(100 * x, 10)          # noqa: E731
+    for edge in ("fall", "rise"):
+        w.attr(f"input_threshold_pct_{edge}", pct(th["delay"]))
+    w.attr("nom_process", num(data["process"]))
+    w.attr("nom_temperature", num(data["temperature"]))
+    w.attr("nom_voltage", num(data["voltage"]))
+    for edge in ("fall", "rise"):
+        w.attr(f"output_threshold_pct_{edge}", pct(th["delay"]))
+    w.attr("slew_derate_from_library", num(th["derate"]))
+    for edge in ("fall", "rise"):
+        w.attr(f"slew_lower_threshold_pct_{edge}", pct(th["lower"]))
+    for edge in ("fall", "rise"):
+        w.attr(f"slew_upper_threshold_pct_{edge}", pct(th["upper"]))
+    w.line(f"voltage_map (VDD, {num(data['voltage'])});")
+    w.line("voltage_map (VSS, 0);")
+    w.open(f"operating_conditions ({name})")
+    w.attr("process", num(data["process"]))
+    w.attr("temperature", num(data["temperature"]))
+    w.attr("voltage", num(data["voltage"]))
+    w.close()
+    w.attr("default_operating_conditions", name)
+    w.open("lu_table_template (CONSTRAINT_4x4)")
+    w.attr("variable_1", "constrained_pin_transition")
+    w.attr("variable_2", "related_pin_transition")
+    w.line(f'index_1 ("{idx(cslews)}");')
+    w.line(f'index_2 ("{idx(cslews)}");')
+    w.close()
+    w.open("power_lut_template (POWER_7x7ds1)")
+    w.attr("variable_1", "input_transition_time")
+    w.attr("variable_2", "total_output_net_capacitance")
+    w.line(f'index_1 ("{idx(slews)}");')
+    w.line(f'index_2 ("{idx(loads)}");')
+    w.close()
+    w.open("lu_table_template (TIMING_DELAY_7x7ds1)")
+    w.attr("variable_1", "input_net_transition")
+    w.attr("variable_2", "total_output_net_capacitance")
+    w.line(f'index_1 ("{idx(slews)}");')
+    w.line(f'index_2 ("{idx(loads)}");')
+    w.close()
+    w.open("lu_table_template (mpw_CONSTRAINT_4x4)")
+    w.attr("variable_1", "constrained_pin_transition")
+    w.line(f'index_1 ("{idx(cslews)}");')
+    w.close()
+    w.open("power_lut_template (passive_POWER_7x1ds1)")
+    w.attr("variable_1", "input_transition_time")
+    w.line(f'index_1 ("{idx(slews)}");')
+    w.close()
+    for cname in sorted(data["cells"]):
+        _write_cell(w, cname, data["cells"][cname], data)
+    w.close()
+    return "\n".join(w.lines) + "\n"
+
+
+def _write_cell(w: _W, cname: str, c: dict, lib: dict):
+    w.open(f"cell ({cname})")
+    w.attr("area", num(c["area"], 8))
+    if c.get("cell_leakage_power") is not None:
+        w.attr("cell_leakage_power", num(c["cell_leakage_power"]))
+    for when, val in c.get("leakage", []):
+        w.open("leakage_power ()")
+        w.attr("value", num(val))
+        w.attr("when", when, quote=True)
+        w.attr("related_pg_pin", "VDD", quote=True)
+        w.close()
+    for pg, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
+        w.open(f"pg_pin ({pg})")
+        w.attr("pg_type", kind)
+        w.attr("voltage_name", pg, quote=True)
+        w.close()
+    pins = c["pins"]
+    order = sorted(pins, key=lambda p: (pins[p]["direction"] != "output", p))
+    for p in order:
+        d = pins[p]
+        w.open(f"pin ({p})")
+        w.attr("direction", d["direction"], quote=True)
+        w.attr("related_power_pin", "VDD", quote=True)
+        w.attr("related_ground_pin", "VSS", quote=True)
+        if d["direction"] == "output":
+            w.attr("function", d["function"], quote=True)
+            w.attr("max_capacitance", num(d["max_capacitance"], 10))
+            w.attr("max_transition", num(d["max_transition"], 10))
+            for t in d.get("timing", []):
+                w.open("timing ()")
+                w.attr("related_pin", t["related_pin"], quote=True)
+                w.attr("timing_sense", t["timing_sense"])
+                w.attr("timing_type", t["timing_type"])
+                for g in TABLE_GROUPS:
+                    if g in t["tables"]:
+                        w.table(g, "TIMING_DELAY_7x7ds1", t["tables"][g], lib["slews"], lib["loads"])
+                w.close()
+            for ip in d.get("internal_power", []):
+                w.open("internal_power ()")
+                w.attr("related_pin", ip["related_pin"], quote=True)
+                for g in POWER_GROUPS:
+                    if g in ip["tables"]:
+                        w.table(g, "POWER_7x7ds1", ip["tables"][g], lib["slews"], lib["loads"])
+                w.close()
+        else:
+            w.attr("max_transition", num(d["max_transition"], 10))
+            w.attr("capacitance", num(d["capacitance"]))
+            w.attr("rise_capacitance", num(d["rise_capacitance"]))
+            lo, hi = d["rise_capacitance_range"]
+            w.line(f"rise_capacitance_range ({num(lo)}, {num(hi)});")
+            w.attr("fall_capacitance", num(d["fall_capacitance"]))
+            lo, hi = d["fall_capacitance_range"]
+            w.line(f"fall_capacitance_range ({num(lo)}, {num(hi)});")
+            for ip in d.get("internal_power", []):      # passive power (input toggles alone)
+                w.open("internal_power ()")
+                for g in POWER_GROUPS:
+                    if g in ip["tables"]:
+                        w.table(g, "passive_POWER_7x1ds1", ip["tables"][g], lib["slews"])
+                w.close()
+        w.close()
+    w.close()
+
+
+# ---------------------------------------------------------------- reader
+@dataclass
+class Group:
+    kind: str
+    args: list
+    attrs: dict = field(default_factory=dict)     # name -> list of values (simple: str; complex: list)
+    groups: list = field(default_factory=list)
+
+    def sub(self, kind: str, *args) -> list:
+        return [g for g in self.groups if g.kind == kind and (not args or list(args) == g.args[:len(args)])]
+
+    def one(self, kind: str, *args) -> "Group":
+        gs = self.sub(kind, *args)
+        if len(gs) != 1:
+            raise LibertyError(f"{self.kind}({','.join(self.args)}) has {len(gs)} {kind}{args} groups")
+        return gs[0]
+
+    def get(self, name: str, default=None):
+        v = self.attrs.get(name)
+        return v[0] if v else default
+
+
+_TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|/\*.*?\*/|\\\r?\n|[(){}:;,]|[^\s(){}:;,"\\]+|\\', re.S)
+
+
+def _tokens(text: str):
+    for m in _TOKEN.finditer(text):
+        t = m.group(0)
+        if t.startswith("/*") or t.startswith("\\"):
+            continue
+        yield t
+
+
+def _unq(t: str) -> str:
+    return t[1:-1] if t.startswith('"') and t.endswith('"') else t
+
+
+def parse(text: str) -> Group:
+    """Parse Liberty text; returns the top `library` Group."""
+    toks = list(_tokens(text))
+    pos = 0
+
+    def expect(t):
+        nonlocal pos
+        if pos >= len(toks) or toks[pos] != t:
+            got = toks[pos] if pos < len(toks) else "end of file"
+            raise LibertyError(f"Liberty: expected {t!r}, got {got!r} (token {pos})")
+        pos += 1
+
+    def statements(g: Group):
+        nonlocal pos
+        while pos < len(toks) and toks[pos] != "}":
+            name = toks[pos]
+            pos += 1
+            if toks[pos] == ":":
+                pos += 1
+                vals = []
+                while toks[pos] != ";":
+                    vals.append(_unq(toks[pos]))
+                    pos += 1
+                pos += 1
+                g.attrs.setdefault(name, []).append(" ".join(vals))
+            elif toks[pos] == "(":
+                pos += 1
+                args = []
+                while toks[pos] != ")":
+                    if toks[pos] != ",":
+                        args.append(_unq(toks[pos]))
+                    pos += 1
+                pos += 1
+                if pos < len(toks) and toks[pos] == "{":
+                    pos += 1
+                    sub = Group(name, args)
+                    statements(sub)
+                    expect("}")
+                    g.groups.append(sub)
+                else:
+                    if pos < len(toks) and toks[pos] == ";":
+                        pos += 1
+                    g.attrs.setdefault(name, []).append(args)
+            else:
+                raise LibertyError(f"Liberty: unexpected {toks[pos]!r} after {name!r}")
+
+    root = Group("root", [])
+    statements(root)
+    if pos != len(toks):
+        raise LibertyError(f"Liberty: unbalanced '}}' at token {pos}")
+    libs = root.sub("library")
+    if len(libs) != 1:
+        raise LibertyError("Liberty: no single library group")
+    return libs[0]
+
+
+def _cell_blocks(text: str, cells) -> str:
+    """The library header plus only the named cells' blocks (fast path for the kit's big files)."""
+    first = re.search(r"(?m)^\s*cell\s*\(", text)
+    head = text[:first.start()] if first else text
+    parts = [head]
+    for c in cells:
+        m = re.search(rf"(?m)^\s*cell\s*\(\s*\"?{re.escape(c)}\"?\s*\)\s*{{", text)
+        if m is None:
+            raise LibertyError(f"Liberty has no cell {c}")
+        depth, i = 0, m.end() - 1
+        while True:
+            ch = text[i]
+            depth += ch == "{"
+            depth -= ch == "}"
+            i += 1
+            if depth == 0:
+                break
+        parts.append(text[m.start():i])
+    return "\n".join(parts) + "\n}\n"
+
+
+def read(path, cells=None) -> Group:
+    """Parse a Liberty file; with `cells`, only those cells (and the header) are parsed."""
+    text = Path(path).read_text()
+    return parse(_cell_blocks(text, cells) if cells else text)
+
+
+def floats(s) -> list[float]:
+    if isinstance(s, list):
+        s = ",".join(s)
+    return [float(x) for x in re.split(r"[,\s]+", s.strip()) if x]
+
+
+def table_values(g: Group) -> np.ndarray:
+    """A table group's values as a 2-D array (rows = index_1)."""
+    vals = g.attrs.get("values")
+    if not vals:
+        raise LibertyError(f"{g.kind} has no values")
+    rows = [floats(r) for r in vals[0]]
+    return np.array(rows, dtype=float)
+
+
+def _table_index(g: Group, n: int):
+    v = g.attrs.get(f"index_{n}")
+    return floats(v[0]) if v else None
+
+
+def flat(lib: Group) -> dict:
+    """Every number of every cell keyed 'cell/pin/...': scalars as float, tables as arrays."""
+    out = {}
+    for c in lib.sub("cell"):
+        cn = c.args[0]
+        for k in ("area", "cell_leakage_power"):
+            if c.get(k) is not None:
+                out[f"{cn}/{k}"] = float(c.get(k))
+        for lp in c.sub("leakage_power"):
+            out[f"{cn}/leakage_power[{lp.get('when', '')}]"] = float(lp.get("value"))
+        for p in c.sub("pin"):
+            base = f"{cn}/{p.args[0]}"
+            for k in ("capacitance", "rise_capacitance", "fall_capacitance", "max_transition",
+                      "max_capacitance"):
+                if p.get(k) is not None:
+                    out[f"{base}/{k}"] = float(p.get(k))
+            for t in p.sub("timing"):
+                tb = f"{base}/timing[{t.get('related_pin')},{t.get('timing_type', 'combinational')}]"
+                for g in t.groups:
+                    out[f"{tb}/{g.kind}"] = table_values(g)
+            for ip in p.sub("internal_power"):
+                tb = f"{base}/internal_power[{ip.get('related_pin', '')}]"
+                for g in ip.groups:
+                    out[f"{tb}/{g.kind}"] = table_values(g)
+    return out
+
+
+def is_time(key: str) -> bool:
+    return key.rsplit("/", 1)[-1] in TIME_GROUPS
+
+
+def within(value: float, ref: float, rel: float, abs_: float = 0.0) -> bool:
+    """The gate used everywhere: |value - ref| <= max(rel * |ref|, abs_)."""
+    return abs(value - ref) <= max(rel * abs(ref), abs_)
+
+
+def compare(committed: dict, regenerated: dict, rel: float | None = None,
+            abs_time: float | None = None) -> list[str]:
+    """Every value of `committed` outside the gates against `regenerated` (and missing keys).
+
+    Gates from spec [gates]: relative lib_rel, or absolute lib_abs (ns) for time values.
+    """
+    gates = spec.spec()["gates"]
+    rel = gates["lib_rel"] if rel is None else rel
+    abs_time = gates["lib_abs"] if abs_time is None else abs_time
+    bad = []
+    for k in sorted(set(committed) | set(regenerated)):
+        if k not in committed or k not in regenerated:
+            bad.append(f"{k}: only in {'regenerated' if k in regenerated else 'committed'}")
+            continue
+        a, b = np.atleast_1d(committed[k]), np.atleast_1d(regenerated[k])
+        if a.shape != b.shape:
+            bad.append(f"{k}: shape {a.shape} vs {b.shape}")
+            continue
+        ab = abs_time if is_time(k) else 0.0
+        for i, (x, y) in enumerate(zip(a.ravel(), b.ravel())):
+            if not within(float(x), float(y), rel, ab):
+                bad.append(f"{k}[{i}]: committed {x:g} vs regenerated {y:g}")
+    return bad
+
+
+# ---------------------------------------------------------------- back to writer data (merging)
+def library_data(lib: Group) -> dict:
+    """The write_library dict of one of our own Liberty files (to add or replace cells)."""
+    oc = lib.sub("operating_conditions")[0]
+    tmpl = lib.one("lu_table_template", "TIMING_DELAY_7x7ds1")
+    pct = lambda k: float(lib.get(k)) / 100          # noqa: E731
+    data = {"name": lib.args[0], "process": float(oc.get("process")),
+            "voltage": float(oc.get("voltage")), "temperature": float(oc.get("temperature")),
+            "slews": _table_index(tmpl, 1), "loads": _table_index(tmpl, 2),
+            "thresholds": {"delay": pct("input_threshold_pct_rise"),
+                           "lower": pct("slew_lower_threshold_pct_rise"),
+                           "upper": pct("slew_upper_threshold_pct_rise"),
+                           "derate": float(lib.get("slew_derate_from_library"))},
+            "cells": {}}
+    for c in lib.sub("cell"):
+        cell = {"area": float(c.get("area")),
+                "cell_leakage_power": float(c.get("cell_leakage_power")) if c.get("cell_leakage_power") else None,
+                "leakage": [(lp.get("when"), float(lp.get("value"))) for lp in c.sub("leakage_power")],
+                "pins": {}}
+        for p in c.sub("pin"):
+            d = {"direction": p.get("direction")}
+            if d["direction"] == "output":
+                d.update(function=p.get("function"), max_capacitance=float(p.get("max_capacitance")),
+                         max_transition=float(p.get("max_transition")), timing=[], internal_power=[])
+                for t in p.sub("timing"):
+                    d["timing"].append({"related_pin": t.get("related_pin"),
+                                        "timing_sense": t.get("timing_sense"),
+                                        "timing_type": t.get("timing_type"),
+                                        "tables": {g.kind: table_values(g).tolist() for g in t.groups}})
+                for ip in p.sub("internal_power"):
+                    d["internal_power"].append({"related_pin": ip.get("related_pin"),
+                                                "tables": {g.kind: table_values(g).tolist()
+                                                           for g in ip.groups}})
+            else:
+                d.update(max_transition=float(p.get("max_transition")),
+                         capacitance=float(p.get("capacitance")),
+                         rise_capacitance=float(p.get("rise_capacitance")),
+                         fall_capacitance=float(p.get("fall_capacitance")),
+                         rise_capacitance_range=tuple(floats(p.attrs["rise_capacitance_range"][0])),
+                         fall_capacitance_range=tuple(floats(p.attrs["fall_capacitance_range"][0])))
+                ips = p.sub("internal_power")
+                if ips:
+                    d["internal_power"] = [{"tables": {g.kind: table_values(g)[0].tolist()
+                                                       for g in ip.groups}} for ip in ips]
+            cell["pins"][p.args[0]] = d
+        data["cells"][c.args[0]] = cell
+    return data
+
+
+def merge_cells(path, data: dict) -> dict:
+    """`data` plus the cells of the existing library file `path` that `data` does not hold."""
+    path = Path(path)
+    if not path.is_file():
+        return data
+    old = library_data(read(path))
+    merged = dict(data)
+    merged["cells"] = {**{k: v for k, v in old["cells"].items() if k not in data["cells"]},
+                       **data["cells"]}
+    return merged

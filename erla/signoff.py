@@ -1,0 +1,61 @@
+"""Sign-off of every ERLA cell from the command line (the tests run the same functions):
+`python3 -m erla.signoff drc|lvs|pictures [cell ...]`."""
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+
+from . import arrays, build, drc, kit, lvs, picture
+from .spec import ROOT, build_dir
+
+
+def run_drc(cells: list[str]) -> bool:
+    ok = True
+    jobs = [(build.gds_path(c), c) for c in cells]
+    jobs.append(arrays.build_array())
+    jobs.append(arrays.build_pcell_grid())
+    for gds, top in jobs:
+        t0 = time.monotonic()
+        res = drc.run(gds, build_dir() / "drc" / top, top)
+        ok &= res.clean
+        print(f"DRC {top:<22} {res.violations:>4} violations {res.rules or ''} "
+              f"({res.categories} rule categories, {time.monotonic() - t0:.0f} s)")
+    return ok
+
+
+def run_lvs(cells: list[str]) -> bool:
+    ok = True
+    for c in cells:
+        res = lvs.run(build.gds_path(c), build.schematic(c), build_dir() / "lvs" / c, c)
+        ok &= res.clean
+        print(f"LVS {c:<22} {'match' if res.clean else 'MISMATCH'}{' (port mismatch)' if res.port_mismatch else ''}")
+    return ok
+
+
+def pictures(cells: list[str]) -> bool:
+    for c in cells:
+        print(picture.png(build.gds_path(c), ROOT / "reports" / f"{c}.png", c))
+    gds, top = arrays.build_array()
+    print(picture.png(gds, ROOT / "reports" / f"{top}.png", top, 1000, 900))
+    return True
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("what", choices=["drc", "lvs", "pictures"])
+    ap.add_argument("cells", nargs="*")
+    a = ap.parse_args(argv)
+    try:
+        cells = a.cells or build.cell_names()
+        for c in cells:
+            build.build_gds(c)
+        ok = {"drc": run_drc, "lvs": run_lvs, "pictures": pictures}[a.what](cells)
+    except kit.NoKit as e:
+        print(e, file=sys.stderr)
+        return 2
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,276 @@
+"""Unit tests of the characterization path: SPICE parser and runner checks, the driver-waveform
+stretcher, the Liberty writer/reader round trip and its gate, and the 'nokit' stop."""
+from __future__ import annotations
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from erla import char, extract, kit, liberty, spec, spice
+
+ROOT = spec.ROOT
+CONV = spec.conventions()
+LO, HI, MID = CONV["slew_lower"], CONV["slew_upper"], CONV["delay_threshold"]
+
+
+# ---------------------------------------------------------------- parser
+NG_OUT = """
+  Measurements for Transient Analysis
+
+tlast               =  2.642442e+00 at=  2.642442e-09
+d1                  =  1.184100e-10 targ=  2.9e-10 trig=  1.7e-10
+s1                  =  -9.004200e-11
+"""
+
+
+def test_parse_returns_numbers():
+    m = spice.parse(NG_OUT, ["tlast", "d1", "s1"])
+    assert m == {"tlast": 2.642442, "d1": 1.1841e-10, "s1": -9.0042e-11}
+
+
+def test_parse_raises_on_missing_measure():
+    with pytest.raises(spice.SpiceError, match="d2 missing"):
+        spice.parse(NG_OUT, ["d1", "d2"])
+
+
+def test_parse_raises_on_failed_measure():
+    out = NG_OUT + ("Error: measure  y2b  find(AT) : out of interval\n"
+                    " .meas tran y2b find v(y) at=1.08932449e-08 failed!\n")
+    with pytest.raises(spice.SpiceError, match="y2b failed"):
+        spice.parse(out, ["d1", "y2b"])
+
+
+def test_meas_names_from_deck():
+    deck = ".meas tran d1 TRIG v(a) VAL=0.6 RISE=1\n.MEAS dc ivdd FIND i(vvdd) AT=0\nmeas tran tlast MAX v(t)\n"
+    assert spice.meas_names(deck) == ["d1", "ivdd", "tlast"]
+
+
+def _fake_runs(monkeypatch, outputs):
+    """Make run_deck hand back the given outputs in turn; record the decks it got."""
+    decks = []
+
+    def fake(deck, run_dir, stem="deck"):
+        decks.append(deck)
+        return outputs[len(decks) - 1]
+    monkeypatch.setattr(spice, "run_deck", fake)
+    monkeypatch.setattr(spice, "render", lambda name, p: f"* tstop={p['tstop']}\n.meas tran tlast MAX v(t)\n")
+    return decks
+
+
+def test_runner_reruns_with_nudged_tstop_on_timestep_too_small(monkeypatch, tmp_path):
+    decks = _fake_runs(monkeypatch, ["doAnalyses: Timestep too small\n",
+                                     f"tlast = {1e-9 * (1 + spice.NUDGE) * 1e9:.9e}\n"])
+    m = spice.run_bench("any", {"tstop": 1e-9}, tmp_path)
+    assert len(decks) == 2
+    assert float(decks[1].split("tstop=")[1].split()[0]) == pytest.approx(1e-9 * (1 + spice.NUDGE))
+    assert m["tlast"] == pytest.approx(1.001)
+
+
+def test_runner_checks_last_time_point(monkeypatch, tmp_path):
+    # the data end early every time (no error message): must rerun, then raise
+    _fake_runs(monkeypatch, ["tlast = 0.5\n"] * (spice.NUDGES + 1))
+    with pytest.raises(spice.SpiceError, match="last time point"):
+        spice.run_bench("any", {"tstop": 1e-9}, tmp_path)
+
+
+# ---------------------------------------------------------------- waveform stretcher
+def _synthetic_edge(rising: bool):
+    """A driver-like edge: slow start, Miller dip below the rail, exponential tail."""
+    t = np.linspace(0, 1e-9, 20001)
+    x = np.clip((t - 0.1e-9) / 0.15e-9, 0, None)
+    u = 1 - np.exp(-x ** 1.6) - 0.01 * np.exp(-((t - 0.08e-9) / 0.02e-9) ** 2)
+    v = u if rising else 1 - u
+    return t, 1.2 * v
+
+
+def _pwl_slew(pts, vdd, rising):
+    t = np.array([p[0] for p in pts])
+    v = np.array([p[1] for p in pts]) / vdd
+    if not rising:
+        v = 1 - v
+    return np.interp(HI, v, t) - np.interp(LO, v, t), np.interp(MID, v, t)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_stretched_pwl_has_requested_slew(rising):
+    t, v = _synthetic_edge(rising)
+    shape = char.shape_from_wave(t, v, 1.2, rising)
+    for slew_ns in CONV["index_slews"]:
+        sh = char.stretch(shape, slew_ns * 1e-9, LO, HI)
+        pts = char.pwl_edges([(0.2e-9, sh)], 1.2, v0=0.0 if rising else 1.0)
+        got, _ = _pwl_slew(pts, 1.2, rising)
+        assert got == pytest.approx(slew_ns * 1e-9, rel=0.01)
+        assert all(b[0] > a[0] for a, b in zip(pts[1:], pts[2:]))     # time increases
+        assert min(p[1] for p in pts) >= 0 and max(p[1] for p in pts) <= 1.2   # within the rails
+
+
+def test_driver_shape_from_kit_buffer_stretches_to_slew(tmp_path):
+    """The real buf_1 edges (tt corner) stretched to each index slew: 20-80 % within 1 %."""
+    c = char.Corner.from_spec("tt")
+    job = {"kind": "driver", "root": str(tmp_path), "corner": {"name": "tt", "vdd": c.vdd,
+           "params": c.sim_params()}, "slew": CONV["figure_slew"] * 1e-9,
+           "load": CONV["figure_load"] * 1e-12, "hold": 3e-9, "lo": LO, "hi": HI}
+    sh = char._run(job)
+    for edge, rising in (("rise", True), ("fall", False)):
+        shape = char.Shape(np.array(sh[edge][0]), np.array(sh[edge][1]))
+        assert np.all(np.diff(shape.t) > 0)
+        for slew_ns in CONV["index_slews"]:
+            pts = char.pwl_edges([(0.1e-9, char.stretch(shape, slew_ns * 1e-9, LO, HI))], c.vdd,
+                                 v0=0.0 if rising else 1.0)
+            got, t50 = _pwl_slew(pts, c.vdd, rising)
+            assert got == pytest.approx(slew_ns * 1e-9, rel=0.01)
+            assert char.pwl_crossing(pts, MID * c.vdd, rising) == pytest.approx(t50, rel=1e-9)
+
+
+# ---------------------------------------------------------------- functions
+def test_function_evaluation_and_sense():
+    assert char.evaluate("!A", {"A": 0}) and not char.evaluate("!(A)", {"A": 1})
+    assert char.evaluate("A&!B | C", {"A": 1, "B": 0, "C": 0})
+    assert not char.evaluate("(A^B)", {"A": 1, "B": 1})
+    inv = char.CellDef("x", ("A",), {"Y": "!A"})
+    buf = char.CellDef("x", ("A",), {"X": "A"})
+    assert char.unateness(inv, "Y", "A") == "negative_unate"
+    assert char.unateness(buf, "X", "A") == "positive_unate"
+
+
+def test_erla_inv_1_definition():
+    cd = char.cell_def("erla_inv_1")
+    assert cd.inputs == ("A",) and cd.outputs == ("Y",)
+    assert char.unateness(cd, "Y", "A") == "negative_unate"
+
+
+def test_instance_connects_ports_by_name(tmp_path):
+    net = tmp_path / "c.spice"
+    net.write_text(".subckt c Y A VSS VDD\n.ends\n")
+    line = extract.instance_line("X1", net, "c", {"A": "in", "Y": "out", "VDD": "vdd", "VSS": "gnd"})
+    assert line == "X1 out in gnd vdd c"
+    with pytest.raises(extract.ExtractError, match="no net"):
+        extract.instance_line("X1", net, "c", {"A": "in", "Y": "out", "VDD": "vdd"})
+
+
+def test_extract_unknown_cell_raises(tmp_path):
+    gds = extract.kit_cell_gds("sg13g2_inv_1", tmp_path)
+    with pytest.raises(extract.ExtractError, match="no_such_cell"):
+        extract.extract(gds, "no_such_cell", "tt", tmp_path / "x")
+
+
+# ---------------------------------------------------------------- Liberty
+def _data(seed: int = 1) -> dict:
+    rng = np.random.default_rng(seed)                     # fixed seed: stable numbers
+    slews, loads = char.index_slews(), char.index_loads(1)
+    tab = lambda k: (k * (1 + rng.random((7, 7)))).tolist()   # noqa: E731
+    pins = {
+        "A": {"direction": "input", "capacitance": 0.0031, "rise_capacitance": 0.0032,
+              "fall_capacitance": 0.0030, "rise_capacitance_range": (0.0028, 0.0035),
+              "fall_capacitance_range": (0.0027, 0.0034), "max_transition": slews[-1]},
+        "Y": {"direction": "output", "function": "!A", "max_transition": slews[-1],
+              "max_capacitance": loads[-1],
+              "timing": [{"related_pin": "A", "timing_sense": "negative_unate",
+                          "timing_type": "combinational",
+                          "tables": {g: tab(0.1) for g in liberty.TABLE_GROUPS}}],
+              "internal_power": [{"related_pin": "A",
+                                  "tables": {g: tab(-0.001) for g in liberty.POWER_GROUPS}}]}}
+    return {"name": "erla_stdcell_typ_1p20V_27C", "process": 1.0, "voltage": 1.2,
+            "temperature": 27.0, "slews": slews, "loads": loads,
+            "thresholds": {"delay": MID, "lower": LO, "upper": HI, "derate": 1.0},
+            "cells": {"erla_inv_1": {"area": 5.4432, "cell_leakage_power": 64.2,
+                                     "leakage": [("!A&Y", 42.9), ("A&!Y", 85.4)], "pins": pins}}}
+
+
+def test_liberty_round_trip():
+    d = _data()
+    text = liberty.write_library(d)
+    lib = liberty.parse(text)
+    f = liberty.flat(lib)
+    t = d["cells"]["erla_inv_1"]["pins"]["Y"]["timing"][0]["tables"]
+    got = f["erla_inv_1/Y/timing[A,combinational]/cell_rise"]
+    assert got.shape == (7, 7)
+    assert np.allclose(got, t["cell_rise"], rtol=1e-4, atol=0)        # 5 significant digits
+    assert f["erla_inv_1/A/rise_capacitance"] == 0.0032
+    assert f["erla_inv_1/leakage_power[A&!Y]"] == 85.4
+    assert f["erla_inv_1/Y/max_capacitance"] == d["loads"][-1]
+    assert f["erla_inv_1/Y/max_transition"] == d["slews"][-1]
+    # writer -> reader -> writer is byte-stable, and merge keeps other cells
+    again = liberty.write_library(liberty.library_data(lib))
+    assert again == text
+    assert liberty.write_library(_data()) == text
+    assert liberty.compare(f, liberty.flat(liberty.parse(again))) == []
+
+
+def test_liberty_header_like_the_kit():
+    text = liberty.write_library(_data())
+    lib = liberty.parse(text)
+    assert lib.args == ["erla_stdcell_typ_1p20V_27C"]
+    for k, v in {"time_unit": "1ns", "voltage_unit": "1V", "current_unit": "1uA",
+                 "leakage_power_unit": "1pW", "pulling_resistance_unit": "1kohm",
+                 "slew_lower_threshold_pct_rise": "20", "slew_upper_threshold_pct_fall": "80",
+                 "input_threshold_pct_rise": "50", "slew_derate_from_library": "1"}.items():
+        assert lib.get(k) == v, k
+    assert lib.attrs["capacitive_load_unit"][0] == ["1", "pf"]
+    for t in ("TIMING_DELAY_7x7ds1", "CONSTRAINT_4x4", "mpw_CONSTRAINT_4x4"):
+        assert lib.sub("lu_table_template", t)
+    for t in ("POWER_7x7ds1", "passive_POWER_7x1ds1"):
+        assert lib.sub("power_lut_template", t)
+    kitlib = liberty.read(kit.path("lib_typ"), cells=["sg13g2_inv_1"])
+    for kind in ("lu_table_template", "power_lut_template"):
+        assert {g.args[0] for g in kitlib.sub(kind)} == {g.args[0] for g in lib.sub(kind)}
+    cell = lib.one("cell", "erla_inv_1")
+    assert {g.args[0] for g in cell.sub("pg_pin")} == {"VDD", "VSS"}
+    assert [g.get("when") for g in cell.sub("leakage_power")] == ["!A&Y", "A&!Y"]
+    y = cell.one("pin", "Y")
+    assert y.one("timing").get("timing_sense") == "negative_unate"
+
+
+def test_liberty_gate_catches_changes():
+    f = liberty.flat(liberty.parse(liberty.write_library(_data())))
+    key = "erla_inv_1/Y/timing[A,combinational]/cell_fall"
+    rel, ab = spec.spec()["gates"]["lib_rel"], spec.spec()["gates"]["lib_abs"]
+    for factor, ok in ((0.5, False), (1 + rel * 1.5, False), (1 - rel * 1.5, False),
+                       (1 + rel * 0.5, True)):
+        g = dict(f)
+        g[key] = f[key] * factor
+        assert (liberty.compare(f, g) == []) is ok, factor
+    g = dict(f)
+    g[key] = f[key] + ab * 0.9                           # under 0.5 ps: passes on a small value
+    assert liberty.compare(f, g) == []
+    g[key] = f[key] + ab * 1.1 + rel * f[key]
+    assert liberty.compare(f, g) != []
+    g = dict(f)
+    del g["erla_inv_1/A/capacitance"]
+    assert liberty.compare(f, g) != []
+
+
+def test_kit_liberty_parses():
+    lib = liberty.read(kit.path("lib_typ"))
+    assert len(lib.sub("cell")) > 50
+    f = liberty.flat(lib)
+    assert f["sg13g2_inv_1/Y/timing[A,combinational]/cell_rise"].shape == (7, 7)
+
+
+# ---------------------------------------------------------------- nokit
+@pytest.mark.parametrize("root", [None, "/nonexistent-erla-kit"])
+def test_cli_without_kit_says_nokit(root, tmp_path):
+    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    if root:
+        env["PDK_ROOT"] = root
+    p = subprocess.run([sys.executable, "-m", "erla.char", "--cell", "erla_inv_1", "--gds",
+                        str(tmp_path / "x.gds"), "--corners", "tt", "--out", str(tmp_path)],
+                       cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+    assert p.returncode != 0
+    assert "nokit" in p.stderr + p.stdout
+    assert not list(tmp_path.glob("*.lib"))
+
+
+# ---------------------------------------------------------------- committed Liberty (S-6.5)
+def test_committed_liberty_matches_regeneration():
+    """erla_inv_1 rebuilt from source now, re-characterized at every corner: every value of the
+    committed lib/ files lies within 1 % or 0.5 ps of the regenerated one."""
+    from erla import build
+    root = spec.build_dir() / "char" / "regen"
+    gds = build.build_gds("erla_inv_1", root / "erla_inv_1.gds")
+    bad = char.check_committed("erla_inv_1", gds, ROOT / "lib", run_root=root)
+    assert set(bad) == set(spec.corners())
+    assert all(not rows for rows in bad.values()), bad
