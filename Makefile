@@ -29,7 +29,7 @@ lvs: gds ## kit LVS (run_lvs.py, strict ports) of every cell against its hand sc
 	$(PY) -m erla.signoff lvs
 
 lib: gds ## characterize every cell at tt and slow into lib/*.lib (ngspice on Magic extraction)
-	$(PY) -m erla.char --all --out lib/
+	for c in $(CELLS); do $(PY) -m erla.char --cell $$c --gds build/gds/$$c.gds --out lib/ || exit 1; done
 
 lef: gds ## write lef/erla_stdcell.lef from the GDS
 	$(PY) -m erla.lef write

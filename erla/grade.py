@@ -160,7 +160,7 @@ class Report:
         lines = [f"Lab {self.lab} ({self.cell}) — submission {self.submission}",
                  f"{'check':<12} {'metric':<22} {'value':>10} {'limit':>12} {'points':>7}"]
         for r in self.rows:
-            lim = f"{r.compare} {r.limit:g}" if r.reference is None else f"{r.compare} {r.limit:g}"
+            lim = f"{r.compare} {r.limit:g}" + ("" if r.reference is None else " x ref")
             val = "error" if r.value is None else f"{r.value:.5g}"
             lines.append(f"{r.name:<12} {r.metric:<22} {val:>10} {lim:>12} {r.score:>3}/{r.points:<3}")
         lines.append(f"{'total':<12} {'':<22} {'':>10} {'':>12} {self.total:>3}/100")

@@ -32,3 +32,31 @@ def run_root() -> Path:
     d = build_dir() / "test"
     d.mkdir(parents=True, exist_ok=True)
     return d
+
+
+# CI order (SPEC S-6.12): the block first (it is the row cells' proof), then the central cells'
+# sign-off, then their Liberty arcs and views, the rest last. Files not named run at the end.
+ORDER = ["test_kit.py", "test_block.py", "test_signoff.py", "test_template.py", "test_char.py",
+         "test_calibration.py", "test_indep.py", "test_lef.py", "test_verilog.py", "test_funcsim.py",
+         "test_original.py", "test_graders.py", "test_figures.py"]
+
+
+def pytest_collection_modifyitems(session, config, items):
+    def rank(item):
+        name = item.path.name
+        return ORDER.index(name) if name in ORDER else len(ORDER)
+    items.sort(key=rank)      # stable: keeps each file's own order
+
+
+_STAGES: dict = {}
+
+
+def pytest_runtest_logreport(report):
+    f = report.nodeid.split("::")[0]
+    _STAGES[f] = _STAGES.get(f, 0.0) + report.duration
+
+
+def pytest_terminal_summary(terminalreporter):
+    terminalreporter.write_sep("-", "elapsed per stage (test file)")
+    for f, t in _STAGES.items():
+        terminalreporter.write_line(f"{t:8.1f} s  {f}")
