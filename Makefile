@@ -11,7 +11,7 @@ SUB ?=
 
 .PHONY: all help setup gds drc lvs lib lef verilog views block figures pictures grade test clean
 
-all: setup gds drc lvs views block figures ## the main job: build, sign off and characterize every cell, print the figure table
+all: setup gds drc lvs views block figures pictures ## the main job: build, sign off and characterize every cell, print the figure table
 
 help: ## this list
 	@grep -E '^[a-z-]+:.*##' $(MAKEFILE_LIST) | sed 's/:.*##/\t/' | expand -t 14
@@ -45,8 +45,9 @@ block: views ## place and route erla_block with OpenROAD; STA at both corners; D
 figures: ## print the figure table (ERLA cells beside the kit's) and write reports/figures.md
 	$(PY) -m erla.figures
 
-pictures: gds ## PNG of every cell's layout into reports/
+pictures: gds ## PNG of every cell's layout and its key waveforms into reports/
 	$(PY) -m erla.signoff pictures
+	$(PY) -m erla.plots
 
 grade: ## grade a lab submission: make grade LAB=1 SUB=path/to/cell.gds (default: the reference)
 	ERLA_SUB=$(SUB) $(PY) -m pytest -q -p no:cacheprovider labs/lab$(LAB)_*/

@@ -1,0 +1,72 @@
+"""Plots of key waveforms for the reports: `python3 -m erla.plots [cell ...]` writes
+reports/<cell>_wave.png (input and outputs at tt and slow, Magic extraction, figure load)."""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from . import build, extract, kit, spice  # noqa: E402
+from .spec import ROOT, build_dir, conventions, corner, corners  # noqa: E402
+
+
+def waveforms(cell: str, corner_name: str, run_dir: Path) -> dict:
+    d = build.definition(cell)
+    c = corner(corner_name)
+    conv = conventions()
+    pin, outs = d["inputs"][0], d["outputs"]
+    netlist = extract.extract(build.build_gds(cell, run_dir / f"{cell}.gds"), cell, corner_name, run_dir / "ext")
+    nets = {pin: pin.lower(), "VDD": "vdd", "VSS": "vss", **{o: o.lower() for o in outs}}
+    tr = conv["figure_slew"] / (conv["slew_upper"] - conv["slew_lower"]) * 1e-9
+    params = dict(models_lib=spice.models_lib(), models=c["models"], dut_netlist=netlist, temp=c["temp"],
+                  vdd=c["vdd"], pin=pin.lower(), delay="0.2n", tr=spice.fmt(tr), width="0.8n", period="2n",
+                  xdut=extract.instance_line("Xdut", netlist, cell, nets),
+                  loads="\n".join(f"C{o} {o.lower()} 0 {conv['figure_load']}p" for o in outs),
+                  tstep="1p", tstop="2n", out="wave.txt",
+                  signals=" ".join(f"v({n})" for n in [pin.lower()] + [o.lower() for o in outs]))
+    spice.run_deck(spice.render("wave", params), run_dir, "wave")
+    data = np.loadtxt(run_dir / "wave.txt")
+    names = [pin] + list(outs)
+    return {"t": data[:, 0] * 1e9, **{n: data[:, 2 * i + 1] for i, n in enumerate(names)}}
+
+
+def plot(cell: str, out: Path | None = None) -> Path:
+    cs = corners()
+    fig, axes = plt.subplots(len(cs), 1, figsize=(7, 2.6 * len(cs)), sharex=True)
+    for ax, c in zip(np.atleast_1d(axes), cs):
+        w = waveforms(cell, c, build_dir() / "plots" / cell / c)
+        for name, v in w.items():
+            if name != "t":
+                ax.plot(w["t"], v, label=name)
+        cc = corner(c)
+        ax.set_title(f"{cell}, {c}: {cc['models']}, {cc['vdd']} V, {cc['temp']} °C, Magic {cc['magic_style']}",
+                     fontsize=9)
+        ax.set_ylabel("V")
+        ax.grid(alpha=0.3)
+        ax.legend(loc="right", fontsize=8)
+    np.atleast_1d(axes)[-1].set_xlabel("time (ns)")
+    conv = conventions()
+    fig.suptitle(f"input: linear ramp, {conv['figure_slew']} ns 20–80 %; load {conv['figure_load']} pF", fontsize=9)
+    fig.tight_layout()
+    out = out or ROOT / "reports" / f"{cell}_wave.png"
+    fig.savefig(out, dpi=90)
+    plt.close(fig)
+    return out
+
+
+def main(argv=None) -> int:
+    try:
+        for c in (argv if argv is not None else sys.argv[1:]) or build.cell_names():
+            print(plot(c))
+    except kit.NoKit as e:
+        print(e, file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -51,7 +51,11 @@ against them and shows that a 5 nm departure in any of them is caught.
 | ties | substrate tie P+ Activ y −0.15 … 0.15, well tie N+ Activ y 3.63 … 3.93, full width, one 0.16 Cont per site at x = 0.16 + 0.48·k (no tap cells) |
 | device rows | NMOS Activ within y 0.48 … 1.44, PMOS Activ within y 2.06 … 3.30; straight gates only |
 
-![erla_inv_1](reports/erla_inv_1.png)
+![erla_inv_1 layout](reports/erla_inv_1.png) ![erla_inv_1 waveforms](reports/erla_inv_1_wave.png)
+
+The abutment array that DRC signs off (three rows, kit cells at the ends and between):
+
+![abutment array](reports/erla_abut.png)
 
 ## Figures
 
