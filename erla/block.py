@@ -393,9 +393,13 @@ def run_flow(work: Path, views: Views, cores: int = DEFAULT_CORES, clean: bool =
              timeout: float = 900) -> FlowResult:
     """ORFS from Verilog to 6_final.gds in ``work`` (WORK_HOME), one make target per stage."""
     work = Path(work).resolve()
+    if work.is_relative_to(ROOT) and not work.is_relative_to(ROOT / "build"):
+        raise BlockError(f"WORK_HOME {work} is inside the source tree: use a folder under build/ or outside")
     env = kit.env()
     fh = flow_home()
     if clean and work.exists():
+        if any(work.iterdir()) and not ((work / "make_logs").is_dir() or (work / "results").is_dir()):
+            raise BlockError(f"{work} is not empty and holds no earlier flow run: refusing to wipe it")
         shutil.rmtree(work)
     work.mkdir(parents=True, exist_ok=True)
     sdc = work / f"{BLOCK}.sdc"
