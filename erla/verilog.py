@@ -21,8 +21,7 @@ min repeats typ because no fast corner is characterized yet (SPEC S-4 lists fast
 Simulators pick typ by default (iverilog -T typ); ``-T max`` gives the slow corner. The numbers
 are written exactly as read (shortest round-trip text of the Liberty value); `timescale 1ns/1ps.
 
-The Liberty is read by a small reader here (groups, simple and complex attributes) -- enough
-for the kit's format, which erla/liberty.py writes.
+The Liberty files are read with erla/liberty.py's reader (``liberty.parse``).
 """
 from __future__ import annotations
 
@@ -31,7 +30,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import build, kit, spec
+from . import build, kit, liberty, spec
 from .spec import ROOT
 
 VERILOG_PATH = ROOT / "verilog" / "erla_stdcell.v"
@@ -45,108 +44,24 @@ class VerilogError(RuntimeError):
     pass
 
 
-# ----------------------------------------------------------------------------- Liberty reader
-class Group:
-    """A Liberty group: ``kind (args) { attrs; subgroups }``."""
-
-    def __init__(self, kind: str, args: list):
-        self.kind, self.args = kind, args
-        self.attrs: dict = {}        # simple: name -> str; complex: name -> [list of arg lists]
-        self.groups: list = []
-
-    def sub(self, kind: str, name: str | None = None) -> list:
-        return [g for g in self.groups if g.kind == kind and (name is None or (g.args and g.args[0] == name))]
-
-    def one(self, kind: str, name: str | None = None) -> "Group":
-        s = self.sub(kind, name)
-        if len(s) != 1:
-            raise VerilogError(f"expected one {kind}({name or ''}) in {self.kind}({','.join(self.args)}), "
-                               f"found {len(s)}")
-        return s[0]
+# ----------------------------------------------------------------------------- Liberty access
+# The Liberty files are read with erla/liberty.py's reader (parse -> Group tree).
+read_liberty = liberty.parse
 
 
-_TOK = re.compile(r'"(?:[^"\\]|\\.)*"|[A-Za-z0-9_.\-+!&|^*\'\[\]$]+|[(){}:;,]')
-
-
-def _unquote(t: str) -> str:
-    return t[1:-1] if len(t) >= 2 and t[0] == '"' else t
-
-
-def read_liberty(text: str) -> Group:
-    """Parse a Liberty text into its top group (the library)."""
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
-    text = re.sub(r"\\\s*\n", " ", text)
-    toks = _TOK.findall(text)
-    pos = 0
-
-    def args_until_close():
-        nonlocal pos
-        out = []
-        while toks[pos] != ")":
-            if toks[pos] != ",":
-                out.append(_unquote(toks[pos]))
-            pos += 1
-        pos += 1
-        return out
-
-    def body(g: Group):
-        nonlocal pos
-        while pos < len(toks):
-            t = toks[pos]
-            if t == "}":
-                pos += 1
-                return
-            name = t
-            pos += 1
-            if toks[pos] == ":":
-                pos += 1
-                val = []
-                while toks[pos] != ";":
-                    val.append(_unquote(toks[pos]))
-                    pos += 1
-                pos += 1
-                g.attrs[name] = " ".join(val)
-            elif toks[pos] == "(":
-                pos += 1
-                a = args_until_close()
-                if pos < len(toks) and toks[pos] == "{":
-                    pos += 1
-                    sub = Group(name, a)
-                    body(sub)
-                    g.groups.append(sub)
-                else:
-                    if pos < len(toks) and toks[pos] == ";":
-                        pos += 1
-                    g.attrs.setdefault(name, []).append(a)
-            else:
-                raise VerilogError(f"Liberty: unexpected token {toks[pos]!r} after {name!r}")
-
-    root = Group("root", [])
-    body(root)
-    libs = root.sub("library")
-    if len(libs) != 1:
-        raise VerilogError("Liberty: expected one library group")
-    return libs[0]
-
-
-def _floats(s: str) -> list[float]:
-    return [float(x) for x in re.split(r"[,\s]+", s.strip()) if x]
-
-
-def table_at(table: Group, templates: dict, slew: float, load: float) -> float:
-    """Value of an NLDM table (input_net_transition x total_output_net_capacitance) at a point."""
+def table_at(table, templates: dict, slew: float, load: float) -> float:
+    """Value of an NLDM table (input_net_transition x total_output_net_capacitance) at a point;
+    indices from the table or else its template, rows along index_1."""
     tpl = templates.get(table.args[0] if table.args else "")
-    var = {}
     idx = {}
     for k in (1, 2):
-        if tpl is not None and f"variable_{k}" in tpl.attrs:
-            var[k] = tpl.attrs[f"variable_{k}"]
-        src = table.attrs.get(f"index_{k}") or (tpl.attrs.get(f"index_{k}") if tpl else None)
-        if src is None:
+        src = table.attrs.get(f"index_{k}") or (tpl.attrs.get(f"index_{k}") if tpl is not None else None)
+        if not src:
             raise VerilogError(f"table {table.kind} has no index_{k}")
-        idx[k] = _floats(src[0][0])
-    rows = [_floats(r) for r in table.attrs["values"][0]]
-    if var.get(1, "input_net_transition") != "input_net_transition":
+        idx[k] = liberty.floats(src[0])
+    rows = liberty.table_values(table).tolist()
+    var1 = tpl.get("variable_1", "input_net_transition") if tpl is not None else "input_net_transition"
+    if var1 != "input_net_transition":
         # template ordered load first: transpose
         idx[1], idx[2] = idx[2], idx[1]
         rows = [list(c) for c in zip(*rows)]
@@ -189,7 +104,7 @@ def lib_path(corner: str) -> Path:
     return LIB_DIR / spec.corner(corner)["lib"]
 
 
-def figure_delays(lib: Group, name: str, definition: dict) -> dict:
+def figure_delays(lib, name: str, definition: dict) -> dict:
     """{(output, related_pin, timing_type, when): (cell_rise, cell_fall)} at the figure point."""
     templates = {g.args[0]: g for g in lib.sub("lu_table_template")}
     cells = lib.sub("cell", name)
@@ -199,14 +114,14 @@ def figure_delays(lib: Group, name: str, definition: dict) -> dict:
     out = {}
     for pin in cells[0].sub("pin"):
         for t in pin.sub("timing"):
-            key = (pin.args[0], t.attrs.get("related_pin", ""), t.attrs.get("timing_type", "combinational"),
-                   t.attrs.get("when", ""))
+            key = (pin.args[0], t.get("related_pin", ""), t.get("timing_type", "combinational"),
+                   t.get("when", ""))
             if key in out:
                 raise VerilogError(f"{name}: two timing groups for {key}")
             try:
                 out[key] = (table_at(t.one("cell_rise"), templates, slew, load),
                             table_at(t.one("cell_fall"), templates, slew, load))
-            except VerilogError as e:
+            except (VerilogError, liberty.LibertyError) as e:
                 raise VerilogError(f"{name} {key}: {e}") from None
     return out
 
@@ -564,7 +479,7 @@ def main(argv=None) -> int:
     except kit.NoKit as e:
         print(e, file=sys.stderr)
         return 2
-    except VerilogError as e:
+    except (VerilogError, liberty.LibertyError) as e:
         print(f"verilog: {e}", file=sys.stderr)
         return 1
 
