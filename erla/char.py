@@ -1,6 +1,7 @@
 """Characterize single-input combinational cells into NLDM Liberty data (SPEC S-5).
 
     python3 -m erla.char --cell erla_inv_1 --gds build/gds/erla_inv_1.gds --corners tt slow --out lib/
+    python3 -m erla.char --all --out lib/          (every cell, from build/gds/<cell>.gds)
 
 Flow, per spec corner (models, VDD, temperature, Magic style from spec/erla.toml):
 1. The cell is extracted from its GDS with Magic in the corner's style (erla.extract) and
@@ -19,11 +20,29 @@ Flow, per spec corner (models, VDD, temperature, Magic style from spec/erla.toml
    its rail, else the window is doubled, at most SETTLE_RETRIES times). Max time step
    = slew / TSTEP_DIV clamped to [TSTEP_MIN, TSTEP_MAX] (KIT-NOTES: scale it with slew).
    - delay: input 50 % to output 50 %; transition: output 20 % to 80 % (slew_derate 1);
-   - **internal energy** per output transition (pJ), over the edge's window:
-         E_int = VDD * (Q_VDD - C_L * max(0, dV_out)),
-     Q_VDD the charge drawn from the VDD source, C_L * dV_out the charge that went into the
-     load capacitor: the energy from VDD minus the energy VDD delivered to the load (on a
-     rising output C_L*VDD^2, on a falling one nothing). rise_power is the output rising.
+   - **internal energy** per output transition (pJ), over the edge's window W (edge 1: from the
+     first input edge's start to the second's; edge 2: from there to the end of the run; the two
+     windows tile one full input cycle):
+         Q_VDD = charge delivered by the VDD source over W,  Q_VSS = charge returned to VSS over W,
+         E_int = 1/2 * VDD * (Q_VDD + Q_VSS)  -  1/2 * C_L * VDD * |dV_out|,
+     dV_out the output's change over W (|dV_out| = VDD for a full-swing edge, so the last term is
+     1/2 * C_L * VDD^2 on *both* the rising and the falling output edge). Why this form:
+     * The first term books each supply's charge at VDD (E_VDD = VDD*Q_VDD, E_VSS = VDD*Q_VSS) and
+       averages the two. By charge conservation over a whole cycle (input and output back where
+       they started) Q_VSS,cycle = Q_VDD,cycle, so the first terms of the two edges add up to
+       VDD*Q_VDD,cycle, the total supply energy per cycle.
+     * The load's charge C_L*VDD passes through exactly one supply per edge (VDD when the output
+       rises, VSS when it falls), so the average holds half of it, 1/2*C_L*VDD^2, on each edge;
+       subtracting it on each edge leaves rise + fall = total supply energy per cycle - C_L*VDD^2,
+       i.e. everything but the load's CV^2 (the part a tool adds from the net capacitance).
+     * What is left per edge is the short-circuit charge (through both supplies) plus the cell's
+       own capacitances (output node and internal nodes, gate coupling to the rails) averaged
+       over the two supplies. Booking only VDD (the former definition) put the whole CV^2 of the
+       output on the rising edge and the gate coupling of the input into VDD on the falling one
+       (+5.2 / -0.9 fJ at the figure point); with both supplies each edge of an inverter comes out
+       non-negative (checked over the full tables at both corners, tests/test_char.py).
+     rise_power is the edge on which the output rises. The input source's charge is not counted
+     (it belongs to whatever drives the pin); over a cycle it nets to zero anyway.
    - **pin capacitance** (as the kit, KIT-NOTES): the charge the input source delivers from the
      start of its edge to the input's 50 % point, over VDD/2. Measured in every table run;
      rise/fall_capacitance = mean over the table, *_capacitance_range = (min, max),
@@ -400,11 +419,16 @@ def arc_job(job: dict) -> dict:
         raise CharError(f"{stem}: output not settled within 1 % after {SETTLE_RETRIES} doublings")
     cf_ = cl * 1e-12
 
-    def e_int(q, ya, yb):      # J: energy from VDD minus what VDD put into the load capacitor
-        return vdd * (-q - cf_ * max(0.0, yb - ya))
+    def e_int(q_vdd_meas, q_vss_meas, ya, yb):
+        """J: 1/2*VDD*(Q_VDD + Q_VSS) - 1/2*C_L*VDD*|dV_out| (module doc, step 3)."""
+        q_vdd = -q_vdd_meas          # i(vvdd) is negative while VDD delivers charge
+        q_vss = q_vss_meas           # i(vvss) is positive while charge returns to VSS
+        return 0.5 * vdd * (q_vdd + q_vss) - 0.5 * cf_ * vdd * abs(yb - ya)
     return {
         "d1": m["d1"], "s1": m["s1"], "d2": m["d2"], "s2": m["s2"],
-        "e1": e_int(m["q1"], m["y1a"], m["y1b"]), "e2": e_int(m["q2"], m["y2a"], m["y2b"]),
+        "e1": e_int(m["q1"], m["qs1"], m["y1a"], m["y1b"]),
+        "e2": e_int(m["q2"], m["qs2"], m["y2a"], m["y2b"]),
+        "e_vdd1": -vdd * m["q1"], "e_vdd2": -vdd * m["q2"],    # J: VDD energy of each window
         "cin_rise": -m["qin1"] / (job["mid"] * vdd), "cin_fall": m["qin2"] / (job["mid"] * vdd),
     }
 
@@ -586,12 +610,20 @@ def _assemble(cd, n, c, area, pin, points, slews, loads, res, opts) -> dict:
 # ---------------------------------------------------------------- calibration against the kit
 CALIB_CELL = "sg13g2_inv_1"
 CALIB_GROUPS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# Internal power of the kit's inv_1 is not gated: with our Magic extraction it reads 1.20-1.41x
+# the kit's tables at the calibration points (tt and slow). The gap is ~0.3-0.5 fJ per edge, the
+# size of 1/2*C*VDD^2 of the output wiring capacitance Magic adds (~0.4 fF); on the kit's own
+# schematic netlist the same definition gives 0.98-1.06x at the figure point (1.00-1.16x at
+# (0.6408, 0.108)).
+CALIB_POWER_GROUPS = ("rise_power", "fall_power")
 
 
-def calibrate(corners=None, jobs: int | None = None, run_root=None) -> list[dict]:
+def calibrate(corners=None, jobs: int | None = None, run_root=None,
+              groups=CALIB_GROUPS) -> list[dict]:
     """Characterize the kit's sg13g2_inv_1 (GDS read from the kit now, Magic-extracted like ours)
     at the spec's calib_points, each corner at its kit Liberty's own temperature, and return
     one row per (corner, group, point): ours, kit, ratio = ours / kit.
+    `groups`: timing groups (CALIB_GROUPS) and/or internal power groups (CALIB_POWER_GROUPS).
     """
     from . import liberty
     conv = spec.conventions()
@@ -615,9 +647,14 @@ def calibrate(corners=None, jobs: int | None = None, run_root=None) -> list[dict
     rows = []
     slews, loads = index_slews(), index_loads(1)
     for n in corners:
-        t = data[n]["cells"][CALIB_CELL]["pins"]["Y"]["timing"][0]["tables"]
-        for g in CALIB_GROUPS:
-            ref = kits[n][f"{CALIB_CELL}/Y/timing[A,combinational]/{g}"]
+        y = data[n]["cells"][CALIB_CELL]["pins"]["Y"]
+        for g in groups:
+            if g in CALIB_POWER_GROUPS:
+                t = y["internal_power"][0]["tables"]
+                ref = kits[n][f"{CALIB_CELL}/Y/internal_power[A]/{g}"]
+            else:
+                t = y["timing"][0]["tables"]
+                ref = kits[n][f"{CALIB_CELL}/Y/timing[A,combinational]/{g}"]
             for s, l in points:
                 i, j = slews.index(s), loads.index(l)
                 ours, k = t[g][i][j], float(ref[i, j])
@@ -658,35 +695,50 @@ def main(argv=None) -> int:
     from . import liberty
     ap = argparse.ArgumentParser(prog="python3 -m erla.char",
                                  description="Characterize a cell into the ERLA Liberty files.")
-    ap.add_argument("--cell", required=True)
-    ap.add_argument("--gds", required=True)
+    which = ap.add_mutually_exclusive_group(required=True)
+    which.add_argument("--cell")
+    which.add_argument("--all", action="store_true",
+                       help="every cell of cells/, each from build/gds/<cell>.gds (make gds)")
+    ap.add_argument("--gds", help="the cell's GDS (with --cell)")
     ap.add_argument("--corners", nargs="+", default=None, help="spec corner names (default: all)")
     ap.add_argument("--out", default="lib/", help="folder of the Liberty files")
     ap.add_argument("--jobs", type=int, default=None, help="workers (default env ERLA_JOBS or cpu count)")
     ap.add_argument("--check", action="store_true",
                     help="do not write: compare the committed files in --out with a regeneration")
     a = ap.parse_args(argv)
+    if a.cell and not a.gds:
+        ap.error("--cell needs --gds")
     try:
         kit.kit_dir()
         corners = a.corners or spec.corners()
-        t0 = time.monotonic()
         opts = Options(jobs=a.jobs or jobs_default())
         outdir = Path(a.out)
-        if a.check:
-            bad = check_committed(a.cell, a.gds, outdir, corners, opts)
-            for n, rows in bad.items():
-                print(f"{n}: {spec.corner(n)['lib']}: {len(rows)} value(s) outside the gates")
-                for r in rows[:20]:
-                    print(f"  {r}")
-            return 1 if any(bad.values()) else 0
-        data = characterize(a.cell, a.gds, corners, opts)
-        outdir.mkdir(parents=True, exist_ok=True)
-        for n in corners:
-            p = outdir / spec.corner(n)["lib"]
-            p.write_text(liberty.write_library(liberty.merge_cells(p, data[n])))
-            print(p)
-        print(f"characterized {a.cell} at {', '.join(corners)} with {opts.jobs} workers "
-              f"in {time.monotonic() - t0:.1f} s")
+        if a.all:
+            from . import build
+            todo = [(c, build.gds_path(c)) for c in build.cell_names()]
+        else:
+            todo = [(a.cell, a.gds)]
+        bad_any = False
+        for cell, gds in todo:
+            t0 = time.monotonic()
+            if a.check:
+                bad = check_committed(cell, gds, outdir, corners, opts)
+                for n, rows in bad.items():
+                    print(f"{n}: {spec.corner(n)['lib']}: {cell}: {len(rows)} value(s) outside the gates")
+                    for r in rows[:20]:
+                        print(f"  {r}")
+                bad_any |= any(bad.values())
+                continue
+            data = characterize(cell, gds, corners, opts)
+            outdir.mkdir(parents=True, exist_ok=True)
+            for n in corners:
+                p = outdir / spec.corner(n)["lib"]
+                p.write_text(liberty.write_library(liberty.merge_cells(p, data[n])))
+                print(p)
+            print(f"characterized {cell} at {', '.join(corners)} with {opts.jobs} workers "
+                  f"in {time.monotonic() - t0:.1f} s")
+        if bad_any:
+            return 1
     except kit.NoKit as e:
         print(f"erla.char: {e}", file=sys.stderr)
         return 2

@@ -154,26 +154,26 @@ library (erla_stdcell_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0040738, 0.004357, 0.0043765, 0.004389, 0.0043965, 0.0044022, 0.004406", \
-            "0.0038887, 0.0042064, 0.0042697, 0.0043178, 0.0043505, 0.0043722, 0.0043874", \
-            "0.0039054, 0.0041253, 0.0041999, 0.0042638, 0.0043134, 0.0043477, 0.0043713", \
-            "0.0040321, 0.0040684, 0.0041289, 0.0041967, 0.004259, 0.0043089, 0.0043448", \
-            "0.004397, 0.0041395, 0.0041398, 0.0041682, 0.0042154, 0.004268, 0.0043123", \
-            "0.0052837, 0.004544, 0.0044221, 0.004337, 0.0042952, 0.0042922, 0.0043125", \
-            "0.0072818, 0.0057428, 0.0053959, 0.0050799, 0.0048158, 0.0046247, 0.0045074" \
+            "0.0017103, 0.0019939, 0.0020134, 0.002026, 0.0020337, 0.0020391, 0.0020425", \
+            "0.0015251, 0.0018437, 0.0019072, 0.001955, 0.0019881, 0.0020101, 0.0020247", \
+            "0.0015426, 0.001763, 0.0018376, 0.0019018, 0.0019513, 0.0019858, 0.0020091", \
+            "0.0016692, 0.0017064, 0.0017668, 0.0018347, 0.0018973, 0.0019473, 0.0019833", \
+            "0.0020341, 0.0017771, 0.0017775, 0.001806, 0.0018535, 0.0019059, 0.0019506", \
+            "0.0029208, 0.0021813, 0.0020595, 0.0019746, 0.001933, 0.0019302, 0.0019503", \
+            "0.0049191, 0.0033801, 0.0030333, 0.0027174, 0.0024537, 0.0022624, 0.0021449" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.00067637, -0.00040438, -0.00038805, -0.00037767, -0.00037094, -0.00036625, -0.00036244", \
-            "-0.00091729, -0.00053724, -0.00047807, -0.00043604, -0.00040753, -0.00038851, -0.00037582", \
-            "-0.00091346, -0.00061779, -0.0005412, -0.00048092, -0.00043733, -0.00040748, -0.00038758", \
-            "-0.00078971, -0.00068651, -0.00061204, -0.00054023, -0.00048083, -0.00043689, -0.00040642", \
-            "-0.00041552, -0.00063251, -0.00061243, -0.00056804, -0.00051438, -0.00046527, -0.00042686", \
-            "0.00048828, -0.00022003, -0.00033154, -0.00040068, -0.00042693, -0.00042334, -0.00040712", \
-            "0.0024991, 0.0010392, 0.00069108, 0.00037653, 0.00012018, -6.2049e-05, -0.00017709" \
+            "0.0016868, 0.0019584, 0.0019748, 0.0019852, 0.0019919, 0.0019969, 0.0020005", \
+            "0.0014462, 0.001825, 0.0018845, 0.0019265, 0.0019552, 0.0019739, 0.0019868", \
+            "0.0014498, 0.0017445, 0.001821, 0.0018813, 0.0019246, 0.0019547, 0.0019744", \
+            "0.0015732, 0.0016756, 0.00175, 0.0018219, 0.0018813, 0.0019249, 0.0019553", \
+            "0.0019474, 0.00173, 0.00175, 0.0017942, 0.0018478, 0.0018967, 0.0019353", \
+            "0.0028512, 0.0021427, 0.0020312, 0.0019619, 0.0019352, 0.0019387, 0.0019549", \
+            "0.0048621, 0.0034021, 0.0030539, 0.0027393, 0.0024826, 0.0023008, 0.0021855" \
           );
         }
       }

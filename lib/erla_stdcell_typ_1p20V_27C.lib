@@ -154,26 +154,26 @@ library (erla_stdcell_typ_1p20V_27C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0049816, 0.0054287, 0.0054695, 0.0054965, 0.005514, 0.0055248, 0.005532", \
-            "0.0049062, 0.00518, 0.0052762, 0.0053584, 0.0054204, 0.0054648, 0.0054924", \
-            "0.0050759, 0.0051164, 0.0051956, 0.0052817, 0.0053592, 0.0054204, 0.0054624", \
-            "0.0055424, 0.0052063, 0.0052096, 0.0052488, 0.0053088, 0.0053736, 0.0054264", \
-            "0.006654, 0.0057173, 0.0055636, 0.0054583, 0.0054096, 0.0054072, 0.00543", \
-            "0.0091173, 0.0072308, 0.006791, 0.0063905, 0.0060588, 0.00582, 0.0056736", \
-            "0.014337, 0.011043, 0.010101, 0.0091514, 0.0082416, 0.0074412, 0.0068004" \
+            "0.001953, 0.0024004, 0.0024414, 0.0024685, 0.0024859, 0.0024967, 0.0025036", \
+            "0.0018781, 0.0021533, 0.0022491, 0.0023312, 0.0023936, 0.0024375, 0.0024656", \
+            "0.0020482, 0.0020903, 0.0021692, 0.0022553, 0.002333, 0.002394, 0.0024365", \
+            "0.0025146, 0.00218, 0.0021835, 0.0022227, 0.0022835, 0.0023476, 0.0024007", \
+            "0.0036263, 0.0026907, 0.0025366, 0.0024316, 0.002383, 0.002381, 0.0024043", \
+            "0.0060895, 0.0042033, 0.0037636, 0.0033631, 0.0030314, 0.002793, 0.002647", \
+            "0.01131, 0.008016, 0.0070734, 0.006124, 0.0052144, 0.0044141, 0.003773" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.0011369, -0.0006927, -0.00066038, -0.00063969, -0.00062679, -0.00061884, -0.00061387", \
-            "-0.0013137, -0.00091504, -0.00082037, -0.00074775, -0.00069639, -0.00066238, -0.00064039", \
-            "-0.0011739, -0.00099981, -0.00090217, -0.00081365, -0.00074366, -0.00069396, -0.00066055", \
-            "-0.00073848, -0.00096567, -0.00092215, -0.0008556, -0.00078576, -0.00072713, -0.00068374", \
-            "0.00033784, -0.00053597, -0.00064693, -0.00070262, -0.00071136, -0.00069396, -0.00066944", \
-            "0.002752, 0.00087046, 0.0004621, 0.00011247, -0.00015542, -0.00033457, -0.00044345", \
-            "0.0078951, 0.0045422, 0.0036004, 0.0026811, 0.0018364, 0.0011255, 0.00057573" \
+            "0.0018908, 0.0023348, 0.0023669, 0.0023877, 0.002401, 0.0024086, 0.0024141", \
+            "0.0017146, 0.0021119, 0.0022058, 0.0022789, 0.0023302, 0.0023646, 0.0023864", \
+            "0.0018542, 0.0020261, 0.0021238, 0.0022125, 0.0022826, 0.002332, 0.0023655", \
+            "0.0022894, 0.0020604, 0.0021041, 0.0021703, 0.0022399, 0.0022986, 0.0023419", \
+            "0.0033656, 0.0024909, 0.0023803, 0.0023242, 0.0023149, 0.0023326, 0.0023569", \
+            "0.0057799, 0.0038983, 0.0034897, 0.0031399, 0.0028719, 0.0026923, 0.0025833", \
+            "0.010923, 0.0075699, 0.006628, 0.0057087, 0.0048638, 0.0041531, 0.0036029" \
           );
         }
       }

@@ -157,6 +157,72 @@ def test_extract_unknown_cell_raises(tmp_path):
         extract.extract(gds, "no_such_cell", "tt", tmp_path / "x")
 
 
+# ---------------------------------------------------------------- internal energy (S-5)
+def _arc_job(netlist, xdut, corner, shape, slew_ns, load_pf, root):
+    c = {"name": corner.name, "vdd": corner.vdd, "params": corner.sim_params()}
+    return {"kind": "arc", "root": str(root), "corner": c, "shape": shape, "slew": slew_ns * 1e-9,
+            "load": load_pf, "lo": LO, "hi": HI, "mid": MID, "out_edges": ("FALL", "RISE"),
+            "netlist": str(netlist), "xdut": xdut, "pin": "a", "out": "y", "tag": "e"}
+
+
+def test_internal_energy_formula(monkeypatch, tmp_path):
+    """E_int = 1/2*VDD*(Q_VDD + Q_VSS) - 1/2*C_L*VDD*|dV_out| on each edge, from made-up charges:
+    edge 1 output falls (load charge C_L*V through VSS), edge 2 rises (through VDD)."""
+    vdd, cl = 1.2, 0.02                              # V, pF
+    qload = cl * 1e-12 * vdd
+    a1, b1, a2, b2 = 0.3e-15, 0.9e-15, 1.1e-15, 0.2e-15   # C: non-load charge of each supply
+    meas = {"tlast": 0.0, "d1": 1e-10, "s1": 1e-10, "d2": 1e-10, "s2": 1e-10,
+            "q1": -a1, "qs1": b1 + qload, "q2": -(a2 + qload), "qs2": b2,   # i(vvdd) < 0 delivering
+            "y1a": vdd, "y1b": 0.0, "y2a": 0.0, "y2b": vdd, "qin1": -1e-15, "qin2": 1e-15}
+    monkeypatch.setattr(spice, "run_bench", lambda *a, **k: dict(meas))
+    c = char.Corner("tt", "mos_tt", vdd, 27.0, "ngspice()", "x.lib")
+    shape = {"rise": ([0.0, 1e-10], [0.0, 1.0]), "fall": ([0.0, 1e-10], [1.0, 0.0])}
+    r = char.arc_job(dict(_arc_job("x.spice", "Xdut", c, shape, 0.1, cl, tmp_path),
+                          corner={"name": "tt", "vdd": vdd, "params": {}}))
+    assert r["e1"] == pytest.approx(0.5 * vdd * (a1 + b1), rel=1e-12)
+    assert r["e2"] == pytest.approx(0.5 * vdd * (a2 + b2), rel=1e-12)
+
+
+@pytest.fixture(scope="module")
+def inv_tt(tmp_path_factory):
+    """erla_inv_1 built now, Magic-extracted at tt, with the tt driver shape."""
+    from erla import build
+    root = tmp_path_factory.mktemp("eint")
+    gds = build.build_gds("erla_inv_1", root / "erla_inv_1.gds")
+    net = extract.extract(gds, "erla_inv_1", "tt", root / "x")
+    x = extract.instance_line("Xdut", net, "erla_inv_1", {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "vss"})
+    c = char.Corner.from_spec("tt")
+    shape = char._run({"kind": "driver", "root": str(root), "corner": {"name": "tt", "vdd": c.vdd,
+                       "params": c.sim_params()}, "slew": CONV["figure_slew"] * 1e-9,
+                       "load": CONV["figure_load"] * 1e-12, "hold": 3e-9, "lo": LO, "hi": HI})
+    return net, x, c, shape, root
+
+
+@pytest.mark.parametrize("slew, load", [(CONV["figure_slew"], CONV["figure_load"]),
+                                        (CONV["index_slews"][0], CONV["index_loads"][0]),
+                                        (CONV["index_slews"][-1], CONV["index_loads"][-1])])
+def test_internal_energy_sums_to_supply_energy_less_load_cv2(inv_tt, slew, load):
+    """Simulated on erla_inv_1: rise + fall = VDD energy of the whole cycle - C_L*VDD^2, and each
+    edge is non-negative. Slack 0.005 fJ: the last time step of the run (outside the windows) and
+    leakage; the identity held within 0.001 fJ when written."""
+    net, x, c, shape, root = inv_tt
+    r = char.arc_job(_arc_job(net, x, c, shape, slew, load, root))
+    total = r["e_vdd1"] + r["e_vdd2"]                     # J, VDD energy of the whole cycle
+    assert r["e1"] + r["e2"] == pytest.approx(total - load * 1e-12 * c.vdd ** 2, abs=5e-18)
+    assert r["e1"] >= 0 and r["e2"] >= 0
+
+
+def test_committed_internal_power_non_negative():
+    """Every rise_power / fall_power entry of erla_inv_1 in the committed libraries is >= 0 and
+    the two edges are alike (an inverter: within a factor 1.5 of each other)."""
+    for n in spec.corners():
+        f = liberty.flat(liberty.read(ROOT / "lib" / spec.corner(n)["lib"]))
+        rp = f["erla_inv_1/Y/internal_power[A]/rise_power"]
+        fp = f["erla_inv_1/Y/internal_power[A]/fall_power"]
+        assert (rp >= 0).all() and (fp >= 0).all(), n
+        assert (rp / fp < 1.5).all() and (fp / rp < 1.5).all(), n
+
+
 # ---------------------------------------------------------------- Liberty
 def _data(seed: int = 1) -> dict:
     rng = np.random.default_rng(seed)                     # fixed seed: stable numbers

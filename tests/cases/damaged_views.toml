@@ -68,3 +68,87 @@ replace = ["not (Y, A);", "buf (Y, A);"]
 [funcsim_layout]
 # damaged layouts of tests/cases/damaged_layout.toml (erla/damage.py) the check must catch
 cases = ["labels_swapped", "only_contact_removed"]
+
+# ---- independent simulation of every Liberty entry type (tests/test_indep.py) --------------
+# Owner: erla/indep.py. Each damaged copy is made at test time from the committed Liberty
+# (lib/<corner lib>), written out and read back, then compared with the independent simulation
+# of erla_inv_1 at that corner: every one must fail the comparison. Entry names: a timing or power
+# table (cell_rise ... fall_power), a pin capacitance (capacitance, rise_capacitance,
+# fall_capacitance), "leakage[<when>]", cell_leakage_power, "max_transition[<pin>]",
+# max_capacitance. Ops:
+#   scale       every value of the entry x factor
+#   scale_point one table value x factor, at index point (slew ns, load pF)
+#   flip        table reversed along both indices (the entry read at the opposite corner: min for max)
+#   transpose   table transposed (slew and load indices exchanged)
+#   to_first    a limit set to the first point of its index (min for max)
+#   swap        entries a and b exchanged (rise/fall swapped; leakage: the two `when` labels)
+[indep_views]
+cell = "erla_inv_1"
+corners = ["tt", "slow"]
+gate_eps = 1e-3              # relative: values at (1 +- (resim_rel + eps)) x the Liberty must fail
+gate_eps_abs = 1e-5          # ns: values at +-(resim_abs + eps) from the Liberty must fail
+
+# S-6.7 "a Liberty delay halved": the re-simulated arc's delay, at the figure point
+halved = { op = "scale_point", entry = "cell_rise", slew = 0.0966, load = 0.0234, factor = 0.5 }
+
+# a factor of 2 (each way), min for max, and swaps that erla_inv_1 itself tells apart
+catch = [
+  { op = "scale", entry = "cell_rise", factor = 2.0 },
+  { op = "scale", entry = "cell_rise", factor = 0.5 },
+  { op = "scale", entry = "cell_fall", factor = 2.0 },
+  { op = "scale", entry = "cell_fall", factor = 0.5 },
+  { op = "scale", entry = "rise_transition", factor = 2.0 },
+  { op = "scale", entry = "rise_transition", factor = 0.5 },
+  { op = "scale", entry = "fall_transition", factor = 2.0 },
+  { op = "scale", entry = "fall_transition", factor = 0.5 },
+  { op = "scale", entry = "rise_power", factor = 2.0 },
+  { op = "scale", entry = "rise_power", factor = 0.5 },
+  { op = "scale", entry = "fall_power", factor = 2.0 },
+  { op = "scale", entry = "fall_power", factor = 0.5 },
+  { op = "scale", entry = "capacitance", factor = 2.0 },
+  { op = "scale", entry = "capacitance", factor = 0.5 },
+  { op = "scale", entry = "rise_capacitance", factor = 2.0 },
+  { op = "scale", entry = "rise_capacitance", factor = 0.5 },
+  { op = "scale", entry = "fall_capacitance", factor = 2.0 },
+  { op = "scale", entry = "fall_capacitance", factor = 0.5 },
+  { op = "scale", entry = "leakage[A&!Y]", factor = 2.0 },
+  { op = "scale", entry = "leakage[A&!Y]", factor = 0.5 },
+  { op = "scale", entry = "leakage[!A&Y]", factor = 2.0 },
+  { op = "scale", entry = "leakage[!A&Y]", factor = 0.5 },
+  { op = "scale", entry = "cell_leakage_power", factor = 2.0 },
+  { op = "scale", entry = "cell_leakage_power", factor = 0.5 },
+  { op = "scale", entry = "max_transition[A]", factor = 2.0 },
+  { op = "scale", entry = "max_transition[A]", factor = 0.5 },
+  { op = "scale", entry = "max_transition[Y]", factor = 2.0 },
+  { op = "scale", entry = "max_transition[Y]", factor = 0.5 },
+  { op = "scale", entry = "max_capacitance", factor = 2.0 },
+  { op = "scale", entry = "max_capacitance", factor = 0.5 },
+  { op = "flip", entry = "cell_rise" },
+  { op = "flip", entry = "cell_fall" },
+  { op = "flip", entry = "rise_transition" },
+  { op = "flip", entry = "fall_transition" },
+  { op = "flip", entry = "rise_power" },
+  { op = "flip", entry = "fall_power" },
+  { op = "transpose", entry = "cell_rise" },
+  { op = "transpose", entry = "rise_power" },
+  { op = "to_first", entry = "max_transition[A]" },
+  { op = "to_first", entry = "max_transition[Y]" },
+  { op = "to_first", entry = "max_capacitance" },
+  { op = "swap", a = "leakage[A&!Y]", b = "leakage[!A&Y]" },
+  { op = "swap", a = "rise_transition", b = "fall_transition" },
+]
+
+# Rise/fall swaps shown on a deliberately skewed inverter: erla_inv_1's generator drawn with a
+# much weaker PMOS (its rise and fall entries differ by 8 % to x5), characterized by erla.char at
+# the independent bench's table points only, at one corner; every swap must fail there.
+[indep_views.skewed]
+nmos_w = 0.74
+pmos_w = 0.30
+corner = "tt"
+swaps = [
+  ["cell_rise", "cell_fall"],
+  ["rise_transition", "fall_transition"],
+  ["rise_power", "fall_power"],
+  ["rise_capacitance", "fall_capacitance"],
+  ["leakage[A&!Y]", "leakage[!A&Y]"],
+]
