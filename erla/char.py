@@ -74,7 +74,7 @@ from pathlib import Path
 import numpy as np
 
 from . import extract as ex
-from . import kit, spec
+from . import kit, liberty, spec
 from . import spice
 
 # ---------------------------------------------------------------- constants (no spec numbers)
@@ -140,65 +140,11 @@ def _drive_from_name(name: str) -> int:
 
 
 def evaluate(func: str, values: dict) -> bool:
-    """Evaluate a Liberty boolean function (! ' & * | + ^ and parentheses; space = AND)."""
-    toks = re.findall(r"[A-Za-z_][A-Za-z0-9_\[\]]*|[!&*|+^()']|[01]", func)
-    pos = 0
-
-    def peek():
-        return toks[pos] if pos < len(toks) else None
-
-    def take():
-        nonlocal pos
-        pos += 1
-        return toks[pos - 1]
-
-    def unary():
-        t = take()
-        if t == "!":
-            v = not unary()
-        elif t == "(":
-            v = expr()
-            if take() != ")":
-                raise CharError(f"unbalanced parentheses in {func!r}")
-        elif t in ("0", "1"):
-            v = t == "1"
-        elif t is not None and re.match(r"[A-Za-z_]", t):
-            if t not in values:
-                raise CharError(f"function {func!r} names unknown pin {t}")
-            v = bool(values[t])
-        else:
-            raise CharError(f"cannot parse function {func!r}")
-        while peek() == "'":
-            take()
-            v = not v
-        return v
-
-    def term():
-        v = unary()
-        while peek() in ("&", "*") or (peek() is not None and (peek() in ("!", "(") or re.match(r"[A-Za-z_01]", peek()))):
-            if peek() in ("&", "*"):
-                take()
-            v = unary() and v
-        return v
-
-    def xor():
-        v = term()
-        while peek() == "^":
-            take()
-            v = v != term()
-        return v
-
-    def expr():
-        v = xor()
-        while peek() in ("|", "+"):
-            take()
-            v = xor() or v
-        return v
-
-    v = expr()
-    if pos != len(toks):
-        raise CharError(f"trailing tokens in function {func!r}")
-    return v
+    """Evaluate a Liberty boolean function (erla.liberty.evaluate) for pin values {name: 0/1}."""
+    try:
+        return liberty.evaluate(func, values)
+    except liberty.LibertyError as e:
+        raise CharError(f"{func!r}: {e}") from None
 
 
 def unateness(cell: CellDef, out: str, pin: str) -> str:
@@ -625,7 +571,6 @@ def calibrate(corners=None, jobs: int | None = None, run_root=None,
     one row per (corner, group, point): ours, kit, ratio = ours / kit.
     `groups`: timing groups (CALIB_GROUPS) and/or internal power groups (CALIB_POWER_GROUPS).
     """
-    from . import liberty
     conv = spec.conventions()
     corners = corners or spec.corners()
     run_root = Path(run_root) if run_root else spec.build_dir() / "char" / "calib"
@@ -671,7 +616,6 @@ def check_committed(cell: str, gds, lib_dir="lib", corners=None, opts: Options |
     Returns {corner: [mismatch, ...]} (empty lists when every value of the cell lies within
     spec gates lib_rel or lib_abs for times). A missing file or cell is a mismatch.
     """
-    from . import liberty
     corners = corners or spec.corners()
     data = characterize(cell, gds, corners, opts, run_root=run_root)
     out = {}
@@ -692,7 +636,6 @@ def check_committed(cell: str, gds, lib_dir="lib", corners=None, opts: Options |
 
 # ---------------------------------------------------------------- CLI
 def main(argv=None) -> int:
-    from . import liberty
     ap = argparse.ArgumentParser(prog="python3 -m erla.char",
                                  description="Characterize a cell into the ERLA Liberty files.")
     which = ap.add_mutually_exclusive_group(required=True)

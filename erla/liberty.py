@@ -507,3 +507,80 @@ def merge_cells(path, data: dict) -> dict:
     merged["cells"] = {**{k: v for k, v in old["cells"].items() if k not in data["cells"]},
                        **data["cells"]}
     return merged
+
+
+# ---------------------------------------------------------------- boolean functions
+def parse_function(func: str):
+    """Liberty boolean function -> AST: ('var', n) | ('const', b) | ('not', x) | (op, a, b)."""
+    toks = re.findall(r"[A-Za-z_][A-Za-z0-9_\[\]]*|[!&*|+^()']|[01]", func)
+    pos = 0
+
+    def peek():
+        return toks[pos] if pos < len(toks) else None
+
+    def take():
+        nonlocal pos
+        pos += 1
+        return toks[pos - 1]
+
+    def unary():
+        t = take()
+        if t == "!":
+            v = ("not", unary())
+        elif t == "(":
+            v = expr()
+            if take() != ")":
+                raise LibertyError(f"unbalanced parentheses in {func!r}")
+        elif t in ("0", "1"):
+            v = ("const", t == "1")
+        elif t is not None and re.match(r"[A-Za-z_]", t):
+            v = ("var", t)
+        else:
+            raise LibertyError(f"cannot parse function {func!r}")
+        while peek() == "'":
+            take()
+            v = ("not", v)
+        return v
+
+    def term():
+        v = unary()
+        while peek() is not None and (peek() in ("&", "*", "!", "(") or re.match(r"[A-Za-z_01]", peek())):
+            if peek() in ("&", "*"):
+                take()
+            v = ("and", v, unary())
+        return v
+
+    def xor():
+        v = term()
+        while peek() == "^":
+            take()
+            v = ("xor", v, term())
+        return v
+
+    def expr():
+        v = xor()
+        while peek() in ("|", "+"):
+            take()
+            v = ("or", v, xor())
+        return v
+
+    v = expr()
+    if pos != len(toks):
+        raise LibertyError(f"trailing tokens in function {func!r}")
+    return v
+
+
+def evaluate(func, values: dict) -> bool:
+    """Value of a Liberty function (text or parse_function AST) for pin values {name: 0/1}."""
+    node = parse_function(func) if isinstance(func, str) else func
+    op = node[0]
+    if op == "var":
+        if node[1] not in values:
+            raise LibertyError(f"function names unknown pin {node[1]}")
+        return bool(values[node[1]])
+    if op == "const":
+        return node[1]
+    if op == "not":
+        return not evaluate(node[1], values)
+    a, b = evaluate(node[1], values), evaluate(node[2], values)
+    return {"and": a and b, "or": a or b, "xor": a != b}[op]

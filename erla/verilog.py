@@ -139,66 +139,6 @@ def read_libs(lib_paths: dict | None = None) -> dict:
 
 
 # ----------------------------------------------------------------------------- functions
-def _parse_func(func: str):
-    """Liberty boolean function -> AST: ('var', n) | ('const', b) | ('not', x) | (op, a, b)."""
-    toks = re.findall(r"[A-Za-z_][A-Za-z0-9_\[\]]*|[!&*|+^()']|[01]", func)
-    pos = 0
-
-    def peek():
-        return toks[pos] if pos < len(toks) else None
-
-    def take():
-        nonlocal pos
-        pos += 1
-        return toks[pos - 1]
-
-    def unary():
-        t = take()
-        if t == "!":
-            v = ("not", unary())
-        elif t == "(":
-            v = expr()
-            if take() != ")":
-                raise VerilogError(f"unbalanced parentheses in {func!r}")
-        elif t in ("0", "1"):
-            v = ("const", t == "1")
-        elif t is not None and re.match(r"[A-Za-z_]", t):
-            v = ("var", t)
-        else:
-            raise VerilogError(f"cannot parse function {func!r}")
-        while peek() == "'":
-            take()
-            v = ("not", v)
-        return v
-
-    def term():
-        v = unary()
-        while peek() is not None and (peek() in ("&", "*", "!", "(") or re.match(r"[A-Za-z_01]", peek())):
-            if peek() in ("&", "*"):
-                take()
-            v = ("and", v, unary())
-        return v
-
-    def xor():
-        v = term()
-        while peek() == "^":
-            take()
-            v = ("xor", v, term())
-        return v
-
-    def expr():
-        v = xor()
-        while peek() in ("|", "+"):
-            take()
-            v = ("or", v, xor())
-        return v
-
-    v = expr()
-    if pos != len(toks):
-        raise VerilogError(f"trailing tokens in function {func!r}")
-    return v
-
-
 def _vars(ast) -> list:
     if ast[0] == "var":
         return [ast[1]]
@@ -302,7 +242,7 @@ def module_text(name: str, definition: dict, libs: dict) -> str:
     wires: list = []
     body = []
     for o in outputs:
-        ast = _parse_func(funcs[o])
+        ast = liberty.parse_function(funcs[o])
         unknown = [v for v in _vars(ast) if v not in inputs]
         if unknown:
             raise VerilogError(f"{name}: function of {o} names {unknown}, which are no inputs")
@@ -326,7 +266,7 @@ def module_text(name: str, definition: dict, libs: dict) -> str:
             raise VerilogError(f"{name}: timing_type {ttype} ({rel}->{out}) not modelled yet")
         rise = ":".join(vnum(delays[c][key][0]) for c in MTM)
         fall = ":".join(vnum(delays[c][key][1]) for c in MTM)
-        cond = f"if ({_vexpr(_parse_func(when))}) " if when else ""
+        cond = f"if ({_vexpr(liberty.parse_function(when))}) " if when else ""
         for edge in ("posedge", "negedge"):
             L.append(f"\t\t{cond}({edge} {rel} => ({out} : {rel})) = ({rise}, {fall});")
     L += ["\tendspecify",
@@ -434,7 +374,7 @@ def check(text: str, libs: dict, cells=None) -> list[str]:
         seen = set()
         for key in want[MTM[1]]:
             out, rel, ttype, when = key
-            cond = _vexpr(_parse_func(when)) if when else ""
+            cond = _vexpr(liberty.parse_function(when)) if when else ""
             for edge in ("posedge", "negedge"):
                 k = (out, rel, edge, cond)
                 seen.add(k)

@@ -294,7 +294,7 @@ def test_liberty_gate_catches_changes():
     f = liberty.flat(liberty.parse(liberty.write_library(_data())))
     key = "erla_inv_1/Y/timing[A,combinational]/cell_fall"
     rel, ab = spec.spec()["gates"]["lib_rel"], spec.spec()["gates"]["lib_abs"]
-    for factor, ok in ((0.5, False), (1 + rel * 1.5, False), (1 - rel * 1.5, False),
+    for factor, ok in ((0.5, False), (1 + rel * 1.1, False), (1 - rel * 1.1, False),
                        (1 + rel * 0.5, True)):
         g = dict(f)
         g[key] = f[key] * factor
