@@ -148,6 +148,7 @@ class Report:
     cell: str
     submission: str
     rows: list = field(default_factory=list)
+    json: str = ""
 
     @property
     def total(self) -> int:
@@ -191,8 +192,7 @@ def grade(lab_dir: Path, sub: Path | None = None, run_dir: Path | None = None, j
     except Exception as e:       # noqa: BLE001 — a submission that does not build scores 0
         rep.rows = [Row(c["name"], c["points"], c["metric"], c["compare"], c["limit"],
                         detail=f"submission does not build: {e}") for c in rb["check"]]
-        LAST_REPORTS.append(rep)
-        return rep
+        return _finish(rep, run_dir)
     ref_gds = as_gds(lab_dir / rb["reference"], cell, run_dir / "reference")
     sub_dir = run_dir / ("sub_" + _sha(gds))
 
@@ -215,9 +215,15 @@ def grade(lab_dir: Path, sub: Path | None = None, run_dir: Path | None = None, j
 
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         rep.rows = list(ex.map(one, rb["check"]))
+    return _finish(rep, run_dir)
+
+
+def _finish(rep: Report, run_dir: Path) -> Report:
+    """Write the JSON report and keep the report for the printed table."""
     out = run_dir / "report.json"
-    out.write_text(json.dumps({"lab": rep.lab, "cell": cell, "submission": rep.submission,
+    out.write_text(json.dumps({"lab": rep.lab, "cell": rep.cell, "submission": rep.submission,
                                "total": rep.total, "checks": [asdict(r) for r in rep.rows]}, indent=2))
+    rep.json = str(out)
     LAST_REPORTS.append(rep)
     return rep
 

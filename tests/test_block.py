@@ -36,8 +36,9 @@ NUMERIC = sorted(STEP)
 
 # ----------------------------------------------------------------------------- the one flow run
 @pytest.fixture(scope="session")
-def block_run():
-    """erla_block through flow, STA (tt, slow), DRC and LVS, once; failures are reported by the tests."""
+def block_run(cell_gds):
+    """erla_block through flow, STA (tt, slow), DRC and LVS, once, on the ERLA cells built afresh
+    from source (fixture cell_gds); failures are reported by the tests."""
     return block.run(check=False)
 
 

@@ -60,3 +60,18 @@ def test_submission_that_does_not_build_scores_0(lab1, run_root, tmp_path):
     bad.write_text("def build(ly, name):\n    raise RuntimeError('unfinished')\n")
     rep = grade.grade(lab1, bad, run_dir=run_root / "grade_broken")
     assert rep.total == 0
+    assert json.loads((run_root / "grade_broken" / "report.json").read_text())["total"] == 0
+
+
+def test_make_grade_prints_the_score_table(lab1, run_root):
+    """`make grade LAB=1 SUB=…` runs the pytest grader: a table with points per check, the total
+    and the JSON report; a damaged submission makes it exit non-zero."""
+    import subprocess
+    from erla.spec import ROOT
+    p = subprocess.run(["make", "-s", "grade", "LAB=1"], cwd=ROOT, capture_output=True, text=True, timeout=900)
+    assert p.returncode == 0, p.stdout[-3000:]
+    assert "total" in p.stdout and "100/100" in p.stdout and "JSON report" in p.stdout, p.stdout[-3000:]
+    bad = damage.make("labels_swapped", run_root / "make_grade" / "erla_inv_1.gds")
+    p = subprocess.run(["make", "-s", "grade", "LAB=1", f"SUB={bad}"], cwd=ROOT, capture_output=True,
+                       text=True, timeout=900)
+    assert p.returncode != 0 and "100/100" not in p.stdout, p.stdout[-3000:]
