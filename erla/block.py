@@ -34,7 +34,7 @@ import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import kit
+from . import drc, kit, lvs
 from .spec import ROOT, build_dir, spec
 
 BLOCK = "erla_block"
@@ -499,28 +499,15 @@ def timing_problems(r: dict) -> list[str]:
 
 def run_drc(gds: Path, run_dir: Path, cores: int = DEFAULT_CORES, timeout: float = 1200,
             topcell: str = BLOCK) -> dict:
-    """The kit's KLayout DRC, all decks (extra rules included) but density, nothing waived.
-    Verdict: exit code 0, no <item> in the lyrdb, and <category> entries present (rules ran)."""
-    gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
-    cmd = [kit.python_exe(), str(kit.path("run_drc")), f"--path={gds}", f"--run_dir={run_dir}",
-           "--no_density", f"--mp={cores}", f"--topcell={topcell}"]
-    log = run_dir / "run_drc.out"
-    rc, dt = _run(cmd, log, kit.env(), run_dir, timeout, "DRC")
-    dbs = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
-    if not dbs:
-        raise BlockError(f"DRC: no result database in {run_dir} (exit {rc}):\n{_tail(log)}")
-    text = dbs[0].read_text(errors="replace")
-    items = len(re.findall(r"<item>", text))
-    categories = len(re.findall(r"<category>", text))
-    violated = re.search(r"Violated rules are : (.*)", log.read_text(errors="replace"))
-    rules = sorted({c.strip("'\"") for c in
-                    re.findall(r"<category>([^<]+)</category>", text.split("<items>", 1)[-1])})
-    return {"exit": rc, "violations": items, "categories": categories, "lyrdb": str(dbs[0]),
-            "violated_rules": violated.group(1) if violated else "", "rules_hit": rules,
-            "seconds": round(dt, 1), "log": str(log), "clean": rc == 0 and items == 0 and categories > 0}
+    """The kit's KLayout DRC (erla.drc: all decks, extra rules included, but density; nothing
+    waived) with `cores` processes. Verdict: exit 0, no <item>, <category> entries present."""
+    try:
+        r = drc.run(gds, run_dir, topcell, mp=cores, timeout=timeout)
+    except (RuntimeError, subprocess.TimeoutExpired) as e:
+        raise BlockError(f"DRC: {e}") from None
+    return {"exit": r.returncode, "violations": r.violations, "categories": r.categories,
+            "lyrdb": str(r.lyrdb), "rules_hit": sorted(r.rules), "seconds": round(r.seconds, 1),
+            "log": str(r.log), "clean": r.clean}
 
 
 _LVS_CDL_TCL = """read_db {odb}
@@ -548,26 +535,13 @@ def write_lvs_netlist(odb: Path, views: Views, run_dir: Path, timeout: float = 6
 
 
 def lvs_compare(gds: Path, netlist: Path, run_dir: Path, timeout: float = 900) -> dict:
-    """The kit's KLayout LVS, deep mode, strict ports (never --ignore_top_ports_mismatch).
-    Its exit code is 0 even on a mismatch: the verdict is read from its log."""
-    gds, netlist, run_dir = Path(gds).resolve(), Path(netlist).resolve(), Path(run_dir).resolve()
-    run = run_dir / "run"
-    if run.exists():
-        shutil.rmtree(run)
-    run.mkdir(parents=True)
-    cmd = [kit.python_exe(), str(kit.path("run_lvs")), f"--layout={gds}", f"--netlist={netlist}",
-           f"--run_dir={run}", "--run_mode=deep", f"--topcell={BLOCK}"]
-    log = run_dir / "run_lvs.out"
-    rc, dt = _run(cmd, log, kit.env(), run_dir, timeout, "LVS")
-    main_log = run / f"{Path(gds).stem}.log"
-    text = main_log.read_text(errors="replace") if main_log.is_file() else ""
-    match = "Congratulations! Netlists match." in text
-    mismatch = "Netlists don't match" in text
-    port = any("Port mismatch" in p.read_text(errors="replace") for p in run.glob("*.lvsdb"))
-    if not (match or mismatch):
-        raise BlockError(f"LVS gave no verdict in {main_log} (exit {rc}):\n{_tail(log)}")
-    return {"exit": rc, "match": match and not mismatch and not port, "mismatch_text": mismatch,
-            "port_mismatch": port, "seconds": round(dt, 1), "log": str(main_log), "netlist": str(netlist)}
+    """The kit's KLayout LVS (erla.lvs), deep mode, strict ports; the verdict from its log."""
+    try:
+        r = lvs.run(gds, netlist, Path(run_dir) / "run", BLOCK, deep=True, timeout=timeout)
+    except (RuntimeError, subprocess.TimeoutExpired) as e:
+        raise BlockError(f"LVS: {e}") from None
+    return {"match": r.clean, "port_mismatch": r.port_mismatch, "seconds": round(r.seconds, 1),
+            "log": str(r.log), "netlist": str(netlist)}
 
 
 def run_lvs(odb: Path, gds: Path, views: Views, run_dir: Path, timeout: float = 900) -> dict:
@@ -701,17 +675,15 @@ def run(cores: int | None = None, views: Views | None = None, work: Path | None 
         problems += [f"{corner}: OpenSTA's SDC: {e}" for e in rb]
     problems += [f"SDC: {e}" for e in compare_sdc(parse_sdc(flow.sdc.read_text()))]
     problems += [f"corners: {e}" for e in compare_corners(setup)]
-    drc = run_drc(flow.gds, work / "drc", cores)
-    result["drc"] = drc
-    result["stage_seconds"]["drc"] = drc["seconds"]
-    if not drc["clean"]:
-        problems.append(f"DRC: exit {drc['exit']}, {drc['violations']} violations "
-                        f"({drc['violated_rules'] or drc['rules_hit']}), {drc['categories']} categories ran")
-    lvs = run_lvs(flow.odb, flow.gds, views, work / "lvs")
-    result["lvs"] = lvs
-    result["stage_seconds"]["lvs"] = lvs["seconds"]
-    if not lvs["match"]:
-        problems.append(f"LVS: netlists do not match (log {lvs['log']})")
+    d = result["drc"] = run_drc(flow.gds, work / "drc", cores)
+    result["stage_seconds"]["drc"] = d["seconds"]
+    if not d["clean"]:
+        problems.append(f"DRC: exit {d['exit']}, {d['violations']} violations ({d['rules_hit']}), "
+                        f"{d['categories']} categories ran")
+    v = result["lvs"] = run_lvs(flow.odb, flow.gds, views, work / "lvs")
+    result["stage_seconds"]["lvs"] = v["seconds"]
+    if not v["match"]:
+        problems.append(f"LVS: netlists do not match (log {v['log']})")
     result["seconds"] = round(time.monotonic() - t0, 1)
     result["problems"] = problems
     (work / "block_result.json").write_text(json.dumps(result, indent=2, default=str))

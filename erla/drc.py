@@ -10,6 +10,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -24,6 +25,9 @@ class DrcResult:
     categories: int
     rules: dict = field(default_factory=dict)   # rule name -> count
     returncode: int = 0
+    lyrdb: Path | None = None
+    log: Path | None = None
+    seconds: float = 0.0
 
     @property
     def clean(self) -> bool:
@@ -39,18 +43,22 @@ def _parse_lyrdb(path: Path) -> tuple[int, int, dict]:
     return sum(counts.values()), len(cats), counts
 
 
-def run(gds: Path, run_dir: Path, top: str | None = None) -> DrcResult:
-    """Run the kit's DRC on `gds` (its top cell, or `top`) in `run_dir`."""
+def run(gds: Path, run_dir: Path, top: str | None = None, mp: int = 1,
+        timeout: float | None = None) -> DrcResult:
+    """Run the kit's DRC on `gds` (its top cell, or `top`) in `run_dir` with `mp` processes
+    (1 is fastest for a cell; a block wants more)."""
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     cmd = [kit.python_exe(), str(kit.path("run_drc")), f"--path={gds}", f"--run_dir={run_dir}",
-           "--no_density", "--mp=1"]
+           "--no_density", f"--mp={mp}"]
     if top:
         cmd.append(f"--topcell={top}")
-    p = subprocess.run(cmd, cwd=run_dir, env=kit.env(), capture_output=True, text=True)
-    (run_dir / "run_drc.stdout.log").write_text(p.stdout + p.stderr)
+    t0 = time.monotonic()
+    p = subprocess.run(cmd, cwd=run_dir, env=kit.env(), capture_output=True, text=True, timeout=timeout)
+    log = run_dir / "run_drc.stdout.log"
+    log.write_text(p.stdout + p.stderr)
     dbs = sorted(run_dir.glob("*_full.lyrdb"))
     if not dbs:
         raise RuntimeError(f"DRC wrote no *_full.lyrdb in {run_dir} (exit {p.returncode}):\n{p.stdout[-2000:]}{p.stderr[-2000:]}")
@@ -59,7 +67,7 @@ def run(gds: Path, run_dir: Path, top: str | None = None) -> DrcResult:
         raise RuntimeError(f"DRC result {dbs[0]} has no rule categories: the rules did not run")
     if p.returncode not in (0, 1) or (p.returncode == 1) != (n > 0):
         raise RuntimeError(f"DRC exit {p.returncode} disagrees with {n} items in {dbs[0]}")
-    return DrcResult(gds, top or "", n, cats, counts, p.returncode)
+    return DrcResult(gds, top or "", n, cats, counts, p.returncode, dbs[0], log, time.monotonic() - t0)
 
 
 def main(argv=None) -> int:

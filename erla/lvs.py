@@ -8,6 +8,7 @@ from __future__ import annotations
 import shutil
 import subprocess
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -24,6 +25,7 @@ class LvsResult:
     match: bool
     port_mismatch: bool
     log: Path
+    seconds: float = 0.0
 
     @property
     def clean(self) -> bool:
@@ -31,7 +33,7 @@ class LvsResult:
 
 
 def run(gds: Path, netlist: Path, run_dir: Path, top: str | None = None, deep: bool = False,
-        implicit_nets: str | None = None) -> LvsResult:
+        implicit_nets: str | None = None, timeout: float | None = None) -> LvsResult:
     gds, netlist, run_dir = Path(gds).resolve(), Path(netlist).resolve(), Path(run_dir).resolve()
     if run_dir.exists():
         shutil.rmtree(run_dir)
@@ -44,7 +46,8 @@ def run(gds: Path, netlist: Path, run_dir: Path, top: str | None = None, deep: b
         cmd.append("--run_mode=deep")
     if implicit_nets:
         cmd.append(f"--implicit_nets={implicit_nets}")
-    p = subprocess.run(cmd, cwd=run_dir, env=kit.env(), capture_output=True, text=True)
+    t0 = time.monotonic()
+    p = subprocess.run(cmd, cwd=run_dir, env=kit.env(), capture_output=True, text=True, timeout=timeout)
     (run_dir / "run_lvs.stdout.log").write_text(p.stdout + p.stderr)
     log = run_dir / f"{gds.stem}.log"
     if not log.exists():
@@ -53,7 +56,7 @@ def run(gds: Path, netlist: Path, run_dir: Path, top: str | None = None, deep: b
     if MATCH not in text and MISMATCH not in text:
         raise RuntimeError(f"LVS log {log} has no verdict:\n{text[-2000:]}")
     port = any("Port mismatch" in f.read_text(errors="replace") for f in run_dir.glob("*.lvsdb"))
-    return LvsResult(gds, top or "", MATCH in text and MISMATCH not in text, port, log)
+    return LvsResult(gds, top or "", MATCH in text and MISMATCH not in text, port, log, time.monotonic() - t0)
 
 
 def main(argv=None) -> int:
