@@ -3,7 +3,7 @@
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 PY ?= python3
-JOBS ?= $(shell nproc)
+JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 export ERLA_JOBS ?= $(JOBS)
 CELLS ?= $(notdir $(patsubst %/cell.toml,%,$(wildcard cells/*/cell.toml)))
 LAB ?= 1
