@@ -152,32 +152,21 @@ def write_library(data: dict) -> str:
     w.attr("voltage", num(data["voltage"]))
     w.close()
     w.attr("default_operating_conditions", name)
-    w.open("lu_table_template (CONSTRAINT_4x4)")
-    w.attr("variable_1", "constrained_pin_transition")
-    w.attr("variable_2", "related_pin_transition")
-    w.line(f'index_1 ("{idx(cslews)}");')
-    w.line(f'index_2 ("{idx(cslews)}");')
-    w.close()
-    w.open("power_lut_template (POWER_7x7ds1)")
-    w.attr("variable_1", "input_transition_time")
-    w.attr("variable_2", "total_output_net_capacitance")
-    w.line(f'index_1 ("{idx(slews)}");')
-    w.line(f'index_2 ("{idx(loads)}");')
-    w.close()
-    w.open("lu_table_template (TIMING_DELAY_7x7ds1)")
-    w.attr("variable_1", "input_net_transition")
-    w.attr("variable_2", "total_output_net_capacitance")
-    w.line(f'index_1 ("{idx(slews)}");')
-    w.line(f'index_2 ("{idx(loads)}");')
-    w.close()
-    w.open("lu_table_template (mpw_CONSTRAINT_4x4)")
-    w.attr("variable_1", "constrained_pin_transition")
-    w.line(f'index_1 ("{idx(cslews)}");')
-    w.close()
-    w.open("power_lut_template (passive_POWER_7x1ds1)")
-    w.attr("variable_1", "input_transition_time")
-    w.line(f'index_1 ("{idx(slews)}");')
-    w.close()
+    # table templates, named and ordered like the kit's: (group, name, [(variable, index)])
+    con, rel = "constrained_pin_transition", "related_pin_transition"
+    tin, cap = "input_transition_time", "total_output_net_capacitance"
+    for group, tname, axes in (
+            ("lu_table_template", "CONSTRAINT_4x4", [(con, cslews), (rel, cslews)]),
+            ("power_lut_template", "POWER_7x7ds1", [(tin, slews), (cap, loads)]),
+            ("lu_table_template", "TIMING_DELAY_7x7ds1", [("input_net_transition", slews), (cap, loads)]),
+            ("lu_table_template", "mpw_CONSTRAINT_4x4", [(con, cslews)]),
+            ("power_lut_template", "passive_POWER_7x1ds1", [(tin, slews)])):
+        w.open(f"{group} ({tname})")
+        for k, (var, _) in enumerate(axes, 1):
+            w.attr(f"variable_{k}", var)
+        for k, (_, index) in enumerate(axes, 1):
+            w.line(f'index_{k} ("{idx(index)}");')
+        w.close()
     for cname in sorted(data["cells"]):
         _write_cell(w, cname, data["cells"][cname], data)
     w.close()
