@@ -47,17 +47,14 @@ def build_gds(name: str, out: Path | None = None) -> Path:
     return write_gds(ly, out or gds_path(name), cell)
 
 
+@kit.cli
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("what", choices=["gds"])
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
-    try:
-        for name in a.cells or cell_names():
-            print(build_gds(name))
-    except kit.NoKit as e:
-        print(e, file=sys.stderr)
-        return 2
+    for name in a.cells or cell_names():
+        print(build_gds(name))
     return 0
 
 

@@ -70,6 +70,7 @@ def run(gds: Path, run_dir: Path, top: str | None = None, mp: int = 1,
     return DrcResult(gds, top or "", n, cats, counts, p.returncode, dbs[0], log, time.monotonic() - t0)
 
 
+@kit.cli
 def main(argv=None) -> int:
     import argparse
     ap = argparse.ArgumentParser(description="Kit DRC on one GDS")
@@ -77,11 +78,7 @@ def main(argv=None) -> int:
     ap.add_argument("--run-dir", required=True)
     ap.add_argument("--top")
     a = ap.parse_args(argv)
-    try:
-        res = run(Path(a.gds), Path(a.run_dir), a.top)
-    except kit.NoKit as e:
-        print(e, file=sys.stderr)
-        return 2
+    res = run(Path(a.gds), Path(a.run_dir), a.top)
     print(f"DRC {a.gds}: {res.violations} violations {res.rules or ''}")
     return 0 if res.clean else 1
 

@@ -9,6 +9,7 @@ import functools
 import json
 import os
 import re
+import sys
 from pathlib import Path
 
 KIT_NAME = "ihp-sg13g2"
@@ -134,3 +135,16 @@ def rule(name: str) -> float:
 def python_exe() -> str:
     """The Python that runs the kit's run_drc.py / run_lvs.py (needs klayout and docopt)."""
     return os.environ.get("PYTHON_EXE") or "python3"
+
+
+def cli(main):
+    """Decorator for a command's main(): a missing or unknown kit prints its 'nokit: …' message
+    and the command exits 2; every other outcome is the command's own."""
+    @functools.wraps(main)
+    def wrapped(*args, **kw):
+        try:
+            return main(*args, **kw)
+        except NoKit as e:
+            print(e, file=sys.stderr)
+            return 2
+    return wrapped

@@ -59,6 +59,7 @@ def run(gds: Path, netlist: Path, run_dir: Path, top: str | None = None, deep: b
     return LvsResult(gds, top or "", MATCH in text and MISMATCH not in text, port, log, time.monotonic() - t0)
 
 
+@kit.cli
 def main(argv=None) -> int:
     import argparse
     ap = argparse.ArgumentParser(description="Kit LVS of one GDS against a hand schematic")
@@ -67,11 +68,7 @@ def main(argv=None) -> int:
     ap.add_argument("--run-dir", required=True)
     ap.add_argument("--top")
     a = ap.parse_args(argv)
-    try:
-        res = run(Path(a.gds), Path(a.netlist), Path(a.run_dir), a.top)
-    except kit.NoKit as e:
-        print(e, file=sys.stderr)
-        return 2
+    res = run(Path(a.gds), Path(a.netlist), Path(a.run_dir), a.top)
     print(f"LVS {a.gds}: {'match' if res.clean else 'MISMATCH'}{' (port mismatch)' if res.port_mismatch else ''}")
     return 0 if res.clean else 1
 

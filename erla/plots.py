@@ -58,13 +58,10 @@ def plot(cell: str, out: Path | None = None) -> Path:
     return out
 
 
+@kit.cli
 def main(argv=None) -> int:
-    try:
-        for c in (argv if argv is not None else sys.argv[1:]) or build.cell_names():
-            print(plot(c))
-    except kit.NoKit as e:
-        print(e, file=sys.stderr)
-        return 2
+    for c in (argv if argv is not None else sys.argv[1:]) or build.cell_names():
+        print(plot(c))
     return 0
 
 

@@ -41,19 +41,16 @@ def pictures(cells: list[str]) -> bool:
     return True
 
 
+@kit.cli
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("what", choices=["drc", "lvs", "pictures"])
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
-    try:
-        cells = a.cells or build.cell_names()
-        for c in cells:
-            build.build_gds(c)
-        ok = {"drc": run_drc, "lvs": run_lvs, "pictures": pictures}[a.what](cells)
-    except kit.NoKit as e:
-        print(e, file=sys.stderr)
-        return 2
+    cells = a.cells or build.cell_names()
+    for c in cells:
+        build.build_gds(c)
+    ok = {"drc": run_drc, "lvs": run_lvs, "pictures": pictures}[a.what](cells)
     return 0 if ok else 1
 
 

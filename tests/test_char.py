@@ -302,8 +302,11 @@ def test_liberty_gate_catches_changes():
     g = dict(f)
     g[key] = f[key] + ab * 0.9                           # under 0.5 ps: passes on a small value
     assert liberty.compare(f, g) == []
-    g[key] = f[key] + ab * 1.1 + rel * f[key]
-    assert liberty.compare(f, g) != []
+    g[key] = f[key] - ab * 0.9
+    assert liberty.compare(f, g) == []
+    for sign in (1, -1):                                 # past both gates, each side
+        g[key] = f[key] + sign * (ab * 1.1 + rel * 1.1 * f[key])
+        assert liberty.compare(f, g) != [], sign
     g = dict(f)
     del g["erla_inv_1/A/capacitance"]
     assert liberty.compare(f, g) != []

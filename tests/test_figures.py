@@ -24,14 +24,20 @@ def block(text: str) -> str:
     return text.split(figures.BEGIN, 1)[1].split(figures.END, 1)[0]
 
 
+def mismatches(text: str, regenerated: str) -> list:
+    """Numbers of `text` off the regenerated table by more than the Liberty gate (1 %) plus half
+    the last printed digit (tables print 0.1 ps, 0.001 fF)."""
+    got, want = numbers(text), numbers(regenerated)
+    if len(got) != len(want) or not want:
+        return [("count", len(got), len(want))]
+    rel = spec()["gates"]["lib_rel"]
+    return [(g, w) for g, w in zip(got, want) if abs(g - w) > rel * abs(w) + 0.05]
+
+
 @pytest.mark.parametrize("where", ["README", "report"])
 def test_committed_table_is_current(regenerated, where):
     text = block(figures.README.read_text()) if where == "README" else figures.REPORT.read_text()
-    got, want = numbers(text), numbers(regenerated)
-    assert len(got) == len(want) > 0
-    rel = spec()["gates"]["lib_rel"]
-    bad = [(g, w) for g, w in zip(got, want) if abs(g - w) > rel * abs(w) + 0.05]
-    assert not bad, bad
+    assert mismatches(text, regenerated) == []
 
 
 def test_table_states_the_issue_figures(regenerated):
@@ -40,8 +46,11 @@ def test_table_states_the_issue_figures(regenerated):
             assert re.search(rf"\| {label}[^|]*\| {corner} \|", regenerated), (label, corner)
 
 
-def test_number_check_catches_a_changed_value(regenerated):
-    got = numbers(regenerated)
-    assert numbers(regenerated.replace("| tt |", "| tt |", 1)) == got
-    bumped = re.sub(r"\| (\d+\.\d) \|", lambda m: f"| {float(m.group(1)) * 1.02:.1f} |", regenerated, count=1)
-    assert numbers(bumped) != got
+@pytest.mark.parametrize("factor", [1.011, 0.989])
+def test_number_check_fails_just_past_its_gate(regenerated, factor):
+    """The slow rise delay (over 100 ps, so the digit slack is under 0.05 %) moved 1.1 % up or
+    down is reported; the table as it stands is not."""
+    assert mismatches(regenerated, regenerated) == []
+    row = re.search(r"\| delay rise \(ps\) \| slow \| (\d+\.\d) \|", regenerated)
+    moved = regenerated.replace(row.group(0), row.group(0).replace(row.group(1), f"{float(row.group(1)) * factor:.1f}"))
+    assert mismatches(moved, regenerated) != []

@@ -80,3 +80,12 @@ def test_damaged_layout_fails(tmp_path, case):
     gds = damage.make(case, tmp_path / f"{case}.gds")
     r = funcsim.run(cell, "tt", gds=gds, run_dir=tmp_path / "run")
     assert not r.ok, case
+
+
+@pytest.mark.parametrize("vdd", [1.2, 1.08])
+def test_logic_levels_fail_just_past_their_limits(vdd):
+    """A sample is 1 at or above HIGH·VDD, 0 at or below LOW·VDD, and a failure in between:
+    1 mV inside each limit fails, the limit itself passes."""
+    hi, lo = funcsim.HIGH * vdd, funcsim.LOW * vdd
+    assert funcsim.bit(hi, vdd) == "1" and funcsim.bit(hi - 1e-3, vdd) == "x"
+    assert funcsim.bit(lo, vdd) == "0" and funcsim.bit(lo + 1e-3, vdd) == "x"

@@ -50,19 +50,25 @@ def _fresh():
 
 
 # (what, function that damages the cell by one 5 nm grid step)
+def _widen_boundary(c, d):
+    for s in c.shapes(li(c.layout(), "prBoundary", "boundary")).each():
+        s.box = db.Box(s.box.left, s.box.bottom, s.box.right + d, s.box.top)
+
+
+# (what, function that moves one template item by d dbu); each is tried at +5 nm and -5 nm
 DAMAGES = {
-    "NWell 5 nm up": lambda c: shift_layer(c, "NWell", "drawing", 0, 5),
-    "pSD 5 nm down": lambda c: shift_layer(c, "pSD", "drawing", 0, -5),
-    "pin A 5 nm off track": lambda c: [shift_layer(c, "Metal1", p, 5, 0, only_text="A") for p in ("pin",)],
-    "VDD rail pin 5 nm low": lambda c: shift_layer(c, "Metal1", "pin", 0, -5, only_text="VDD"),
-    "prBoundary 5 nm wide": lambda c: [s.__setattr__("box", s.box.enlarged(db.Vector(5, 0)).moved(5, 0))
-                                       for s in c.shapes(li(c.layout(), "prBoundary", "boundary")).each()],
+    "NWell y": lambda c, d: shift_layer(c, "NWell", "drawing", 0, d),
+    "pSD y": lambda c, d: shift_layer(c, "pSD", "drawing", 0, d),
+    "pin A x (off track)": lambda c, d: shift_layer(c, "Metal1", "pin", d, 0, only_text="A"),
+    "VDD rail pin y": lambda c, d: shift_layer(c, "Metal1", "pin", 0, d, only_text="VDD"),
+    "prBoundary width": _widen_boundary,
 }
 
 
+@pytest.mark.parametrize("step", [5, -5], ids=["+5nm", "-5nm"])
 @pytest.mark.parametrize("what", list(DAMAGES))
-def test_one_grid_step_off_is_caught(what):
+def test_one_grid_step_off_is_caught(what, step):
     cell = _fresh()
     assert template.check(cell) == []
-    DAMAGES[what](cell)
+    DAMAGES[what](cell, step)
     assert template.check(cell), what
