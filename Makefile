@@ -49,8 +49,9 @@ pictures: gds ## PNG of every cell's layout and its key waveforms into reports/
 	$(PY) -m erla.signoff pictures
 	$(PY) -m erla.plots
 
-grade: ## grade a lab submission: make grade LAB=1 SUB=path/to/cell.gds (default: the reference)
-	ERLA_SUB=$(SUB) $(PY) -m pytest -q -p no:cacheprovider labs/lab$(LAB)_*/
+grade: ## grade a lab submission: make grade LAB=1 [CELL=erla_inv_4] SUB=path/to/cell.gds (default CELL: the lab's first cell; default SUB: the reference)
+	@$(PY) -m erla.kit >/dev/null   # no kit: stop with nokit before grading anything
+	ERLA_SUB=$(SUB) ERLA_CELL=$(CELL) $(PY) -m pytest -q -p no:cacheprovider labs/lab$(LAB)_*/
 
 test: setup ## run every test (what CI runs)
 	$(PY) -m pytest -q

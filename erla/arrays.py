@@ -14,7 +14,7 @@ from . import build, kit
 from .geom import dbu, new_layout, write_gds
 from .spec import build_dir, template
 
-KIT_NEIGHBOURS = ["sg13g2_fill_1", "sg13g2_inv_1"]
+KIT_NEIGHBOURS = ["sg13g2_fill_1", "sg13g2_inv_1", "sg13g2_inv_4"]
 
 
 def _width(cell: db.Cell) -> int:
@@ -22,12 +22,20 @@ def _width(cell: db.Cell) -> int:
 
 
 def row_sequence(ly: db.Layout, erla: list[str], neighbours: list[str]) -> list[tuple[db.Cell, bool]]:
-    """(cell, mirrored) left to right: kit, each ERLA cell upright, kit, mirrored, kit, both again."""
+    """(cell, mirrored) left to right.
+
+    First each ERLA cell beside kit cells and itself: kit, cell upright, kit, mirrored, upright,
+    mirrored, kit mirrored. Then every pair of ERLA cells side by side in all four edge pairings
+    (a|b, b|b mirrored, b mirrored|a mirrored, a mirrored|b), closed by a kit cell."""
     k = [ly.cell(n) for n in neighbours]
     seq = [(k[0], False)]
     for i, name in enumerate(erla):
         c = ly.cell(name)
-        seq += [(c, False), (k[1 % len(k)], False), (c, True), (c, False), (c, True), (k[0], True)]
+        seq += [(c, False), (k[(i + 1) % len(k)], False), (c, True), (c, False), (c, True), (k[0], True)]
+    for i, a in enumerate(erla):
+        for b in erla[i + 1:]:
+            ca, cb = ly.cell(a), ly.cell(b)
+            seq += [(ca, False), (cb, False), (cb, True), (ca, True), (cb, False), (k[-1], False)]
     return seq
 
 
@@ -70,8 +78,16 @@ def build_array(erla: list[str] | None = None, neighbours: list[str] | None = No
     return write_gds(ly, out, topc), top
 
 
-if __name__ == "__main__":
+@kit.cli
+def main(argv=None) -> int:
+    """python3 -m erla.arrays: write the abutment array GDS of every cell; print (path, top)."""
     print(build_array())
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())
 
 
 # PCell parameter grid (issue 2, item 3): every variant in its own template frame, with ties.

@@ -63,43 +63,53 @@ def block_spec() -> dict:
 # ----------------------------------------------------------------------------- views
 @dataclass(frozen=True)
 class Views:
-    """The ERLA row-cell views that the block uses (SPEC S-3 names)."""
+    """The ERLA row-cell views that the block uses (SPEC S-3 names): the library files, and one
+    GDS and one hand CDL per ERLA cell."""
 
     lef: Path
     typ_lib: Path
     slow_lib: Path
-    gds: Path
-    cdl: Path
+    gds: tuple
+    cdl: tuple
 
     def missing(self) -> list[str]:
-        return [str(p) for p in asdict(self).values() if not Path(p).is_file()]
+        files = [self.lef, self.typ_lib, self.slow_lib, *self.gds, *self.cdl]
+        return [str(p) for p in files if not Path(p).is_file()] + (["no ERLA cell GDS"] if not self.gds else [])
 
     def lib(self, corner: str) -> Path:
         return {"tt": self.typ_lib, "slow": self.slow_lib}[corner]
 
 
+def row_cells() -> list[str]:
+    """Every ERLA row cell (cells/<cell>/cell.toml): the block uses each of them (SPEC S-2 lab 6)."""
+    from . import build
+    return build.cell_names()
+
+
 def default_views() -> Views:
     """The committed ERLA views (lef/, lib/, cells/) and the GDS that ``python3 -m erla.build gds`` makes."""
     c = spec()["corners"]
+    cells = row_cells()
     return Views(
         lef=ROOT / "lef" / "erla_stdcell.lef",
         typ_lib=ROOT / "lib" / c["tt"]["lib"],
         slow_lib=ROOT / "lib" / c["slow"]["lib"],
-        gds=build_dir() / "gds" / "erla_inv_1.gds",
-        cdl=ROOT / "cells" / "erla_inv_1" / "erla_inv_1.cdl",
+        gds=tuple(build_dir() / "gds" / f"{n}.gds" for n in cells),
+        cdl=tuple(ROOT / "cells" / n / f"{n}.cdl" for n in cells),
     )
 
 
 def views_from_dir(d: Path | str) -> Views:
-    """Views laid out like the repository under folder d: lef/, lib/, gds/erla_inv_1.gds, erla_inv_1.cdl."""
+    """Views laid out like the repository under folder d: lef/, lib/, gds/<cell>.gds, <cell>.cdl."""
     d = Path(d).resolve()
     c = spec()["corners"]
+    cells = row_cells()
     return Views(
         lef=d / "lef" / "erla_stdcell.lef",
         typ_lib=d / "lib" / c["tt"]["lib"],
         slow_lib=d / "lib" / c["slow"]["lib"],
-        gds=d / "gds" / "erla_inv_1.gds",
-        cdl=d / "erla_inv_1.cdl",
+        gds=tuple(d / "gds" / f"{n}.gds" for n in cells),
+        cdl=tuple(d / f"{n}.cdl" for n in cells),
     )
 
 
@@ -411,8 +421,8 @@ def run_flow(work: Path, views: Views, cores: int = DEFAULT_CORES, clean: bool =
         "ERLA_LEF": str(views.lef),
         "ERLA_TYP_LIB": str(views.typ_lib),
         "ERLA_SLOW_LIB": str(views.slow_lib),
-        "ERLA_GDS": str(views.gds),
-        "ERLA_CDL": str(views.cdl),
+        "ERLA_GDS": " ".join(str(p) for p in views.gds),
+        "ERLA_CDL": " ".join(str(p) for p in views.cdl),
         "TMPDIR": "/tmp",  # yosys-abc hangs with a long TMPDIR
         "FLOW_HOME": str(fh),
     })
@@ -520,7 +530,7 @@ def write_lvs_netlist(odb: Path, views: Views, run_dir: Path, timeout: float = 6
     CDLs appended: the reference netlist of the block's LVS."""
     odb, run_dir = Path(odb).resolve(), Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    masters = [kit.path("stdcell_cdl"), views.cdl]
+    masters = [kit.path("stdcell_cdl"), *views.cdl]
     top = run_dir / f"{BLOCK}.top.cdl"
     tcl = run_dir / "write_cdl.tcl"
     tcl.write_text(_LVS_CDL_TCL.format(odb=odb, masters=" ".join(str(m) for m in masters), out=top))
@@ -635,9 +645,10 @@ def placement_report(def_path: Path, views: Views) -> dict:
 
 # ----------------------------------------------------------------------------- the whole run
 def default_cores() -> int:
-    """NUM_CORES for the flow and DRC: $ERLA_CORES, else 4 (the machine is shared)."""
+    """NUM_CORES for the flow and DRC: $ERLA_CORES, else 4 (the machine is shared), or fewer
+    when this process may use fewer cores (taskset, a 2-core machine)."""
     try:
-        return max(1, int(os.environ.get("ERLA_CORES", DEFAULT_CORES)))
+        return max(1, int(os.environ.get("ERLA_CORES", min(DEFAULT_CORES, len(os.sched_getaffinity(0))))))
     except ValueError:
         raise BlockError(f"ERLA_CORES={os.environ['ERLA_CORES']!r} is not a number") from None
 
@@ -663,8 +674,9 @@ def run(cores: int | None = None, views: Views | None = None, work: Path | None 
               "stage_seconds": dict(flow.stage_seconds), "sta": {}}
     problems = []
     result["placement"] = placement_report(flow.results / "6_final.def", views)
-    if result["placement"]["erla_instances"] < 1:
-        problems.append("no ERLA cell in the routed block")
+    unused = sorted(set(row_cells()) - set(result["placement"]["erla_masters"]))
+    if unused:
+        problems.append(f"ERLA row cells not in the routed block: {unused}")
     for corner in setup:
         r = run_sta(flow.odb, flow.sdc, corner, setup, work / "sta" / corner)
         result["sta"][corner] = r
@@ -711,16 +723,18 @@ def summary(r: dict) -> str:
     return "\n".join(lines)
 
 
+@kit.cli
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m erla.block", description=__doc__.split("\n")[0])
     ap.add_argument("--cores", type=int, default=None, help="NUM_CORES for the flow and DRC (default $ERLA_CORES or 4)")
-    ap.add_argument("--views", help="folder with lef/ lib/ gds/ and erla_inv_1.cdl (default: the repository's)")
+    ap.add_argument("--views", help="folder with lef/ lib/ gds/<cell>.gds and <cell>.cdl (default: the repository's)")
     ap.add_argument("--work", help="WORK_HOME (default build/block/work)")
     ap.add_argument("--keep", action="store_true", help="do not wipe the work folder first")
     ap.add_argument("--json", help="write the result here too")
     ap.add_argument("--sdc", action="store_true", help="print the SDC generated from the spec and stop")
     a = ap.parse_args(argv)
     if a.sdc:
+        kit.kit_dir()          # like every command, this one stops without the kit (nokit)
         print(sdc_text(), end="")
         return 0
     try:

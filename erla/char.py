@@ -109,9 +109,10 @@ class CellDef:
         return tuple(self.functions)
 
 
-# Kit cells used for calibration (functions as the kit's Liberty states them).
+# Kit cells measured beside ours (calibration, the figure table); functions as the kit's Liberty states them.
 KIT_CELLS = {
     "sg13g2_inv_1": CellDef("sg13g2_inv_1", ("A",), {"Y": "!(A)"}),
+    "sg13g2_inv_4": CellDef("sg13g2_inv_4", ("A",), {"Y": "!(A)"}, 4),
     "sg13g2_buf_1": CellDef("sg13g2_buf_1", ("A",), {"X": "A"}),
 }
 
@@ -405,7 +406,7 @@ def _run(job: dict) -> dict:
 # ---------------------------------------------------------------- pool
 def jobs_default() -> int:
     v = os.environ.get("ERLA_JOBS", "").strip()
-    return int(v) if v else (os.cpu_count() or 1)
+    return int(v) if v else len(os.sched_getaffinity(0))      # the cores this process may use (taskset)
 
 
 class Pool:
@@ -544,10 +545,10 @@ def _assemble(cd, n, c, area, pin, points, slews, loads, res, opts) -> dict:
             for o in cd.outputs:
                 lits.append(o if evaluate(cd.functions[o], {pin: v}) else f"!{o}")
             leak.append(("&".join(lits), res[("leak", n, v)]["power"] * 1e12))
-    cell = {"area": area, "pins": pins, "leakage": leak,
+    cell = {"area": area, "slews": slews, "loads": loads, "pins": pins, "leakage": leak,
             "cell_leakage_power": float(np.mean([p for _, p in leak])) if leak else None}
     return {"name": Path(c.lib).stem, "process": c.process, "voltage": c.vdd,
-            "temperature": c.temp, "slews": slews, "loads": loads,
+            "temperature": c.temp, "slews": slews, "loads": index_loads(1),
             "thresholds": {"delay": conv["delay_threshold"], "lower": conv["slew_lower"],
                            "upper": conv["slew_upper"], "derate": conv["slew_derate"]},
             "cells": {cd.name: cell}}
@@ -564,47 +565,55 @@ CALIB_GROUPS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CALIB_POWER_GROUPS = ("rise_power", "fall_power")
 
 
+def calib_points(drive: int = 1) -> list[tuple]:
+    """The spec's calib_points for a drive-k cell: the loads x k (SPEC S-5 drive rule), so each
+    stays an index point of that cell's tables."""
+    loads1, loads = index_loads(1), index_loads(drive)
+    return [(s, loads[loads1.index(l)]) for s, l in spec.conventions()["calib_points"]]
+
+
 def calibrate(corners=None, jobs: int | None = None, run_root=None,
-              groups=CALIB_GROUPS) -> list[dict]:
-    """Characterize the kit's sg13g2_inv_1 (GDS read from the kit now, Magic-extracted like ours)
-    at the spec's calib_points, each corner at its kit Liberty's own temperature, and return
-    one row per (corner, group, point): ours, kit, ratio = ours / kit.
+              groups=CALIB_GROUPS, cell: str = CALIB_CELL) -> list[dict]:
+    """Characterize a kit cell (default sg13g2_inv_1; also sg13g2_inv_4) from its GDS read from
+    the kit now, Magic-extracted like ours, at the spec's calib_points (loads x drive), each
+    corner at its kit Liberty's own temperature, and return one row per (corner, group, point):
+    ours, kit, ratio = ours / kit.
     `groups`: timing groups (CALIB_GROUPS) and/or internal power groups (CALIB_POWER_GROUPS).
     """
-    conv = spec.conventions()
     corners = corners or spec.corners()
-    run_root = Path(run_root) if run_root else spec.build_dir() / "char" / "calib"
-    gds = ex.kit_cell_gds(CALIB_CELL, run_root)
-    points = [tuple(p) for p in conv["calib_points"]]
+    run_root = Path(run_root) if run_root else spec.build_dir() / "char" / "calib" / cell
+    gds = ex.kit_cell_gds(cell, run_root)
+    cd = cell_def(cell)
+    points = calib_points(cd.drive)
     kits, temps = {}, {}
     for n in corners:
         klib = liberty.read(kit.kit_dir() / "libs.ref" / spec.spec()["kit"]["stdcell_lib"] / "lib"
-                            / spec.corner(n)["kit_lib"], cells=[CALIB_CELL])
+                            / spec.corner(n)["kit_lib"], cells=[cell])
         oc = klib.sub("operating_conditions")[0]
         if abs(float(oc.get("voltage")) - spec.corner(n)["vdd"]) > 1e-9:
             raise CharError(f"kit Liberty {spec.corner(n)['kit_lib']} is at {oc.get('voltage')} V, "
                             f"corner {n} at {spec.corner(n)['vdd']} V")
         temps[n] = float(oc.get("temperature"))
         kits[n] = liberty.flat(klib)
-    data = characterize(CALIB_CELL, gds, corners,
+    data = characterize(cell, gds, corners,
                         Options(jobs=jobs or jobs_default(), points=points, temps=temps,
                                 leakage=False), run_root=run_root)
     rows = []
-    slews, loads = index_slews(), index_loads(1)
+    slews, loads = index_slews(), index_loads(cd.drive)
     for n in corners:
-        y = data[n]["cells"][CALIB_CELL]["pins"]["Y"]
+        y = data[n]["cells"][cell]["pins"]["Y"]
         for g in groups:
             if g in CALIB_POWER_GROUPS:
                 t = y["internal_power"][0]["tables"]
-                ref = kits[n][f"{CALIB_CELL}/Y/internal_power[A]/{g}"]
+                ref = kits[n][f"{cell}/Y/internal_power[A]/{g}"]
             else:
                 t = y["timing"][0]["tables"]
-                ref = kits[n][f"{CALIB_CELL}/Y/timing[A,combinational]/{g}"]
+                ref = kits[n][f"{cell}/Y/timing[A,combinational]/{g}"]
             for s, l in points:
                 i, j = slews.index(s), loads.index(l)
                 ours, k = t[g][i][j], float(ref[i, j])
-                rows.append({"corner": n, "temp": temps[n], "group": g, "slew": s, "load": l,
-                             "ours": ours, "kit": k, "ratio": ours / k})
+                rows.append({"cell": cell, "corner": n, "temp": temps[n], "group": g, "slew": s,
+                             "load": l, "ours": ours, "kit": k, "ratio": ours / k})
     return rows
 
 
@@ -613,8 +622,9 @@ def check_committed(cell: str, gds, lib_dir="lib", corners=None, opts: Options |
                     run_root=None) -> dict:
     """Regenerate `cell` and compare it with the committed Liberty files in lib_dir (S-6.5).
 
-    Returns {corner: [mismatch, ...]} (empty lists when every value of the cell lies within
-    spec gates lib_rel or lib_abs for times). A missing file or cell is a mismatch.
+    Returns {corner: [mismatch, ...]}: liberty.compare of the library header and this cell
+    (empty when text and indices are equal and every measured value lies within spec gates
+    lib_rel, or lib_abs for times). A missing file or cell is a mismatch.
     """
     corners = corners or spec.corners()
     data = characterize(cell, gds, corners, opts, run_root=run_root)
@@ -628,7 +638,7 @@ def check_committed(cell: str, gds, lib_dir="lib", corners=None, opts: Options |
         if not committed.sub("cell", cell):
             out[n] = [f"{p}: holds no cell {cell}"]
             continue
-        mine = {k: v for k, v in liberty.flat(committed).items() if k.startswith(cell + "/")}
+        mine = liberty.flat(committed, cells=[cell])          # the header and this cell
         regen = liberty.flat(liberty.parse(liberty.write_library(data[n])))
         out[n] = liberty.compare(mine, regen)
     return out

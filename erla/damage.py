@@ -5,6 +5,7 @@ module only knows the operations: bar_beside_pin, remove_cont_on, swap_pins.
 """
 from __future__ import annotations
 
+import fnmatch
 import tomllib
 from pathlib import Path
 
@@ -22,14 +23,17 @@ def recipes() -> dict:
         return tomllib.load(f)
 
 
-def bar_beside_pin(cell: db.Cell, pin: str, gap_rule: str, gap_delta: float) -> None:
-    """A legal Metal1 bar (M1.a wide, M1.d area) right of `pin`, at gap = rule + delta."""
+def bar_beside_pin(cell: db.Cell, pin: str, gap_rule: str, gap_delta: float,
+                   yc: float | None = None) -> None:
+    """A legal Metal1 bar (M1.a wide, M1.d area) right of `pin`, at gap = rule + delta, centred
+    on the pin's middle or on y = `yc` µm (where a dense cell has room for it only as a widening
+    of the Metal1 beside it)."""
     b = template.pin_boxes(cell)[pin][0]
     um = cell.layout().dbu
     x0 = snap(b.right * um + kit.rule(gap_rule) + gap_delta)
     w = kit.rule("M1.a")
     h = snap(kit.rule("M1.d") / w + 0.05)
-    yc = snap(b.center().y * um)
+    yc = snap(b.center().y * um if yc is None else yc)
     add_box(cell, "Metal1", box(x0, snap(yc - h / 2), snap(x0 + w), snap(yc + h / 2)))
 
 
@@ -56,6 +60,13 @@ def swap_pins(cell: db.Cell, pins: list) -> None:
 
 
 OPS = {"bar_beside_pin": bar_beside_pin, "remove_cont_on": remove_cont_on, "swap_pins": swap_pins}
+NOT_OP_ARGS = ("catch", "reason", "grader_errors")   # what the tests expect
+
+
+def reported(text: str, reason: str) -> bool:
+    """A check's report names the expected fault: `reason` is found on one line of `text`
+    ('*' stands for any text there, e.g. a measured voltage)."""
+    return any(fnmatch.fnmatchcase(line, f"*{reason}*") for line in str(text).splitlines())
 
 
 def make(case: str, out: Path) -> Path:
@@ -63,7 +74,7 @@ def make(case: str, out: Path) -> Path:
     rec = dict(recipes()[case])
     name = rec.pop("cell")
     op = OPS[rec.pop("op")]
-    for k in ("catch", "rule", "grader_loses"):
+    for k in NOT_OP_ARGS:
         rec.pop(k, None)
     ly = new_layout()
     cell = build.generator(name).build(ly, name)

@@ -48,6 +48,7 @@ def run(gds: Path, run_dir: Path, top: str | None = None, mp: int = 1,
     """Run the kit's DRC on `gds` (its top cell, or `top`) in `run_dir` with `mp` processes
     (1 is fastest for a cell; a block wants more)."""
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
+    kit.kit_dir()                      # no kit: stop (nokit) before wiping run_dir
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)

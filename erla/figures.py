@@ -3,7 +3,7 @@
 ERLA values come from our Liberty files (lib/); the kit cell is measured by the same
 characterizer on its own layout (read from the kit GDS, Magic extraction of the same style,
 same corner conditions), and the kit's Liberty value is printed beside it for reference.
-Figure point (SPEC S-5): input slew 0.0966 ns, load 0.0234 pF.
+Figure point (SPEC S-5): input slew 0.0966 ns, load 0.0234 pF for drive 1, the load x k for drive k.
 `python3 -m erla.figures` prints the table, writes reports/figures.md and refreshes README.md.
 """
 from __future__ import annotations
@@ -25,22 +25,44 @@ def _at(tab, i, j) -> float:
     return float(np.asarray(tab)[i, j])
 
 
-def lib_figures(lib: liberty.Group, cell: str) -> dict:
-    """Figures of `cell` from a parsed Liberty: delays/transitions at the figure point (ns), pin
-    capacitance (fF), leakage (pW), area (µm²)."""
+def drive(cell: str) -> int:
+    """Drive strength: cell.toml `drive` for an ERLA cell, else the name's `_k` (kit cells)."""
+    if cell in build.cell_names():
+        d = build.definition(cell)
+        if "drive" in d:
+            return int(d["drive"])
+    return char._drive_from_name(cell)
+
+
+def figure_point(cell: str) -> tuple[float, float]:
+    """(slew ns, load pF) of the figure point for the cell's drive (SPEC S-5: 0.0966 ns and
+    0.0234 pF for drive 1; drive k: the load x k, which is an index point of its tables)."""
     conv = conventions()
+    return conv["figure_slew"], round(conv["figure_load"] * drive(cell), 9)
+
+
+def _pos(index, x: float, what: str) -> int:
+    """Position of x in an index (exact up to rounding), else an error: never a nearest point."""
+    for k, y in enumerate(index):
+        if abs(y - x) <= 1e-9 * max(1.0, abs(x)):
+            return k
+    raise ValueError(f"{what} {x} is not a point of the index {list(index)}")
+
+
+def lib_figures(lib: liberty.Group, cell: str) -> dict:
+    """Figures of `cell` from a parsed Liberty: delays/transitions at the figure point of its
+    drive (ns), pin capacitance (fF), leakage (pW), area (µm²)."""
+    slew, load = figure_point(cell)
     f = liberty.flat(lib)
     out = {"area": f[f"{cell}/area"], "leakage": f.get(f"{cell}/cell_leakage_power")}
     caps = [v for k, v in f.items() if k.startswith(f"{cell}/") and k.endswith("/capacitance")]
     out["cin"] = caps[0] * 1e3 if caps else None
+    c = next(x for x in lib.sub("cell") if x.args[0] == cell)
+    i = _pos(lib_index(c, 1), slew, f"{cell}: figure slew")
+    j = _pos(lib_index(c, 2), load, f"{cell}: figure load")
     for key, v in f.items():
-        if key.startswith(f"{cell}/") and "/timing[" in key:
-            grp = key.rsplit("/", 1)[-1]
-            c = next(x for x in lib.sub("cell") if x.args[0] == cell)
-            slews = lib_index(c, 1)
-            loads = lib_index(c, 2)
-            i = int(np.argmin(abs(np.array(slews) - conv["figure_slew"])))
-            j = int(np.argmin(abs(np.array(loads) - conv["figure_load"])))
+        grp = key.rsplit("/", 1)[-1]
+        if key.startswith(f"{cell}/") and "/timing[" in key and grp in liberty.TABLE_GROUPS:
             out[grp] = _at(v, i, j)
     return out
 
@@ -61,18 +83,17 @@ def kit_lib_figures(name: str, corner_name: str) -> dict:
 
 def measured_figures(name: str, gds: Path, corner_names: list[str], run_root: Path) -> dict:
     """Our characterizer at the figure point on a cell's layout (ERLA's or the kit's)."""
-    conv = conventions()
-    data = char.characterize(name, gds, corner_names,
-                             char.Options(points=[(conv["figure_slew"], conv["figure_load"])]),
+    data = char.characterize(name, gds, corner_names, char.Options(points=[figure_point(name)]),
                              run_root=run_root)
     return {c: data_figures(d, name) for c, d in data.items()}
 
 
 def data_figures(lib: dict, cell: str) -> dict:
     """The same figures as lib_figures, from erla.char's library data (tables may be partial)."""
-    conv = conventions()
-    i, j = lib["slews"].index(conv["figure_slew"]), lib["loads"].index(conv["figure_load"])
+    slew, load = figure_point(cell)
     c = lib["cells"][cell]
+    i = _pos(c.get("slews", lib["slews"]), slew, f"{cell}: figure slew")
+    j = _pos(c.get("loads", lib["loads"]), load, f"{cell}: figure load")
     out = {"area": c["area"], "leakage": c.get("cell_leakage_power")}
     for p in c["pins"].values():
         if p["direction"] == "input":
@@ -96,10 +117,10 @@ def table(cell: str) -> str:
     kit_gds = extract.kit_cell_gds(other, build_dir() / "figures")
     theirs = measured_figures(other, kit_gds, cs, build_dir() / "figures" / other)
     kitlib = {c: kit_lib_figures(other, c) for c in cs}
-    conv = conventions()
+    slew, load = figure_point(cell)
     lines = [f"#### `{cell}` beside `{other}`",
              "",
-             f"Figure point: input slew {conv['figure_slew']} ns, load {conv['figure_load']} pF; "
+             f"Figure point: input slew {slew} ns, load {load} pF (drive {drive(cell)}); "
              "Magic extraction (tt `ngspice()`, slow `ngspice(hrhc)`); ERLA from `lib/`, the kit cell "
              "measured by the same characterizer on its own layout; kit Liberty in brackets "
              "(typ is 25 °C there).",

@@ -1,9 +1,12 @@
-"""Lab graders as data: a rubric (labs/<lab>/rubric.toml) lists checks as (metric, comparison,
-limit, points); one generic checker scores a submission against it.
+"""Lab graders as data: a rubric (labs/<lab>/rubric.toml) names the lab's cells and lists checks
+as (metric, comparison, limit, points); one generic checker scores a submission against it.
 
-A submission is a GDS file holding the lab's cell, or a Python generator module with
-``build(layout, name)``. Each metric is a function of the submission; a metric that raises
-scores 0 and the report says why. The report is a printed table and a JSON file.
+A submission is a GDS file holding the graded cell, or a Python generator module with
+``build(layout, name)``. Each metric is a function of the submission that returns its value and
+a detail naming what it found (the DRC rules hit, the LVS verdict, the wrong logic values).
+Every row of the report says whether its value was measured or its metric raised: a metric
+that raises is an error row (``Row.error``), which scores 0 and is never a pass. The report is
+a printed table and a JSON file.
 """
 from __future__ import annotations
 
@@ -39,7 +42,21 @@ def rubric(lab_dir: Path) -> dict:
     total = sum(c["points"] for c in r["check"])
     if total != 100:
         raise ValueError(f"{lab_dir}/rubric.toml: points add up to {total}, not 100")
+    if not r.get("cells"):
+        raise ValueError(f"{lab_dir}/rubric.toml names no cells")
+    for c in r["check"]:
+        if c.get("relative_to", "reference") != "reference":
+            raise ValueError(f"{lab_dir}/rubric.toml: check {c['name']}: relative_to must be \"reference\"")
     return r
+
+
+def lab_cell(rb: dict, cell: str | None) -> str:
+    """The graded cell: `cell` if the lab has it, else the lab's first (default) cell."""
+    if not cell:
+        return rb["cells"][0]
+    if cell not in rb["cells"]:
+        raise ValueError(f"lab {rb['lab']} has no cell {cell}; its cells: {', '.join(rb['cells'])}")
+    return cell
 
 
 # ---------------------------------------------------------------- submissions
@@ -70,58 +87,94 @@ class Ctx:
     run_dir: Path
 
 
-def m_cell_present(ctx: Ctx) -> float:
+def m_cell_present(ctx: Ctx) -> tuple[float, str]:
     ly = db.Layout()
     ly.read(str(ctx.gds))
-    return 1.0 if ly.cell(ctx.cell) is not None else 0.0
+    found = ly.cell(ctx.cell) is not None
+    return (1.0, f"cell {ctx.cell} found") if found else (0.0, f"no cell {ctx.cell} in {ctx.gds.name}")
 
 
-def m_template_problems(ctx: Ctx) -> float:
+def m_template_problems(ctx: Ctx) -> tuple[float, str]:
     ly = db.Layout()
     ly.read(str(ctx.gds))
     c = ly.cell(ctx.cell)
     if c is None:
         raise ValueError(f"no cell {ctx.cell} in the submission")
-    return float(len(template.check(c)))
+    probs = template.check(c)
+    return float(len(probs)), "\n".join(probs) or "every template number kept"
 
 
-def m_drc_violations(ctx: Ctx) -> float:
-    return float(drc.run(ctx.gds, ctx.run_dir / "drc", ctx.cell).violations)
+def _drc_detail(res: drc.DrcResult) -> str:
+    if not res.rules:
+        return f"clean ({res.categories} rule categories run)"
+    return ", ".join(f"{rule}: {n}" for rule, n in sorted(res.rules.items()))
 
 
-def m_abut_drc_violations(ctx: Ctx) -> float:
+def m_drc_violations(ctx: Ctx) -> tuple[float, str]:
+    res = drc.run(ctx.gds, ctx.run_dir / "drc", ctx.cell)
+    return float(res.violations), _drc_detail(res)
+
+
+def m_abut_drc_violations(ctx: Ctx) -> tuple[float, str]:
     gds, top = arrays.build_array([ctx.cell], out=ctx.run_dir / "abut.gds", top=f"{ctx.cell}_abut",
                                   sources={ctx.cell: ctx.gds})
-    return float(drc.run(gds, ctx.run_dir / "drc_abut", top).violations)
+    res = drc.run(gds, ctx.run_dir / "drc_abut", top)
+    return float(res.violations), _drc_detail(res)
 
 
-def m_lvs_match(ctx: Ctx) -> float:
-    return 1.0 if lvs.run(ctx.gds, build.schematic(ctx.cell), ctx.run_dir / "lvs", ctx.cell).clean else 0.0
+def lvs_verdict(res: lvs.LvsResult) -> str:
+    """The verdict line of the kit's LVS log (erla.lvs.run has made sure there is one), and the
+    strict port check's."""
+    text = res.log.read_text(errors="replace")
+    verdict = lvs.MISMATCH if lvs.MISMATCH in text else lvs.MATCH
+    return verdict + ("; Port mismatch (strict ports)" if res.port_mismatch else "")
 
 
-def m_function_errors(ctx: Ctx) -> float:
-    """Mismatches between the extracted cell in ngspice and the Verilog model, all corners."""
+def m_lvs_match(ctx: Ctx) -> tuple[float, str]:
+    res = lvs.run(ctx.gds, build.schematic(ctx.cell), ctx.run_dir / "lvs", ctx.cell)
+    return (1.0 if res.clean else 0.0), lvs_verdict(res)
+
+
+def m_function_errors(ctx: Ctx) -> tuple[float, str]:
+    """Wrong output samples of the extracted cell in ngspice against the Verilog model, all
+    corners. A check that did not simulate every vector on both sides is an error, not a count."""
     from . import funcsim
     from .spec import corners
-    n = 0
+    n, summary, wrong = 0, [], []
     for c in corners():
         r = funcsim.run(ctx.cell, c, gds=ctx.gds, run_dir=ctx.run_dir / f"func_{c}")
+        if len(r.spice) != len(r.vectors) or len(r.verilog) != len(r.vectors) or \
+                any(not p.startswith("vector ") for p in r.problems):
+            raise RuntimeError(f"not compared at {c}: " + "; ".join(r.problems))
         n += len(r.problems)
-    return float(n)
+        summary.append(f"{c} {len(r.problems)} of {len(r.vectors) * len(r.spice[0])}")
+        wrong += [f"{c} {p}" for p in r.problems]
+    return float(n), "\n".join(["wrong samples: " + ", ".join(summary)] + wrong)
 
 
-def m_delay_tt(ctx: Ctx) -> float:
-    """Worst of cell_rise and cell_fall (ns) at the figure point, tt, Magic ngspice() extraction."""
+def figure_point(cell: str) -> tuple[float, float]:
+    """(slew ns, load pF) of the figure point for `cell`: the figure load's place in the drive-1
+    load index, read in the cell's own drive index (SPEC S-5: loads x drive after the first)."""
     from . import char
     conv = conventions()
-    pt = (conv["figure_slew"], conv["figure_load"])
-    data = char.characterize(ctx.cell, ctx.gds, ["tt"], char.Options(jobs=2, points=[pt], leakage=False),
+    i = char.index_loads(1).index(conv["figure_load"])
+    return conv["figure_slew"], char.index_loads(char.cell_def(cell).drive)[i]
+
+
+def m_delay_tt(ctx: Ctx) -> tuple[float, str]:
+    """Worst of cell_rise and cell_fall (ns) at the cell's figure point, tt, Magic ngspice()
+    extraction."""
+    from . import char
+    pt = figure_point(ctx.cell)
+    data = char.characterize(ctx.cell, ctx.gds, ["tt"], char.Options(jobs=1, points=[pt], leakage=False),
                              run_root=ctx.run_dir / "char")
-    lib = data["tt"]
-    i, j = lib["slews"].index(pt[0]), lib["loads"].index(pt[1])
-    out = [p for p in lib["cells"][ctx.cell]["pins"].values() if p["direction"] == "output"]
+    cell = data["tt"]["cells"][ctx.cell]
+    i, j = cell["slews"].index(pt[0]), cell["loads"].index(pt[1])     # the cell's own index (drive)
+    out = [p for p in cell["pins"].values() if p["direction"] == "output"]
     tabs = [t["tables"] for p in out for t in p["timing"]]
-    return max(max(t["cell_rise"][i][j], t["cell_fall"][i][j]) for t in tabs)
+    rise = max(t["cell_rise"][i][j] for t in tabs)
+    fall = max(t["cell_fall"][i][j] for t in tabs)
+    return max(rise, fall), f"at ({pt[0]:g} ns, {pt[1]:g} pF): cell_rise {rise:.5g} ns, cell_fall {fall:.5g} ns"
 
 
 METRICS = {name[2:]: f for name, f in list(globals().items()) if name.startswith("m_") and callable(f)}
@@ -137,9 +190,15 @@ class Row:
     limit: float
     value: float | None = None
     reference: float | None = None
+    relative_to: str = ""  # "reference": the limit is a factor of the reference's value
     passed: bool = False
     score: int = 0
-    detail: str = ""
+    detail: str = ""      # what the metric found (rules hit, verdict, wrong values), one fact a line
+    error: str = ""       # why the value could not be measured ("" = measured)
+
+    @property
+    def measured(self) -> bool:
+        return not self.error
 
 
 @dataclass
@@ -158,62 +217,81 @@ class Report:
         return next(r for r in self.rows if r.name == name)
 
     def table(self) -> str:
+        """One line a check: value, limit, points and the first line of its detail (or error)."""
         lines = [f"Lab {self.lab} ({self.cell}) — submission {self.submission}",
-                 f"{'check':<12} {'metric':<22} {'value':>10} {'limit':>12} {'points':>7}"]
+                 f"{'check':<10} {'metric':<20} {'value':>9} {'limit':>12} {'points':>7}  detail"]
         for r in self.rows:
-            lim = f"{r.compare} {r.limit:g}" + ("" if r.reference is None else " x ref")
-            val = "error" if r.value is None else f"{r.value:.5g}"
-            lines.append(f"{r.name:<12} {r.metric:<22} {val:>10} {lim:>12} {r.score:>3}/{r.points:<3}")
-        lines.append(f"{'total':<12} {'':<22} {'':>10} {'':>12} {self.total:>3}/100")
+            lim = f"{r.compare} {r.limit:g}" + (" x ref" if r.relative_to else "")
+            val = "error" if r.error else f"{r.value:.5g}"
+            why = f"ERROR {r.error}" if r.error else r.detail
+            why = why.splitlines()[0] if why else ""
+            why = why if len(why) <= 72 else why[:71] + "…"
+            lines.append(f"{r.name:<10} {r.metric:<20} {val:>9} {lim:>12} {r.score:>3}/{r.points:<3}  {why}")
+        lines.append(f"{'total':<10} {'':<20} {'':>9} {'':>12} {self.total:>3}/100")
         return "\n".join(lines)
 
 
 _CACHE: dict = {}
 
 
-def measure(metric: str, ctx: Ctx) -> float:
+def measure(metric: str, ctx: Ctx) -> tuple[float, str]:
+    """(value, detail) of `metric` on ctx.gds; raises when it cannot be measured."""
     key = (metric, ctx.cell, _sha(ctx.gds))
     if key not in _CACHE:
-        _CACHE[key] = METRICS[metric](ctx)
+        value, detail = METRICS[metric](ctx)
+        _CACHE[key] = (float(value), detail)
     return _CACHE[key]
 
 
-def grade(lab_dir: Path, sub: Path | None = None, run_dir: Path | None = None, jobs: int = 4) -> Report:
-    """Score `sub` (default: the lab's reference) against the lab's rubric."""
+def _error(e: Exception) -> str:
+    if os.environ.get("ERLA_DEBUG"):
+        traceback.print_exc()
+    return f"{type(e).__name__}: {e}".strip()
+
+
+def grade(lab_dir: Path, sub: Path | None = None, run_dir: Path | None = None,
+          jobs: int | None = None, cell: str | None = None) -> Report:
+    """Score `sub` (default: the lab's reference) as the lab's cell `cell` (default: its first)."""
+    from .char import jobs_default
     lab_dir = Path(lab_dir)
     rb = rubric(lab_dir)
-    cell = rb["cell"]
-    run_dir = Path(run_dir) if run_dir else build_dir() / "grade" / lab_dir.name
+    cell = lab_cell(rb, cell)
+    run_dir = Path(run_dir) if run_dir else build_dir() / "grade" / lab_dir.name / cell
     run_dir.mkdir(parents=True, exist_ok=True)
     sub = Path(sub) if sub else lab_dir / rb["reference"]
     rep = Report(rb["lab"], cell, str(sub))
     try:
         gds = as_gds(sub, cell, run_dir / "submission")
-    except Exception as e:       # noqa: BLE001 — a submission that does not build scores 0
+    except Exception as e:       # noqa: BLE001 — a submission that does not build: every row an error
+        why = f"submission does not build: {_error(e)}"
         rep.rows = [Row(c["name"], c["points"], c["metric"], c["compare"], c["limit"],
-                        detail=f"submission does not build: {e}") for c in rb["check"]]
+                        relative_to=c.get("relative_to", ""), error=why) for c in rb["check"]]
         return _finish(rep, run_dir)
     ref_gds = as_gds(lab_dir / rb["reference"], cell, run_dir / "reference")
     sub_dir = run_dir / ("sub_" + _sha(gds))
 
     def one(c: dict) -> Row:
-        r = Row(c["name"], c["points"], c["metric"], c["compare"], float(c["limit"]))
+        r = Row(c["name"], c["points"], c["metric"], c["compare"], float(c["limit"]),
+                relative_to=c.get("relative_to", ""))
         try:
-            r.value = measure(c["metric"], Ctx(cell, gds, sub_dir / c["name"]))
-            limit = r.limit
-            if c.get("relative_to") == "reference":
-                r.reference = measure(c["metric"], Ctx(cell, ref_gds, run_dir / "ref" / c["name"]))
-                limit = r.limit * r.reference
-                r.detail = f"limit {r.limit:g} × reference {r.reference:.5g} = {limit:.5g}"
-            r.passed = passes(r.value, r.compare, limit)
-        except Exception as e:   # noqa: BLE001 — a metric that cannot be measured scores 0
-            r.detail = f"{type(e).__name__}: {e}"
-            if os.environ.get("ERLA_DEBUG"):
-                traceback.print_exc()
+            r.value, r.detail = measure(c["metric"], Ctx(cell, gds, sub_dir / c["name"]))
+        except Exception as e:   # noqa: BLE001 — not measured: an error row, 0 points, never a pass
+            r.error = _error(e)
+            return r
+        limit = r.limit
+        if r.relative_to == "reference":
+            try:
+                r.reference, _ = measure(c["metric"], Ctx(cell, ref_gds, run_dir / "ref" / c["name"]))
+            except Exception as e:   # noqa: BLE001
+                r.error = "reference: " + _error(e)
+                return r
+            limit = r.limit * r.reference
+            r.detail += f"\nlimit {r.limit:g} × reference {r.reference:.5g} = {limit:.5g}"
+        r.passed = passes(r.value, r.compare, limit)
         r.score = r.points if r.passed else 0
         return r
 
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
+    with ThreadPoolExecutor(max_workers=jobs or jobs_default()) as ex:
         rep.rows = list(ex.map(one, rb["check"]))
     return _finish(rep, run_dir)
 
@@ -221,8 +299,9 @@ def grade(lab_dir: Path, sub: Path | None = None, run_dir: Path | None = None, j
 def _finish(rep: Report, run_dir: Path) -> Report:
     """Write the JSON report and keep the report for the printed table."""
     out = run_dir / "report.json"
+    checks = [{**asdict(r), "measured": r.measured} for r in rep.rows]
     out.write_text(json.dumps({"lab": rep.lab, "cell": rep.cell, "submission": rep.submission,
-                               "total": rep.total, "checks": [asdict(r) for r in rep.rows]}, indent=2))
+                               "total": rep.total, "checks": checks}, indent=2, ensure_ascii=False))
     rep.json = str(out)
     LAST_REPORTS.append(rep)
     return rep

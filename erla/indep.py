@@ -12,7 +12,8 @@ Liberty's operating_conditions, netlist = Magic extraction in the corner's style
 * **Input edge, driven like a cell** (benches/indep/edge.cir): an ideal linear ramp (20-80 % time
   = the target slew) into a kit cell (schematic netlist, own supply) whose output carries a
   capacitor Ctune, then a 0 V sense source into the pin. The driver is the first of DRIVERS
-  (buf_1, buf_2, ... buf_16, then inv_16 fed the opposite ramp) whose output, with Ctune = 0,
+  (buf_1, buf_2, ... buf_16, then inv_16 fed the opposite ramp), starting at the buffer of the
+  cell's drive (buf_k for drive k: ``drivers``), whose output, with Ctune = 0,
   is not slower than the target; Ctune is then found by search (benches/indep/slew.cir, the same
   circuit stopped after the edge) until the pin's own 20-80 % slew is within SLEW_MATCH of the
   target. At the figure slew that is buf_1 with ~10-26 fF: the kit's driver, as erla.char's
@@ -177,12 +178,24 @@ def view(lib: liberty.Group, cell: str) -> View:
     return v
 
 
+def figure_load(v: View) -> float:
+    """The figure load (pF) of the cell's drive (SPEC S-5: figure point 0.0234 pF for drive 1;
+    drive k has the loads x k after the first). The drive is read from the cell's own load
+    index against the spec's drive-1 index, and must be a whole number."""
+    loads1 = spec.conventions()["index_loads"]
+    i2 = v.tables["cell_rise"][1]
+    k = i2[-1] / loads1[-1]
+    if abs(k - round(k)) > 1e-6 or any(abs(a - round(k) * b) > 1e-9 for a, b in zip(i2[1:], loads1[1:])):
+        raise IndepError(f"{v.cell}: load index {i2} is not a whole drive of {loads1}")
+    return round(spec.conventions()["figure_load"] * round(k), 9)
+
+
 def points(v: View) -> dict:
     """(slew, load) points to simulate, by role: the figure point, the four index corners,
     and the limits (each pin's max_transition with the output's max_capacitance)."""
     conv = spec.conventions()
     i1, i2, _ = v.tables["cell_rise"]
-    out = {"figure": (conv["figure_slew"], conv["figure_load"])}
+    out = {"figure": (conv["figure_slew"], figure_load(v))}
     for a, b in itertools.product((0, -1), (0, -1)):
         out[f"corner[{a},{b}]"] = (i1[a], i2[b])
     for pin, mt in sorted(v.max_transition.items()):
@@ -200,6 +213,7 @@ class Dut:
     models: str
     vdd: float
     temp: float
+    drive: int = 1
 
     def params(self) -> dict:
         return {"models_lib": str(spice.models_lib()), "models": self.models,
@@ -215,7 +229,24 @@ class Dut:
 def dut(gds, cell: str, corner: str, v: View, run_dir) -> Dut:
     """The cell extracted from `gds` in the spec corner's Magic style, at the Liberty's VDD/T."""
     net = extract.extract(gds, cell, corner, Path(run_dir) / f"extract_{corner}")
-    return Dut(cell, v.inp, v.out, net, spec.corner(corner)["models"], v.vdd, v.temp)
+    drive = round(figure_load(v) / spec.conventions()["figure_load"])
+    return Dut(cell, v.inp, v.out, net, spec.corner(corner)["models"], v.vdd, v.temp, drive)
+
+
+def drivers(d: Dut) -> tuple:
+    """The DRIVERS tried for this cell, strongest last: from the kit buffer of the cell's drive
+    (buf_k for drive k) on. A drive-k pin has about k times the gate capacitance of a drive-1
+    pin, so buf_k keeps the driver-to-pin ratio of buf_1 driving a 1x pin (the kit's driver).
+    Why it matters: the pin is driven through the driver's finite impedance, so the cell's
+    own gate-drain coupling kicks back into the pin as its output moves (a real driver, not
+    an ideal source). With buf_1 on erla_inv_4's 12 fF pin (tt, figure point) that kick made
+    the output fall transition 8.9 % slower than with buf_4 (1.5 %) and than erla.char's
+    stimulus; the kit's own inv_4 Liberty agrees with the latter (tests/test_calibration.py)."""
+    names = [n for n, _, _ in DRIVERS]
+    first = f"sg13g2_buf_{d.drive}"
+    if first not in names:
+        raise IndepError(f"{d.cell}: no kit driver {first} for drive {d.drive}")
+    return DRIVERS[names.index(first):]
 
 
 def _tstep(slew: float) -> float:
@@ -275,7 +306,7 @@ def tune(d: Dut, slew: float, load: float, rising: bool, run_dir, tag: str) -> t
     from the last two runs, at least x1.2 and at most x8 a step), then false position with the
     Illinois modification; at most TUNE_STEPS runs.
     """
-    for drv in DRIVERS:
+    for drv in drivers(d):
         s0 = _slew_run(d, drv, 0.0, slew, load, rising, run_dir, tag)
         if s0 <= slew * (1 + SLEW_MATCH):
             break

@@ -148,3 +148,14 @@ def cli(main):
             print(e, file=sys.stderr)
             return 2
     return wrapped
+
+
+@cli
+def main(argv=None) -> int:
+    """python3 -m erla.kit: print the kit folder, or stop with 'nokit' (the Makefile's guard)."""
+    print(kit_dir())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -408,6 +408,16 @@ def _um2(r: db.Region) -> str:
     return f"{r.area() / DBU ** 2:.6f} µm² at {r.bbox()}"
 
 
+def _moved(lef_r: db.Region, gds_r: db.Region) -> str:
+    """'; ... moved by (dx, dy) µm' when the LEF RECTs are the GDS shape translated, else ''."""
+    if lef_r.is_empty() or gds_r.is_empty():
+        return ""
+    d = lef_r.bbox().p1 - gds_r.bbox().p1
+    if (gds_r.moved(d) ^ lef_r).is_empty():
+        return f"; the RECTs are the GDS shape moved by ({num(d.x)}, {num(d.y)}) µm"
+    return ""
+
+
 def check_macro(m: dict, g: CellGeom, definition: dict | None = None) -> list[str]:
     """Problems of one parsed MACRO against the geometry read from the GDS ([] = clean)."""
     d = definition if definition is not None else build.definition(g.name)
@@ -444,7 +454,8 @@ def check_macro(m: dict, g: CellGeom, definition: dict | None = None) -> list[st
             what = "pin shape" if p not in POWER else "rail and the metal connected to it"
             off = lef_r - gds_r
             if not off.is_empty():
-                P.append(f"{n}: PIN {p} {lay} RECTs lie off the GDS {lay} {what} {p}: {_um2(off)}")
+                P.append(f"{n}: PIN {p} {lay} RECTs lie off the GDS {lay} {what} {p}: {_um2(off)}"
+                         f"{_moved(lef_r, gds_r)}")
             left = gds_r - lef_r
             if not left.is_empty():
                 P.append(f"{n}: GDS {lay} {what} {p} is not covered by LEF PIN {p}: {_um2(left)}")

@@ -7,6 +7,9 @@ Writer: ``write_library(data) -> str`` from the dict erla.char produces:
      "thresholds": {"delay": 0.5, "lower": 0.2, "upper": 0.8, "derate": 1.0},
      "cells": {"erla_inv_1": {
          "area": µm², "cell_leakage_power": pW, "leakage": [("A&!Y", pW), ...],
+         ["slews": [...7 ns], "loads": [...7 pF]],   (the cell's own table index: drive k has
+                                                     the loads x k after the first; default
+                                                     the library's, which are drive 1's)
          "pins": {"A": {"direction": "input", "capacitance": pF, "rise_capacitance": pF,
                         "fall_capacitance": pF, "rise_capacitance_range": (lo, hi),
                         "fall_capacitance_range": (lo, hi), "max_transition": ns,
@@ -26,8 +29,11 @@ voltage_map and pg_pin groups. Values carry VALUE_DIGITS significant digits: byt
 
 Reader: ``parse(text)`` -> a Group tree for any Liberty file (the kit's too);
 ``library_data(tree)`` -> the dict above (for our own files, to merge cells);
-``flat(tree)`` -> {"cell/pin/group/...": float or 2-D array}; ``compare(committed, regen)``
-lists every value outside the spec's gates (1 % or 0.5 ps).
+``flat(tree, cells)`` -> every attribute of the header and the cells keyed by place
+("library/time_unit", "erla_inv_1/Y/function", ".../timing[A,combinational]/cell_rise",
+".../cell_rise/index_1"): measured numbers as float or array, indices as arrays, the rest as
+text; ``compare(committed, regen)`` lists every difference: keys only one side has, text and
+indices not equal exactly, measured numbers outside the spec's gates (1 %, or 0.5 ps for times).
 """
 from __future__ import annotations
 
@@ -174,6 +180,9 @@ def write_library(data: dict) -> str:
 
 
 def _write_cell(w: _W, cname: str, c: dict, lib: dict):
+    # a cell's tables carry its own index (drive k: loads x k after the first, SPEC S-5); the
+    # library's slews/loads are the templates' (drive 1)
+    slews, loads = c.get("slews", lib["slews"]), c.get("loads", lib["loads"])
     w.open(f"cell ({cname})")
     w.attr("area", num(c["area"], 8))
     if c.get("cell_leakage_power") is not None:
@@ -208,14 +217,14 @@ def _write_cell(w: _W, cname: str, c: dict, lib: dict):
                 w.attr("timing_type", t["timing_type"])
                 for g in TABLE_GROUPS:
                     if g in t["tables"]:
-                        w.table(g, "TIMING_DELAY_7x7ds1", t["tables"][g], lib["slews"], lib["loads"])
+                        w.table(g, "TIMING_DELAY_7x7ds1", t["tables"][g], slews, loads)
                 w.close()
             for ip in d.get("internal_power", []):
                 w.open("internal_power ()")
                 w.attr("related_pin", ip["related_pin"], quote=True)
                 for g in POWER_GROUPS:
                     if g in ip["tables"]:
-                        w.table(g, "POWER_7x7ds1", ip["tables"][g], lib["slews"], lib["loads"])
+                        w.table(g, "POWER_7x7ds1", ip["tables"][g], slews, loads)
                 w.close()
         else:
             w.attr("max_transition", num(d["max_transition"], 10))
@@ -230,7 +239,7 @@ def _write_cell(w: _W, cname: str, c: dict, lib: dict):
                 w.open("internal_power ()")
                 for g in POWER_GROUPS:
                     if g in ip["tables"]:
-                        w.table(g, "passive_POWER_7x1ds1", ip["tables"][g], lib["slews"])
+                        w.table(g, "passive_POWER_7x1ds1", ip["tables"][g], slews)
                 w.close()
         w.close()
     w.close()
@@ -376,35 +385,83 @@ def _table_index(g: Group, n: int):
     return floats(v[0]) if v else None
 
 
-def flat(lib: Group) -> dict:
-    """Every number of every cell keyed 'cell/pin/...': scalars as float, tables as arrays."""
-    out = {}
+# Numbers a characterization measures: compared within the gates. Every other attribute is spec
+# or structure (units, thresholds, templates, indices, functions, senses, pins): compared exactly.
+MEASURED = {"area", "cell_leakage_power", "capacitance", "rise_capacitance", "fall_capacitance",
+            "rise_capacitance_range", "fall_capacitance_range", "max_transition",
+            "max_capacitance"}
+
+
+def _group_key(g: Group) -> str:
+    """A group's part of a flat key: cells and pins by name, arcs by what they relate, tables
+    by kind, other groups as kind[args] (e.g. pg_pin[VDD], lu_table_template[CONSTRAINT_4x4])."""
+    if g.kind in ("cell", "pin"):
+        return g.args[0]
+    if g.kind == "timing":
+        return f"timing[{g.get('related_pin')},{g.get('timing_type', 'combinational')}]"
+    if g.kind == "internal_power":
+        return f"internal_power[{g.get('related_pin', '')}]"
+    if g.kind == "leakage_power":
+        return f"leakage_power[{g.get('when', '')}]"
+    if "values" in g.attrs:
+        return g.kind
+    return f"{g.kind}[{','.join(g.args)}]" if g.args else g.kind
+
+
+def _text(vals: list) -> str:
+    """An attribute's text: a complex value's parts joined by ', ', repeats by '; '."""
+    return "; ".join(v if isinstance(v, str) else ", ".join(v) for v in vals)
+
+
+def _flatten(out: dict, key: str, g: Group):
+    if "values" in g.attrs:                   # a table: its values at the key, its template
+        out[key] = table_values(g)
+        if g.args:
+            out[f"{key}/template"] = g.args[0]
+    for name, vals in g.attrs.items():
+        if name == "values":
+            continue
+        if name == "value" and g.kind == "leakage_power":
+            out[key] = float(vals[0])
+        elif is_index(name):
+            out[f"{key}/{name}"] = np.array(floats(vals[0]))
+        elif name in MEASURED:
+            v = vals[0]
+            out[f"{key}/{name}"] = float(v) if isinstance(v, str) else np.array(floats(v))
+        else:
+            out[f"{key}/{name}"] = _text(vals)
+    for sub in g.groups:
+        if sub.kind != "cell":
+            _flatten(out, f"{key}/{_group_key(sub)}", sub)
+
+
+def flat(lib: Group, cells=None) -> dict:
+    """Every attribute of the library header and of its cells (all, or those named in `cells`),
+    keyed by place: measured numbers (MEASURED, table values, leakage values) as float or array,
+    index_N as arrays, everything else as its text. Keys, e.g.:
+
+        library/time_unit, library/input_threshold_pct_rise,
+        library/lu_table_template[TIMING_DELAY_7x7ds1]/variable_1 and .../index_1,
+        erla_inv_1/area, erla_inv_1/leakage_power[A&!Y] (its value) and .../when,
+        erla_inv_1/pg_pin[VDD]/pg_type, erla_inv_1/A/capacitance, erla_inv_1/Y/function,
+        erla_inv_1/Y/timing[A,combinational]/timing_sense,
+        erla_inv_1/Y/timing[A,combinational]/cell_rise (7x7) with .../index_1, .../template,
+        erla_inv_1/Y/internal_power[A]/rise_power.
+    """
+    out = {"library/name": lib.args[0]}
+    _flatten(out, "library", lib)
     for c in lib.sub("cell"):
-        cn = c.args[0]
-        for k in ("area", "cell_leakage_power"):
-            if c.get(k) is not None:
-                out[f"{cn}/{k}"] = float(c.get(k))
-        for lp in c.sub("leakage_power"):
-            out[f"{cn}/leakage_power[{lp.get('when', '')}]"] = float(lp.get("value"))
-        for p in c.sub("pin"):
-            base = f"{cn}/{p.args[0]}"
-            for k in ("capacitance", "rise_capacitance", "fall_capacitance", "max_transition",
-                      "max_capacitance"):
-                if p.get(k) is not None:
-                    out[f"{base}/{k}"] = float(p.get(k))
-            for t in p.sub("timing"):
-                tb = f"{base}/timing[{t.get('related_pin')},{t.get('timing_type', 'combinational')}]"
-                for g in t.groups:
-                    out[f"{tb}/{g.kind}"] = table_values(g)
-            for ip in p.sub("internal_power"):
-                tb = f"{base}/internal_power[{ip.get('related_pin', '')}]"
-                for g in ip.groups:
-                    out[f"{tb}/{g.kind}"] = table_values(g)
+        if cells is None or c.args[0] in cells:
+            _flatten(out, c.args[0], c)
     return out
 
 
 def is_time(key: str) -> bool:
     return key.rsplit("/", 1)[-1] in TIME_GROUPS
+
+
+def is_index(key: str) -> bool:
+    return re.fullmatch(r"index_\d+", key.rsplit("/", 1)[-1]) is not None
 
 
 def within(value: float, ref: float, rel: float, abs_: float = 0.0) -> bool:
@@ -414,9 +471,16 @@ def within(value: float, ref: float, rel: float, abs_: float = 0.0) -> bool:
 
 def compare(committed: dict, regenerated: dict, rel: float | None = None,
             abs_time: float | None = None) -> list[str]:
-    """Every value of `committed` outside the gates against `regenerated` (and missing keys).
+    """Every difference of two `flat` dicts, one line each, starting with the key.
 
-    Gates from spec [gates]: relative lib_rel, or absolute lib_abs (ns) for time values.
+    - a key only one side holds is a difference (a renamed pin, arc, when label, pg_pin ...);
+    - text (units, thresholds, functions, senses, timing types, related pins, directions,
+      template names and variables) must be equal exactly;
+    - indices (index_1, index_2 of every table and template) must be equal exactly, as the
+      numbers parsed from their text: they are the spec's points, written with 10 significant
+      digits, so no tolerance applies;
+    - measured numbers pass within the spec [gates]: |committed - regenerated| <= lib_rel *
+      |regenerated|, or <= lib_abs (ns) for time values (delays, transitions, max_transition).
     """
     gates = spec.spec()["gates"]
     rel = gates["lib_rel"] if rel is None else rel
@@ -426,9 +490,17 @@ def compare(committed: dict, regenerated: dict, rel: float | None = None,
         if k not in committed or k not in regenerated:
             bad.append(f"{k}: only in {'regenerated' if k in regenerated else 'committed'}")
             continue
+        if isinstance(committed[k], str) or isinstance(regenerated[k], str):
+            if committed[k] != regenerated[k]:
+                bad.append(f"{k}: committed {committed[k]!r} vs regenerated {regenerated[k]!r}")
+            continue
         a, b = np.atleast_1d(committed[k]), np.atleast_1d(regenerated[k])
         if a.shape != b.shape:
             bad.append(f"{k}: shape {a.shape} vs {b.shape}")
+            continue
+        if is_index(k):
+            if not np.array_equal(a, b):
+                bad.append(f"{k}: committed {a.tolist()} vs regenerated {b.tolist()}")
             continue
         ab = abs_time if is_time(k) else 0.0
         for i, (x, y) in enumerate(zip(a.ravel(), b.ravel())):
@@ -453,6 +525,7 @@ def library_data(lib: Group) -> dict:
             "cells": {}}
     for c in lib.sub("cell"):
         cell = {"area": float(c.get("area")),
+                **_cell_index(c),
                 "cell_leakage_power": float(c.get("cell_leakage_power")) if c.get("cell_leakage_power") else None,
                 "leakage": [(lp.get("when"), float(lp.get("value"))) for lp in c.sub("leakage_power")],
                 "pins": {}}
@@ -484,6 +557,17 @@ def library_data(lib: Group) -> dict:
             cell["pins"][p.args[0]] = d
         data["cells"][c.args[0]] = cell
     return data
+
+
+def _cell_index(c: Group) -> dict:
+    """{"slews": index_1, "loads": index_2} of a cell's first timing table ({} if it has none)."""
+    for p in c.sub("pin"):
+        for t in p.sub("timing"):
+            for g in t.groups:
+                i1, i2 = _table_index(g, 1), _table_index(g, 2)
+                if i1 and i2:
+                    return {"slews": i1, "loads": i2}
+    return {}
 
 
 def merge_cells(path, data: dict) -> dict:

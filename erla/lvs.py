@@ -35,6 +35,7 @@ class LvsResult:
 def run(gds: Path, netlist: Path, run_dir: Path, top: str | None = None, deep: bool = False,
         implicit_nets: str | None = None, timeout: float | None = None) -> LvsResult:
     gds, netlist, run_dir = Path(gds).resolve(), Path(netlist).resolve(), Path(run_dir).resolve()
+    kit.kit_dir()                      # no kit: stop (nokit) before wiping run_dir
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)

@@ -3,19 +3,27 @@
     python3 -m erla.original [cell ...]   build the cells, compare, write build/original/report.txt;
                                           exit 1 when a cell equals a kit cell
 
-For an ERLA cell and every cell of the kit's sg13g2_stdcell.gds with the same prBoundary size,
-both placed with their prBoundary at the origin, a KLayout XOR is taken on each of Activ, GatPoly
-and Metal1 (drawing purpose, all shapes merged, hierarchy flattened). The pair is **equal** when
-the XOR is empty on all three layers. The ERLA cell is compared in all four row orientations
-(the placements a row allows): as drawn (N), mirrored in x (FN: x -> W - x), mirrored in y
-(FS: y -> H - y) and turned 180° (S). One equal orientation makes the cell a copy.
+Every ERLA cell is compared with **every** cell of the kit's sg13g2_stdcell.gds, whatever its
+prBoundary size. A KLayout XOR is taken on each of Activ, GatPoly and Metal1 (drawing purpose,
+all shapes merged, hierarchy flattened); the pair is **equal** when the XOR is empty on all three
+layers. Each pair is tried
+
+- in the four row orientations of the ERLA cell (the placements a row allows), inside its own
+  prBoundary: as drawn (N), mirrored in x (FN: x -> W - x), mirrored in y (FS: y -> H - y) and
+  turned 180° (S);
+- in two alignments: both prBoundary lower-left corners at the origin ("boundary"), and both
+  bounding boxes of the three compare layers starting at the origin ("shapes"). The second finds
+  a kit cell copied with a padded prBoundary (wider on either side), whose shapes moved
+  relative to its origin.
+
+One equal (orientation, alignment) makes the cell a copy. The report lists, per ERLA cell, the
+nearest kit cells by total XOR area.
 """
 from __future__ import annotations
 
 import argparse
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
@@ -24,6 +32,8 @@ from .spec import build_dir
 
 LAYERS = ("Activ", "GatPoly", "Metal1")
 ORIENTATIONS = ("N", "FN", "FS", "S")
+ALIGNMENTS = ("boundary", "shapes")
+NEAREST = 5          # kit cells per ERLA cell in the printed summary
 
 
 class OriginalError(RuntimeError):
@@ -32,7 +42,8 @@ class OriginalError(RuntimeError):
 
 @dataclass(frozen=True)
 class Shapes:
-    """A cell's prBoundary box and its merged, flattened compare layers (dbu)."""
+    """A cell's prBoundary box and its merged, flattened compare layers (dbu), both placed with
+    the prBoundary lower-left corner at the origin."""
     name: str
     boundary: db.Box
     layers: dict
@@ -82,65 +93,103 @@ def orient(s: Shapes, o: str) -> dict:
     return {k: r.transformed(t) for k, r in s.layers.items()}
 
 
+def align(layers: dict, how: str) -> dict:
+    """'boundary': as placed (prBoundary lower-left at the origin); 'shapes': moved so that the
+    bounding box of all compare layers starts at the origin."""
+    if how == "boundary":
+        return layers
+    box = db.Box()
+    for r in layers.values():
+        box += r.bbox()
+    if box.empty():
+        return layers
+    t = db.Trans(-box.left, -box.bottom)
+    return {k: r.transformed(t) for k, r in layers.items()}
+
+
 def xor_areas(a: dict, b: dict) -> dict:
     """{layer: XOR area in dbu²}."""
     return {k: (a[k] ^ b[k]).area() for k in LAYERS}
 
 
-def compare(erla: Shapes, kit_shapes: dict) -> list[dict]:
-    """One row per (kit cell of the same size, orientation): xor areas and 'equal'."""
+def may_be_equal(a: dict, b: dict) -> bool:
+    """Same bounding box and area on every layer: needed for an empty XOR, and 40x faster."""
+    return all(a[k].bbox() == b[k].bbox() and a[k].area() == b[k].area() for k in LAYERS)
+
+
+def compare(erla: Shapes, kit_shapes: dict, only_equal: bool = False) -> list[dict]:
+    """One row per (kit cell, orientation, alignment): XOR areas (µm²) and 'equal'.
+    only_equal: the equal rows only (pairs that cannot be equal are not XORed)."""
     rows = []
+    placed = {(o, a): align(orient(erla, o), a) for o in ORIENTATIONS for a in ALIGNMENTS}
     for kname in sorted(kit_shapes):
-        k = kit_shapes[kname]
-        if (k.boundary.width(), k.boundary.height()) != (erla.boundary.width(), erla.boundary.height()):
-            continue
-        for o in ORIENTATIONS:
-            x = xor_areas(orient(erla, o), k.layers)
-            rows.append({"cell": erla.name, "kit_cell": kname, "orientation": o,
-                         "xor_um2": {l: v / 1e6 for l, v in x.items()},
-                         "equal": all(v == 0 for v in x.values())})
+        for a in ALIGNMENTS:
+            k = align(kit_shapes[kname].layers, a)
+            for o in ORIENTATIONS:
+                if only_equal and not may_be_equal(placed[o, a], k):
+                    continue
+                x = xor_areas(placed[o, a], k)
+                rows.append({"cell": erla.name, "kit_cell": kname, "orientation": o, "align": a,
+                             "xor_um2": {l: v / 1e6 for l, v in x.items()},
+                             "equal": all(v == 0 for v in x.values())})
     return rows
 
 
 def copies(gds, cell: str, kit_shapes: dict | None = None) -> list[dict]:
     """The rows where `cell` in `gds` equals a kit cell ([] = original)."""
-    rows = compare(read_cells(gds, [cell])[cell], kit_shapes or kit_cells())
+    rows = compare(read_cells(gds, [cell])[cell], kit_shapes or kit_cells(), only_equal=True)
     return [r for r in rows if r["equal"]]
 
 
-def report(rows: list[dict]) -> str:
-    L = [f"{'cell':<16} {'kit cell':<22} {'or':<3} " + " ".join(f"{l + ' XOR µm²':>16}" for l in LAYERS)
-         + "  verdict"]
+def total(r: dict) -> float:
+    return sum(r["xor_um2"].values())
+
+
+def nearest(rows: list[dict]) -> list[dict]:
+    """Per (ERLA cell, kit cell) the row with the smallest total XOR area, nearest first."""
+    best: dict = {}
     for r in rows:
-        L.append(f"{r['cell']:<16} {r['kit_cell']:<22} {r['orientation']:<3} "
+        key = (r["cell"], r["kit_cell"])
+        if key not in best or total(r) < total(best[key]):
+            best[key] = r
+    return sorted(best.values(), key=lambda r: (r["cell"], total(r), r["kit_cell"]))
+
+
+def report(rows: list[dict], limit: int | None = None) -> str:
+    """One line per (ERLA cell, kit cell): its nearest orientation and alignment, nearest first;
+    at most `limit` kit cells per ERLA cell (None: all)."""
+    L = [f"{'cell':<16} {'kit cell':<22} {'or':<3} {'align':<9}"
+         + " ".join(f"{l + ' XOR µm²':>16}" for l in LAYERS) + "  verdict"]
+    shown: dict = {}
+    for r in nearest(rows):
+        shown[r["cell"]] = shown.get(r["cell"], 0) + 1
+        if limit is not None and shown[r["cell"]] > limit:
+            continue
+        L.append(f"{r['cell']:<16} {r['kit_cell']:<22} {r['orientation']:<3} {r['align']:<9}"
                  + " ".join(f"{r['xor_um2'][l]:>16.4f}" for l in LAYERS)
                  + ("  EQUAL (copy)" if r["equal"] else "  different"))
     return "\n".join(L) + "\n"
 
 
+@kit.cli
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
-    try:
-        run = build_dir() / "original"
-        ks = kit_cells()
-        rows = []
-        for name in a.cells or build.cell_names():
-            gds = build.build_gds(name, run / "gds" / f"{name}.gds")
-            r = compare(read_cells(gds, [name])[name], ks)
-            if not r:
-                print(f"{name}: no kit cell has its size: nothing to compare")
-            rows += r
-    except kit.NoKit as e:
-        print(e, file=sys.stderr)
-        return 2
-    text = report(rows)
-    (run / "report.txt").write_text(text)
-    print(text, end="")
+    run = build_dir() / "original"
+    ks = kit_cells()
+    rows = []
+    for name in a.cells or build.cell_names():
+        gds = build.build_gds(name, run / "gds" / f"{name}.gds")
+        rows += compare(read_cells(gds, [name])[name], ks)
+    (run / "report.txt").write_text(report(rows))
+    print(f"each cell against all {len(ks)} kit cells, {len(ORIENTATIONS)} orientations, "
+          f"{len(ALIGNMENTS)} alignments; the {NEAREST} nearest (all in {run / 'report.txt'}):")
+    print(report(rows, NEAREST), end="")
     equal = [r for r in rows if r["equal"]]
     for r in equal:
-        print(f"{r['cell']} EQUALS kit cell {r['kit_cell']} (orientation {r['orientation']})")
+        print(f"{r['cell']} EQUALS kit cell {r['kit_cell']} (orientation {r['orientation']}, "
+              f"aligned by {r['align']})")
     print("originality:", "FAIL" if equal else "pass")
     return 1 if equal else 0
 

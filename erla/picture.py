@@ -26,6 +26,19 @@ def png(gds: Path, out: Path, cell: str | None = None, width: int = 800, height:
     return out
 
 
+@kit.cli
+def main(argv=None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(prog="python3 -m erla.picture", description="PNG of a GDS layout")
+    ap.add_argument("gds")
+    ap.add_argument("png")
+    ap.add_argument("--cell")
+    a = ap.parse_args(argv)
+    kit.kit_dir()                 # the kit's layer colours: stop first without it
+    print(png(Path(a.gds), Path(a.png), a.cell))
+    return 0
+
+
 if __name__ == "__main__":
     import sys
-    print(png(Path(sys.argv[1]), Path(sys.argv[2])))
+    sys.exit(main())

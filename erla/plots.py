@@ -1,5 +1,5 @@
 """Plots of key waveforms for the reports: `python3 -m erla.plots [cell ...]` writes
-reports/<cell>_wave.png (input and outputs at tt and slow, Magic extraction, figure load)."""
+reports/<cell>_wave.png (input and outputs at tt and slow, Magic extraction, the figure load of the cell's drive)."""
 from __future__ import annotations
 
 import sys
@@ -11,6 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from . import build, extract, kit, spice  # noqa: E402
+from .figures import figure_point  # noqa: E402
 from .spec import ROOT, build_dir, conventions, corner, corners  # noqa: E402
 
 
@@ -25,7 +26,7 @@ def waveforms(cell: str, corner_name: str, run_dir: Path) -> dict:
     params = dict(models_lib=spice.models_lib(), models=c["models"], dut_netlist=netlist, temp=c["temp"],
                   vdd=c["vdd"], pin=pin.lower(), delay="0.2n", tr=spice.fmt(tr), width="0.8n", period="2n",
                   xdut=extract.instance_line("Xdut", netlist, cell, nets),
-                  loads="\n".join(f"C{o} {o.lower()} 0 {conv['figure_load']}p" for o in outs),
+                  loads="\n".join(f"C{o} {o.lower()} 0 {figure_point(cell)[1]}p" for o in outs),
                   tstep="1p", tstop="2n", out="wave.txt",
                   signals=" ".join(f"v({n})" for n in [pin.lower()] + [o.lower() for o in outs]))
     spice.run_deck(spice.render("wave", params), run_dir, "wave")
@@ -50,7 +51,7 @@ def plot(cell: str, out: Path | None = None) -> Path:
         ax.legend(loc="right", fontsize=8)
     np.atleast_1d(axes)[-1].set_xlabel("time (ns)")
     conv = conventions()
-    fig.suptitle(f"input: linear ramp, {conv['figure_slew']} ns 20–80 %; load {conv['figure_load']} pF", fontsize=9)
+    fig.suptitle(f"input: linear ramp, {conv['figure_slew']} ns 20–80 %; load {figure_point(cell)[1]} pF", fontsize=9)
     fig.tight_layout()
     out = out or ROOT / "reports" / f"{cell}_wave.png"
     fig.savefig(out, dpi=90)

@@ -190,4 +190,131 @@ library (erla_stdcell_slow_1p08V_125C) {
       fall_capacitance_range (0.0026593, 0.0032669);
     }
   }
+  cell (erla_inv_4) {
+    area : 10.8864;
+    cell_leakage_power : 1216.4;
+    leakage_power () {
+      value : 531.31;
+      when : "!A&Y";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 1901.5;
+      when : "A&!Y";
+      related_pg_pin : "VDD";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pin (Y) {
+      direction : "output";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "!A";
+      max_capacitance : 1.2;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.025156, 0.12817, 0.1956, 0.30695, 0.49332, 0.80386, 1.3214", \
+            "0.048446, 0.17259, 0.24042, 0.352, 0.53852, 0.84916, 1.3668", \
+            "0.061228, 0.2134, 0.28443, 0.3968, 0.58343, 0.89416, 1.4118", \
+            "0.077532, 0.28262, 0.36422, 0.48421, 0.67367, 0.98455, 1.5023", \
+            "0.096876, 0.38808, 0.49443, 0.63769, 0.84515, 1.1653, 1.6837", \
+            "0.11768, 0.53495, 0.68598, 0.87912, 1.1366, 1.4975, 2.0414", \
+            "0.1361, 0.72566, 0.94633, 1.2251, 1.5817, 2.046, 2.6808" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.013585, 0.15528, 0.25163, 0.41099, 0.67782, 1.1225, 1.8637", \
+            "0.0298, 0.15951, 0.25309, 0.4111, 0.67783, 1.1225, 1.8637", \
+            "0.043275, 0.17314, 0.2614, 0.4147, 0.67834, 1.1225, 1.8637", \
+            "0.064878, 0.20923, 0.29186, 0.43492, 0.68797, 1.1247, 1.8637", \
+            "0.098693, 0.28381, 0.36673, 0.50159, 0.73656, 1.1504, 1.8719", \
+            "0.15315, 0.41449, 0.51234, 0.65337, 0.87826, 1.2627, 1.9381", \
+            "0.24492, 0.62393, 0.7589, 0.93431, 1.1808, 1.5582, 2.1889" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.024523, 0.11283, 0.17009, 0.2647, 0.42304, 0.6869, 1.1266", \
+            "0.047694, 0.16241, 0.22131, 0.31608, 0.4745, 0.73841, 1.1782", \
+            "0.061348, 0.20463, 0.26862, 0.36684, 0.52571, 0.78961, 1.2294", \
+            "0.080041, 0.27346, 0.35012, 0.45954, 0.62659, 0.89265, 1.3323", \
+            "0.10454, 0.37784, 0.47896, 0.61443, 0.80603, 1.0911, 1.5391", \
+            "0.13576, 0.52703, 0.66948, 0.85287, 1.0972, 1.4342, 1.9247", \
+            "0.17495, 0.7307, 0.93723, 1.1994, 1.5372, 1.9785, 2.576" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.011448, 0.12358, 0.20038, 0.3274, 0.54007, 0.89453, 1.4853", \
+            "0.026632, 0.13253, 0.20486, 0.32883, 0.5401, 0.89453, 1.4853", \
+            "0.039204, 0.15027, 0.21941, 0.33752, 0.54364, 0.8948, 1.4853", \
+            "0.059934, 0.18901, 0.25689, 0.36971, 0.56457, 0.90436, 1.487", \
+            "0.093082, 0.26137, 0.33449, 0.44746, 0.63453, 0.95478, 1.5126", \
+            "0.1467, 0.38491, 0.47398, 0.60006, 0.79233, 1.1028, 1.6301", \
+            "0.23672, 0.58524, 0.70741, 0.86714, 1.0896, 1.4184, 1.9376" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0052447, 0.0068032, 0.0068818, 0.006933, 0.0069665, 0.006989, 0.0070075", \
+            "0.0048435, 0.0062123, 0.0064657, 0.0066549, 0.0067883, 0.0068767, 0.0069362", \
+            "0.0050387, 0.005899, 0.0061946, 0.0064485, 0.006644, 0.0067824, 0.0068799", \
+            "0.0056983, 0.005689, 0.0059243, 0.0061893, 0.0064366, 0.0066332, 0.0067765", \
+            "0.0073803, 0.0059929, 0.0059837, 0.006089, 0.0062728, 0.0064754, 0.006655", \
+            "0.011254, 0.0076369, 0.007134, 0.006782, 0.006606, 0.0065867, 0.0066639", \
+            "0.019681, 0.012473, 0.011058, 0.0097761, 0.0087085, 0.0079322, 0.0074538" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0049928, 0.006573, 0.0066416, 0.0066876, 0.0067214, 0.0067526, 0.0067899", \
+            "0.0043756, 0.0060466, 0.0062866, 0.0064579, 0.0065772, 0.0066632, 0.0067312", \
+            "0.0045426, 0.0057322, 0.006039, 0.0062812, 0.0064597, 0.0065879, 0.0066868", \
+            "0.005206, 0.0054716, 0.0057656, 0.0060516, 0.0062908, 0.0064733, 0.0066126", \
+            "0.0069188, 0.0057129, 0.0057835, 0.0059547, 0.0061677, 0.0063678, 0.0065364", \
+            "0.010825, 0.0073955, 0.0069328, 0.006645, 0.0065341, 0.0065483, 0.0066234", \
+            "0.019236, 0.012476, 0.011057, 0.009781, 0.0087441, 0.0080129, 0.0075601" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      max_transition : 2.5074;
+      capacitance : 0.011392;
+      rise_capacitance : 0.011616;
+      rise_capacitance_range (0.0098452, 0.012925);
+      fall_capacitance : 0.011169;
+      fall_capacitance_range (0.0098418, 0.012791);
+    }
+  }
 }

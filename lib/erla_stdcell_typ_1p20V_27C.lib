@@ -190,4 +190,131 @@ library (erla_stdcell_typ_1p20V_27C) {
       fall_capacitance_range (0.002827, 0.0035366);
     }
   }
+  cell (erla_inv_4) {
+    area : 10.8864;
+    cell_leakage_power : 256.74;
+    leakage_power () {
+      value : 171.71;
+      when : "!A&Y";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 341.78;
+      when : "A&!Y";
+      related_pg_pin : "VDD";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pin (Y) {
+      direction : "output";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "!A";
+      max_capacitance : 1.2;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.018272, 0.085371, 0.1285, 0.19969, 0.31879, 0.51722, 0.84789", \
+            "0.033636, 0.1263, 0.17124, 0.24288, 0.36215, 0.56068, 0.89143", \
+            "0.041264, 0.15996, 0.20991, 0.28498, 0.4052, 0.60385, 0.93466", \
+            "0.050735, 0.2122, 0.27435, 0.36043, 0.48867, 0.69047, 1.0215", \
+            "0.061444, 0.28571, 0.3705, 0.48149, 0.6337, 0.85396, 1.1947", \
+            "0.071593, 0.38154, 0.50146, 0.65591, 0.85805, 1.1286, 1.5108", \
+            "0.077318, 0.50049, 0.66899, 0.88809, 1.173, 1.5411, 2.0263" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.010183, 0.10047, 0.1629, 0.26614, 0.43903, 0.72717, 1.2074", \
+            "0.024757, 0.10974, 0.16774, 0.26787, 0.4392, 0.72718, 1.2074", \
+            "0.035077, 0.12723, 0.18204, 0.27678, 0.44312, 0.72781, 1.2074", \
+            "0.051477, 0.16432, 0.2184, 0.30792, 0.46405, 0.73791, 1.2098", \
+            "0.078021, 0.23017, 0.29148, 0.38251, 0.53114, 0.78732, 1.2362", \
+            "0.12242, 0.33501, 0.41578, 0.52407, 0.68115, 0.92879, 1.3492", \
+            "0.20065, 0.49596, 0.60992, 0.75716, 0.95275, 1.226, 1.6428" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.017534, 0.072471, 0.10679, 0.16346, 0.25827, 0.41627, 0.67956", \
+            "0.03367, 0.11716, 0.15517, 0.21381, 0.30892, 0.46695, 0.73027", \
+            "0.042559, 0.15097, 0.19529, 0.25942, 0.35847, 0.51735, 0.78065", \
+            "0.054599, 0.20293, 0.25961, 0.33675, 0.44773, 0.61557, 0.88196", \
+            "0.070369, 0.27787, 0.35559, 0.45709, 0.59461, 0.78785, 1.0744", \
+            "0.09056, 0.38054, 0.49066, 0.63225, 0.8174, 1.0634, 1.4029", \
+            "0.11606, 0.51712, 0.67332, 0.87497, 1.1363, 1.4737, 1.9166" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0083123, 0.074671, 0.12093, 0.19764, 0.32609, 0.54017, 0.89698", \
+            "0.021474, 0.089041, 0.13123, 0.20308, 0.32799, 0.5403, 0.89697", \
+            "0.031293, 0.10798, 0.14946, 0.21856, 0.33775, 0.5446, 0.89754", \
+            "0.047269, 0.14375, 0.18767, 0.25642, 0.37108, 0.5674, 0.90853", \
+            "0.07338, 0.20497, 0.25707, 0.33214, 0.44848, 0.63848, 0.96216", \
+            "0.11714, 0.30365, 0.37274, 0.46512, 0.59643, 0.7941, 1.1107", \
+            "0.19415, 0.45913, 0.55687, 0.68273, 0.84992, 1.0807, 1.4196" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0061173, 0.0083167, 0.0084807, 0.0085879, 0.0086575, 0.0087005, 0.0087283", \
+            "0.0062895, 0.0073487, 0.0077271, 0.0080502, 0.0082967, 0.0084681, 0.0085795", \
+            "0.0071515, 0.0071134, 0.0074206, 0.0077574, 0.008063, 0.0083007, 0.0084707", \
+            "0.0092728, 0.0074964, 0.0074965, 0.0076425, 0.0078767, 0.0081223, 0.0083306", \
+            "0.014075, 0.0095701, 0.0089341, 0.0084989, 0.0082908, 0.0082725, 0.0083545", \
+            "0.024369, 0.015665, 0.013876, 0.01225, 0.010905, 0.0099377, 0.0093444", \
+            "0.045756, 0.030988, 0.027166, 0.02333, 0.019667, 0.016446, 0.013867" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0056313, 0.0079523, 0.0080809, 0.0081642, 0.0082171, 0.0082505, 0.0082742", \
+            "0.0054617, 0.007074, 0.007448, 0.0077377, 0.0079419, 0.0080773, 0.0081683", \
+            "0.0062307, 0.0067455, 0.0071306, 0.0074802, 0.0077559, 0.0079524, 0.0080871", \
+            "0.0082528, 0.0069071, 0.0070696, 0.0073249, 0.0075962, 0.0078252, 0.007995", \
+            "0.012934, 0.0086644, 0.0082011, 0.0079611, 0.0079126, 0.0079725, 0.0080638", \
+            "0.023056, 0.014344, 0.012676, 0.011253, 0.010162, 0.00943, 0.0089847", \
+            "0.044153, 0.02911, 0.025286, 0.021568, 0.018161, 0.015296, 0.013085" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      max_transition : 2.5074;
+      capacitance : 0.012007;
+      rise_capacitance : 0.012207;
+      rise_capacitance_range (0.010608, 0.013886);
+      fall_capacitance : 0.011807;
+      fall_capacitance_range (0.01066, 0.01399);
+    }
+  }
 }

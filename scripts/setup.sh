@@ -13,7 +13,7 @@ if [ ${#need_apt[@]} -gt 0 ]; then
 fi
 python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 # the kit: stop early with a clear message if it is missing or unknown
-python3 -c "from erla import kit; kit.kit_dir()" || { echo "nokit: set PDK_ROOT to the folder holding ihp-sg13g2" >&2; exit 2; }
+python3 -m erla.kit >/dev/null || exit 2      # prints erla.kit's 'nokit: …' reason
 for t in klayout openroad sta yosys magic ngspice iverilog; do
   command -v "$t" >/dev/null || { echo "setup: $t is not on PATH" >&2; exit 2; }
 done

@@ -7,10 +7,7 @@ Every damaged case is made here at test time from the real inputs; nothing damag
 from __future__ import annotations
 
 import copy
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -49,14 +46,23 @@ def test_block_flow_ran(block_run):
     print(block.summary(r))
 
 
-def test_every_erla_inverter_kept(block_run):
-    """All 8 hand-instantiated erla_inv_1 survive to the routed netlist (none removed)."""
+# hand-instantiated ERLA cells of erla_block.v: every row cell at least once (SPEC S-2 lab 6)
+INSTANCES = {"erla_inv_1": 8, "erla_inv_4": 2}
+
+
+def test_every_erla_instance_kept(block_run):
+    """Every hand-instantiated ERLA cell (8 erla_inv_1, 2 erla_inv_4) survives to the routed
+    netlist (none removed), and every ERLA row cell is used."""
+    from erla import build
+    assert set(INSTANCES) == set(build.cell_names())
     final_v = Path(block_run["odb"]).with_suffix(".v").read_text()
-    insts = re.findall(r"^\s*erla_inv_1\s+(\S+)", final_v, re.M)
     src = block.VERILOG.read_text()
-    assert len(insts) == 8, insts
-    assert "erla_inv_1" in src
-    assert block_run["placement"]["erla_instances"] == 8
+    for cell, n in INSTANCES.items():
+        assert re.search(rf"^\s*{cell}\s+u_", src, re.M), cell
+        insts = re.findall(rf"^\s*{cell}\s+(\S+)", final_v, re.M)
+        assert len(insts) == n, (cell, insts)
+        assert block_run["placement"]["erla_masters"].get(cell) == n, block_run["placement"]
+    assert block_run["placement"]["erla_instances"] == sum(INSTANCES.values())
 
 
 @pytest.mark.parametrize("corner", list(B["corner_rc"]))
@@ -291,22 +297,43 @@ def test_config_mk_value_lines_have_no_comments():
 
 
 # ----------------------------------------------------------------------------- nokit
-def test_nokit_runner(monkeypatch, tmp_path):
+# (test names and their tmp_path folders do not hold the word the message must hold)
+def test_runner_without_kit_stops(monkeypatch, tmp_path):
+    assert "nokit" not in str(tmp_path)
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(kit.NoKit, match="nokit"):
+    with pytest.raises(kit.NoKit, match="^nokit: "):
         block.run(work=tmp_path / "w")
     assert not (tmp_path / "w").exists()
 
 
-def test_nokit_unknown_kit(monkeypatch, tmp_path):
+def test_runner_with_unknown_kit_stops(monkeypatch, tmp_path):
+    assert "nokit" not in str(tmp_path)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(kit.NoKit, match="nokit"):
+    with pytest.raises(kit.NoKit, match="^nokit: "):
         block.run(work=tmp_path / "w")
 
 
-def test_nokit_cli(tmp_path):
-    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
-    p = subprocess.run([sys.executable, "-m", "erla.block", "--work", str(tmp_path / "w")], cwd=ROOT,
-                       env=env, capture_output=True, text=True, timeout=60)
-    assert p.returncode != 0
-    assert "nokit" in p.stderr
+# ----------------------------------------------------------------------------- OpenSTA's SDC against SPEC.md itself
+@pytest.mark.parametrize("corner", list(B["corner_rc"]))
+def test_opensta_read_back_equals_specmd(block_run, corner, tmp_path):
+    """What OpenSTA understood of the block SDC (its write_sdc after read_sdc, at this corner)
+    equals SPEC.md S-8 as erla.specmd parses it, not the spec file's copy; the corner times on
+    SPEC.md's RC. Against a SPEC.md copy with the clock period changed (the case in
+    tests/cases/spec_mutations.toml) the same read-back is caught, naming clock_period."""
+    import tomllib
+
+    from erla import specmd
+    md = specmd.read()
+    assert set(block_run["sta"]) == set(md["block"]["corner_rc"])
+    r = block_run["sta"][corner]
+    assert r["rc"] == md["block"]["corner_rc"][corner]
+    parsed = block.parse_sdc(Path(r["read_back_sdc"]).read_text())
+    assert block.compare_sdc(parsed, b=md["block"]) == []
+    with open(ROOT / "tests" / "cases" / "spec_mutations.toml", "rb") as f:
+        case = next(c for c in tomllib.load(f)["specmd"] if c["key"] == "block.clock_period")
+    text = specmd.path().read_text(encoding="utf-8")
+    assert text.count(case["text_old"]) == 1
+    changed = tmp_path / "SPEC.md"
+    changed.write_text(text.replace(case["text_old"], case["text_new"]), encoding="utf-8")
+    errs = block.compare_sdc(parsed, b=specmd.read(changed)["block"])
+    assert {e.split(":", 1)[0] for e in errs} == {case["sdc_key"]}, errs

@@ -1,15 +1,12 @@
 """Unit tests of the characterization path: SPICE parser and runner checks, the driver-waveform
-stretcher, the Liberty writer/reader round trip and its gate, and the 'nokit' stop."""
+stretcher, internal energy, and each cell's committed Liberty against its
+regeneration (the writer/reader and the gate itself: tests/test_liberty.py)."""
 from __future__ import annotations
-
-import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
-from erla import char, extract, kit, liberty, spec, spice
+from erla import build, char, extract, liberty, spec, spice
 
 ROOT = spec.ROOT
 CONV = spec.conventions()
@@ -223,123 +220,14 @@ def test_committed_internal_power_non_negative():
         assert (rp / fp < 1.5).all() and (fp / rp < 1.5).all(), n
 
 
-# ---------------------------------------------------------------- Liberty
-def _data(seed: int = 1) -> dict:
-    rng = np.random.default_rng(seed)                     # fixed seed: stable numbers
-    slews, loads = char.index_slews(), char.index_loads(1)
-    tab = lambda k: (k * (1 + rng.random((7, 7)))).tolist()   # noqa: E731
-    pins = {
-        "A": {"direction": "input", "capacitance": 0.0031, "rise_capacitance": 0.0032,
-              "fall_capacitance": 0.0030, "rise_capacitance_range": (0.0028, 0.0035),
-              "fall_capacitance_range": (0.0027, 0.0034), "max_transition": slews[-1]},
-        "Y": {"direction": "output", "function": "!A", "max_transition": slews[-1],
-              "max_capacitance": loads[-1],
-              "timing": [{"related_pin": "A", "timing_sense": "negative_unate",
-                          "timing_type": "combinational",
-                          "tables": {g: tab(0.1) for g in liberty.TABLE_GROUPS}}],
-              "internal_power": [{"related_pin": "A",
-                                  "tables": {g: tab(-0.001) for g in liberty.POWER_GROUPS}}]}}
-    return {"name": "erla_stdcell_typ_1p20V_27C", "process": 1.0, "voltage": 1.2,
-            "temperature": 27.0, "slews": slews, "loads": loads,
-            "thresholds": {"delay": MID, "lower": LO, "upper": HI, "derate": 1.0},
-            "cells": {"erla_inv_1": {"area": 5.4432, "cell_leakage_power": 64.2,
-                                     "leakage": [("!A&Y", 42.9), ("A&!Y", 85.4)], "pins": pins}}}
-
-
-def test_liberty_round_trip():
-    d = _data()
-    text = liberty.write_library(d)
-    lib = liberty.parse(text)
-    f = liberty.flat(lib)
-    t = d["cells"]["erla_inv_1"]["pins"]["Y"]["timing"][0]["tables"]
-    got = f["erla_inv_1/Y/timing[A,combinational]/cell_rise"]
-    assert got.shape == (7, 7)
-    assert np.allclose(got, t["cell_rise"], rtol=1e-4, atol=0)        # 5 significant digits
-    assert f["erla_inv_1/A/rise_capacitance"] == 0.0032
-    assert f["erla_inv_1/leakage_power[A&!Y]"] == 85.4
-    assert f["erla_inv_1/Y/max_capacitance"] == d["loads"][-1]
-    assert f["erla_inv_1/Y/max_transition"] == d["slews"][-1]
-    # writer -> reader -> writer is byte-stable, and merge keeps other cells
-    again = liberty.write_library(liberty.library_data(lib))
-    assert again == text
-    assert liberty.write_library(_data()) == text
-    assert liberty.compare(f, liberty.flat(liberty.parse(again))) == []
-
-
-def test_liberty_header_like_the_kit():
-    text = liberty.write_library(_data())
-    lib = liberty.parse(text)
-    assert lib.args == ["erla_stdcell_typ_1p20V_27C"]
-    for k, v in {"time_unit": "1ns", "voltage_unit": "1V", "current_unit": "1uA",
-                 "leakage_power_unit": "1pW", "pulling_resistance_unit": "1kohm",
-                 "slew_lower_threshold_pct_rise": "20", "slew_upper_threshold_pct_fall": "80",
-                 "input_threshold_pct_rise": "50", "slew_derate_from_library": "1"}.items():
-        assert lib.get(k) == v, k
-    assert lib.attrs["capacitive_load_unit"][0] == ["1", "pf"]
-    for t in ("TIMING_DELAY_7x7ds1", "CONSTRAINT_4x4", "mpw_CONSTRAINT_4x4"):
-        assert lib.sub("lu_table_template", t)
-    for t in ("POWER_7x7ds1", "passive_POWER_7x1ds1"):
-        assert lib.sub("power_lut_template", t)
-    kitlib = liberty.read(kit.path("lib_typ"), cells=["sg13g2_inv_1"])
-    for kind in ("lu_table_template", "power_lut_template"):
-        assert {g.args[0] for g in kitlib.sub(kind)} == {g.args[0] for g in lib.sub(kind)}
-    cell = lib.one("cell", "erla_inv_1")
-    assert {g.args[0] for g in cell.sub("pg_pin")} == {"VDD", "VSS"}
-    assert [g.get("when") for g in cell.sub("leakage_power")] == ["!A&Y", "A&!Y"]
-    y = cell.one("pin", "Y")
-    assert y.one("timing").get("timing_sense") == "negative_unate"
-
-
-def test_liberty_gate_catches_changes():
-    f = liberty.flat(liberty.parse(liberty.write_library(_data())))
-    key = "erla_inv_1/Y/timing[A,combinational]/cell_fall"
-    rel, ab = spec.spec()["gates"]["lib_rel"], spec.spec()["gates"]["lib_abs"]
-    for factor, ok in ((0.5, False), (1 + rel * 1.1, False), (1 - rel * 1.1, False),
-                       (1 + rel * 0.5, True)):
-        g = dict(f)
-        g[key] = f[key] * factor
-        assert (liberty.compare(f, g) == []) is ok, factor
-    g = dict(f)
-    g[key] = f[key] + ab * 0.9                           # under 0.5 ps: passes on a small value
-    assert liberty.compare(f, g) == []
-    g[key] = f[key] - ab * 0.9
-    assert liberty.compare(f, g) == []
-    for sign in (1, -1):                                 # past both gates, each side
-        g[key] = f[key] + sign * (ab * 1.1 + rel * 1.1 * f[key])
-        assert liberty.compare(f, g) != [], sign
-    g = dict(f)
-    del g["erla_inv_1/A/capacitance"]
-    assert liberty.compare(f, g) != []
-
-
-def test_kit_liberty_parses():
-    lib = liberty.read(kit.path("lib_typ"))
-    assert len(lib.sub("cell")) > 50
-    f = liberty.flat(lib)
-    assert f["sg13g2_inv_1/Y/timing[A,combinational]/cell_rise"].shape == (7, 7)
-
-
-# ---------------------------------------------------------------- nokit
-@pytest.mark.parametrize("root", [None, "/nonexistent-erla-kit"])
-def test_cli_without_kit_says_nokit(root, tmp_path):
-    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
-    if root:
-        env["PDK_ROOT"] = root
-    p = subprocess.run([sys.executable, "-m", "erla.char", "--cell", "erla_inv_1", "--gds",
-                        str(tmp_path / "x.gds"), "--corners", "tt", "--out", str(tmp_path)],
-                       cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
-    assert p.returncode != 0
-    assert "nokit" in p.stderr + p.stdout
-    assert not list(tmp_path.glob("*.lib"))
-
-
 # ---------------------------------------------------------------- committed Liberty (S-6.5)
-def test_committed_liberty_matches_regeneration():
-    """erla_inv_1 rebuilt from source now, re-characterized at every corner: every value of the
-    committed lib/ files lies within 1 % or 0.5 ps of the regenerated one."""
-    from erla import build
-    root = spec.build_dir() / "char" / "regen"
-    gds = build.build_gds("erla_inv_1", root / "erla_inv_1.gds")
-    bad = char.check_committed("erla_inv_1", gds, ROOT / "lib", run_root=root)
+@pytest.mark.parametrize("cell", build.cell_names())
+def test_committed_liberty_matches_regeneration(cell):
+    """Each cell rebuilt from source now, re-characterized at every corner: the committed lib/
+    files' header and the cell's entry equal the regenerated ones (text and indices exactly,
+    every measured value within 1 % or 0.5 ps; erla.liberty.compare)."""
+    root = spec.build_dir() / "char" / "regen" / cell
+    gds = build.build_gds(cell, root / f"{cell}.gds")
+    bad = char.check_committed(cell, gds, ROOT / "lib", run_root=root)
     assert set(bad) == set(spec.corners())
     assert all(not rows for rows in bad.values()), bad

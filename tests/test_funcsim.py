@@ -1,6 +1,7 @@
 """Functional check after extraction (SPEC S-6.4): ngspice on the extracted cell = Verilog model."""
 from __future__ import annotations
 
+import re
 import tomllib
 
 import pytest
@@ -11,6 +12,23 @@ from erla.spec import ROOT
 
 CASES = tomllib.loads((ROOT / "tests" / "cases" / "damaged_views.toml").read_text())
 CORNERS = ["tt", "slow"]
+LAYOUT_CASES = [c for c, r in damage.recipes().items() if "function" in r.get("reason", {})]
+WRONG = re.compile(r"^vector (\d+) \{.*\} \(t = [^)]+\): (\w+) extracted = -?[\d.]+ V \(([01x])\), "
+                   r"Verilog model = ([01])$")
+
+
+def assert_named_catch(r: funcsim.FuncResult, reason: str) -> None:
+    """The check ran to the end (every vector simulated on both sides) and failed on the
+    comparison: every problem is a wrong value at a named vector, as the samples say, and one
+    of them is the expected `reason`. A crash or an empty result fails here."""
+    assert len(r.spice) == len(r.verilog) == len(r.vectors) == funcsim.N_VECTORS, r.problems
+    assert r.problems, "no wrong value reported"
+    for p in r.problems:
+        m = WRONG.match(p)
+        assert m, f"not a wrong logic value: {p}"
+        k, out, got, want = int(m[1]), m[2], m[3], m[4]
+        assert r.spice[k][out] == got != want == r.verilog[k][out], p
+    assert damage.reported("\n".join(r.problems), reason), (reason, r.problems)
 
 
 @pytest.fixture(scope="module")
@@ -52,15 +70,15 @@ def extracted(tmp_path_factory):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("case", CASES["funcsim_netlist"]["cases"], ids=lambda c: "-".join(map(str, c.values())))
+@pytest.mark.parametrize("case", CASES["funcsim_netlist"]["cases"],
+                         ids=lambda c: "-".join(str(v) for k, v in c.items() if k != "reason"))
 def test_damaged_netlist_fails(extracted, tmp_path, corner, case):
     cell = CASES["funcsim_netlist"]["cell"]
-    args = {k: v for k, v in case.items() if k != "op"}
+    args = {k: v for k, v in case.items() if k not in ("op", "reason")}
     bad = tmp_path / "damaged.spice"
     bad.write_text(funcsim.damaged(extracted[corner].read_text(), cell, case["op"], **args))
     r = funcsim.run(cell, corner, netlist=bad, run_dir=tmp_path / "run")
-    assert not r.ok
-    assert r.spice, r.problems          # it failed on the comparison, not on a crash
+    assert_named_catch(r, case["reason"])
 
 
 def test_damaged_model_fails(extracted, tmp_path):
@@ -71,15 +89,28 @@ def test_damaged_model_fails(extracted, tmp_path):
     model = tmp_path / "damaged.v"
     model.write_text(text.replace(*c["replace"]))
     r = funcsim.run(c["cell"], "tt", netlist=extracted["tt"], run_dir=tmp_path / "run", model=model)
-    assert not r.ok and len(r.problems) == funcsim.N_VECTORS
+    assert_named_catch(r, c["reason"])
+    assert len(r.problems) == funcsim.N_VECTORS
 
 
-@pytest.mark.parametrize("case", CASES["funcsim_layout"]["cases"])
+@pytest.mark.parametrize("case", LAYOUT_CASES)
 def test_damaged_layout_fails(tmp_path, case):
-    cell = damage.recipes()[case]["cell"]
+    """The damaged layouts of tests/cases/damaged_layout.toml with a `function` reason."""
+    rec = damage.recipes()[case]
     gds = damage.make(case, tmp_path / f"{case}.gds")
-    r = funcsim.run(cell, "tt", gds=gds, run_dir=tmp_path / "run")
-    assert not r.ok, case
+    r = funcsim.run(rec["cell"], "tt", gds=gds, run_dir=tmp_path / "run")
+    assert_named_catch(r, rec["reason"]["function"])
+
+
+def test_a_crash_is_not_a_catch(tmp_path):
+    """A netlist ngspice cannot run (a device of an unknown model) fails the check with an
+    error, which the damaged-copy tests do not accept as a catch."""
+    bad = tmp_path / "broken.spice"
+    bad.write_text(".subckt erla_inv_1 A Y VDD VSS\nXM1 Y A VSS VSS no_such_model w=1u l=0.13u\n.ends\n")
+    r = funcsim.run("erla_inv_1", "tt", netlist=bad, run_dir=tmp_path / "run")
+    assert not r.ok and not r.spice and r.problems[0].startswith("SpiceError"), r.problems
+    with pytest.raises(AssertionError):
+        assert_named_catch(r, "Verilog model =")
 
 
 @pytest.mark.parametrize("vdd", [1.2, 1.08])

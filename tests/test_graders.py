@@ -1,46 +1,120 @@
-"""The lab graders are graded (SPEC S-9, issue 2 item 12): the reference scores 100; the
-starting cell and every damaged copy of tests/cases/damaged_layout.toml lose the points of the
-checks that must catch them; the generic comparison fails just past each limit on each side."""
+"""The lab graders are graded (SPEC S-9, issue 2 item 12, issue 5 items 2 and 5): lab 1 grades
+both its cells; each cell's reference scores 100; each starting cell is legal but incomplete;
+every damaged copy of tests/cases/damaged_layout.toml loses the points of the checks that must
+catch it, and each of those rows was measured and names the fault (a crash, a missing tool or
+an empty result is an error row, never a catch); the generic comparison fails just past each
+limit on each side."""
 from __future__ import annotations
 
 import json
+import subprocess
 
 import pytest
 
-from erla import damage, grade
+from erla import build, damage, grade
+from erla.spec import ROOT
+
+LAB1 = grade.lab_dir(1)
+CELLS = grade.rubric(LAB1)["cells"]
+GRADED = [c for c, r in damage.recipes().items() if r.get("reason")]
 
 
-@pytest.fixture(scope="module")
-def lab1():
-    return grade.lab_dir(1)
+def caught(row: grade.Row, reason: str) -> bool:
+    """A grader row catches a damaged copy only when it was measured (no error), lost its
+    points and its detail names the fault."""
+    return row.measured and row.score == 0 and damage.reported(row.detail, reason)
 
 
-def test_rubric_is_data_adding_to_100(lab1):
-    r = grade.rubric(lab1)
+def report_json(rep: grade.Report) -> dict:
+    with open(rep.json) as f:
+        return json.load(f)
+
+
+def test_rubric_is_data_adding_to_100():
+    r = grade.rubric(LAB1)
     assert sum(c["points"] for c in r["check"]) == 100
     assert all(c["metric"] in grade.METRICS and c["compare"] in grade.COMPARE for c in r["check"])
+    assert CELLS == ["erla_inv_1", "erla_inv_4"] and set(CELLS) <= set(build.cell_names())
+    assert sorted(r["student"]) == sorted(CELLS)
+    assert all((LAB1 / r["student"][c]).is_file() for c in CELLS)
 
 
-def test_reference_scores_100(lab1, run_root):
-    rep = grade.grade(lab1, run_dir=run_root / "grade_ref")
-    assert rep.total == 100, rep.table()
-    data = json.loads((run_root / "grade_ref" / "report.json").read_text())
-    assert data["total"] == 100 and len(data["checks"]) == len(rep.rows)
+def test_unknown_cell_is_refused():
+    with pytest.raises(ValueError, match="has no cell erla_inv_9"):
+        grade.grade(LAB1, cell="erla_inv_9")
 
 
-def test_starting_cell_is_legal_but_incomplete(lab1, run_root):
-    rep = grade.grade(lab1, lab1 / "student.py", run_dir=run_root / "grade_student")
-    assert rep.row("drc").passed and rep.row("template").passed, rep.table()
-    assert not rep.row("lvs").passed and rep.total < 100, rep.table()
+@pytest.mark.parametrize("cell, load", [("erla_inv_1", 0.0234), ("erla_inv_4", 0.0936)])
+def test_delay_is_timed_at_the_cells_figure_point(cell, load):
+    """SPEC S-5: the figure load x drive (drive 4: 0.0936 pF), the figure slew 0.0966 ns."""
+    assert grade.figure_point(cell) == (0.0966, load)
 
 
-@pytest.mark.parametrize("case", [c for c, r in damage.recipes().items() if r.get("grader_loses")])
-def test_damaged_copy_loses_points(lab1, run_root, case):
+@pytest.mark.parametrize("cell", CELLS)
+def test_reference_scores_100(run_root, cell):
+    rep = grade.grade(LAB1, cell=cell, run_dir=run_root / "grade_ref" / cell)
+    assert rep.cell == cell and rep.total == 100, rep.table()
+    assert all(r.measured for r in rep.rows), rep.table()
+    slew, load = grade.figure_point(cell)
+    assert rep.row("delay").detail.startswith(f"at ({slew:g} ns, {load:g} pF): "), rep.row("delay").detail
+    data = report_json(rep)
+    assert data["cell"] == cell and data["total"] == 100 and len(data["checks"]) == len(rep.rows)
+    assert all(c["measured"] and c["error"] == "" for c in data["checks"])
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_starting_cell_is_legal_but_incomplete(run_root, cell):
+    student = LAB1 / grade.rubric(LAB1)["student"][cell]
+    rep = grade.grade(LAB1, student, cell=cell, run_dir=run_root / "grade_student" / cell)
+    for check in ("template", "drc", "abutment"):
+        assert rep.row(check).measured and rep.row(check).passed, rep.table()
+    lvs = rep.row("lvs")
+    assert lvs.measured and not lvs.passed and "Netlists don't match" in lvs.detail, rep.table()
+    assert rep.total < 100, rep.table()
+
+
+@pytest.mark.parametrize("case", GRADED)
+def test_damaged_copy_loses_points(run_root, case):
+    """Each row named in the case's `reason` was measured, scored 0 and names the fault; the
+    rows of `grader_errors` are error rows (0 points, no catch); every other row was measured."""
+    rec = damage.recipes()[case]
     gds = damage.make(case, run_root / "grade_damaged" / f"{case}.gds")
-    rep = grade.grade(lab1, gds, run_dir=run_root / f"grade_{case}")
-    for check in damage.recipes()[case]["grader_loses"]:
-        assert rep.row(check).score == 0, rep.table()
+    rep = grade.grade(LAB1, gds, cell=rec["cell"], run_dir=run_root / f"grade_{case}")
+    errors = rec.get("grader_errors", [])
+    for row in rep.rows:
+        if row.name in rec["reason"]:
+            assert caught(row, rec["reason"][row.name]), \
+                f"{row.name} did not name {rec['reason'][row.name]!r}:\n{row.detail}\n{row.error}\n{rep.table()}"
+        elif row.name in errors:
+            assert not row.measured and row.score == 0 and not row.passed, rep.table()
+        else:
+            assert row.measured, f"{row.name}: {row.error}\n{rep.table()}"
     assert rep.total < 100
+    data = report_json(rep)
+    assert [(c["name"], c["measured"], c["detail"], c["error"]) for c in data["checks"]] == \
+        [(r.name, r.measured, r.detail, r.error) for r in rep.rows]
+
+
+def test_metric_that_crashes_is_an_error_row_not_a_catch(run_root, monkeypatch):
+    """A metric that raises (here LVS, as if its tool were missing) gives an error row: no
+    value, 0 points, not a pass, and not a catch of the damaged copy LVS must catch."""
+    case = "labels_swapped"
+
+    def crash(ctx):
+        raise FileNotFoundError("run_lvs.py: no such file (the LVS tool is missing)")
+
+    monkeypatch.setitem(grade.METRICS, "lvs_match", crash)
+    # forget earlier LVS measurements (the cache would answer without calling the metric)
+    monkeypatch.setattr(grade, "_CACHE", {k: v for k, v in grade._CACHE.items() if k[0] != "lvs_match"})
+    gds = damage.make(case, run_root / "grade_crash" / f"{case}.gds")
+    rep = grade.grade(LAB1, gds, run_dir=run_root / "grade_crash")
+    row = rep.row("lvs")
+    assert not row.measured and "FileNotFoundError" in row.error and "tool is missing" in row.error
+    assert row.value is None and not row.passed and row.score == 0
+    assert not caught(row, damage.recipes()[case]["reason"]["lvs"])
+    assert "ERROR FileNotFoundError" in rep.table()
+    lvs = next(c for c in report_json(rep)["checks"] if c["name"] == "lvs")
+    assert lvs["measured"] is False and "tool is missing" in lvs["error"]
 
 
 @pytest.mark.parametrize("compare, limit, ok, bad", [
@@ -55,23 +129,42 @@ def test_generic_comparison_fails_just_past_its_limit(compare, limit, ok, bad):
     assert not grade.passes(bad, compare, limit)
 
 
-def test_submission_that_does_not_build_scores_0(lab1, run_root, tmp_path):
+def test_submission_that_does_not_build_scores_0(run_root, tmp_path):
+    """A submission that does not build scores 0: every row is an error row saying so."""
     bad = tmp_path / "broken.py"
     bad.write_text("def build(ly, name):\n    raise RuntimeError('unfinished')\n")
-    rep = grade.grade(lab1, bad, run_dir=run_root / "grade_broken")
+    rep = grade.grade(LAB1, bad, run_dir=run_root / "grade_broken")
     assert rep.total == 0
-    assert json.loads((run_root / "grade_broken" / "report.json").read_text())["total"] == 0
+    for row in rep.rows:
+        assert not row.measured and row.score == 0, rep.table()
+        assert "submission does not build" in row.error and "unfinished" in row.error, row.error
+    data = json.loads((run_root / "grade_broken" / "report.json").read_text())
+    assert data["total"] == 0 and not any(c["measured"] for c in data["checks"])
 
 
-def test_make_grade_prints_the_score_table(lab1, run_root):
-    """`make grade LAB=1 SUB=…` runs the pytest grader: a table with points per check, the total
-    and the JSON report; a damaged submission makes it exit non-zero."""
-    import subprocess
-    from erla.spec import ROOT
-    p = subprocess.run(["make", "-s", "grade", "LAB=1"], cwd=ROOT, capture_output=True, text=True, timeout=900)
+def make_grade(*args: str) -> subprocess.CompletedProcess:
+    return subprocess.run(["make", "-s", "grade", "LAB=1", *args], cwd=ROOT, capture_output=True,
+                          text=True, timeout=900)
+
+
+def test_make_grade_prints_the_score_table(run_root):
+    """`make grade LAB=1 [CELL=…] SUB=…` runs the pytest grader: a table with points per check,
+    the total and the JSON report; a damaged submission makes it exit non-zero."""
+    p = make_grade()
     assert p.returncode == 0, p.stdout[-3000:]
-    assert "total" in p.stdout and "100/100" in p.stdout and "JSON report" in p.stdout, p.stdout[-3000:]
+    assert "(erla_inv_1)" in p.stdout and "100/100" in p.stdout and "JSON report" in p.stdout, p.stdout[-3000:]
     bad = damage.make("labels_swapped", run_root / "make_grade" / "erla_inv_1.gds")
-    p = subprocess.run(["make", "-s", "grade", "LAB=1", f"SUB={bad}"], cwd=ROOT, capture_output=True,
-                       text=True, timeout=900)
+    p = make_grade(f"SUB={bad}")
     assert p.returncode != 0 and "100/100" not in p.stdout, p.stdout[-3000:]
+    assert "Netlists don't match" in p.stdout, p.stdout[-3000:]
+
+
+def test_make_grade_passes_the_cell(run_root):
+    p = make_grade("CELL=erla_inv_4")
+    assert p.returncode == 0, p.stdout[-3000:]
+    assert "(erla_inv_4)" in p.stdout and "100/100" in p.stdout and "0.0936 pF" in p.stdout, p.stdout[-3000:]
+    bad = damage.make("inv4_only_contact_removed", run_root / "make_grade" / "erla_inv_4.gds")
+    p = make_grade("CELL=erla_inv_4", f"SUB={bad}")
+    assert p.returncode != 0 and "(erla_inv_4)" in p.stdout and "100/100" not in p.stdout, p.stdout[-3000:]
+    p = make_grade("CELL=erla_inv_9")
+    assert p.returncode != 0 and "has no cell erla_inv_9" in p.stdout + p.stderr, p.stdout[-3000:]

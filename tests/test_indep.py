@@ -118,20 +118,36 @@ def gds(tmp_path_factory):
     return build.build_gds(CELL, tmp_path_factory.mktemp("indep") / f"{CELL}.gds")
 
 
-@pytest.fixture(scope="module")
-def sims(gds):
-    """Per corner: (Liberty text, View, Dut, run cache, results) of the committed Liberty."""
-    root = spec.build_dir() / "test" / "indep"
+def _simulate(cell: str, gds, root) -> dict:
+    """Per corner: (Liberty text, View, Dut, run cache, results) of `cell` in the committed Liberty."""
     out = {}
     for n in CASE["corners"]:
         t0 = time.monotonic()
         text = lib_path(n).read_text()
-        v = indep.view(liberty.parse(text), CELL)
-        d = indep.dut(gds, CELL, n, v, root)
+        v = indep.view(liberty.parse(text), cell)
+        d = indep.dut(gds, cell, n, v, root)
         cache = {}
         res = indep.simulate(d, indep.points(v), root / n, cache=cache)
-        print(f"{n}: independent bench in {time.monotonic() - t0:.1f} s")
+        print(f"{cell} {n}: independent bench in {time.monotonic() - t0:.1f} s")
         out[n] = (text, v, d, cache, res, root / n)
+    return out
+
+
+@pytest.fixture(scope="module")
+def sims(gds):
+    """The damage cell (CASE cell): per corner, its committed Liberty and the independent bench."""
+    return _simulate(CELL, gds, spec.build_dir() / "test" / "indep")
+
+
+@pytest.fixture(scope="module")
+def every_cell(sims, tmp_path_factory):
+    """Every ERLA cell (rebuilt from source): {(cell, corner): simulation}, the damage cell's reused."""
+    out = {(CELL, n): s for n, s in sims.items()}
+    for cell in build.cell_names():
+        if cell != CELL:
+            g = build.build_gds(cell, tmp_path_factory.mktemp("indep") / f"{cell}.gds")
+            out.update({(cell, n): s for n, s in
+                        _simulate(cell, g, spec.build_dir() / "test" / "indep" / cell).items()})
     return out
 
 
@@ -151,15 +167,19 @@ def _entries(recipe: dict) -> set:
 
 
 def _print_rows(corner, rows):
+    corner = " ".join(corner) if isinstance(corner, tuple) else corner
     for r in rows:
         print(f"{corner:5s} {'ok ' if r['ok'] else 'BAD'} {r['what']:58s} lib {r['lib']:<11.5g} "
               f"indep {r['indep']:<11.5g} ratio {r['ratio']:.4f}")
 
 
 # ---------------------------------------------------------------- (a) the re-simulated arc
-def test_resimulated_arc_within_gate(sims):
+def test_resimulated_arc_within_gate(every_cell):
+    """One arc per cell re-simulated (S-6.5), every cell at both corners, at its drive's figure
+    point (erla_inv_4: 0.0966 ns, 0.0936 pF)."""
     assert (REL, ABS) == (0.05, 0.002)          # SPEC S-6.5; never loosened
-    for n, (_, v, _, _, res, _) in sims.items():
+    for n, (_, v, _, _, res, _) in every_cell.items():
+        assert res["at"]["figure"] == (spec.conventions()["figure_slew"], indep.figure_load(v))
         rows = [r for r in indep.rows(v, res) if r["what"].endswith("@figure")
                 and r["kinds"][0] in indep.TIMING]
         assert len(rows) == 4
@@ -167,19 +187,20 @@ def test_resimulated_arc_within_gate(sims):
         assert all(r["ok"] for r in rows), rows
 
 
-def test_resim_driver_matches_the_slew(sims):
-    """The re-simulated arc is driven by a kit buf_1 (its output tuned to the figure slew)."""
+def test_resim_driver_matches_the_slew(every_cell):
+    """The re-simulated arc is driven by the kit buffer of the cell's drive (buf_1 for erla_inv_1,
+    buf_4 for erla_inv_4: indep.drivers), its output tuned to the figure slew."""
     fig = spec.conventions()["figure_slew"]
-    for n, (_, _, _, cache, res, _) in sims.items():
+    for n, (_, v, _, cache, res, _) in every_cell.items():
         for rising in (True, False):
-            e = cache[(round(fig, 12), round(spec.conventions()["figure_load"], 12), rising)]
-            assert e["driver"] == "sg13g2_buf_1", (n, e)
+            e = cache[(round(fig, 12), round(indep.figure_load(v), 12), rising)]
+            assert e["driver"] == f"sg13g2_buf_{indep.figure_load(v) / spec.conventions()['figure_load']:.0f}", (n, e)
             assert e["in_slew"] == pytest.approx(fig, rel=indep.SLEW_MATCH)
 
 
 # ---------------------------------------------------------------- (b) every entry type
-def test_every_entry_type_agrees(sims):
-    for n, (_, v, _, _, res, _) in sims.items():
+def test_every_entry_type_agrees(every_cell):
+    for n, (_, v, _, _, res, _) in every_cell.items():
         rows = indep.rows(v, res)
         _print_rows(n, rows)
         covered = {k for r in rows for k in r["kinds"]}

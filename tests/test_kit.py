@@ -1,17 +1,13 @@
-"""Tech values come from the kit's own files (checked against a second kit source), and a
-missing or unknown kit stops every command with 'nokit'."""
+"""Tech values come from the kit's own files (checked against a second kit source).
+(A missing or unknown kit stopping every command with 'nokit': tests/test_nokit.py.)"""
 from __future__ import annotations
 
 import json
-import os
 import re
-import subprocess
-import sys
 
 import pytest
 
 from erla import geom, kit
-from erla.spec import ROOT
 
 LAYERS = ["Activ", "GatPoly", "Cont", "Metal1", "pSD", "Via1", "Metal2", "NWell"]
 
@@ -52,32 +48,3 @@ def test_dbu_conversion_checks_the_grid(um, ok):
     else:
         with pytest.raises(ValueError):
             geom.dbu(um)
-
-
-COMMANDS = [
-    [sys.executable, "-m", "erla.build", "gds"],
-    [sys.executable, "-m", "erla.drc", "x.gds", "--run-dir", "build/nokit"],
-    [sys.executable, "-m", "erla.lvs", "x.gds", "x.cdl", "--run-dir", "build/nokit"],
-]
-
-
-@pytest.mark.parametrize("root", [None, "/nonexistent-kit-root", "empty"])
-@pytest.mark.parametrize("cmd", COMMANDS, ids=lambda c: c[2])
-def test_missing_or_unknown_kit_stops_with_nokit(cmd, root, tmp_path):
-    env = dict(os.environ)
-    env.pop("PDK_ROOT", None)
-    if root == "empty":
-        (tmp_path / "ihp-sg13g2").mkdir()          # a folder that is not the kit
-        env["PDK_ROOT"] = str(tmp_path)
-    elif root:
-        env["PDK_ROOT"] = root
-    p = subprocess.run(cmd, cwd=ROOT, env=env, capture_output=True, text=True)
-    assert p.returncode != 0
-    assert "nokit" in p.stdout + p.stderr
-
-
-def test_pytest_session_stops_with_nokit(tmp_path):
-    env = dict(os.environ, PDK_ROOT=str(tmp_path))
-    p = subprocess.run([sys.executable, "-m", "pytest", "-q", "tests/test_kit.py::test_unknown_rule_or_layer_raises"],
-                       cwd=ROOT, env=env, capture_output=True, text=True)
-    assert p.returncode != 0 and "nokit" in p.stdout + p.stderr

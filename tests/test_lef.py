@@ -78,12 +78,13 @@ def test_pins_and_directions(text):
         assert pins["VDD"]["shape"] == pins["VSS"]["shape"] == "ABUTMENT"
 
 
-def test_inverter_antenna(text):
-    """erla_inv_1: gate area = (Wn + Wp) L on A; drain diffusion on Y (both drains)."""
-    pins = lef.parse(text)["erla_inv_1"]["pins"]
-    d = build.definition("erla_inv_1")
+@pytest.mark.parametrize("cell", build.cell_names())
+def test_inverter_antenna(text, cell):
+    """Each inverter: gate area = fingers x (Wn + Wp) L on A; drain diffusion on Y (both drains)."""
+    pins = lef.parse(text)[cell]["pins"]
+    d = build.definition(cell)
     gate = float(re.search(r"ANTENNAGATEAREA (\S+)", " ".join(pins["A"]["antenna"])).group(1))
-    assert gate == pytest.approx((d["nmos_w"] + d["pmos_w"]) * d["l"], abs=1e-6)
+    assert gate == pytest.approx(d.get("fingers", 1) * (d["nmos_w"] + d["pmos_w"]) * d["l"], abs=1e-6)
     diff = float(re.search(r"ANTENNADIFFAREA (\S+)", " ".join(pins["Y"]["antenna"])).group(1))
     assert diff > 0
 
@@ -108,22 +109,29 @@ def test_antenna_reproduces_kit_lef():
 
 
 # ----------------------------------------------------------------------------- damaged copies
+def names_the_move(problems: list[str], cell: str, pin: str, dx: float, dy: float) -> bool:
+    """The check names the moved pin, that it lies off its GDS shape, and the offset."""
+    offset = f"moved by ({lef.num(round(dx * lef.DBU))}, {lef.num(round(dy * lef.DBU))}) µm"
+    return any(p.startswith(f"{cell}: PIN {pin} ") and "off the GDS" in p and offset in p for p in problems)
+
+
 def test_pin_moved_off_its_shape(gds, text):
     c = CASES["lef_pin_moved"]
     bad = lef.moved_pin(text, c["cell"], c["pin"], c["dx"], c["dy"])
     problems = lef.check(bad, gds)
-    assert any(f"PIN {c['pin']}" in p and "off the GDS" in p for p in problems), problems
+    assert names_the_move(problems, c["cell"], c["pin"], c["dx"], c["dy"]), problems
 
 
 def test_pin_moved_just_past_limit(gds, text):
-    """A 5 nm move of any pin of any cell, in each direction, fails; an exact copy passes."""
+    """A 5 nm move of any pin of any cell, in each direction, fails naming the pin and the
+    offset; an exact copy passes."""
     c = CASES["lef_pin_moved"]
     macros = lef.parse(text)
     for name in build.cell_names():
         for pin in macros[name]["pins"]:
             for dx, dy in c["limit_moves"]:
                 problems = lef.check(lef.moved_pin(text, name, pin, dx, dy), gds)
-                assert any(f"PIN {pin}" in p for p in problems), (name, pin, dx, dy)
+                assert names_the_move(problems, name, pin, dx, dy), (name, pin, dx, dy, problems)
             dx, dy = c["exact"]
             assert lef.check(lef.moved_pin(text, name, pin, dx, dy), gds) == []
 

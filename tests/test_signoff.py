@@ -35,6 +35,9 @@ def test_lvs_matches_hand_schematic(cell_gds, run_root, name):
 
 @pytest.mark.parametrize("case", list(damage.recipes()))
 def test_damaged_copy_is_caught(run_root, case):
+    """Each damaged copy fails its named check, which names the fault: DRC the rule, LVS the
+    verdict line of its log. A case just inside the limit passes both. A tool that crashes or
+    reports nothing raises in erla.drc / erla.lvs, and so fails this test (never a catch)."""
     rec = damage.recipes()[case]
     gds = damage.make(case, run_root / "damaged" / f"{case}.gds")
     if rec["catch"] in ("drc", "none"):
@@ -42,7 +45,11 @@ def test_damaged_copy_is_caught(run_root, case):
         if rec["catch"] == "none":
             assert res.clean, res.rules
         else:
-            assert not res.clean and rec["rule"] in res.rules, res.rules
+            assert not res.clean and rec["reason"]["drc"] in res.rules, res.rules
     if rec["catch"] in ("lvs", "none"):
         res = lvs.run(gds, build.schematic(rec["cell"]), run_root / "damaged" / f"lvs_{case}")
-        assert res.clean == (rec["catch"] == "none"), res.log
+        text = res.log.read_text(errors="replace")
+        if rec["catch"] == "none":
+            assert res.clean and lvs.MATCH in text, res.log
+        else:
+            assert not res.clean and damage.reported(text, rec["reason"]["lvs"]), res.log

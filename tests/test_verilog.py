@@ -68,12 +68,14 @@ def test_delays_against_liberty_text(committed):
                 assert r[corner_slot] == rise and f[corner_slot] == fall
 
 
-def test_simulated_delays(tmp_path, committed, libs):
+@pytest.mark.parametrize("cell", build.cell_names())
+def test_simulated_delays(tmp_path, committed, libs, cell):
     """Icarus with -gspecify applies them: A rises -> Y falls after cell_fall, and so on (1 ps)."""
     assert shutil.which("iverilog"), "iverilog is not on PATH"
-    d = build.definition("erla_inv_1")
+    d = build.definition(cell)
+    assert (d["inputs"], d["outputs"]) == (["A"], ["Y"]), "this bench is an inverter's"
     tb = tmp_path / "tb.v"
-    tb.write_text("`timescale 1ns/1ps\nmodule tb; reg A; wire Y; erla_inv_1 dut(.Y(Y), .A(A));\n"
+    tb.write_text(f"`timescale 1ns/1ps\nmodule tb; reg A; wire Y; {cell} dut(.Y(Y), .A(A));\n"
                   "initial begin A = 0; #5 A = 1; #5 A = 0; #5 $finish; end\n"
                   'always @(Y) $display("T %0t %b", $realtime, Y);\nendmodule\n')
     for slot, corner in (("typ", "tt"), ("max", "slow")):
@@ -82,7 +84,7 @@ def test_simulated_delays(tmp_path, committed, libs):
                         str(vmod.VERILOG_PATH)], check=True)
         out = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, check=True).stdout
         ev = [(int(t), v) for t, v in re.findall(r"T (\d+) ([01x])", out)]
-        (rise, fall), = vmod.figure_delays(libs[corner], "erla_inv_1", d).values()
+        (rise, fall), = vmod.figure_delays(libs[corner], cell, d).values()
         assert (5000 + round(fall * 1000), "0") in ev, (corner, ev)
         assert (10000 + round(rise * 1000), "1") in ev, (corner, ev)
 
@@ -91,13 +93,15 @@ def test_simulated_delays(tmp_path, committed, libs):
 @pytest.mark.parametrize("corner", CASE["corners"])
 @pytest.mark.parametrize("table", CASE["tables"])
 @pytest.mark.parametrize("factor", CASE["factors"])
-def test_scaled_liberty_delay_caught(committed, libs, corner, table, factor):
+@pytest.mark.parametrize("cell", CASE["cells"])
+def test_scaled_liberty_delay_caught(committed, libs, cell, corner, table, factor):
     text = vmod.lib_path(corner).read_text()
     bad = dict(libs)
-    bad[corner] = vmod.read_liberty(vmod.scaled_liberty(text, CASE["cell"], table, factor))
+    bad[corner] = vmod.read_liberty(vmod.scaled_liberty(text, cell, table, factor))
     problems = vmod.check(committed, bad)
-    assert problems, (corner, table, factor)
-    assert all(table.split("_")[1] in p for p in problems)
+    assert problems, (cell, corner, table, factor)
+    # reported for that cell and that table alone
+    assert all(cell in p and table.split("_")[1] in p for p in problems), problems
 
 
 def test_swapped_rise_fall_caught(committed, libs):

@@ -29,3 +29,31 @@ module erla_inv_1 (Y, A);
 
 endmodule
 `endcelldefine
+
+// type: inverter
+`timescale 1ns/1ps
+`celldefine
+//*****************************************************************
+//   technology       : SG13G2 (ERLA)
+//   module name      : erla_inv_4
+//   cell_description : inverter
+//*****************************************************************
+
+module erla_inv_4 (Y, A);
+
+	output Y;
+	input A;
+
+	// Function
+	not (Y, A);
+
+	// Timing: (rise, fall) = Liberty cell_rise, cell_fall at input slew 0.0966 ns,
+	// load 0.0936 pF; min:typ:max = tt:tt:slow corner Liberty.
+
+	specify
+		(posedge A => (Y : A)) = (0.1263:0.1263:0.17259, 0.11716:0.11716:0.16241);
+		(negedge A => (Y : A)) = (0.1263:0.1263:0.17259, 0.11716:0.11716:0.16241);
+	endspecify
+
+endmodule
+`endcelldefine

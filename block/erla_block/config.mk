@@ -23,8 +23,9 @@ export SDC_FILE ?= $(WORK_HOME)/erla_block.sdc
 export ERLA_LEF ?= $(ERLA_ROOT)/lef/erla_stdcell.lef
 export ERLA_TYP_LIB ?= $(ERLA_ROOT)/lib/erla_stdcell_typ_1p20V_27C.lib
 export ERLA_SLOW_LIB ?= $(ERLA_ROOT)/lib/erla_stdcell_slow_1p08V_125C.lib
-export ERLA_GDS ?= $(ERLA_ROOT)/build/gds/erla_inv_1.gds
-export ERLA_CDL ?= $(ERLA_ROOT)/cells/erla_inv_1/erla_inv_1.cdl
+# one GDS and one hand CDL per ERLA row cell (space-separated; erla/block.py passes them all)
+export ERLA_GDS ?= $(ERLA_ROOT)/build/gds/erla_inv_1.gds $(ERLA_ROOT)/build/gds/erla_inv_4.gds
+export ERLA_CDL ?= $(ERLA_ROOT)/cells/erla_inv_1/erla_inv_1.cdl $(ERLA_ROOT)/cells/erla_inv_4/erla_inv_4.cdl
 
 export ADDITIONAL_LEFS = $(ERLA_LEF)
 export ADDITIONAL_TYP_LIBS = $(ERLA_TYP_LIB)

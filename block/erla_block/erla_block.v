@@ -2,8 +2,8 @@
 // A 4-bit shift register of kit flip-flops (yosys maps the always block onto the kit's
 // reset flop) with hand-instantiated ERLA inverters in the data path: two erla_inv_1 in
 // series after every stage, so the data keeps its polarity and every inverter drives
-// something (the flow removes none of them).
-//   d -> r[0] -> inv,inv -> r[1] -> inv,inv -> r[2] -> inv,inv -> r[3] -> inv,inv -> q
+// something (the flow removes none of them), and a pair of erla_inv_4 driving the output.
+//   d -> r[0] -> inv,inv -> r[1] -> inv,inv -> r[2] -> inv,inv -> r[3] -> inv,inv -> inv4,inv4 -> q
 module erla_block (
     input  wire clk,
     input  wire rst_n,
@@ -28,5 +28,7 @@ module erla_block (
         else
             r <= {t[2:0], d};
 
-    assign q = t[3];
+    wire qn;        // after the first erla_inv_4 (inverted)
+    erla_inv_4 u_out_a (.A(t[3]), .Y(qn));
+    erla_inv_4 u_out_b (.A(qn), .Y(q));
 endmodule

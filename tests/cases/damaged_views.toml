@@ -38,36 +38,53 @@ kit_cell = "sg13g2_inv_1"        # copied from the kit GDS at test time (never c
 as_name = "erla_inv_1"           # ... under an ERLA name: must be reported equal (as drawn and mirrored)
 moves = [[0.005, 0.0], [0.0, 0.005], [-0.005, 0.0], [0.0, -0.005]]   # one shape moved: must be different
 layers = ["Activ", "GatPoly", "Metal1"]   # every drawn shape of these layers is moved in turn
+# the kit cell copied with its prBoundary padded by `sites` sites (spec site_width) on `side`:
+# "right" keeps the shapes where they were, "left" moves them right, away from the origin;
+# `mirror` (FN/FS/S) places the copy so first. Each must be reported equal to kit_cell.
+padded = [
+  { sites = 1, side = "right" },
+  { sites = 3, side = "right" },
+  { sites = 1, side = "left" },
+  { sites = 2, side = "left" },
+  { sites = 2, side = "left", mirror = "FN" },
+  { sites = 1, side = "right", mirror = "S" },
+]
 
 # ---- Verilog delays against the Liberty (tests/test_verilog.py) ----------------------------
 [liberty_delay]
 # every value of one table of the cell's Liberty scaled; the committed Verilog must then fail
 # its check. 0.5 is the S-6.7 case; 1.001 / 0.999 sit just past the limit (the delays must be equal).
-cell = "erla_inv_1"
+cells = ["erla_inv_1", "erla_inv_4"]
 tables = ["cell_rise", "cell_fall"]
 factors = [0.5, 2.0, 1.001, 0.999]
 corners = ["tt", "slow"]
 
 # ---- functional check after extraction (tests/test_funcsim.py) -----------------------------
 [funcsim_netlist]
-# the extracted netlist damaged (erla.funcsim.damaged); each must fail at every corner
+# the extracted netlist damaged (erla.funcsim.damaged); each must fail at every corner, on the
+# comparison, with the wrong value `reason` names ('*' stands for the measured voltage)
 cell = "erla_inv_1"
 cases = [
-  { op = "cut_node", node = "Y" },                  # output node cut from the devices
-  { op = "cut_node", node = "A" },                  # input node cut from the gates
-  { op = "swap_ports", a = "A", b = "Y" },          # input and output swapped
-  { op = "remove_devices", model = "sg13_lv_nmos" },   # pull-down gone: only half the vectors wrong
-  { op = "remove_devices", model = "sg13_lv_pmos" },   # pull-up gone
+  # output node cut from the devices: Y stays low
+  { op = "cut_node", node = "Y", reason = "vector 1 {'A': 0} (t = 3 ns): Y extracted = * V (0), Verilog model = 1" },
+  # input node cut from the gates: Y stays low
+  { op = "cut_node", node = "A", reason = "vector 1 {'A': 0} (t = 3 ns): Y extracted = * V (0), Verilog model = 1" },
+  # input and output swapped: Y floats between the levels
+  { op = "swap_ports", a = "A", b = "Y", reason = "vector 0 {'A': 1} (t = 1 ns): Y extracted = * V (x), Verilog model = 0" },
+  # pull-down gone: Y stays high, only the A = 1 vectors wrong
+  { op = "remove_devices", model = "sg13_lv_nmos", reason = "vector 0 {'A': 1} (t = 1 ns): Y extracted = * V (1), Verilog model = 0" },
+  # pull-up gone: Y stays low, only the A = 0 vectors wrong
+  { op = "remove_devices", model = "sg13_lv_pmos", reason = "vector 1 {'A': 0} (t = 3 ns): Y extracted = * V (0), Verilog model = 1" },
 ]
 
 [funcsim_model]
-# the Verilog model damaged instead (the expected values must come from simulating it)
+# the Verilog model damaged instead (the expected values must come from simulating it): every
+# vector wrong, the model now saying what A says
 cell = "erla_inv_1"
 replace = ["not (Y, A);", "buf (Y, A);"]
+reason = "vector 0 {'A': 1} (t = 1 ns): Y extracted = * V (0), Verilog model = 1"
 
-[funcsim_layout]
-# damaged layouts of tests/cases/damaged_layout.toml (erla/damage.py) the check must catch
-cases = ["labels_swapped", "only_contact_removed"]
+# damaged layouts: the cases of tests/cases/damaged_layout.toml with a `function` reason
 
 # ---- independent simulation of every Liberty entry type (tests/test_indep.py) --------------
 # Owner: erla/indep.py. Each damaged copy is made at test time from the committed Liberty

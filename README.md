@@ -26,9 +26,9 @@ grade`). `JOBS=N` sets the workers (default `nproc`).
 
 | folder | what |
 |---|---|
-| `erla/` | the library: `kit` (kit files, layers, rules), `geom` (µm ↔ dbu), `pcells` (`mos`, `contact`, `via`), `template`, `drc`, `lvs`, `extract` (Magic), `spice`, `char` (characterizer), `liberty`, `lef`, `verilog`, `funcsim`, `original`, `block`, `grade`, `figures` |
+| `erla/` | the library: `kit` (kit files, layers, rules), `geom` (µm ↔ dbu), `pcells` (`mos`, `contact`, `via`), `template`, `drc`, `lvs`, `extract` (Magic), `spice`, `char` (characterizer), `liberty`, `lef`, `verilog`, `funcsim`, `indep` (independent bench), `original`, `block`, `grade`, `figures`, `specmd` (SPEC.md read), `measure` (template measured from GDS) |
 | `cells/<cell>/` | one folder per cell: `generator.py`, hand schematic `<cell>.cdl`, definition `cell.toml` |
-| `labs/lab1_inverter/` | lab 1: `student.py` (starting cell), `reference.py` (the cell's generator), `rubric.toml`, the pytest grader |
+| `labs/lab1_inverter/` | lab 1: `student.py`, `student_inv_4.py` (starting cells), `reference.py` (each cell's own generator), `rubric.toml`, the pytest grader |
 | `lef/ lib/ verilog/` | release views, named like the kit's |
 | `block/erla_block/` | the block: Verilog, flow config, STA scripts |
 | `benches/` | SPICE bench templates (characterizer, independent benches, function check) |
@@ -53,6 +53,13 @@ against them and shows that a 5 nm departure in any of them is caught.
 
 ![erla_inv_1 layout](reports/erla_inv_1.png) ![erla_inv_1 waveforms](reports/erla_inv_1_wave.png)
 
+`erla_inv_4`, the 4x clock buffer (SPEC S-7 drives ten flip-flop clocks with it): 6 sites
+(2.88 µm, like the kit's `sg13g2_inv_4`), four fingers of NMOS 0.74/0.13 and PMOS 1.12/0.13,
+straight gates joined by a GatPoly bar between the device rows, both drain columns strapped on
+Metal1 to pin Y (track 2), A on track 1.
+
+![erla_inv_4 layout](reports/erla_inv_4.png) ![erla_inv_4 waveforms](reports/erla_inv_4_wave.png)
+
 The abutment array that DRC signs off (three rows, kit cells at the ends and between):
 
 ![abutment array](reports/erla_abut.png)
@@ -62,7 +69,7 @@ The abutment array that DRC signs off (three rows, kit cells at the ends and bet
 <!-- figures:begin -->
 #### `erla_inv_1` beside `sg13g2_inv_1`
 
-Figure point: input slew 0.0966 ns, load 0.0234 pF; Magic extraction (tt `ngspice()`, slow `ngspice(hrhc)`); ERLA from `lib/`, the kit cell measured by the same characterizer on its own layout; kit Liberty in brackets (typ is 25 °C there).
+Figure point: input slew 0.0966 ns, load 0.0234 pF (drive 1); Magic extraction (tt `ngspice()`, slow `ngspice(hrhc)`); ERLA from `lib/`, the kit cell measured by the same characterizer on its own layout; kit Liberty in brackets (typ is 25 °C there).
 
 | figure | corner | `erla_inv_1` | `sg13g2_inv_1` (ours) [kit lib] | ratio |
 |---|---|---|---|---|
@@ -79,34 +86,78 @@ Figure point: input slew 0.0966 ns, load 0.0234 pF; Magic extraction (tt `ngspic
 | input cap (fF) | slow | 2.997 | 2.933 [2.703] | 1.022 |
 | leakage (pW) | tt | 64.19 | 64.19 [63] | 1.000 |
 | leakage (pW) | slow | 304.2 | 304.2 [306.5] | 1.000 |
+
+#### `erla_inv_4` beside `sg13g2_inv_4`
+
+Figure point: input slew 0.0966 ns, load 0.0936 pF (drive 4); Magic extraction (tt `ngspice()`, slow `ngspice(hrhc)`); ERLA from `lib/`, the kit cell measured by the same characterizer on its own layout; kit Liberty in brackets (typ is 25 °C there).
+
+| figure | corner | `erla_inv_4` | `sg13g2_inv_4` (ours) [kit lib] | ratio |
+|---|---|---|---|---|
+| area (µm²) | — | 10.89 | 10.89 [10.89] | 1.000 |
+| delay rise (ps) | tt | 126.3 | 126.9 [126.8] | 0.995 |
+| delay rise (ps) | slow | 172.6 | 173.6 [171.1] | 0.994 |
+| delay fall (ps) | tt | 117.2 | 117.7 [117.7] | 0.996 |
+| delay fall (ps) | slow | 162.4 | 163.3 [161.6] | 0.995 |
+| transition rise (ps) | tt | 109.7 | 110.0 [109.6] | 0.997 |
+| transition rise (ps) | slow | 159.5 | 160.1 [157.9] | 0.996 |
+| transition fall (ps) | tt | 89.0 | 89.2 [88.9] | 0.998 |
+| transition fall (ps) | slow | 132.5 | 132.9 [131.1] | 0.997 |
+| input cap (fF) | tt | 12.007 | 11.882 [11.221] | 1.011 |
+| input cap (fF) | slow | 11.392 | 11.348 [10.552] | 1.004 |
+| leakage (pW) | tt | 256.7 | 256.7 [251.9] | 1.000 |
+| leakage (pW) | slow | 1216 | 1216 [1226] | 1.000 |
 <!-- figures:end -->
 
 ## Labs and grading
 
-`make grade LAB=1 SUB=path/to/erla_inv_1.gds` (or a generator `.py` with `build(layout, name)`)
-scores a submission: points per check (template, DRC, abutment DRC, LVS, extracted function at
-tt and slow, delay against the reference), total out of 100, a printed table and a JSON report
-in `build/grade/`. Without `SUB` it grades the reference, which scores 100. The rubric is data
-(`labs/lab1_inverter/rubric.toml`: metric, comparison, limit, points) checked by one generic
-checker (`erla/grade.py`).
+`make grade LAB=1 [CELL=erla_inv_4] SUB=path/to/<cell>.gds` (or a generator `.py` with
+`build(layout, name)`) scores a submission: points per check (template, DRC, abutment DRC, LVS,
+extracted function at tt and slow, delay against the reference at the cell's figure point),
+total out of 100, a printed table and a JSON report in `build/grade/lab1_inverter/<cell>/`.
+Lab 1 has two cells, `erla_inv_1` (the default) and `erla_inv_4`, each with its own starting
+cell (`student.py`, `student_inv_4.py`). Without `SUB` it grades the cell's reference, which
+scores 100. Each row names what it found (the DRC rules hit, the LVS verdict, the wrong logic
+values) or is an error row (the metric could not be measured: 0 points, and never counted as
+catching a damaged submission). The rubric is data (`labs/lab1_inverter/rubric.toml`: metric,
+comparison, limit, points) checked by one generic checker (`erla/grade.py`).
 
 ## How each stage is checked
 
+- **SPEC.md is the reference**: `tests/test_spec.py` parses `../shared/SPEC.md` (its tables and
+  lists, `erla/specmd.py`) and compares every value of `spec/erla.toml` with it (S-3 to S-8),
+  the block's SDC (ours, and as OpenSTA reads it back) and `config.mk`'s libraries too. Each drawn
+  cell is measured from its GDS (`erla/measure.py`) against the template table above, so a spec
+  change that moves the generator is caught. The mutations that once passed every test
+  (`tests/cases/spec_mutations.toml`) now fail, each on either side.
 - **DRC**: the kit's `run_drc.py --no_density --mp=1` (all decks, extra rules included) on each
-  cell, on an abutment array (three rows sharing VDD and VSS, cells mirrored, beside kit
-  `sg13g2_inv_1` and `sg13g2_fill_1` read from the kit GDS), and on a grid of PCell variants.
+  cell, on an abutment array (three rows sharing VDD and VSS, cells mirrored; every ERLA cell
+  beside kit `sg13g2_fill_1`, `sg13g2_inv_1`, `sg13g2_inv_4` read from the kit GDS, beside
+  itself, and beside every other ERLA cell in all four edge pairings), and on a grid of PCell variants.
 - **LVS**: the kit's `run_lvs.py`, strict ports, against the hand schematic; the verdict is read
   from its log (its exit code is 0 on a mismatch).
 - **Extraction and function**: Magic (tt `ngspice()`, slow `ngspice(hrhc)`), ngspice with the kit
   models at tt (mos_tt, 1.20 V, 27 °C) and slow (mos_ss, 1.08 V, 125 °C) against the Verilog
   model simulated by Icarus on the same fixed-seed stimulus.
 - **Liberty**: inputs driven the way the kit characterized its cells — the kit's `sg13g2_buf_1`
-  output edge, simulated at the corner, stretched in time to the requested 20–80 % slew; the same
-  characterizer reproduces the kit's own `sg13g2_inv_1` tables within 5 %
-  (`tests/test_calibration.py`). An independent bench re-simulates the Liberty entries.
-- **Damaged copies** (recipes in `tests/cases/`) must be caught: a Metal1 spacing 5 nm under
-  M1.b (DRC), the only gate contact removed and A/Y swapped (LVS), a LEF pin moved off its shape,
-  a Liberty delay halved.
-- **Originality**: a KLayout XOR of Activ, GatPoly and Metal1 finds no ERLA cell equal to any kit cell.
+  output edge, simulated at the corner, stretched in time to the requested 20–80 % slew; a
+  drive-k cell's tables carry the loads × k (SPEC S-5). The same characterizer reproduces the
+  kit's own `sg13g2_inv_1` and `sg13g2_inv_4` tables within 5 % (0.985–1.024 of them,
+  `tests/test_calibration.py`). CI regenerates every cell's Liberty and compares it with the
+  committed files: numbers within 1 % (or 0.5 ps for times), indices, functions, senses, types,
+  related pins, directions, units and template names exactly (`tests/test_liberty.py`).
+- **Independent bench** (`erla/indep.py`, its own decks): every Liberty entry type of every cell
+  re-simulated at both corners, the pin driven by a real kit buffer of the cell's drive
+  (`sg13g2_buf_1` for `erla_inv_1`, `sg13g2_buf_4` for `erla_inv_4`) tuned to the slew.
+- **Damaged copies** (recipes in `tests/cases/`) must be caught, each by its named check
+  reporting the fault: a Metal1 spacing 5 nm under M1.b (the DRC rule), the only gate contact
+  removed and A/Y swapped (the LVS mismatch, the wrong logic values), a LEF pin moved off its
+  shape (the pin and offset), a Liberty delay halved. A crash, a missing tool or an empty result
+  fails the test instead; so in the graders, where a metric that errors is an error row.
+- **Originality**: a KLayout XOR of Activ, GatPoly and Metal1 against every kit cell, whatever its
+  boundary size, aligned by boundary and by shapes, in all four orientations: no ERLA cell is
+  equal to one, and a kit cell copied with a padded boundary is found.
+- **No kit, no run**: every `python3 -m erla.*` command and every make target that reads the kit
+  stops with a message starting `nokit:` when `PDK_ROOT` is unset or holds no kit
+  (`tests/test_nokit.py`).
 
 Figures not yet met are listed in `UNMET.md`, which CI prints.
