@@ -207,6 +207,15 @@ def index_loads(drive: int = 1) -> list[float]:
     return [loads[0]] + [round(x * drive, 9) for x in loads[1:]]
 
 
+def figure_point(cell: str) -> tuple[float, float]:
+    """(slew ns, load pF) of the figure point for the cell's drive: the figure slew, and the
+    figure load's place in the drive-1 load index read in the cell's own index (SPEC S-5:
+    0.0234 pF for drive 1, 0.0936 pF for drive 4). ERLA cells and the kit cells of KIT_CELLS."""
+    conv = spec.conventions()
+    k = index_loads(1).index(conv["figure_load"])
+    return conv["figure_slew"], index_loads(cell_def(cell).drive)[k]
+
+
 # ---------------------------------------------------------------- driver waveform
 @dataclass
 class Shape:

@@ -14,7 +14,8 @@ from pathlib import Path
 import numpy as np
 
 from . import build, char, extract, kit, liberty
-from .spec import ROOT, build_dir, conventions, corner, corners
+from .char import figure_point
+from .spec import ROOT, build_dir, corner, corners
 
 REPORT = ROOT / "reports" / "figures.md"
 README = ROOT / "README.md"
@@ -23,22 +24,6 @@ BEGIN, END = "<!-- figures:begin -->", "<!-- figures:end -->"
 
 def _at(tab, i, j) -> float:
     return float(np.asarray(tab)[i, j])
-
-
-def drive(cell: str) -> int:
-    """Drive strength: cell.toml `drive` for an ERLA cell, else the name's `_k` (kit cells)."""
-    if cell in build.cell_names():
-        d = build.definition(cell)
-        if "drive" in d:
-            return int(d["drive"])
-    return char._drive_from_name(cell)
-
-
-def figure_point(cell: str) -> tuple[float, float]:
-    """(slew ns, load pF) of the figure point for the cell's drive (SPEC S-5: 0.0966 ns and
-    0.0234 pF for drive 1; drive k: the load x k, which is an index point of its tables)."""
-    conv = conventions()
-    return conv["figure_slew"], round(conv["figure_load"] * drive(cell), 9)
 
 
 def _pos(index, x: float, what: str) -> int:
@@ -120,7 +105,7 @@ def table(cell: str) -> str:
     slew, load = figure_point(cell)
     lines = [f"#### `{cell}` beside `{other}`",
              "",
-             f"Figure point: input slew {slew} ns, load {load} pF (drive {drive(cell)}); "
+             f"Figure point: input slew {slew} ns, load {load} pF (drive {char.cell_def(cell).drive}); "
              "Magic extraction (tt `ngspice()`, slow `ngspice(hrhc)`); ERLA from `lib/`, the kit cell "
              "measured by the same characterizer on its own layout; kit Liberty in brackets "
              "(typ is 25 °C there).",

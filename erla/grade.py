@@ -25,7 +25,7 @@ import klayout.db as db
 
 from . import arrays, build, drc, lvs, template
 from .geom import new_layout, write_gds
-from .spec import ROOT, build_dir, conventions
+from .spec import ROOT, build_dir
 
 COMPARE = {"==": operator.eq, "<=": operator.le, ">=": operator.ge, "<": operator.lt, ">": operator.gt}
 LAST_REPORTS: list = []     # filled by grade(); the labs' conftest prints them
@@ -152,20 +152,11 @@ def m_function_errors(ctx: Ctx) -> tuple[float, str]:
     return float(n), "\n".join(["wrong samples: " + ", ".join(summary)] + wrong)
 
 
-def figure_point(cell: str) -> tuple[float, float]:
-    """(slew ns, load pF) of the figure point for `cell`: the figure load's place in the drive-1
-    load index, read in the cell's own drive index (SPEC S-5: loads x drive after the first)."""
-    from . import char
-    conv = conventions()
-    i = char.index_loads(1).index(conv["figure_load"])
-    return conv["figure_slew"], char.index_loads(char.cell_def(cell).drive)[i]
-
-
 def m_delay_tt(ctx: Ctx) -> tuple[float, str]:
     """Worst of cell_rise and cell_fall (ns) at the cell's figure point, tt, Magic ngspice()
     extraction."""
     from . import char
-    pt = figure_point(ctx.cell)
+    pt = char.figure_point(ctx.cell)
     data = char.characterize(ctx.cell, ctx.gds, ["tt"], char.Options(jobs=1, points=[pt], leakage=False),
                              run_root=ctx.run_dir / "char")
     cell = data["tt"]["cells"][ctx.cell]

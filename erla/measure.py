@@ -2,8 +2,9 @@
 
 The README's table "The template (SPEC S-3), in numbers" is the project's statement of the
 template. :func:`readme_template` parses it (no number typed here); :func:`measure` reads a
-drawn cell's layers from its GDS with klayout.db, independently of ``spec/erla.toml`` and of
-``erla.template``; :func:`departures` lists every way the measurement departs from the table.
+drawn cell's layers from its GDS with klayout.db; :func:`departures` lists every way the
+measurement departs from a table of numbers. It is the one template checker: against the README
+table here, against the spec file's numbers in ``erla.template.check`` (template.numbers()).
 So a spec-file change that moves the generator (and the spec-based check with it) is caught.
 
 Measured: prBoundary; the merged NWell bounding box; the pSD boxes; the tie Activ (the Activ
@@ -261,8 +262,6 @@ def departures(m: Measured, rd: dict) -> list[str]:
             out.append(f"rails: the README's {net} range {a}…{b} is not {rd['rail_width']} wide")
     # pin tracks
     tracks = {d(rd["pin_track_offset"]) + d(rd["pin_track_pitch"]) * k for k in range(1, sites)}
-    if not m.pins:
-        out.append("pin tracks: no signal pin (Metal1.pin box with a Metal1.text label)")
     for name, boxes in m.pins.items():
         for b in boxes:
             xc2 = b[0] + b[2]

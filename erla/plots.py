@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from . import build, extract, kit, spice  # noqa: E402
-from .figures import figure_point  # noqa: E402
+from .char import figure_point  # noqa: E402
 from .spec import ROOT, build_dir, conventions, corner, corners  # noqa: E402
 
 

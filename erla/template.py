@@ -7,7 +7,7 @@ from __future__ import annotations
 
 import klayout.db as db
 
-from .geom import add_box, add_text, box, dbu, snap
+from .geom import add_box, add_text, box, snap
 from .pcells import r
 from .spec import template as T
 
@@ -73,84 +73,21 @@ def rail_y(net: str) -> tuple[float, float]:
 
 
 # ---------------------------------------------------------------- the template check
-def _region(cell: db.Cell, name: str, purpose: str = "drawing") -> db.Region:
-    from .geom import li
-    return db.Region(cell.begin_shapes_rec(li(cell.layout(), name, purpose))).merged()
-
-
-def _um(b: db.Box, dbu_um: float) -> tuple:
-    return tuple(round(v * dbu_um, 4) for v in (b.left, b.bottom, b.right, b.top))
+def numbers() -> dict:
+    """The spec file's [template] in the shape of the README table that erla.measure reads
+    (erla.measure.readme_template): the stated numbers plus the rails' y ranges, the tie Cont
+    size (the kit's Cnt.a) and pitch (one per site)."""
+    t = dict(T())
+    t.update(vss_rail=rail_y("VSS"), vdd_rail=rail_y("VDD"), tie_cont_size=r("Cnt.a"),
+             tie_cont_pitch=t["site_width"])
+    return t
 
 
 def check(cell: db.Cell) -> list[str]:
-    """Every way `cell` departs from the stated template numbers (empty list: it conforms)."""
-    from .geom import li
-    t = T()
-    um = cell.layout().dbu
-    probs = []
-    bnd = _region(cell, "prBoundary", "boundary")
-    if bnd.count() != 1 or not bnd.is_box():
-        return [f"prBoundary is not one box ({bnd.count()} polygons)"]
-    x0, y0, w, h = _um(bnd.bbox(), um)
-    if (x0, y0, h) != (0, 0, t["row_height"]):
-        probs.append(f"prBoundary {_um(bnd.bbox(), um)} not at the origin {t['row_height']} high")
-    sites = w / t["site_width"]
-    if abs(sites - round(sites)) > 1e-6:
-        probs.append(f"width {w} is not a whole number of {t['site_width']} sites")
-    sites = round(sites)
-    # rails: Metal1 pin box labelled VSS / VDD, centred on the edges, full width
-    m1 = _region(cell, "Metal1")
-    pins = pin_boxes(cell)
-    for net in ("VSS", "VDD"):
-        want = (0.0, *rail_y(net))
-        want = (0.0, want[1], w, want[2])
-        got = [_um(b, um) for b in pins.get(net, [])]
-        if want not in got:
-            probs.append(f"{net} rail pin {got} is not {want} (rail width {t['rail_width']})")
-        if not (db.Region(box(*want)) - m1).is_empty():
-            probs.append(f"{net} rail not fully covered by Metal1")
-    # wells and implants
-    no = t["nwell_overhang"]
-    nw = _region(cell, "NWell")
-    want = (-no, t["nwell_y0"], snap(w + no), t["nwell_y1"])
-    if not nw.is_box() or _um(nw.bbox(), um) != want:
-        probs.append(f"NWell {_um(nw.bbox(), um)} is not the box {want}")
-    o = t["psd_overhang"]
-    want_psd = db.Region(box(-o, t["psd_tie_y0"], snap(w + o), t["psd_tie_y1"])) + \
-        db.Region(box(-o, t["psd_p_y0"], snap(w + o), t["psd_p_y1"]))
-    if not (_region(cell, "pSD") ^ want_psd.merged()).is_empty():
-        probs.append(f"pSD is not the two template boxes at y {t['psd_tie_y0']}..{t['psd_tie_y1']} "
-                     f"and {t['psd_p_y0']}..{t['psd_p_y1']}, overhang {o}")
-    act = _region(cell, "Activ")
-    for nm, a, b in (("substrate tie", t["ptie_y0"], t["ptie_y1"]), ("well tie", t["ntie_y0"], t["ntie_y1"])):
-        if not (db.Region(box(0, a, w, b)) - act).is_empty():
-            probs.append(f"{nm} Activ does not span the cell at y {a}..{b}")
-    # signal pins on pin tracks
-    tracks = pin_tracks(sites)
-    for name, boxes in pins.items():
-        if name in ("VDD", "VSS"):
-            continue
-        for b in boxes:
-            bx = _um(b, um)
-            xc = round((bx[0] + bx[2]) / 2, 4)
-            if not any(abs(xc - x) < 1e-6 for x in tracks):
-                probs.append(f"pin {name} centred at x {xc}, not on a pin track {tracks}")
-            if bx[2] - bx[0] < t["pin_min_width"] - 1e-9:
-                probs.append(f"pin {name} {bx[2] - bx[0]:.3f} µm narrower than {t['pin_min_width']}")
-            if not (db.Region(b) - m1).is_empty():
-                probs.append(f"pin {name} box not on Metal1 drawing")
-    # devices in their rows, straight gates
-    gates = (_region(cell, "GatPoly") & act)
-    nwell = nw
-    for g in gates.each():
-        bb = _um(g.bbox(), um)
-        if not g.is_box():
-            probs.append(f"gate at {bb} is not straight")
-        p = db.Region(g).interacting(nwell).count() > 0
-        lo, hi = (t["pmos_y0_min"], t["pmos_y1_max"]) if p else (t["nmos_y0_min"], t["nmos_y1_max"])
-        if bb[1] < lo - 1e-9 or bb[3] > hi + 1e-9:
-            probs.append(f"{'PMOS' if p else 'NMOS'} gate y {bb[1]}..{bb[3]} outside {lo}..{hi}")
-    return probs
+    """Every way `cell` departs from the spec file's template numbers (empty list: it conforms).
+    The one checker (erla.measure.departures) that also holds every cell to the README table."""
+    from . import measure
+    return measure.departures(measure.measure_cell(cell), numbers())
 
 
 def pin_boxes(cell: db.Cell) -> dict:

@@ -11,7 +11,7 @@ import subprocess
 
 import pytest
 
-from erla import build, damage, grade
+from erla import build, char, damage, grade
 from erla.spec import ROOT
 
 LAB1 = grade.lab_dir(1)
@@ -47,7 +47,7 @@ def test_unknown_cell_is_refused():
 @pytest.mark.parametrize("cell, load", [("erla_inv_1", 0.0234), ("erla_inv_4", 0.0936)])
 def test_delay_is_timed_at_the_cells_figure_point(cell, load):
     """SPEC S-5: the figure load x drive (drive 4: 0.0936 pF), the figure slew 0.0966 ns."""
-    assert grade.figure_point(cell) == (0.0966, load)
+    assert char.figure_point(cell) == (0.0966, load)
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -55,7 +55,7 @@ def test_reference_scores_100(run_root, cell):
     rep = grade.grade(LAB1, cell=cell, run_dir=run_root / "grade_ref" / cell)
     assert rep.cell == cell and rep.total == 100, rep.table()
     assert all(r.measured for r in rep.rows), rep.table()
-    slew, load = grade.figure_point(cell)
+    slew, load = char.figure_point(cell)
     assert rep.row("delay").detail.startswith(f"at ({slew:g} ns, {load:g} pF): "), rep.row("delay").detail
     data = report_json(rep)
     assert data["cell"] == cell and data["total"] == 100 and len(data["checks"]) == len(rep.rows)
