@@ -6,12 +6,15 @@ PY ?= python3
 JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 export ERLA_JOBS ?= $(JOBS)
 CELLS ?= $(notdir $(patsubst %/cell.toml,%,$(wildcard cells/*/cell.toml)))
+# the cells the combinational characterizer handles (no `ff` table in cell.toml): flip-flops get
+# their Liberty from the sequential characterizer (UNMET.md)
+COMB_CELLS ?= $(notdir $(patsubst %/cell.toml,%,$(shell grep -L '^ff *=' cells/*/cell.toml)))
 LAB ?= 1
 SUB ?=
 
-.PHONY: all help setup gds drc lvs lib lef verilog views block figures pictures grade test clean
+.PHONY: all help setup gds drc lvs function lib lef verilog views block figures pictures grade test clean
 
-all: setup gds drc lvs views block figures pictures ## the main job: build, sign off and characterize every cell, print the figure table
+all: setup gds drc lvs function views block figures pictures ## the main job: build, sign off and characterize every cell, print the figure table
 
 help: ## this list
 	@grep -E '^[a-z-]+:.*##' $(MAKEFILE_LIST) | sed 's/:.*##/\t/' | expand -t 14
@@ -28,8 +31,12 @@ drc: gds ## kit DRC (run_drc.py --no_density) on every cell and on the abutment 
 lvs: gds ## kit LVS (run_lvs.py, strict ports) of every cell against its hand schematic
 	$(PY) -m erla.signoff lvs
 
-lib: gds ## characterize every cell at tt and slow into lib/*.lib (ngspice on Magic extraction)
-	for c in $(CELLS); do $(PY) -m erla.char --cell $$c --gds build/gds/$$c.gds --out lib/ || exit 1; done
+function: gds ## every cell extracted (Magic) and simulated (ngspice) against its Verilog model at tt and slow; flip-flops also hold with CLK stopped
+	$(PY) -m erla.funcsim
+	$(PY) -m erla.seqsim
+
+lib: gds ## characterize every combinational cell at tt and slow into lib/*.lib (ngspice on Magic extraction)
+	for c in $(COMB_CELLS); do $(PY) -m erla.char --cell $$c --gds build/gds/$$c.gds --out lib/ || exit 1; done
 
 lef: gds ## write lef/erla_stdcell.lef from the GDS
 	$(PY) -m erla.lef write

@@ -96,7 +96,21 @@ PCELL_GRID = {
     "pmos": {"w": [0.30, 0.70, 1.12], "l": [0.13, 0.20], "fingers": [1, 2]},
     "contact": {"nx": [1, 2], "ny": [1, 2], "on": ["GatPoly", "Activ"]},
     "via": {"cap": ["x", "y"]},
+    # pcells.chain at its smallest pitches: Cont to gate 0.255, two gates around a bare node 0.31
+    "chain": {"w": [0.30, 0.64], "pattern": ["cgc", "cgbgc", "cgcgc"], "where": ["low", "high", "all"]},
 }
+
+CHAIN_STEP = {"cg": 0.255, "gc": 0.255, "gb": 0.155, "bg": 0.155}
+
+
+def chain_columns(pattern: str, x0: float, where: str) -> list:
+    """pcells.chain columns for a pattern such as 'cgbgc', each column at the smallest pitch."""
+    cols, x = [], x0
+    for i, k in enumerate(pattern):
+        if i:
+            x = round(x + CHAIN_STEP[pattern[i - 1] + k], 3)
+        cols.append((k, x, where) if k == "c" else (k, x))
+    return cols
 
 
 def build_pcell_grid(out: Path | None = None, top: str = "erla_pcell_grid") -> tuple[Path, str]:
@@ -120,6 +134,12 @@ def build_pcell_grid(out: Path | None = None, top: str = "erla_pcell_grid") -> t
         c = ly.create_cell(f"erla_grid_cont_{on}_{nx}x{ny}")
         tpl.frame(c, 3)
         pcells.contact(c, 0.72, 1.00 if on == "Activ" else 1.66, on=on, nx=nx, ny=ny)
+        frames.append(c)
+    for kind, w, pat, where in product(("nmos", "pmos"), g["chain"]["w"], g["chain"]["pattern"], g["chain"]["where"]):
+        c = ly.create_cell(f"erla_grid_chain_{kind}_w{round(w*1000)}_{pat}_{where}")
+        tpl.frame(c, 4)
+        y0 = round(1.42 - w, 3) if kind == "nmos" else 2.12
+        pcells.chain(c, kind, y0, w, chain_columns(pat, 0.45, where))
         frames.append(c)
     for cap in g["via"]["cap"]:
         c = ly.create_cell(f"erla_grid_via_{cap}")

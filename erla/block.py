@@ -81,9 +81,10 @@ class Views:
 
 
 def row_cells() -> list[str]:
-    """Every ERLA row cell (cells/<cell>/cell.toml): the block uses each of them (SPEC S-2 lab 6)."""
+    """Every ERLA row cell that has its Liberty views (cells/<cell>/cell.toml): the block uses each
+    of them (SPEC S-2 lab 6). The flip-flops join with their sequential Liberty (UNMET.md)."""
     from . import build
-    return build.cell_names()
+    return build.combinational_cells()
 
 
 def default_views() -> Views:

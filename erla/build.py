@@ -1,4 +1,6 @@
-"""Build ERLA cells: `python3 -m erla.build gds [cell ...]` writes build/gds/<cell>.gds."""
+"""Build ERLA cells: `python3 -m erla.build gds [cell ...]` writes build/gds/<cell>.gds;
+`python3 -m erla.build time [cell ...]` prints how long each cell's GDS takes to generate from
+source on one core (a printed benchmark, never a test assertion)."""
 from __future__ import annotations
 
 import argparse
@@ -21,6 +23,21 @@ def cell_names() -> list[str]:
 def definition(name: str) -> dict:
     with open(CELLS_DIR / name / "cell.toml", "rb") as f:
         return tomllib.load(f)
+
+
+def sequential(name: str) -> bool:
+    """A flip-flop: its cell.toml has an `ff` table (clocked_on, next_state)."""
+    return "ff" in definition(name)
+
+
+def combinational_cells() -> list[str]:
+    """The cells the combinational flow handles (erla.char, erla.funcsim, erla.indep, figures)."""
+    return [n for n in cell_names() if not sequential(n)]
+
+
+def sequential_cells() -> list[str]:
+    """The flip-flops (erla.seqsim; their Liberty arcs come with the sequential characterizer)."""
+    return [n for n in cell_names() if sequential(n)]
 
 
 def generator(name: str):
@@ -50,9 +67,20 @@ def build_gds(name: str, out: Path | None = None) -> Path:
 @kit.cli
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("what", choices=["gds"])
+    ap.add_argument("what", choices=["gds", "time"])
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
+    if a.what == "time":
+        import os
+        import time
+        if hasattr(os, "sched_setaffinity"):
+            os.sched_setaffinity(0, {min(os.sched_getaffinity(0))})      # one core
+        kit.kit_dir()
+        for name in a.cells or cell_names():
+            t0 = time.perf_counter()
+            build_gds(name)
+            print(f"benchmark: {name} GDS generated from source in {time.perf_counter() - t0:.2f} s (one core)")
+        return 0
     for name in a.cells or cell_names():
         print(build_gds(name))
     return 0

@@ -677,7 +677,7 @@ def main(argv=None) -> int:
         outdir = Path(a.out)
         if a.all:
             from . import build
-            todo = [(c, build.gds_path(c)) for c in build.cell_names()]
+            todo = [(c, build.gds_path(c)) for c in build.combinational_cells()]
         else:
             todo = [(a.cell, a.gds)]
         bad_any = False

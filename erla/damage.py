@@ -1,7 +1,9 @@
 """Damaged copies of a generated cell, from the recipes in tests/cases/damaged_layout.toml.
 
 Every check ERLA runs must catch its damaged copy (SPEC S-6.7). The recipes are data; this
-module only knows the operations: bar_beside_pin, remove_cont_on, swap_pins.
+module only knows the operations: bar_beside_pin, remove_cont_on, swap_pins, cut_site (a layer
+erased inside the cell generator's named CUTS boxes) and reframe (the cell redrawn in a template
+of another width).
 """
 from __future__ import annotations
 
@@ -14,6 +16,7 @@ import klayout.db as db
 from . import build, kit, template
 from .geom import add_box, box, li, new_layout, snap, write_gds
 from .spec import ROOT
+from .spec import template as template_numbers
 
 RECIPES = ROOT / "tests" / "cases" / "damaged_layout.toml"
 
@@ -59,7 +62,60 @@ def swap_pins(cell: db.Cell, pins: list) -> None:
             t.text_string = b if t.text_string == a else a
 
 
-OPS = {"bar_beside_pin": bar_beside_pin, "remove_cont_on": remove_cont_on, "swap_pins": swap_pins}
+def cut_site(cell: db.Cell, site: str) -> float:
+    """Open the connection the cell generator names `site` in its ``CUTS``: erase the site's layer
+    (e.g. Cont, Metal1) inside its boxes (µm), as a klayout.db Region op (the layer's shapes NOT
+    the boxes). Returns the area cut (µm²). A site that is not named, a cut that removes nothing,
+    or one that would have to reach into a subcell raises."""
+    ly = cell.layout()
+    cuts = build.generator(cell.name).CUTS
+    if site not in cuts:
+        raise KeyError(f"{cell.name} has no cut site {site!r}; its sites: {', '.join(cuts)}")
+    layer = li(ly, cuts[site]["layer"])
+    cut = db.Region([box(*b) for b in cuts[site]["boxes"]])
+    if not (db.Region(cell.begin_shapes_rec(layer)) - db.Region(cell.shapes(layer))).interacting(cut).is_empty():
+        raise ValueError(f"cut {site}: {cuts[site]['layer']} of a subcell lies under the cut boxes")
+    before = db.Region(cell.shapes(layer))
+    after = before - cut
+    gone = (before - after).area() * ly.dbu ** 2
+    if gone <= 0:
+        raise ValueError(f"cut {site}: no {cuts[site]['layer']} of {cell.name} inside {cuts[site]['boxes']}")
+    cell.shapes(layer).clear()
+    cell.shapes(layer).insert(after)
+    return gone
+
+
+def _key(s: db.Shape) -> str:
+    return str(s.text) if s.is_text() else f"{s.polygon}"
+
+
+def reframe(cell: db.Cell, sites: int) -> None:
+    """Redraw the cell's template `sites` wide: every shape the template draws for the cell's
+    present width (erla.template.frame, identical shape on identical layer) is erased, then the
+    frame is drawn again at the new width. The devices and wiring stay where they are; the new
+    sites are empty."""
+    ly = cell.layout()
+    pb = li(ly, "prBoundary", "boundary")
+    w = db.Region(cell.shapes(pb)).bbox().width() * ly.dbu
+    old = round(w / template_numbers()["site_width"])
+    scratch = ly.create_cell(f"{cell.name}_old_frame")
+    template.frame(scratch, old)
+    for idx in ly.layer_indexes():
+        drawn = {_key(s) for s in scratch.shapes(idx).each()}
+        if not drawn:
+            continue
+        shapes = cell.shapes(idx)
+        hit = [s for s in shapes.each() if _key(s) in drawn]
+        if len(hit) < len(drawn):
+            raise ValueError(f"reframe: {cell.name} lacks template shapes of {ly.get_info(idx)}")
+        for s in hit:
+            shapes.erase(s)
+    ly.delete_cell(scratch.cell_index())
+    template.frame(cell, sites)
+
+
+OPS = {"bar_beside_pin": bar_beside_pin, "remove_cont_on": remove_cont_on, "swap_pins": swap_pins,
+       "cut_site": cut_site, "reframe": reframe}
 NOT_OP_ARGS = ("catch", "reason", "grader_errors")   # what the tests expect
 
 

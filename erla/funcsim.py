@@ -27,15 +27,13 @@ from __future__ import annotations
 import argparse
 import random
 import re
-import shutil
-import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
-from . import build, kit, spec, spice
+from . import build, icarus, kit, spec, spice
 from . import extract as ex
 from . import verilog as vmod
 
@@ -44,7 +42,6 @@ N_VECTORS = 16
 PERIOD = 2e-9              # s per vector
 TSTEP = 5e-12              # max time step (KIT-NOTES: 5 ps)
 HIGH, LOW = 0.9, 0.1       # logic thresholds, fractions of VDD
-IVERILOG_TIMEOUT_S = 120
 TB_TEMPLATE = spice.BENCHES / "funcsim" / "tb.v"
 BENCH = "funcsim/vectors"
 
@@ -134,15 +131,6 @@ def spice_samples(cell: str, netlist: Path, corner: str, vectors: list[dict], ru
 
 
 # ----------------------------------------------------------------------------- Verilog side
-def delay_slot(corner: str) -> str:
-    """iverilog -T value for a corner: the min:typ:max slot erla/verilog.py gives that corner."""
-    slots = ("min", "typ", "max")
-    hits = [slots[i] for i, c in enumerate(vmod.MTM) if c == corner]
-    if not hits:
-        raise FuncsimError(f"corner {corner} has no min:typ:max slot in the Verilog model")
-    return "typ" if "typ" in hits else hits[-1]
-
-
 def testbench(cell: str, vectors: list[dict], model: Path, definition: dict | None = None) -> str:
     d = definition or build.definition(cell)
     inputs, outputs = list(d["inputs"]), list(d["outputs"])
@@ -163,30 +151,9 @@ def verilog_samples(cell: str, vectors: list[dict], corner: str, run_dir: Path,
                     model: Path = vmod.VERILOG_PATH, definition: dict | None = None) -> list[dict]:
     """Output values {out: '0'/'1'/'x'/'z'} at every sample time, from Icarus on the model."""
     d = definition or build.definition(cell)
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise FuncsimError(f"the '{tool}' program is not on PATH")
-    model = Path(model).resolve()
-    if not model.is_file():
-        raise FuncsimError(f"no Verilog model {model} (python3 -m erla.verilog)")
-    run_dir = Path(run_dir).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    tb = run_dir / "tb.v"
-    tb.write_text(testbench(cell, vectors, model, d))
-    exe = run_dir / "tb.vvp"
-    cmd = ["iverilog", "-gspecify", f"-T{delay_slot(corner)}", "-s", "erla_funcsim_tb",
-           "-o", str(exe), str(tb), str(model)]
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=IVERILOG_TIMEOUT_S)
-    (run_dir / "iverilog.log").write_text(p.stdout + p.stderr)
-    if p.returncode != 0:
-        raise FuncsimError(f"iverilog failed ({p.returncode}): {(p.stdout + p.stderr).strip()[-800:]}")
-    p = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True,
-                       timeout=IVERILOG_TIMEOUT_S, cwd=run_dir)
-    (run_dir / "vvp.log").write_text(p.stdout + p.stderr)
-    if p.returncode != 0:
-        raise FuncsimError(f"vvp failed ({p.returncode}): {(p.stdout + p.stderr).strip()[-800:]}")
+    out = icarus.run(testbench(cell, vectors, model, d), model, "erla_funcsim_tb", corner, run_dir)
     got: dict = {}
-    for m in re.finditer(r"(?m)^S (\d+) (.*)$", p.stdout):
+    for m in re.finditer(r"(?m)^S (\d+) (.*)$", out):
         got[int(m.group(1))] = dict(kv.split("=") for kv in m.group(2).split())
     if sorted(got) != list(range(len(vectors))):
         raise FuncsimError(f"vvp printed samples {sorted(got)}, expected 0..{len(vectors) - 1}")
@@ -225,7 +192,7 @@ def run(cell: str, corner: str, gds=None, netlist=None, run_dir=None, seed: int 
         r.volts = spice_samples(cell, Path(netlist), corner, r.vectors, run_dir / "spice", d)
         r.spice = [{o: bit(v, vdd) for o, v in s.items()} for s in r.volts]
         r.verilog = verilog_samples(cell, r.vectors, corner, run_dir / "verilog", model, d)
-    except (ex.ExtractError, spice.SpiceError, FuncsimError) as e:
+    except (ex.ExtractError, spice.SpiceError, FuncsimError, icarus.IcarusError) as e:
         r.problems.append(f"{type(e).__name__}: {e}")
         r.seconds = time.monotonic() - t0
         return r
@@ -296,7 +263,7 @@ def main(argv=None) -> int:
     bad = 0
     try:
         kit.kit_dir()
-        for name in a.cells or build.cell_names():
+        for name in a.cells or build.combinational_cells():
             for c in a.corners:
                 r = run(name, c, seed=a.seed, n=a.vectors)
                 outs = build.definition(name)["outputs"]

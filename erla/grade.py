@@ -15,6 +15,7 @@ import importlib.util
 import json
 import operator
 import os
+import re
 import tomllib
 import traceback
 from concurrent.futures import ThreadPoolExecutor
@@ -23,7 +24,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import arrays, build, drc, lvs, template
+from . import arrays, build, drc, kit, lvs, template
 from .geom import new_layout, write_gds
 from .spec import ROOT, build_dir
 
@@ -152,6 +153,53 @@ def m_function_errors(ctx: Ctx) -> tuple[float, str]:
     return float(n), "\n".join(["wrong samples: " + ", ".join(summary)] + wrong)
 
 
+_CAPTURE = re.compile(r"^cycle \d+ \(t = [^)]*\): \w+ extracted = ")
+_HOLD = re.compile(r"^hold \w+ \(.*\): \w+ (min|max) = .* must stay within ")
+
+
+def _seq_errors(ctx: Ctx, corner: str) -> tuple[float, str]:
+    """Wrong Q samples of the extracted flip-flop in ngspice against the Verilog model at one
+    corner (erla.seqsim capture test: 500 MHz, fixed-seed D sequence). Any other problem (no
+    extraction, a simulation or model that failed, a refused stimulus) or a sample missing on
+    either side is an error, not a count."""
+    from . import seqsim
+    r = seqsim.run(ctx.cell, corner, gds=ctx.gds, run_dir=ctx.run_dir, hold=False)
+    other = [p for p in r.problems if not _CAPTURE.match(p)]
+    if other or not r.d or len(r.spice) != len(r.d) or len(r.verilog) != len(r.d):
+        raise RuntimeError(f"not compared at {corner}: " + "; ".join(other or [
+            f"{len(r.spice)} SPICE and {len(r.verilog)} Verilog samples of {len(r.d)} cycles"]))
+    head = f"{corner}: {len(r.problems)} wrong of {len(r.d)} Q samples ({r.dut})"
+    return float(len(r.problems)), "\n".join([head] + [f"{corner} {p}" for p in r.problems])
+
+
+def m_seq_errors_tt(ctx: Ctx) -> tuple[float, str]:
+    return _seq_errors(ctx, "tt")
+
+
+def m_seq_errors_slow(ctx: Ctx) -> tuple[float, str]:
+    return _seq_errors(ctx, "slow")
+
+
+def m_hold_errors_slow(ctx: Ctx) -> tuple[float, str]:
+    """Hold-test misses at slow (erla.seqsim: CLK stopped high, then low, 2 µs each, storing 1
+    and then 0): each window where Q leaves its rail by more than the tolerance counts (its min
+    and its max apart). The capture test runs too (seqsim runs it first); its wrong samples are
+    the function rows' and are not counted here. A window not measured, or any problem that is
+    neither a capture miss nor a hold miss, is an error."""
+    from . import seqsim
+    r = seqsim.run(ctx.cell, "slow", gds=ctx.gds, run_dir=ctx.run_dir, hold=True)
+    other = [p for p in r.problems if not (_CAPTURE.match(p) or _HOLD.match(p))]
+    wins = [w for w in r.holds if w.qmin == w.qmin and w.qmax == w.qmax]     # NaN: not measured
+    if other or not r.holds or len(wins) != len(r.holds):
+        raise RuntimeError("hold not tested at slow: " + "; ".join(other or [
+            f"{len(wins)} of {len(r.holds)} windows measured"]))
+    bad = [p for p in r.problems if _HOLD.match(p)]
+    lines = [f"slow: {len(bad)} hold misses in {len(r.holds)} windows of {seqsim.HOLD_TIME * 1e6:g} µs"] + bad
+    lines += [f"{w.name} ({w.what}): Q min {w.qmin:.4f} V, max {w.qmax:.4f} V (model {w.expected or '?'})"
+              for w in r.holds]
+    return float(len(bad)), "\n".join(lines)
+
+
 def m_delay_tt(ctx: Ctx) -> tuple[float, str]:
     """Worst of cell_rise and cell_fall (ns) at the cell's figure point, tt, Magic ngspice()
     extraction."""
@@ -166,6 +214,26 @@ def m_delay_tt(ctx: Ctx) -> tuple[float, str]:
     rise = max(t["cell_rise"][i][j] for t in tabs)
     fall = max(t["cell_fall"][i][j] for t in tabs)
     return max(rise, fall), f"at ({pt[0]:g} ns, {pt[1]:g} pF): cell_rise {rise:.5g} ns, cell_fall {fall:.5g} ns"
+
+
+def m_width_sites(ctx: Ctx) -> tuple[float, str]:
+    """Cell width in sites, measured from the submission's prBoundary (never from cell.toml):
+    its one box's width over the spec's site width. No prBoundary, or one that is not a single
+    box, cannot be measured."""
+    from .spec import template as numbers
+    ly = db.Layout()
+    ly.read(str(ctx.gds))
+    c = ly.cell(ctx.cell)
+    if c is None:
+        raise ValueError(f"no cell {ctx.cell} in the submission")
+    li = ly.find_layer(*kit.layer("prBoundary", "boundary"))
+    bnd = db.Region(c.begin_shapes_rec(li)).merged() if li is not None else db.Region()
+    if bnd.count() != 1 or not bnd.is_box():
+        raise ValueError(f"prBoundary of {ctx.cell} is {bnd.count()} polygons, not one box")
+    site = numbers()["site_width"]
+    sites = bnd.bbox().width() / round(site / ly.dbu)        # in dbu: exact for whole sites
+    w = round(bnd.bbox().width() * ly.dbu, 4)
+    return sites, f"prBoundary {w:g} µm wide = {sites:g} sites of {site:g} µm"
 
 
 METRICS = {name[2:]: f for name, f in list(globals().items()) if name.startswith("m_") and callable(f)}
@@ -209,16 +277,18 @@ class Report:
 
     def table(self) -> str:
         """One line a check: value, limit, points and the first line of its detail (or error)."""
+        nw = max([10] + [len(r.name) for r in self.rows])
+        mw = max([20] + [len(r.metric) for r in self.rows])
         lines = [f"Lab {self.lab} ({self.cell}) — submission {self.submission}",
-                 f"{'check':<10} {'metric':<20} {'value':>9} {'limit':>12} {'points':>7}  detail"]
+                 f"{'check':<{nw}} {'metric':<{mw}} {'value':>9} {'limit':>12} {'points':>7}  detail"]
         for r in self.rows:
             lim = f"{r.compare} {r.limit:g}" + (" x ref" if r.relative_to else "")
             val = "error" if r.error else f"{r.value:.5g}"
             why = f"ERROR {r.error}" if r.error else r.detail
             why = why.splitlines()[0] if why else ""
             why = why if len(why) <= 72 else why[:71] + "…"
-            lines.append(f"{r.name:<10} {r.metric:<20} {val:>9} {lim:>12} {r.score:>3}/{r.points:<3}  {why}")
-        lines.append(f"{'total':<10} {'':<20} {'':>9} {'':>12} {self.total:>3}/100")
+            lines.append(f"{r.name:<{nw}} {r.metric:<{mw}} {val:>9} {lim:>12} {r.score:>3}/{r.points:<3}  {why}")
+        lines.append(f"{'total':<{nw}} {'':<{mw}} {'':>9} {'':>12} {self.total:>3}/100")
         return "\n".join(lines)
 
 

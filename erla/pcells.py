@@ -120,10 +120,11 @@ def mos(cell: db.Cell, kind: str, x0: float, y0: float, w: float, l: float = 0.1
 
 
 def contact(cell: db.Cell, xc: float, yc: float, on: str = "GatPoly", nx: int = 1, ny: int = 1,
-            m1_cap: str = "x") -> tuple:
+            m1_cap: str = "x", m1_area: bool = True) -> tuple:
     """An nx × ny Cont array centred at (xc, yc) on `on` ('GatPoly' or 'Activ'), with the
     enclosing bottom layer and a Metal1 pad. m1_cap: the direction of the Metal1 end caps
-    (M1.c1), 'x' or 'y'. Returns the Metal1 pad (x0, y0, x1, y1) in µm."""
+    (M1.c1), 'x' or 'y'. m1_area False: the pad is only the Cont plus its end caps (the caller
+    joins it to a wire that brings the area, M1.d). Returns the Metal1 pad (x0, y0, x1, y1) in µm."""
     if on not in ("GatPoly", "Activ"):
         raise ValueError("contact on GatPoly or Activ")
     a, p = r("Cnt.a"), cont_pitch()
@@ -138,7 +139,8 @@ def contact(cell: db.Cell, xc: float, yc: float, on: str = "GatPoly", nx: int = 
     cap = r("M1.c1")
     ex, ey = (cap, 0.0) if m1_cap == "x" else (0.0, cap)
     pad = (snap(cx0 - ex), snap(cy0 - ey), snap(cx0 + sx + ex), snap(cy0 + sy + ey))
-    pad = grow_to_area(pad, r("M1.d"), "y" if m1_cap == "x" else "x")
+    if m1_area:
+        pad = grow_to_area(pad, r("M1.d"), "y" if m1_cap == "x" else "x")
     add_box(cell, "Metal1", box(*pad))
     return pad
 
@@ -164,3 +166,73 @@ def via(cell: db.Cell, xc: float, yc: float, cap: str = "y") -> tuple:
         add_box(cell, layer, box(*pad))
         pads.append(pad)
     return pads[1]
+
+
+@dataclass
+class Chain:
+    """What a generator needs of a drawn diffusion chain (µm)."""
+    kind: str
+    active: tuple = ()                             # (x0, y0, x1, y1)
+    gates: dict = field(default_factory=dict)      # x centre -> (x0, x1) of each gate
+    conts: dict = field(default_factory=dict)      # x centre -> [y centre of each Cont]
+
+
+def chain(cell: db.Cell, kind: str, y0: float, w: float, columns: list, l: float = 0.13,
+          m1: bool = True) -> Chain:
+    """A diffusion strip of several LV MOSFETs in series, sharing their source/drain columns.
+
+    columns, left to right: ("c", x, where) a contacted column at x centre, where = "low" (one
+    Cont at the bottom of the Activ), "high" (one at the top) or "all" (as many as fit);
+    ("g", x) a gate at x centre; ("b", x) a bare (uncontacted) node between two stacked gates.
+    The chain starts and ends with a contacted column. Only the gates over the Activ (plus the
+    kit's end cap Gat.c on both sides) are drawn; the generator extends them. Rule values come
+    from the kit; a column too close to its neighbour raises. m1: a Metal1 strip over each
+    contacted column (end caps M1.c1 along y, area M1.d); False when the generator draws its own."""
+    if kind not in ("nmos", "pmos"):
+        raise ValueError(f"kind must be nmos or pmos, not {kind!r}")
+    if w < r("Act.a") or l < r("Gat.a"):
+        raise ValueError(f"w={w} l={l} under the kit's minimum")
+    if not columns or columns[0][0] != "c" or columns[-1][0] != "c":
+        raise ValueError("a chain starts and ends with a contacted column")
+    a, cf, cc = r("Cnt.a"), r("Cnt.f"), r("Cnt.c")
+    ch = Chain(kind)
+    x0 = snap(columns[0][1] - a / 2 - cc)
+    x1 = snap(columns[-1][1] + a / 2 + cc)
+    add_box(cell, "Activ", box(x0, y0, x1, snap(y0 + w)))
+    ch.active = (x0, y0, x1, snap(y0 + w))
+    for (k0, xa, *_), (k1, xb, *_) in zip(columns, columns[1:]):
+        if "g" not in (k0, k1):
+            raise ValueError(f"two source/drain columns at x {xa} and {xb} with no gate between")
+        if "c" in (k0, k1):
+            need = a / 2 + cf + l / 2          # Cont to gate (Cnt.f)
+        elif k0 == k1 == "g":
+            need = r("Gat.b") + l              # two gates, nothing between
+        else:
+            need = (r("Gat.b") + l) / 2        # gate to the middle of a bare node
+        if xb - xa < need - 1e-9:
+            raise ValueError(f"columns at x {xa} and {xb} closer than {need} µm")
+    cap = r("Gat.c")
+    for col in columns:
+        k, x = col[0], col[1]
+        if k == "g":
+            g = (snap(x - l / 2), snap(x + l / 2))
+            add_box(cell, "GatPoly", box(*grow_to_area((g[0], snap(y0 - cap), g[1], snap(y0 + w + cap)),
+                                                      r("Gat.e"), "y")))
+            ch.gates[x] = g
+        elif k == "c":
+            where = col[2] if len(col) > 2 else "all"
+            if where == "all":
+                ys = cont_column(cell, x, y0, snap(y0 + w), cc)
+            elif where in ("low", "high"):
+                yc = snap(y0 + cc + a / 2) if where == "low" else snap(y0 + w - cc - a / 2)
+                ys = cont_column(cell, x, snap(yc - a / 2 - cc), snap(yc + a / 2 + cc), cc)
+            else:
+                raise ValueError(f"contact placement {where!r}: low, high or all")
+            ch.conts[x] = ys
+            if m1:
+                c1 = r("M1.c1")
+                strip = (snap(x - a / 2), snap(min(ys) - a / 2 - c1), snap(x + a / 2), snap(max(ys) + a / 2 + c1))
+                add_box(cell, "Metal1", box(*grow_to_area(strip, r("M1.d"), "y")))
+        elif k != "b":
+            raise ValueError(f"column kind {k!r}: c, g or b")
+    return ch

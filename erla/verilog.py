@@ -22,6 +22,15 @@ Simulators pick typ by default (iverilog -T typ); ``-T max`` gives the slow corn
 are written exactly as read (shortest round-trip text of the Liberty value); `timescale 1ns/1ps.
 
 The Liberty files are read with erla/liberty.py's reader (``liberty.parse``).
+
+Flip-flops (cell.toml ``ff = { clocked_on = "CLK", next_state = "D" }``, the Liberty ``ff``
+group's two attributes) have no Liberty yet: their module is written from cell.toml alone, the
+function with no delays and no specify block (``ff_module_text``): a state register ``IQ``
+that takes next_state at the clock edge (``always @(posedge CLK) IQ <= D;``; ``clocked_on =
+"!CLK"`` gives negedge), and each output a buffer of ``IQ`` (the single output) or of the
+cell.toml ``functions`` of IQ / IQN. The register starts unknown (x) until the first clock
+edge: the cell has no reset. ``check`` compares no delay of a flip-flop; it reports a missing
+module and a specify path that has no Liberty arc.
 """
 from __future__ import annotations
 
@@ -200,6 +209,83 @@ def _vexpr(ast) -> str:
     return f"({_vexpr(ast[1])} {op} {_vexpr(ast[2])})"
 
 
+# ----------------------------------------------------------------------------- flip-flops
+def clock_edge(name: str, definition: dict) -> tuple[str, str]:
+    """(posedge|negedge, clock pin) of a flip-flop from its ``ff.clocked_on`` ("CLK" or "!CLK")."""
+    ast = liberty.parse_function(definition["ff"]["clocked_on"])
+    if ast[0] == "var":
+        edge, pin = "posedge", ast[1]
+    elif ast[0] == "not" and ast[1][0] == "var":
+        edge, pin = "negedge", ast[1][1]
+    else:
+        raise VerilogError(f"{name}: clocked_on {definition['ff']['clocked_on']!r} is not a pin "
+                           "or its inverse")
+    if pin not in definition.get("inputs", []):
+        raise VerilogError(f"{name}: clocked_on names {pin}, which is no input")
+    return edge, pin
+
+
+def module_head(name: str, d: dict, inputs: list, outputs: list) -> list[str]:
+    """The lines every module starts with, in the kit's sg13g2_stdcell.v style, up to its ports."""
+    return [f"// type: {d.get('function', name)}",
+            f"`timescale {TIMESCALE}",
+            "`celldefine",
+            "//*****************************************************************",
+            "//   technology       : SG13G2 (ERLA)",
+            f"//   module name      : {name}",
+            f"//   cell_description : {d.get('function', '')}",
+            "//*****************************************************************",
+            "",
+            f"module {name} ({', '.join(outputs + inputs)});",
+            "",
+            f"\toutput {', '.join(outputs)};",
+            f"\tinput {', '.join(inputs)};"]
+
+
+def ff_module_text(name: str, definition: dict) -> str:
+    """The module of a flip-flop from cell.toml alone: no delays, no specify block."""
+    d = definition
+    inputs, outputs = list(d.get("inputs", [])), list(d.get("outputs", []))
+    ff = d["ff"]
+    if set(ff) != {"clocked_on", "next_state"}:
+        raise VerilogError(f"{name}: ff group {sorted(ff)}; erla/verilog.py models clocked_on and "
+                           "next_state alone (no clear/preset yet)")
+    edge, clk = clock_edge(name, d)
+    nxt = liberty.parse_function(ff["next_state"])
+    unknown = [v for v in _vars(nxt) if v not in inputs]
+    if unknown:
+        raise VerilogError(f"{name}: next_state names {unknown}, which are no inputs")
+    funcs = d.get("functions") or ({outputs[0]: "IQ"} if len(outputs) == 1 else {})
+    missing = [o for o in outputs if o not in funcs]
+    if missing:
+        raise VerilogError(f"{name}: a flip-flop with outputs {outputs} needs cell.toml functions "
+                           f"of IQ / IQN for {missing}")
+    asts = {o: liberty.parse_function(funcs[o]) for o in outputs}
+    for o, ast in asts.items():
+        unknown = [v for v in _vars(ast) if v not in ("IQ", "IQN")]
+        if unknown:
+            raise VerilogError(f"{name}: function of {o} names {unknown}; a flip-flop output is "
+                               "a function of IQ / IQN")
+    uses_iqn = any("IQN" in _vars(a) for a in asts.values())
+    wires: list = []
+    body = [line for o in outputs for line in primitives(o, asts[o], wires)]
+    L = module_head(name, d, inputs, outputs) + ["\treg IQ;"]
+    L += [f"\twire {', '.join((['IQN'] if uses_iqn else []) + wires)};"] if uses_iqn or wires else []
+    L += ["",
+          f"\t// Function: IQ takes next_state \"{ff['next_state']}\" at the {edge} of {clk} "
+          f"(clocked_on \"{ff['clocked_on']}\");",
+          "\t// IQ is x until the first clock edge (no reset). No delays: no Liberty for this cell yet.",
+          f"\talways @({edge} {clk})",
+          f"\t\tIQ <= {_vexpr(nxt)};"]
+    L += ["\tnot (IQN, IQ);"] if uses_iqn else []
+    L += body
+    L += ["",
+          "endmodule",
+          "`endcelldefine",
+          ""]
+    return "\n".join(L)
+
+
 # ----------------------------------------------------------------------------- writing
 def vnum(x: float) -> str:
     """A delay as written: the shortest text that reads back as the same float."""
@@ -224,21 +310,7 @@ def module_text(name: str, definition: dict, libs: dict) -> str:
             raise VerilogError(f"{name}: timing arcs differ between corners: "
                                f"{sorted(set(delays[c]) ^ set(keys))}")
     slew, load = figure_point(name, d)
-    L = [f"// type: {d.get('function', name)}",
-         f"`timescale {TIMESCALE}",
-         "`celldefine",
-         "//*****************************************************************",
-         "//   technology       : SG13G2 (ERLA)",
-         f"//   module name      : {name}",
-         f"//   cell_description : {d.get('function', '')}",
-         "//*****************************************************************",
-         "",
-         f"module {name} ({', '.join(outputs + inputs)});",
-         "",
-         f"\toutput {', '.join(outputs)};",
-         f"\tinput {', '.join(inputs)};",
-         "",
-         "\t// Function"]
+    L = module_head(name, d, inputs, outputs) + ["", "\t// Function"]
     wires: list = []
     body = []
     for o in outputs:
@@ -281,6 +353,7 @@ HEADER = """\
 // ERLA standard cells for IHP SG13G2: functional models with specify delays.
 // Generated by erla/verilog.py from cells/<cell>/cell.toml and the Liberty files
 // lib/{typ} (min, typ) and lib/{slow} (max); do not edit.
+// Flip-flops: the function from cell.toml alone (no Liberty yet: no delays, no specify block).
 
 """
 
@@ -289,7 +362,8 @@ def verilog_text(libs: dict | None = None, cells=None) -> str:
     libs = libs or read_libs()
     parts = [HEADER.format(typ=spec.corner("tt")["lib"], slow=spec.corner("slow")["lib"])]
     for name in sorted(cells or build.cell_names()):
-        parts.append(module_text(name, build.definition(name), libs))
+        d = build.definition(name)
+        parts.append(ff_module_text(name, d) if build.sequential(name) else module_text(name, d, libs))
         parts.append("\n")
     return "".join(parts).rstrip("\n") + "\n"
 
@@ -370,6 +444,10 @@ def check(text: str, libs: dict, cells=None) -> list[str]:
             P.append(f"{name}: no module in the Verilog")
             continue
         d = build.definition(name)
+        if build.sequential(name):
+            # no Liberty for flip-flops yet: no delay to compare, and no path may claim one
+            P += [f"{name}: specify path {k} has no Liberty arc" for k in sorted(got[name])]
+            continue
         want = {c: figure_delays(libs[c], name, d) for c in libs}
         seen = set()
         for key in want[MTM[1]]:

@@ -53,8 +53,7 @@ INSTANCES = {"erla_inv_1": 8, "erla_inv_4": 2}
 def test_every_erla_instance_kept(block_run):
     """Every hand-instantiated ERLA cell (8 erla_inv_1, 2 erla_inv_4) survives to the routed
     netlist (none removed), and every ERLA row cell is used."""
-    from erla import build
-    assert set(INSTANCES) == set(build.cell_names())
+    assert set(INSTANCES) == set(block.row_cells())
     final_v = Path(block_run["odb"]).with_suffix(".v").read_text()
     src = block.VERILOG.read_text()
     for cell, n in INSTANCES.items():

@@ -221,7 +221,7 @@ def test_committed_internal_power_non_negative():
 
 
 # ---------------------------------------------------------------- committed Liberty (S-6.5)
-@pytest.mark.parametrize("cell", build.cell_names())
+@pytest.mark.parametrize("cell", build.combinational_cells())
 def test_committed_liberty_matches_regeneration(cell):
     """Each cell rebuilt from source now, re-characterized at every corner: the committed lib/
     files' header and the cell's entry equal the regenerated ones (text and indices exactly,

@@ -17,7 +17,7 @@ def numbers(text: str) -> list[float]:
 
 @pytest.fixture(scope="module")
 def regenerated():
-    return "\n".join(figures.table(c) for c in build.cell_names())
+    return "\n".join(figures.table(c) for c in build.combinational_cells())
 
 
 def block(text: str) -> str:

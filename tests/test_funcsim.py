@@ -35,12 +35,12 @@ def assert_named_catch(r: funcsim.FuncResult, reason: str) -> None:
 def results(tmp_path_factory):
     """Every ERLA cell checked at tt and slow from source (GDS -> Magic -> ngspice vs Icarus)."""
     root = tmp_path_factory.mktemp("funcsim")
-    return {(n, c): funcsim.run(n, c, run_dir=root / n / c) for n in build.cell_names() for c in CORNERS}
+    return {(n, c): funcsim.run(n, c, run_dir=root / n / c) for n in build.combinational_cells() for c in CORNERS}
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_every_cell_matches_its_model(results, corner):
-    for name in build.cell_names():
+    for name in build.combinational_cells():
         r = results[(name, corner)]
         assert r.ok, r.problems
         outs = build.definition(name)["outputs"]

@@ -143,7 +143,7 @@ def sims(gds):
 def every_cell(sims, tmp_path_factory):
     """Every ERLA cell (rebuilt from source): {(cell, corner): simulation}, the damage cell's reused."""
     out = {(CELL, n): s for n, s in sims.items()}
-    for cell in build.cell_names():
+    for cell in build.combinational_cells():
         if cell != CELL:
             g = build.build_gds(cell, tmp_path_factory.mktemp("indep") / f"{cell}.gds")
             out.update({(cell, n): s for n, s in

@@ -78,7 +78,7 @@ def test_pins_and_directions(text):
         assert pins["VDD"]["shape"] == pins["VSS"]["shape"] == "ABUTMENT"
 
 
-@pytest.mark.parametrize("cell", build.cell_names())
+@pytest.mark.parametrize("cell", build.combinational_cells())
 def test_inverter_antenna(text, cell):
     """Each inverter: gate area = fingers x (Wn + Wp) L on A; drain diffusion on Y (both drains)."""
     pins = lef.parse(text)[cell]["pins"]
@@ -87,6 +87,20 @@ def test_inverter_antenna(text, cell):
     assert gate == pytest.approx(d.get("fingers", 1) * (d["nmos_w"] + d["pmos_w"]) * d["l"], abs=1e-6)
     diff = float(re.search(r"ANTENNADIFFAREA (\S+)", " ".join(pins["Y"]["antenna"])).group(1))
     assert diff > 0
+
+
+@pytest.mark.parametrize("cell", build.sequential_cells())
+def test_flip_flop_antenna(text, cell):
+    """Each flip-flop: D and CLK each drive one inverter's gates, (Wn + Wp) L (cell.toml, the sizes
+    LVS compares with the hand schematic); Q carries the output stage's drains."""
+    pins = lef.parse(text)[cell]["pins"]
+    d = build.definition(cell)
+    for p in d["inputs"]:
+        gate = float(re.search(r"ANTENNAGATEAREA (\S+)", " ".join(pins[p]["antenna"])).group(1))
+        assert gate == pytest.approx((d["nmos_w"] + d["pmos_w"]) * d["l"], abs=1e-6), p
+    for p in d["outputs"]:
+        diff = float(re.search(r"ANTENNADIFFAREA (\S+)", " ".join(pins[p]["antenna"])).group(1))
+        assert diff > 0, p
 
 
 def test_antenna_reproduces_kit_lef():

@@ -27,6 +27,22 @@ def test_drc_pcell_grid(run_root):
     assert res.clean, res.rules
 
 
+@pytest.mark.parametrize("step, ok", [(0.255, True), (0.250, False)])
+def test_chain_refuses_a_cont_to_gate_pitch_under_the_rule(step, ok):
+    """pcells.chain draws a Cont column 0.255 µm from a gate (Cnt.a/2 + Cnt.f + L/2) and refuses
+    one 5 nm closer, naming the columns; the DRC of the PCell grid proves the smallest pitches."""
+    from erla import pcells
+    from erla.geom import new_layout
+    ly = new_layout()
+    c = ly.create_cell("t")
+    cols = [("c", 0.45, "all"), ("g", round(0.45 + step, 3)), ("c", round(0.45 + 2 * step, 3), "all")]
+    if ok:
+        assert len(pcells.chain(c, "nmos", 0.7, 0.42, cols).gates) == 1
+    else:
+        with pytest.raises(ValueError, match="closer than"):
+            pcells.chain(c, "nmos", 0.7, 0.42, cols)
+
+
 @pytest.mark.parametrize("name", build.cell_names())
 def test_lvs_matches_hand_schematic(cell_gds, run_root, name):
     res = lvs.run(cell_gds[name], build.schematic(name), run_root / "lvs" / name)

@@ -100,7 +100,7 @@ def test_s4_corners(md):
 def test_s5_conventions(md):
     assert specmd.compare(spec(), md, ("conventions",)) == []
     # the drive-k rule: the characterizer's load index for every drive in use
-    for k in sorted({1} | {char.cell_def(n).drive for n in build.cell_names()}):
+    for k in sorted({1} | {char.cell_def(n).drive for n in build.combinational_cells()}):
         got, want = char.index_loads(k), specmd.drive_loads(md, k)
         assert len(got) == len(want) and all(_equal(a, b) for a, b in zip(got, want)), (k, got, want)
 

@@ -72,3 +72,49 @@ def test_one_grid_step_off_is_caught(what, step):
     assert template.check(cell) == []
     DAMAGES[what](cell, step)
     assert template.check(cell), what
+
+
+# ---------------------------------------------------------------- the README's flip-flop widths
+def _readme_width_rows() -> dict:
+    import re
+    from erla.spec import ROOT
+    text = (ROOT / "README.md").read_text()
+    body = text.split("<!-- tgff-width:begin -->")[1].split("<!-- tgff-width:end -->")[0]
+    rows = {}
+    for ln in body.splitlines():
+        m = re.match(r"\|\s*`(\w+)`\s*\|\s*(\d+)\s*\|\s*(\d+)\s*\|\s*([\d.]+)\s*\|\s*([\d.]+)\s*\|", ln)
+        if m:
+            rows[m.group(1)] = tuple(float(g) for g in m.groups()[1:])
+    return rows
+
+
+def _cdl_devices(text: str, cell: str) -> int:
+    import re
+    body = re.search(rf"^\.SUBCKT {cell}\b.*?^\.ENDS", text, re.S | re.M | re.I).group(0)
+    return sum(1 for ln in body.splitlines() if re.match(r"^M\S*\s", ln, re.I))
+
+
+def test_readme_states_the_flip_flop_widths(cell_gds):
+    """README: erla_tgff_1's devices, sites, width and area beside sg13g2_dfrbpq_1 and
+    sg13g2_dfrbp_1, each number measured now: ours from the GDS boundary and the hand schematic,
+    the kit's from its LEF SIZE and its CDL."""
+    import re
+    from erla import kit
+    rows = _readme_width_rows()
+    d = build.definition("erla_tgff_1")
+    assert set(rows) == {"erla_tgff_1", *d["compare_width"]}
+    site, h = T()["site_width"], T()["row_height"]
+    from erla import measure
+    m = measure.measure(cell_gds["erla_tgff_1"], "erla_tgff_1")
+    assert len(m.boundary) == 1
+    bw = m.um(m.boundary[0][2])
+    lef = kit.path("stdcell_lef").read_text()
+    cdl = kit.path("stdcell_cdl").read_text()
+    measured = {"erla_tgff_1": (_cdl_devices(build.schematic("erla_tgff_1").read_text(), "erla_tgff_1"),
+                                bw)}
+    for k in d["compare_width"]:
+        w = float(re.search(rf"MACRO {k}\b.*?SIZE ([\d.]+) BY", lef, re.S).group(1))
+        measured[k] = (_cdl_devices(cdl, k), w)
+    for name, (n, w) in measured.items():
+        assert rows[name] == (n, round(w / site), w, round(w * h, 2)), (name, rows[name], n, w)
+    assert rows["erla_tgff_1"][1] == d["sites"] <= 22

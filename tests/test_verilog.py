@@ -13,6 +13,10 @@ from erla import verilog as vmod
 from erla.spec import ROOT
 
 CASE = tomllib.loads((ROOT / "tests" / "cases" / "damaged_views.toml").read_text())["liberty_delay"]
+# cells with Liberty delays (combinational); flip-flops have no Liberty yet: their module is the
+# function alone (erla/verilog.py ff_module_text), tested below
+COMB = build.combinational_cells()
+FLOPS = build.sequential_cells()
 
 
 @pytest.fixture(scope="module")
@@ -60,7 +64,7 @@ def _figure_value(lib_text: str, cell: str, table: str) -> float:
 def test_delays_against_liberty_text(committed):
     """Each min:typ:max slot holds its corner's cell_rise / cell_fall (read independently)."""
     got = vmod.specify_delays(committed)
-    for name in build.cell_names():
+    for name in COMB:
         for corner_slot, corner in enumerate(vmod.MTM):
             text = vmod.lib_path(corner).read_text()
             rise, fall = _figure_value(text, name, "cell_rise"), _figure_value(text, name, "cell_fall")
@@ -68,7 +72,7 @@ def test_delays_against_liberty_text(committed):
                 assert r[corner_slot] == rise and f[corner_slot] == fall
 
 
-@pytest.mark.parametrize("cell", build.cell_names())
+@pytest.mark.parametrize("cell", COMB)
 def test_simulated_delays(tmp_path, committed, libs, cell):
     """Icarus with -gspecify applies them: A rises -> Y falls after cell_fall, and so on (1 ps)."""
     assert shutil.which("iverilog"), "iverilog is not on PATH"
@@ -87,6 +91,73 @@ def test_simulated_delays(tmp_path, committed, libs, cell):
         (rise, fall), = vmod.figure_delays(libs[corner], cell, d).values()
         assert (5000 + round(fall * 1000), "0") in ev, (corner, ev)
         assert (10000 + round(rise * 1000), "1") in ev, (corner, ev)
+
+
+# ----------------------------------------------------------------------------- flip-flops
+FF_STEPS = [  # (time ns, D, CLK): D set between edges, away from them
+    (0, 1, 0), (5, 1, 1), (7, 0, 1), (10, 0, 0), (12, 1, 0), (15, 1, 1), (17, 0, 1), (20, 0, 0),
+    (25, 0, 1), (27, 1, 1), (30, 1, 0), (32, 1, 0), (35, 1, 1), (40, 1, 0)]
+
+
+def _ff_expected(edge: str) -> list[str]:
+    """Q after every step by hand: x until the first active edge, then D at each active edge.
+    CLK starts as x: its first value 0 is a negedge in Verilog (x -> 0), not a posedge."""
+    q, clk, out = "x", "x", []
+    for _, d, c in FF_STEPS:
+        if (edge == "posedge" and clk in (0, "x") and c == 1) or (edge == "negedge" and clk in (1, "x") and c == 0):
+            q = str(d)
+        clk = c
+        out.append(q)
+    return out
+
+
+def _ff_sim(tmp_path, model: str, cell: str, d: dict) -> list[str]:
+    assert shutil.which("iverilog"), "iverilog is not on PATH"
+    ins, outs = d["inputs"], d["outputs"]
+    assert ins == ["D", "CLK"] and outs == ["Q"], "this bench is a D flip-flop's"
+    steps = []
+    last = 0
+    for t, dv, c in FF_STEPS:
+        steps.append(f"#{t - last} D = {dv}; CLK = {c}; #1 $display(\"S %b\", Q);")
+        last = t + 1
+    tb = tmp_path / "tb.v"
+    tb.write_text(f"`timescale 1ns/1ps\nmodule tb; reg D, CLK; wire Q; {cell} dut(.Q(Q), .D(D), .CLK(CLK));\n"
+                  f"initial begin {' '.join(steps)} $finish; end\nendmodule\n")
+    v = tmp_path / "model.v"
+    v.write_text(model)
+    exe = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-gspecify", "-o", str(exe), str(tb), str(v)], check=True)
+    out = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, check=True).stdout
+    return re.findall(r"^S ([01xz])$", out, re.M)
+
+
+@pytest.mark.parametrize("cell", FLOPS)
+def test_flipflop_module(tmp_path, committed, cell):
+    """The committed module of a flip-flop: no specify path, and Icarus gives x until the first
+    rising CLK edge, then D at every rising edge (never at a falling edge or between edges)."""
+    d = build.definition(cell)
+    assert vmod.specify_delays(committed)[cell] == {}
+    assert vmod.clock_edge(cell, d) == ("posedge", "CLK")
+    assert _ff_sim(tmp_path, committed, cell, d) == _ff_expected("posedge")
+
+
+def test_flipflop_module_follows_cell_toml(tmp_path):
+    """The module is written from cell.toml's ff group: a falling-edge definition gives a model
+    that a rising-edge expectation rejects (so the test above can fail)."""
+    cell = FLOPS[0] if FLOPS else pytest.fail("no flip-flop in cells/")
+    d = build.definition(cell)
+    neg = {**d, "ff": {**d["ff"], "clocked_on": "!" + d["ff"]["clocked_on"]}}
+    got = _ff_sim(tmp_path, vmod.ff_module_text(cell, neg), cell, neg)
+    assert got == _ff_expected("negedge") != _ff_expected("posedge")
+
+
+def test_flipflop_specify_path_reported(committed, libs):
+    """A flip-flop has no Liberty yet: a specify path in its module is reported by the check."""
+    cell = FLOPS[0] if FLOPS else pytest.fail("no flip-flop in cells/")
+    bad = committed.replace("\tbuf (Q, IQ);\n",
+                            "\tbuf (Q, IQ);\n\tspecify\n\t\t(posedge CLK => (Q : D)) = (0.1, 0.1);\n\tendspecify\n")
+    assert bad != committed
+    assert any(p.startswith(f"{cell}: specify path") for p in vmod.check(bad, libs))
 
 
 # ----------------------------------------------------------------------------- damaged Liberty

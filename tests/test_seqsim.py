@@ -1,0 +1,262 @@
+"""Sequential check after extraction (SPEC S-6.4) of the flip-flops: ngspice = Verilog model."""
+from __future__ import annotations
+
+import math
+import re
+import tomllib
+
+import pytest
+
+from erla import build, damage, seqsim
+from erla import verilog as vmod
+from erla.spec import ROOT
+
+CASES = tomllib.loads((ROOT / "tests" / "cases" / "seqsim_damaged.toml").read_text())
+CELL = CASES["cell"]
+CORNERS = ["tt", "slow"]
+WRONG = re.compile(r"^cycle (\d+) \(t = ([\d.]+) ns\): (\w+) extracted = (-?[\d.]+) V \(([01x])\), "
+                   r"Verilog model = ([01])$")
+HOLD = re.compile(r"^hold (\w+) \((CLK (?:high|low)), (?:master|slave) stores ([01]); ([\d.]+) \.\. ([\d.]+) ns\): "
+                  r"(\w+) (min|max) = (-?[\d.]+) V at t = ([\d.]+) ns, must stay within ([\d.]+) V of "
+                  r"(VDD|VSS) (-?[\d.]+) V \(Verilog model = ([01])\)$")
+# the layout damage recipes (tests/cases/damaged_layout.toml) of the flip-flops with a function reason
+LAYOUT_CASES = [(c, corner) for c, r in damage.recipes().items()
+                if r["cell"] in build.sequential_cells()
+                for corner in CORNERS if f"function_{corner}" in r.get("reason", {})]
+
+
+def assert_ran(r: seqsim.SeqResult, hold: bool) -> None:
+    """Both views were simulated to the end: every cycle sampled on both sides, and (at a hold
+    corner) every hold window measured."""
+    n = len(r.d)
+    assert n == seqsim.N_CYCLES and len(r.volts) == len(r.spice) == len(r.verilog) == n, r.problems
+    assert all(v in "01" for v in r.verilog), r.verilog
+    if hold:
+        assert [w.name for w in r.holds] == ["clk_high_1", "clk_low_1", "clk_high_0", "clk_low_0"], r.problems
+        assert all(not math.isnan(x) for w in r.holds for x in (w.qmin, w.qmax, w.tmin, w.tmax))
+    else:
+        assert r.holds == []
+
+
+def assert_named_catch(r: seqsim.SeqResult, reason: str, hold: bool) -> None:
+    """The check ran to the end and failed on its comparisons alone: every problem is a wrong
+    value at a named cycle (as the samples say) or a hold window whose measured Q left its rail
+    (as the window's measures say), and one of them is `reason`. A crash fails here."""
+    assert_ran(r, hold)
+    assert r.problems, "no miss reported"
+    wins = {w.name: w for w in r.holds}
+    for p in r.problems:
+        m, h = WRONG.match(p), HOLD.match(p)
+        assert m or h, f"not a wrong value or a hold miss: {p}"
+        if m:
+            k = int(m[1])
+            assert abs(float(m[2]) - seqsim.edge_time(k + 1) * 1e9 + seqsim.SAMPLE_LEAD * 1e9) < 1e-6, p
+            assert r.spice[k] == m[5] != m[6] == r.verilog[k], p
+        else:
+            w = wins[h[1]]
+            v = w.qmin if h[7] == "min" else w.qmax
+            assert abs(v - float(h[8])) < 1e-4 and abs(v - float(h[12])) > float(h[10]), p
+            assert w.stored == int(h[3]) == int(h[13]), p
+    assert damage.reported("\n".join(r.problems), reason), (reason, r.problems)
+
+
+def apply_ops(text: str, ops: list) -> str:
+    for o in ops:
+        text = seqsim.damaged(text, CELL, o["op"], **{k: v for k, v in o.items() if k != "op"})
+    return text
+
+
+# ----------------------------------------------------------------------------- the reference
+@pytest.fixture(scope="module")
+def reference(tmp_path_factory):
+    """The flip-flop built from source, extracted in each corner's style and checked (the hold
+    tests at slow): {corner: (result, extracted netlist)}."""
+    root = tmp_path_factory.mktemp("seqsim")
+    out = {}
+    for c in CORNERS:
+        r = seqsim.run(CELL, c, run_dir=root / c)
+        out[c] = (r, root / c / "extract" / f"{CELL}.spice")
+    return out
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_reference_matches_its_model(reference, corner):
+    r, net = reference[corner]
+    assert r.ok, r.problems
+    assert r.dut.startswith("Magic ") and net.is_file(), r.dut
+    assert_ran(r, hold=corner in seqsim.HOLD_CORNERS)
+    # the sequence really is the model's: Q after edge k is the D captured at edge k
+    assert r.verilog == [str(b) for b in r.d]
+
+
+def test_reference_holds_at_slow(reference):
+    """At slow (125 °C), Q stays within 10 % of VDD of its rail in all four hold windows, and the
+    model gives the stored value in each."""
+    r, _ = reference["slow"]
+    assert r.ok, r.problems
+    vdd = 1.08
+    for w in r.holds:
+        assert w.expected == str(w.stored)
+        rail = vdd * w.stored
+        assert abs(w.qmin - rail) <= 0.1 * vdd and abs(w.qmax - rail) <= 0.1 * vdd, w
+        assert w.t1 - w.t0 >= seqsim.HOLD_TIME - seqsim.HOLD_SETTLE
+
+
+def test_schematic_passes(tmp_path):
+    """The bench on the hand schematic (CDL converted for ngspice) passes too."""
+    r = seqsim.run(CELL, "tt", run_dir=tmp_path, schematic=True)
+    assert r.ok, r.problems
+    assert r.dut.startswith("hand schematic")
+    assert_ran(r, hold=False)
+
+
+# ----------------------------------------------------------------------------- damaged netlists
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("case", CASES["capture"], ids=lambda c: c["name"])
+def test_damaged_netlist_fails_capture(reference, tmp_path, corner, case):
+    bad = tmp_path / "damaged.spice"
+    bad.write_text(apply_ops(reference[corner][1].read_text(), case["ops"]))
+    r = seqsim.run(CELL, corner, netlist=bad, run_dir=tmp_path / "run", hold=False)
+    assert_named_catch(r, case["reason"], hold=False)
+    if case.get("next_cycle"):
+        # the wrong cycle: every miss shows the D of the next cycle
+        for p in r.problems:
+            k = int(WRONG.match(p)[1])
+            assert k + 1 < len(r.d) and r.spice[k] == str(r.d[k + 1]) != str(r.d[k]), p
+
+
+@pytest.mark.parametrize("case", CASES["hold"], ids=lambda c: c["name"])
+def test_damaged_netlist_fails_hold(reference, tmp_path, case):
+    """A dynamic, leaky storage node passes the capture test and fails the hold test."""
+    bad = tmp_path / "damaged.spice"
+    bad.write_text(apply_ops(reference["slow"][1].read_text(), case["ops"]))
+    r = seqsim.run(CELL, "slow", netlist=bad, run_dir=tmp_path / "run")
+    assert_named_catch(r, case["reason"], hold=True)
+    assert all(HOLD.match(p) for p in r.problems), "the capture test saw it too: not a hold case"
+
+
+@pytest.mark.parametrize("case", CASES["hold"], ids=lambda c: c["name"])
+def test_leak_with_keeper_passes(reference, tmp_path, case):
+    """The control: the same leak with the keeper in place is held (the hold catch above is the
+    missing keeper, not the resistor)."""
+    net = tmp_path / "leaky.spice"
+    net.write_text(apply_ops(reference["slow"][1].read_text(), case["control"]))
+    r = seqsim.run(CELL, "slow", netlist=net, run_dir=tmp_path / "run")
+    assert r.ok, r.problems
+    assert_ran(r, hold=True)
+
+
+@pytest.mark.parametrize("case,corner", LAYOUT_CASES, ids=[f"{c}-{k}" for c, k in LAYOUT_CASES])
+def test_damaged_layout_fails(tmp_path, case, corner):
+    """The flip-flop's damaged layouts of tests/cases/damaged_layout.toml with a function reason
+    (the capture test, as the lab-2 grader's function rows run it)."""
+    rec = damage.recipes()[case]
+    reason = rec["reason"][f"function_{corner}"]
+    gds = damage.make(case, tmp_path / f"{case}.gds")
+    r = seqsim.run(rec["cell"], corner, gds=gds, run_dir=tmp_path / "run", hold=False)
+    assert reason != "TODO", f"{case}: fill reason.function_{corner} from: {r.problems[:1]}"
+    assert_named_catch(r, reason, hold=False)
+
+
+def test_damaged_model_fails(reference, tmp_path):
+    """The expected values come from simulating the Verilog model: a falling-edge model (the
+    cell.toml ff group with clocked_on = "!CLK") fails the check with the wrong values named."""
+    d = build.definition(CELL)
+    model = tmp_path / "negedge.v"
+    model.write_text(vmod.ff_module_text(CELL, {**d, "ff": {**d["ff"], "clocked_on": "!CLK"}}))
+    r = seqsim.run(CELL, "tt", netlist=reference["tt"][1], run_dir=tmp_path / "run", model=model)
+    # the falling edge half a period later takes the same D: the model agrees except where D
+    # moved before that edge, i.e. where the next cycle's D differs
+    assert_named_catch(r, "Q extracted = * V (*), Verilog model = *", hold=False)
+    want = {k for k in range(len(r.d) - 1) if r.d[k + 1] != r.d[k]}
+    assert {int(WRONG.match(p)[1]) for p in r.problems} == want
+
+
+def test_a_crash_is_not_a_catch(tmp_path):
+    """A netlist ngspice cannot run (a device of an unknown model) fails the check with an error,
+    which the damaged-copy tests do not accept as a catch."""
+    bad = tmp_path / "broken.spice"
+    bad.write_text(f".subckt {CELL} D CLK Q VDD VSS\nXM1 Q D VSS VSS no_such_model w=1u l=0.13u\n.ends\n")
+    r = seqsim.run(CELL, "tt", netlist=bad, run_dir=tmp_path / "run")
+    assert not r.ok and not r.spice and r.problems[0].startswith("SpiceError"), r.problems
+    with pytest.raises(AssertionError):
+        assert_named_catch(r, "Verilog model =", hold=False)
+
+
+# ----------------------------------------------------------------------------- stimulus, model, levels
+def test_stimulus_is_fixed_and_balanced():
+    bits = seqsim.d_bits()
+    assert bits == seqsim.d_bits(seqsim.SEED, seqsim.N_CYCLES) and len(bits) == seqsim.N_CYCLES >= 32
+    counts = seqsim.pair_counts(bits)
+    assert set(counts) == {(0, 0), (0, 1), (1, 0), (1, 1)}
+    assert min(counts.values()) >= seqsim.MIN_EACH == 4
+    assert seqsim.stimulus_problems(bits, seqsim.SEED) == []
+
+
+def test_stimulus_timing():
+    """CLK 500 MHz; D moves 0.5 ns after each rising edge; Q sampled 50 ps before the next."""
+    bits = seqsim.d_bits()
+    st = seqsim.capture_stimulus("CLK", "D", bits)
+    v0, ck = st.inputs["CLK"]
+    rises = [t for t, v in ck if v == 1]
+    assert v0 == 0 and all(abs(b - a - 2e-9) < 1e-15 for a, b in zip(rises, rises[1:]))
+    d0, dv = st.inputs["D"]
+    assert d0 == bits[0]
+    for t, v in dv:
+        k = round((t - seqsim.D_OFFSET - seqsim.T0) / seqsim.PERIOD)
+        assert abs(t - rises[k] - 0.5e-9) < 1e-15 and v == bits[k + 1]
+    assert [round((s - r) * 1e12) for s, r in zip(st.samples, rises)] == [1950] * len(bits)
+
+
+@pytest.mark.parametrize("n,just", [(8, "short"), (14, "unlucky")])
+def test_unbalanced_stimulus_refused(tmp_path, n, just):
+    """A stimulus that captures some (stored, D) pair fewer than 4 times is refused by name."""
+    bits = seqsim.d_bits(seqsim.SEED, n)
+    counts = seqsim.pair_counts(bits)
+    assert min(counts.values()) < seqsim.MIN_EACH, counts
+    r = seqsim.run(CELL, "tt", run_dir=tmp_path, schematic=True, n=n)
+    assert not r.ok and any(re.match(r"stimulus \(seed \d+, \d+ cycles\) captures D = [01] with the "
+                                     r"flip-flop holding [01] only [0-3] times", p) for p in r.problems), r.problems
+
+
+def test_first_state_is_unknown_in_the_model(tmp_path):
+    """Before the first rising edge the model's Q is x (no reset): seqsim never samples there."""
+    d = build.definition(CELL)
+    st = seqsim.Stimulus({"CLK": (0, [(1e-9, 1)]), "D": (1, [])}, [0.5e-9, 1.5e-9], 2e-9)
+    got = seqsim.verilog_samples(CELL, st, "Q", "tt", tmp_path, vmod.VERILOG_PATH, d)
+    assert got == ["x", "1"]
+    assert seqsim.capture_stimulus("CLK", "D", seqsim.d_bits()).samples[0] > seqsim.T0
+
+
+@pytest.mark.parametrize("stored", [0, 1])
+@pytest.mark.parametrize("vdd", [1.2, 1.08])
+def test_hold_levels_fail_just_past_their_limits(vdd, stored):
+    """Q within 0.1 VDD of its rail passes at the limit and fails 1 mV past it, on both sides."""
+    rail, tol = vdd * stored, 0.1 * vdd
+
+    def probs(qmin, qmax):
+        w = seqsim.Hold("clk_low_1", 0, stored, "CLK low, slave stores 1", 0.0, 2e-6,
+                        qmin=qmin, qmax=qmax, tmin=1e-6, tmax=1e-6)
+        return seqsim.hold_problems(w, str(stored), str(stored), "Q", vdd)
+
+    assert probs(rail - tol + 1e-9, rail + tol - 1e-9) == []
+    assert len(probs(rail - tol - 1e-3, rail)) == 1 and len(probs(rail, rail + tol + 1e-3)) == 1
+    # the model must give the stored value at both ends of the window
+    w = seqsim.Hold("x", 1, stored, "", 0.0, 1.0, qmin=rail, qmax=rail, tmin=0, tmax=0)
+    assert seqsim.hold_problems(w, str(1 - stored), str(1 - stored), "Q", vdd)
+
+
+def test_cdl_conversion():
+    """CDL M lines -> X calls of the kit subckts with W/L in SI; other element lines refused."""
+    text = (".SUBCKT c A Y VDD VSS\n*.PININFO A:I\nM1 Y A VSS VSS sg13_lv_nmos w=420n l=130n\n"
+            "M2 Y A VDD VDD sg13_lv_pmos\n+ w=1.12u l=0.13u m=2\n.ENDS\n")
+    out = seqsim.cdl_to_spice(text)
+    assert "XM1 Y A VSS VSS sg13_lv_nmos w=4.2e-07 l=1.3e-07" in out
+    assert "XM2 Y A VDD VDD sg13_lv_pmos w=1.12e-06 l=1.3e-07 m=2" in out
+    assert seqsim.si("0.66") == 0.66 and seqsim.si("1meg") == 1e6
+    for bad in ("R1 A Y 1k\n", "M1 Y A VSS sg13_lv_nmos w=1u\n", "M1 Y A VSS VSS sg13_lv_nmos w=\n"):
+        with pytest.raises(seqsim.SeqsimError):
+            seqsim.cdl_to_spice(bad)
+    # the hand schematic converts with all its devices
+    conv = seqsim.cdl_to_spice(build.schematic(CELL).read_text())
+    assert len(re.findall(r"(?m)^XM\d+ ", conv)) == 24

@@ -26,9 +26,10 @@ grade`). `JOBS=N` sets the workers (default `nproc`).
 
 | folder | what |
 |---|---|
-| `erla/` | the library: `kit` (kit files, layers, rules), `geom` (µm ↔ dbu), `pcells` (`mos`, `contact`, `via`), `template`, `drc`, `lvs`, `extract` (Magic), `spice`, `char` (characterizer), `liberty`, `lef`, `verilog`, `funcsim`, `indep` (independent bench), `original`, `block`, `grade`, `figures`, `specmd` (SPEC.md read), `measure` (template measured from GDS) |
+| `erla/` | the library: `kit` (kit files, layers, rules), `geom` (µm ↔ dbu), `pcells` (`mos`, `contact`, `via`), `template`, `drc`, `lvs`, `extract` (Magic), `spice`, `char` (characterizer), `liberty`, `lef`, `verilog`, `funcsim` (combinational), `seqsim` (flip-flops), `indep` (independent bench), `original`, `block`, `grade`, `figures`, `specmd` (SPEC.md read), `measure` (template measured from GDS) |
 | `cells/<cell>/` | one folder per cell: `generator.py`, hand schematic `<cell>.cdl`, definition `cell.toml` |
 | `labs/lab1_inverter/` | lab 1: `student.py`, `student_inv_4.py` (starting cells), `reference.py` (each cell's own generator), `rubric.toml`, the pytest grader |
+| `labs/lab2_tgff/` | lab 2: the flip-flop `erla_tgff_1`: `student.py` (the 24 devices placed, unwired), `reference.py`, `rubric.toml`, the pytest grader |
 | `lef/ lib/ verilog/` | release views, named like the kit's |
 | `block/erla_block/` | the block: Verilog, flow config, STA scripts |
 | `benches/` | SPICE bench templates (characterizer, independent benches, function check) |
@@ -108,6 +109,47 @@ Figure point: input slew 0.0966 ns, load 0.0936 pF (drive 4); Magic extraction (
 | leakage (pW) | slow | 1216 | 1216 [1226] | 1.000 |
 <!-- figures:end -->
 
+## `erla_tgff_1`: the 24T transmission-gate flip-flop (lab 2)
+
+A rising-edge D flip-flop without reset (the kit has none: every kit flip-flop has a reset),
+pins D, CLK, Q. The master is transparent while CLK is low; Q takes D at the rising edge. Hand
+schematic `cells/erla_tgff_1/erla_tgff_1.cdl` (devices M1…M24, roles and the reason for each
+size), layout `cells/erla_tgff_1/generator.py`, picture `reports/erla_tgff_1.png`.
+
+<!-- tgff-width:begin -->
+| cell | devices | sites | width (µm) | area (µm²) |
+|---|---|---|---|---|
+| `erla_tgff_1` | 24 | 18 | 8.64 | 32.66 |
+| `sg13g2_dfrbpq_1` | 32 | 27 | 12.96 | 48.99 |
+| `sg13g2_dfrbp_1` | 34 | 29 | 13.92 | 52.62 |
+<!-- tgff-width:end -->
+
+| devices | role | W/L (µm) NMOS / PMOS |
+|---|---|---|
+| M1 M2 | CLK inverter, CLK → ckb | 0.42 / 0.64, L 0.13 |
+| M3 M4 | second CLK inverter, ckb → cki | 0.42 / 0.64 |
+| M5 M6 | input inverter, D → db | 0.42 / 0.64 |
+| M7 M8 | master transmission gate db ↔ m (on while CLK is low) | 0.42 / 0.64 |
+| M9…M12 | master feedback tristate mb → m (on while CLK is high) | 0.42 / 0.64 |
+| M13 M14 | master inverter m → mb | 0.42 / 0.64 |
+| M15 M16 | slave transmission gate mb ↔ s (on while CLK is high) | 0.42 / 0.64 |
+| M17…M20 | slave feedback tristate sb → s (on while CLK is low) | 0.42 / 0.64 |
+| M21 M22 | slave inverter s → sb | 0.42 / 0.64 |
+| M23 M24 | output inverter sb → Q (drives like a 1x cell) | 0.74 / 1.12 |
+
+How 24 devices fit in 18 sites with straight gates and GatPoly/Metal1 wiring only (the LEF OBS is
+Metal1 alone, Metal2 stays free for the router): one diffusion chain per row holds 20 of the
+devices (strips: CLK inverter; second CLK inverter, input inverter, master and slave latches;
+output inverter). The two clocks never run in Metal1 along the cell: ckb runs on a GatPoly track
+under the NMOS row and cki on one over the PMOS row (the rows are raised and lowered to make room,
+`nmos_y0` 0.71, `pmos_y1` 3.07, inside the template's device rows), passing under every Metal1
+wire and rail connection. The clocked columns whose NMOS gate is ckb (master transmission gate,
+slave tristate) reach both tracks directly; their neighbours of the other sense (master tristate,
+slave transmission gate) take ckb through a GatPoly Z in the channel and cki through a Metal1
+link that crosses it. The storage nodes m and s reach the inverter they drive by a lower and an
+upper Metal1 wire, and that gate line joins them; the channel between the rows carries the data.
+Internal nets are labelled (`ckb cki db m mb s sb`) so benches and graders probe them by name.
+
 ## Labs and grading
 
 `make grade LAB=1 [CELL=erla_inv_4] SUB=path/to/<cell>.gds` (or a generator `.py` with
@@ -120,6 +162,17 @@ scores 100. Each row names what it found (the DRC rules hit, the LVS verdict, th
 values) or is an error row (the metric could not be measured: 0 points, and never counted as
 catching a damaged submission). The rubric is data (`labs/lab1_inverter/rubric.toml`: metric,
 comparison, limit, points) checked by one generic checker (`erla/grade.py`).
+
+`make grade LAB=2 [SUB=…]` grades the flip-flop `erla_tgff_1` (`labs/lab2_tgff/`): template, DRC,
+abutment DRC, LVS, the extracted cell's function at tt and at slow (`erla/seqsim.py`: clock
+500 MHz, 32 fixed-seed D bits, Q sampled before each next rising edge against the Verilog model),
+the hold test at slow (CLK stopped high, then low, 2 µs each, storing 1 and then 0: Q within 10 %
+of its rail) and the width (at most 22 sites, measured from the prBoundary). The starting cell
+`student.py` has the 24 devices placed and nothing wired; the reference scores 100. Three broken
+copies made from the reference in the tests (recipes in `tests/cases/damaged_layout.toml`: the
+clock inverter's output cut off the ckb track, D and CLK swapped, the master storage node opened)
+each lose the LVS, function and hold points with the reason named, and a copy one site too wide
+loses only the width points.
 
 ## How each stage is checked
 
@@ -137,7 +190,13 @@ comparison, limit, points) checked by one generic checker (`erla/grade.py`).
   from its log (its exit code is 0 on a mismatch).
 - **Extraction and function**: Magic (tt `ngspice()`, slow `ngspice(hrhc)`), ngspice with the kit
   models at tt (mos_tt, 1.20 V, 27 °C) and slow (mos_ss, 1.08 V, 125 °C) against the Verilog
-  model simulated by Icarus on the same fixed-seed stimulus.
+  model simulated by Icarus on the same fixed-seed stimulus. Flip-flops (`erla/seqsim.py`): a
+  rising-edge model with no delays (`always @(posedge CLK)`), clock 500 MHz, D moving 0.5 ns after
+  each rising edge, 32 cycles of a fixed-seed sequence in which each (stored, D) pair occurs at
+  least 4 times, Q sampled 50 ps before each next rising edge within 10 % of a rail; the first
+  edge is the initialising capture and the half period before it is never sampled. At slow the
+  flip-flop must also hold with CLK stopped high and stopped low for 2 µs each while D moves to
+  the opposite value.
 - **Liberty**: inputs driven the way the kit characterized its cells — the kit's `sg13g2_buf_1`
   output edge, simulated at the corner, stretched in time to the requested 20–80 % slew; a
   drive-k cell's tables carry the loads × k (SPEC S-5). The same characterizer reproduces the
