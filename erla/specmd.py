@@ -26,7 +26,7 @@ TO_SPEC_FILE_UNIT = {"µm": 1, "ns": 1, "ps": 1e-3, "pF": 1, "fF": 1e-3, "V": 1,
 # SPEC.md's unit words (S-5 "Units") as the Liberty header writes them (the spec file's `units`).
 LIBERTY_UNIT = {"ns": "1ns", "pF": "1pf", "V": "1V", "µA": "1uA", "pW": "1pW", "kΩ": "1kohm", "pJ": "1pJ"}
 # The spec file's sections this module covers (compare() walks these).
-SECTIONS = ("kit", "template", "corners", "temp_sweep", "conventions", "gates", "power_bench", "block")
+SECTIONS = ("kit", "labs", "template", "corners", "temp_sweep", "conventions", "gates", "power_bench", "block")
 # Number words SPEC.md uses in prose.
 WORDS = {"one": 1, "two": 2, "three": 3, "four": 4, "five": 5, "six": 6, "seven": 7, "eight": 8,
          "nine": 9, "ten": 10}
@@ -119,6 +119,26 @@ def _list(s: str) -> list:
 
 
 # ----------------------------------------------------------------------------- sections
+def _s2(t: str) -> dict:
+    """The labs table: each lab's ERLA cells (backticked `erla_…` names of its cells column) and,
+    where the table states one, the width limit ("at most N sites")."""
+    sid = "S-2"
+    labs = {}
+    for r in table(t):
+        if not r or not r[0].strip().isdigit():
+            continue
+        lab = {"cells": re.findall(r"`(erla_\w+)`", r[1])}
+        if not lab["cells"]:
+            raise SpecMdError(f"SPEC.md {sid}: lab {r[0]} names no ERLA cell")
+        w = re.search(r"at most (\d+) sites", r[1])
+        if w:
+            lab["max_sites"] = int(w.group(1))
+        labs[f"lab{int(r[0])}"] = lab
+    if "lab2" not in labs or "max_sites" not in labs["lab2"]:
+        raise SpecMdError(f"SPEC.md {sid}: no lab 2 row with \"at most N sites\"")
+    return {"labs": labs}
+
+
 def _s3(t: str) -> dict:
     sid = "S-3"
     kit_lib = _find(t, r"^## S-3 [^(]*\(abuts (\w+)\)", "the kit library the template abuts", sid).group(1)
@@ -351,12 +371,13 @@ def _s8(t: str) -> dict:
 
 # ----------------------------------------------------------------------------- the whole file
 def parse(text: str) -> dict:
-    """SPEC.md text -> {kit, template, corners, temp_sweep, conventions, gates, power_bench, block}
+    """SPEC.md text -> {kit, labs, template, corners, temp_sweep, conventions, gates, power_bench, block}
     shaped like spec/erla.toml, plus what the spec file does not restate: ``libs``, ``lef`` (S-3
     file names), ``layers`` (S-3 pin layers), ``index_drive`` and ``internal_power_unit`` (S-5)."""
     secs = sections(text)
     s3 = _s3(_section(secs, "S-3"))
     out = dict(s3)
+    out.update(_s2(_section(secs, "S-2")))
     out.update(_s4(_section(secs, "S-4"), s3))
     out.update(_s5(_section(secs, "S-5")))
     out.update(_s6(_section(secs, "S-6")))

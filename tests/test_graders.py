@@ -13,7 +13,7 @@ import subprocess
 import pytest
 
 from erla import build, char, damage, grade
-from erla.spec import ROOT
+from erla.spec import ROOT, spec
 
 LAB1 = grade.lab_dir(1)
 LAB2 = grade.lab_dir(2)
@@ -41,6 +41,7 @@ def test_rubric_is_data_adding_to_100(lab, cells):
     assert sum(c["points"] for c in r["check"]) == 100
     assert all(c["metric"] in grade.METRICS and c["compare"] in grade.COMPARE for c in r["check"])
     assert r["cells"] == cells and set(cells) <= set(build.cell_names())
+    assert r["cells"] == spec()["labs"][f"lab{r['lab']}"]["cells"]         # SPEC S-2 (test_spec.py)
     assert sorted(r["student"]) == sorted(cells)
     assert all((lab / r["student"][c]).is_file() for c in cells)
 
@@ -50,7 +51,8 @@ def test_lab2_rubric_rows():
     at most 22 sites (the limit is the rubric's)."""
     r = {c["name"]: c for c in grade.rubric(LAB2)["check"]}
     assert list(r) == ["template", "drc", "abutment", "lvs", "function_tt", "function_slow", "hold", "width"]
-    assert (r["width"]["metric"], r["width"]["compare"], r["width"]["limit"]) == ("width_sites", "<=", 22)
+    assert (r["width"]["metric"], r["width"]["compare"]) == ("width_sites", "<=")
+    assert r["width"]["limit"] == spec()["labs"]["lab2"]["max_sites"] == 22      # SPEC S-2 (test_spec.py)
 
 
 def test_unknown_cell_is_refused():

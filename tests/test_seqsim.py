@@ -208,6 +208,16 @@ def test_stimulus_timing():
     assert [round((s - r) * 1e12) for s, r in zip(st.samples, rises)] == [1950] * len(bits)
 
 
+def test_balance_gate_just_past():
+    """Each (stored, D) pair captured 4 times passes; one pair 3 times (the last 1 -> 0 capture
+    left out) is refused, naming that pair and its count."""
+    at = [0, 0, 1, 1] * 4 + [0]
+    assert seqsim.pair_counts(at) == {(0, 0): 4, (0, 1): 4, (1, 1): 4, (1, 0): 4}
+    assert seqsim.stimulus_problems(at, 1) == []
+    past = seqsim.stimulus_problems(at[:-1], 1)
+    assert len(past) == 1 and "captures D = 0 with the flip-flop holding 1 only 3 times" in past[0], past
+
+
 @pytest.mark.parametrize("n,just", [(8, "short"), (14, "unlucky")])
 def test_unbalanced_stimulus_refused(tmp_path, n, just):
     """A stimulus that captures some (stored, D) pair fewer than 4 times is refused by name."""

@@ -105,6 +105,10 @@ def test_s5_conventions(md):
         assert len(got) == len(want) and all(_equal(a, b) for a, b in zip(got, want)), (k, got, want)
 
 
+def test_s2_labs(md):
+    assert specmd.compare(spec(), md, ("labs",)) == []
+
+
 def test_s6_gates(md):
     assert specmd.compare(spec(), md, ("gates",)) == []
 
@@ -120,7 +124,7 @@ def test_s8_block(md):
 def test_every_covered_section_compared(md):
     """The per-section tests above cover every section compare() walks."""
     assert specmd.compare(spec(), md) == []
-    assert set(specmd.SECTIONS) == {"kit", "template", "corners", "temp_sweep", "conventions", "gates",
+    assert set(specmd.SECTIONS) == {"kit", "labs", "template", "corners", "temp_sweep", "conventions", "gates",
                                     "power_bench", "block"}
 
 
@@ -141,7 +145,7 @@ def test_reworded_spec_md_is_an_error(tmp_path, case):
 
 # ----------------------------------------------------------------------------- a changed number fails
 def test_mutations_cover_every_section():
-    assert {c["section"] for c in MUT["specmd"]} == {"S-3", "S-4", "S-5", "S-6", "S-7", "S-8"}
+    assert {c["section"] for c in MUT["specmd"]} == {"S-2", "S-3", "S-4", "S-5", "S-6", "S-7", "S-8"}
     named = {(c["key"], c["new"]) for c in MUT["specmd"]}
     assert {("block.clock_period", 2.5), ("block.derate_late", 1.10), ("gates.lib_abs", 0.0)} <= named
     assert ("nwell_y0", 1.80) in {(c["key"], c["new"]) for c in MUT["readme"]}

@@ -117,4 +117,5 @@ def test_readme_states_the_flip_flop_widths(cell_gds):
         measured[k] = (_cdl_devices(cdl, k), w)
     for name, (n, w) in measured.items():
         assert rows[name] == (n, round(w / site), w, round(w * h, 2)), (name, rows[name], n, w)
-    assert rows["erla_tgff_1"][1] == d["sites"] <= 22
+    from erla.spec import spec
+    assert rows["erla_tgff_1"][1] == d["sites"] <= spec()["labs"]["lab2"]["max_sites"]

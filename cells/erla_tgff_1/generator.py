@@ -57,31 +57,40 @@ LOWER = (0.88, 1.04)                  # m / s lower wire, under the Y pad
 LOWER2 = (1.12, 1.28)                 # ... after it rises, over the rail contacts
 UPPER = (2.45, 2.61)                  # m / s upper wire
 PIN_Y = (1.30, 2.30)                  # D and CLK pin strips
-HW = 0.08                             # half width of a minimum Metal1 wire over a Cont
+PIN_HW = 0.10                         # half width of the D, CLK and Q pin strips
+HW = r("Cnt.a") / 2                   # half width of a minimum Metal1 wire over a Cont (0.08)
+STACK = 0.50                          # bare node: room for the lower wire to rise between its gates
+EDGE = 0.11                           # Activ to the cell edge: the kit's own smallest (sg13g2_nand2b_2)
 
 
 def _x_plan() -> dict:
-    """Column x centres (µm): each step is the smallest pitch its neighbours allow, stated."""
-    cont_gate = 0.255      # Cont to gate centre: Cnt.a/2 + Cnt.f + L/2
-    strap_gate = 0.34      # a strap beside a gate pad: M1.b + two half widths
-    stack = 0.50           # bare node: room for the lower wire to rise between its two gates
-    x = {"R1": 0.26}       # Activ 0.11 from the cell edge (the kit's own minimum)
-    steps = [("CLK", cont_gate), ("ckb", strap_gate), ("cki", 0.51),   # Act.b break
+    """Column x centres (µm): each step is the smallest pitch the kit's rules allow there."""
+    a, cont_end = r("Cnt.a"), r("Cnt.a") / 2 + r("Cnt.c")        # Cont centre to Activ end 0.15
+    cont_gate = snap(a / 2 + r("Cnt.f") + L / 2)                 # Cont to gate centre 0.255
+    strap_gate = snap(r("M1.b") + a)                             # a strap beside a gate pad 0.34
+    pin_gate = snap(r("M1.b") + a / 2 + PIN_HW)                  # a pin strap beside a gate pad 0.36
+    brk = snap(r("Act.b") + 2 * cont_end)                        # Cont to Cont across a break 0.51
+    x = {"R1": snap(EDGE + cont_end)}
+    steps = [("CLK", cont_gate), ("ckb", strap_gate), ("cki", brk),
              ("ckbg", cont_gate), ("R2", cont_gate), ("D", cont_gate), ("db", strap_gate),
-             ("X1", strap_gate), ("m", cont_gate), ("Y1", cont_gate), ("mb4", stack),
+             ("X1", strap_gate), ("m", cont_gate), ("Y1", cont_gate), ("mb4", STACK),
              ("R4", cont_gate), ("m5", cont_gate), ("mb", strap_gate), ("Y2", strap_gate),
-             ("s", cont_gate), ("X2", cont_gate), ("sb8", stack), ("R8", cont_gate),
+             ("s", cont_gate), ("X2", cont_gate), ("sb8", STACK), ("R8", cont_gate),
              ("s9", cont_gate), ("sb", strap_gate)]
     prev = "R1"
     for name, step in steps:
+        if name in x:
+            raise ValueError(f"x plan names {name} twice")
         x[name] = snap(x[prev] + step)
         prev = name
     # output stage: Q on a pin track, at least Act.b from strip B
     pitch = template.pin_tracks(SITES)[1] - template.pin_tracks(SITES)[0]
-    q_min = x["sb"] + 0.51 + cont_gate + 0.36
+    q_min = x["sb"] + brk + cont_gate + pin_gate
     x["Q"] = snap(-(-q_min // pitch) * pitch)
-    x["sbq"] = snap(x["Q"] - 0.36)
+    x["sbq"] = snap(x["Q"] - pin_gate)
     x["Rq"] = snap(x["sbq"] - cont_gate)
+    if x["Q"] + cont_end + EDGE > template.sites_width(SITES) + 1e-9:
+        raise ValueError(f"the x plan needs more than {SITES} sites")
     return x
 
 
@@ -165,12 +174,11 @@ def _unwired_metal(cell) -> None:
 def _wire(cell) -> None:
     """GatPoly and Metal1 wiring of the reference (the plan in the module docstring)."""
     cap = r("M1.c1")
-    n_top, p_bot = snap(NMOS_Y0 + NMOS_W), snap(PMOS_Y1 - PMOS_W)
     _, vss1 = template.rail_y("VSS")
     vdd0, _ = template.rail_y("VDD")
-    n_cont = (snap(NMOS_Y0 + 0.07), snap(NMOS_Y0 + 0.23))      # the low Cont of the NMOS row
-    p_cont_hi = (snap(PMOS_Y1 - 0.23), snap(PMOS_Y1 - 0.07))   # the high Cont of the PMOS row
-    p_cont_lo = snap(p_bot + 0.07)                             # the lowest Cont of a full column
+    cc, a = r("Cnt.c"), r("Cnt.a")
+    n_cont = (snap(NMOS_Y0 + cc), snap(NMOS_Y0 + cc + a))      # the low Cont of the NMOS row
+    p_cont_hi = (snap(PMOS_Y1 - cc - a), snap(PMOS_Y1 - cc))   # the high Cont of the PMOS row
 
     # --- rails: sources to VSS / VDD
     for nm in ("R1", "R2", "R4", "R8"):
@@ -248,9 +256,11 @@ def _wire(cell) -> None:
     for nm in ("CLK", "D"):
         xt = min(tracks, key=lambda t: abs(t - X[nm]) if t <= X[nm] else 9)
         _pad(cell, X[nm], PIN_PAD, cap="y")
-        _m1(cell, xt - 0.10, PIN_PAD - 0.13, X[nm] + HW, PIN_PAD + 0.13)
-        template.pin(cell, nm, snap(xt - 0.10), PIN_Y[0], snap(xt + 0.10), PIN_Y[1])
-    template.pin(cell, "Q", snap(X["Q"] - 0.10), 0.50, snap(X["Q"] + 0.10), 3.28)
+        _m1(cell, xt - PIN_HW, PIN_PAD - HW - cap, X[nm] + HW, PIN_PAD + HW + cap)
+        template.pin(cell, nm, snap(xt - PIN_HW), PIN_Y[0], snap(xt + PIN_HW), PIN_Y[1])
+    q_off = cc - cap                  # the Q strap: the output stage's outer Conts plus end caps
+    template.pin(cell, "Q", snap(X["Q"] - PIN_HW), snap(OUT_NMOS[0] + q_off), snap(X["Q"] + PIN_HW),
+                 snap(OUT_PMOS[0] + OUT_PMOS[1] - q_off))
 
     # --- internal net labels (Metal1 text, no pin box)
     for net, x, y in (("ckb", X["ckb"], 1.5), ("cki", X["cki"], 1.5), ("db", X["db"], 1.5),

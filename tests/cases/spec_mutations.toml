@@ -15,6 +15,15 @@
 #             library choices must differ from SPEC.md, naming `var`.
 # [[reworded]] SPEC.md reworded so a value cannot be found: reading it raises, naming `what`.
 
+# ----------------------------------------------------------------- S-2
+[[specmd]]
+section = "S-2"
+key = "labs.lab2.max_sites"
+old = 22
+new = 23
+text_old = "flip-flop (D, CLK, Q), at most 22 sites"
+text_new = "flip-flop (D, CLK, Q), at most 23 sites"
+
 # ----------------------------------------------------------------- S-3
 [[specmd]]
 section = "S-3"
@@ -167,3 +176,8 @@ what = "the Liberty gate"
 text_old = "max fanout 8"
 text_new = "fanout at most 8"
 what = "the limits row"
+
+[[reworded]]
+text_old = "flip-flop (D, CLK, Q), at most 22 sites"
+text_new = "flip-flop (D, CLK, Q), no wider than 22 sites"
+what = "at most N sites"
