@@ -109,8 +109,8 @@ site = "ckb_driver"
 catch = "lvs"
 # Q never follows D: it sticks at a value that the floating ckb network decides (seen stuck high
 # and stuck low at slow, from one extraction to the next), so the reasons name a wrong sample and
-# a hold miss without the stuck value
-reason = { lvs = "Netlists don't match", function_tt = "cycle * (t = * ns): Q extracted = * V (*), Verilog model = *", function_slow = "cycle * (t = * ns): Q extracted = * V (*), Verilog model = *", hold = "hold * (*): Q * = * V at t = * ns, must stay within * V of VDD *" }
+# a hold miss without the stuck value or the rail it leaves
+reason = { lvs = "Netlists don't match", function_tt = "cycle * (t = * ns): Q extracted = * V (*), Verilog model = *", function_slow = "cycle * (t = * ns): Q extracted = * V (*), Verilog model = *", hold = "hold * (*): Q * = * V at t = * ns, must stay within * V of * V (Verilog model = *)" }
 
 [tgff_d_clk_swapped]
 # pins D and CLK swap their labels (and pin boxes): the wiring is swapped with them, the data
@@ -127,8 +127,9 @@ cell = "erla_tgff_1"
 op = "cut_site"
 site = "master_node"
 catch = "lvs"
-# mb no longer follows m: Q stays low
-reason = { lvs = "Netlists don't match", function_tt = "cycle 0 (t = 2.95 ns): Q extracted = * V (0), Verilog model = 1", function_slow = "cycle 0 (t = 2.95 ns): Q extracted = * V (0), Verilog model = 1", hold = "hold clk_high_1 (CLK high, master stores 1; *): Q min = * V at t = * ns, must stay within * V of VDD *" }
+# mb no longer follows m: Q sticks at the value the floating gate decides (seen low), so the
+# reasons name a wrong sample and a hold miss without the stuck value or the rail it leaves
+reason = { lvs = "Netlists don't match", function_tt = "cycle * (t = * ns): Q extracted = * V (*), Verilog model = *", function_slow = "cycle * (t = * ns): Q extracted = * V (*), Verilog model = *", hold = "hold * (*): Q * = * V at t = * ns, must stay within * V of * V (Verilog model = *)" }
 
 [tgff_width_22]
 # the reference redrawn in a template 22 sites wide (damage.reframe: devices and wiring in place,
