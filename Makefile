@@ -6,13 +6,10 @@ PY ?= python3
 JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 export ERLA_JOBS ?= $(JOBS)
 CELLS ?= $(notdir $(patsubst %/cell.toml,%,$(wildcard cells/*/cell.toml)))
-# the cells the combinational characterizer handles (no `ff` table in cell.toml): flip-flops get
-# their Liberty from the sequential characterizer (UNMET.md)
-COMB_CELLS ?= $(notdir $(patsubst %/cell.toml,%,$(shell grep -L '^ff *=' cells/*/cell.toml)))
 LAB ?= 1
 SUB ?=
 
-.PHONY: all help setup gds drc lvs function lib lef verilog views block figures pictures grade test clean
+.PHONY: all help setup gds drc lvs function lib lef verilog views block figures pictures grade test bench-char clean
 
 all: setup gds drc lvs function views block figures pictures ## the main job: build, sign off and characterize every cell, print the figure table
 
@@ -35,8 +32,8 @@ function: gds ## every cell extracted (Magic) and simulated (ngspice) against it
 	$(PY) -m erla.funcsim
 	$(PY) -m erla.seqsim
 
-lib: gds ## characterize every combinational cell at tt and slow into lib/*.lib (ngspice on Magic extraction)
-	for c in $(COMB_CELLS); do $(PY) -m erla.char --cell $$c --gds build/gds/$$c.gds --out lib/ || exit 1; done
+lib: gds ## characterize every cell (inverters and flip-flops) at tt and slow into lib/*.lib (ngspice on Magic extraction)
+	for c in $(CELLS); do $(PY) -m erla.char --cell $$c --gds build/gds/$$c.gds --out lib/ || exit 1; done
 
 lef: gds ## write lef/erla_stdcell.lef from the GDS
 	$(PY) -m erla.lef write
@@ -62,6 +59,9 @@ grade: ## grade a lab submission: make grade LAB=1 [CELL=erla_inv_4] SUB=path/to
 
 test: setup ## run every test (what CI runs)
 	$(PY) -m pytest -q
+
+bench-char: gds ## printed benchmark: one flip-flop's full Liberty (both corners) on 8 and on 2 workers, wall time and transients
+	$(PY) -m erla.char.bench --cell erla_tgff_1 --jobs 8 2
 
 clean: ## remove build/
 	rm -rf build

@@ -8,6 +8,9 @@ OpenROAD-flow-scripts (platform ihp-sg13g2, the ERLA row cells added as extra vi
 * runs the kit's KLayout DRC (``run_drc.py --no_density``) on the merged GDS,
 * runs the kit's KLayout LVS (``run_lvs.py --run_mode=deep``, strict ports) against a CDL
   written by OpenROAD from the routed database plus the kit's and ERLA's cell CDLs,
+* checks the flip-flops: yosys maps every one onto ``erla_tgff_1`` (``DFF_LIB_FILE``), so the
+  routed netlist holds no kit sequential cell (those with an ff/latch group in the kit's
+  Liberty) and as many ``erla_tgff_1`` as the RTL has flip-flop bits,
 
 and returns the numbers and verdicts, or raises :class:`BlockError` naming what failed.
 A missing kit raises :class:`erla.kit.NoKit` (message starts with ``nokit``).
@@ -34,7 +37,7 @@ import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import drc, kit, lvs
+from . import drc, kit, liberty, lvs
 from .spec import ROOT, build_dir, spec
 
 BLOCK = "erla_block"
@@ -45,9 +48,11 @@ STA_TCL = BLOCK_DIR / "sta.tcl"
 PLATFORM = "ihp-sg13g2"
 FLOW_STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
 DEFAULT_CORES = 4
-# Ports of erla_block.v (checked against the Verilog by the tests)
-INPUTS = ("clk", "rst_n", "d")
-OUTPUTS = ("q",)
+# Ports of erla_block.v as declared, a bus as name[msb:lsb] (checked against the Verilog by the
+# tests): clk, rst (synchronous, active high), d (shift-register input), en (counter enable);
+# q (shift-register output through the erla_inv_4 pair), count[3:0] (the counter)
+INPUTS = ("clk", "rst", "d", "en")
+OUTPUTS = ("q", "count[3:0]")
 # Comparison tolerance of an SDC value against the spec (ns / pF): tight enough to catch 1 fs.
 SDC_TOL = 1e-6
 
@@ -81,10 +86,10 @@ class Views:
 
 
 def row_cells() -> list[str]:
-    """Every ERLA row cell that has its Liberty views (cells/<cell>/cell.toml): the block uses each
-    of them (SPEC S-2 lab 6). The flip-flops join with their sequential Liberty (UNMET.md)."""
+    """Every ERLA row cell with its Liberty views: every cell of cells/<cell>/cell.toml, the
+    flip-flop erla_tgff_1 included (issue 7). The block uses each of them (SPEC S-2 lab 6)."""
     from . import build
-    return build.combinational_cells()
+    return build.cell_names()
 
 
 def default_views() -> Views:
@@ -112,6 +117,96 @@ def views_from_dir(d: Path | str) -> Views:
         gds=tuple(d / "gds" / f"{n}.gds" for n in cells),
         cdl=tuple(d / f"{n}.cdl" for n in cells),
     )
+
+
+def liberty_cells(path: Path | str) -> set[str]:
+    """The cells a Liberty file defines."""
+    return {c.args[0] for c in liberty.read(path).sub("cell")}
+
+
+def missing_liberty(views: Views) -> list[str]:
+    """Row cells without a cell in the views' typ or slow Liberty (e.g. erla_tgff_1 before its
+    sequential Liberty is written), as 'cell (file)'."""
+    out = []
+    for lib in (views.typ_lib, views.slow_lib):
+        have = liberty_cells(lib)
+        out += [f"{c} ({lib})" for c in row_cells() if c not in have]
+    return out
+
+
+# ----------------------------------------------------------------------------- flip-flops
+# Liberty groups that make a cell sequential (a flip-flop, a latch, a clock gate's latch)
+SEQUENTIAL_GROUPS = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
+
+
+def kit_sequential_cells() -> list[str]:
+    """The kit's sequential cells: every cell of its typ and slow Liberty with an ff, latch,
+    ff_bank, latch_bank or statetable group (read from the kit, never a typed list)."""
+    out = set()
+    for key in ("lib_typ", "lib_slow"):
+        for c in liberty.read(kit.path(key)).sub("cell"):
+            if any(c.sub(g) for g in SEQUENTIAL_GROUPS):
+                out.add(c.args[0])
+    if not out:
+        raise BlockError("the kit's Liberty has no sequential cell: cannot tell kit flip-flops")
+    return sorted(out)
+
+
+_VERILOG_WORDS = {"module", "endmodule", "input", "output", "inout", "wire", "reg", "assign",
+                  "supply0", "supply1", "tri", "parameter", "localparam"}
+_INSTANCE = re.compile(r"^\s*([A-Za-z_]\w*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\(", re.M)
+
+
+def netlist_instances(verilog: Path | str) -> dict:
+    """Instances of a flat gate-level Verilog netlist (yosys's or OpenROAD's): master -> count."""
+    out: dict[str, int] = {}
+    for master, _name in _INSTANCE.findall(Path(verilog).read_text()):
+        if master not in _VERILOG_WORDS:
+            out[master] = out.get(master, 0) + 1
+    return out
+
+
+_RTL_FLOPS_YS = "read_verilog {v}; hierarchy -top {top}; proc; write_json {out}"
+
+
+def rtl_flops(verilog: Path = VERILOG, work: Path | None = None, timeout: float = 120) -> dict:
+    """The storage elements of the RTL as yosys elaborates it (read_verilog; proc, nothing
+    optimized): cell type -> bits. A plain `always @(posedge clk)` is a `$dff` (a synchronous
+    reset or an enable is a mux in front of it); an asynchronous reset gives `$adff`, `$dffsr` or
+    `$aldff`, a latch `$dlatch`. The hand-instantiated ERLA cells stay unknown (not counted)."""
+    work = (build_dir() / "block" / "rtl") if work is None else Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    js = work / "rtl.json"
+    log = work / "yosys.log"
+    rc, _ = _run(["yosys", "-q", "-p", _RTL_FLOPS_YS.format(v=Path(verilog).resolve(), top=BLOCK, out=js)],
+                 log, kit.env(), work, timeout, "yosys (RTL flip-flops)")
+    if rc != 0 or not js.is_file():
+        raise BlockError(f"yosys could not elaborate {verilog} (exit {rc}):\n{_tail(log)}")
+    cells = json.loads(js.read_text())["modules"][BLOCK]["cells"]
+    out: dict[str, int] = {}
+    for c in cells.values():
+        if re.fullmatch(r"\$_*(\w*dff\w*|dlatch\w*|sr\w*)_*", c["type"], re.I):
+            out[c["type"]] = out.get(c["type"], 0) + int(c["parameters"].get("WIDTH", "1"), 2)
+    return out
+
+
+def flop_problems(instances: dict, rtl: dict, kit_seq: list[str], flop: str = "erla_tgff_1") -> list[str]:
+    """What breaks issue 7's block rule in a netlist's instance counts: a kit sequential cell left,
+    an RTL storage element other than a plain $dff (asynchronous reset, latch), or an erla_tgff_1
+    count other than the RTL's flip-flop bits."""
+    p = []
+    left = {m: n for m, n in instances.items() if m in set(kit_seq)}
+    if left:
+        p.append(f"kit sequential cells in the netlist: {left}")
+    other = {k: v for k, v in rtl.items() if k != "$dff"}
+    if other:
+        p.append(f"RTL storage other than plain posedge flip-flops: {other}")
+    bits = sum(rtl.values())
+    if bits == 0:
+        p.append("no flip-flop in the RTL")
+    if instances.get(flop, 0) != bits:
+        p.append(f"{instances.get(flop, 0)} {flop} in the netlist != {bits} flip-flop bits in the RTL")
+    return p
 
 
 # ----------------------------------------------------------------------------- SDC
@@ -150,7 +245,48 @@ def sdc_text(b: dict | None = None) -> str:
     return "\n".join(lines) + "\n"
 
 
-_TOKEN = re.compile(r"\[[^\]]*\]|\{[^}]*\}|\S+")
+_BUS = re.compile(r"^(\w+)\[(\d+):(\d+)\]$")
+
+
+def port_bits(ports) -> set[str]:
+    """Bit names of ports as declared: "count[3:0]" -> {"count[3]", ..., "count[0]"}, "q" -> {"q"}."""
+    out = set()
+    for p in ports:
+        m = _BUS.match(p)
+        if m:
+            a, b = int(m.group(2)), int(m.group(3))
+            out |= {f"{m.group(1)}[{i}]" for i in range(min(a, b), max(a, b) + 1)}
+        else:
+            out.add(p)
+    return out
+
+
+def _tokens(text: str) -> list[str]:
+    """Tcl words of one SDC line: a word may hold nested [...] and {...} ({...} quotes brackets),
+    e.g. `[get_ports {count[0]}]` is one word."""
+    out, i, n = [], 0, len(text)
+    while i < n:
+        if text[i].isspace():
+            i += 1
+            continue
+        j, stack = i, []
+        while j < n and (stack or not text[j].isspace()):
+            ch = text[j]
+            if stack and stack[-1] == "{":
+                if ch == "{":
+                    stack.append(ch)
+                elif ch == "}":
+                    stack.pop()
+            elif ch in "[{":
+                stack.append(ch)
+            elif ch == "]" and stack:
+                stack.pop()
+            j += 1
+        out.append(text[i:j])
+        i = j
+    return out
+
+
 _FLOAT = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
@@ -161,7 +297,7 @@ def _targets(tokens: list[str]) -> set[str]:
         if not t.startswith("["):
             continue
         inner = t[1:-1].strip()
-        words = _TOKEN.findall(inner)
+        words = _tokens(inner)
         cmd = words[0] if words else ""
         if cmd == "all_inputs":
             out.add("*inputs-no-clocks*" if "-no_clocks" in words else "*inputs*")
@@ -196,7 +332,7 @@ def parse_sdc(text: str) -> dict:
         line = raw.split("#", 1)[0].strip()
         if not line:
             continue
-        toks = _TOKEN.findall(line)
+        toks = _tokens(line)
         cmd, args = toks[0], toks[1:]
         nums = [float(a) for a in args if _FLOAT.match(a)]
         flags = {a for a in args if a.startswith("-") and not _FLOAT.match(a)}
@@ -243,7 +379,10 @@ def parse_sdc(text: str) -> dict:
 
 
 def _covers(targets: set[str], wanted: set[str], everything: str) -> set[str]:
-    return set() if everything in targets else wanted - targets
+    """The bits of `wanted` that `targets` leave out (a bus named bare covers all its bits)."""
+    if everything in targets:
+        return set()
+    return {w for w in wanted if w not in targets and w.split("[", 1)[0] not in targets}
 
 
 def compare_sdc(parsed: dict, b: dict | None = None, tol: float = SDC_TOL) -> list[str]:
@@ -255,8 +394,8 @@ def compare_sdc(parsed: dict, b: dict | None = None, tol: float = SDC_TOL) -> li
     b = block_spec() if b is None else b
     errs: list[str] = []
     clk = b["clock_port"]
-    data_in = set(INPUTS) - {clk}
-    outs = set(OUTPUTS)
+    data_in = port_bits(INPUTS) - {clk}
+    outs = port_bits(OUTPUTS)
 
     def values(key):
         return parsed.get(key, [])
@@ -666,6 +805,9 @@ def run(cores: int | None = None, views: Views | None = None, work: Path | None 
     if views.missing():
         raise BlockError("ERLA views missing (build them first, e.g. python3 -m erla.build gds): "
                          + ", ".join(views.missing()))
+    if missing_liberty(views):
+        raise BlockError("ERLA row cells without Liberty (lib/ is written by the characterizer): "
+                         + ", ".join(missing_liberty(views)))
     work = (build_dir() / "block" / "work") if work is None else Path(work).resolve()
     setup = corner_setup(views)
     t0 = time.monotonic()
@@ -678,6 +820,9 @@ def run(cores: int | None = None, views: Views | None = None, work: Path | None 
     unused = sorted(set(row_cells()) - set(result["placement"]["erla_masters"]))
     if unused:
         problems.append(f"ERLA row cells not in the routed block: {unused}")
+    cells = result["cells"] = netlist_instances(flow.results / "6_final.v")
+    rtl = result["rtl_flops"] = rtl_flops(work=work / "rtl")
+    problems += flop_problems(cells, rtl, kit_sequential_cells())
     for corner in setup:
         r = run_sta(flow.odb, flow.sdc, corner, setup, work / "sta" / corner)
         result["sta"][corner] = r
@@ -718,6 +863,9 @@ def summary(r: dict) -> str:
     if pl:
         lines.append(f"  ERLA cells: {pl['erla_masters']}, orientations {pl['orientations']}, "
                      f"{pl['abut_kit_logic']} abut kit logic cells, {pl['abut_erla']} abut ERLA cells")
+    if "cells" in r:
+        lines.append(f"  cells: {sum(r['cells'].values())} ({', '.join(f'{k} {v}' for k, v in sorted(r['cells'].items()))}); "
+                     f"RTL flip-flop bits {r['rtl_flops']}")
     lines.append("  times: " + ", ".join(f"{k} {v}s" for k, v in r["stage_seconds"].items()))
     for p in r.get("problems", []):
         lines.append(f"  PROBLEM: {p}")

@@ -31,12 +31,13 @@ def sequential(name: str) -> bool:
 
 
 def combinational_cells() -> list[str]:
-    """The cells the combinational flow handles (erla.char, erla.funcsim, erla.indep, figures)."""
+    """The cells the combinational flows handle (erla.funcsim, the combinational characterizer and
+    independent bench, the inverter figure table)."""
     return [n for n in cell_names() if not sequential(n)]
 
 
 def sequential_cells() -> list[str]:
-    """The flip-flops (erla.seqsim; their Liberty arcs come with the sequential characterizer)."""
+    """The flip-flops (erla.seqsim; erla.char.seq makes their Liberty, erla.indep.seq re-simulates it)."""
     return [n for n in cell_names() if sequential(n)]
 
 

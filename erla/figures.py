@@ -4,7 +4,11 @@ ERLA values come from our Liberty files (lib/); the kit cell is measured by the 
 characterizer on its own layout (read from the kit GDS, Magic extraction of the same style,
 same corner conditions), and the kit's Liberty value is printed beside it for reference.
 Figure point (SPEC S-5): input slew 0.0966 ns, load 0.0234 pF for drive 1, the load x k for drive k.
-`python3 -m erla.figures` prints the table, writes reports/figures.md and refreshes README.md.
+Flip-flops: their Liberty figures (CLK->Q, setup, hold, CLK capacitance, leakage) beside the kit's
+sg13g2_dfrbpq_1 from its Liberty (``ff_table``), and our characterizer's reading of that kit cell
+beside the kit's own numbers (``calib_table``, from erla.char.calib.calibrate_ff).
+`python3 -m erla.figures` prints the tables, writes reports/figures.md and refreshes README.md
+(each table between its markers).
 """
 from __future__ import annotations
 
@@ -125,23 +129,116 @@ def table(cell: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def refresh_readme(text: str) -> None:
+# ---------------------------------------------------------------- flip-flops (issue 7)
+FF_BEGIN, FF_END = "<!-- ff-lib:begin -->", "<!-- ff-lib:end -->"
+CALIB_BEGIN, CALIB_END = "<!-- calib-ff:begin -->", "<!-- calib-ff:end -->"
+# (label, flat-key tail under the cell, which index point, format, scale)
+FF_ROWS = [("CLK→Q rise (ps)", "Q/timing[CLK,rising_edge]/cell_rise", "fig", "{:.1f}", 1e3),
+           ("CLK→Q fall (ps)", "Q/timing[CLK,rising_edge]/cell_fall", "fig", "{:.1f}", 1e3),
+           ("setup, D rise (ps)", "D/timing[CLK,setup_rising]/rise_constraint", "con", "{:.1f}", 1e3),
+           ("setup, D fall (ps)", "D/timing[CLK,setup_rising]/fall_constraint", "con", "{:.1f}", 1e3),
+           ("hold, D rise (ps)", "D/timing[CLK,hold_rising]/rise_constraint", "con", "{:.1f}", 1e3),
+           ("hold, D fall (ps)", "D/timing[CLK,hold_rising]/fall_constraint", "con", "{:.1f}", 1e3),
+           ("CLK capacitance (fF)", "CLK/capacitance", None, "{:.3f}", 1e3),
+           ("leakage, mean of the states (pW)", "cell_leakage_power", None, "{:.4g}", 1)]
+
+
+def ff_figures(flat: dict, cell: str) -> dict:
+    """The FF_ROWS figures of `cell` from a flat Liberty (ours or the kit's): CLK->Q at the figure
+    point (CLK slew 0.0966 ns, load 0.0234 pF x drive), setup and hold at the first constraint
+    index point (D and CLK slew 0.0186 ns: the 4x4 index holds no 0.0966)."""
+    slew, load = figure_point(cell)
+    out = {}
+    for label, key, where, _, scale in FF_ROWS:
+        v = flat[f"{cell}/{key}"]
+        if where == "fig":
+            i = _pos(flat[f"{cell}/{key}/index_1"], slew, f"{cell}: figure slew")
+            j = _pos(flat[f"{cell}/{key}/index_2"], load, f"{cell}: figure load")
+            v = v[i, j]
+        elif where == "con":
+            v = v[0, 0]
+        out[label] = float(v) * scale
+    return out
+
+
+def ff_table(cell: str) -> str:
+    """`cell`'s Liberty figures (lib/) beside the kit's sg13g2_dfrbpq_1 (its own Liberty)."""
+    other = char.calib.CALIB_FF_CELL
+    cs = corners()
+    ours = {c: ff_figures(liberty.flat(liberty.read(ROOT / "lib" / corner(c)["lib"], cells=[cell])), cell)
+            for c in cs}
+    theirs = {c: ff_figures(liberty.flat(liberty.read(
+        kit.kit_dir() / "libs.ref" / "sg13g2_stdcell" / "lib" / corner(c)["kit_lib"], cells=[other])), other)
+        for c in cs}
+    lines = [f"#### `{cell}` beside `{other}` (each from its own Liberty)",
+             "",
+             "CLK→Q at CLK slew 0.0966 ns, load 0.0234 pF; setup and hold at D and CLK slew 0.0186 ns "
+             "(criterion SPEC S-5: CLK→Q pushed out 10 % above settled, or Q fails to capture; found "
+             "to 1 ps; ours with Q loaded by 0.0648 pF). ERLA: Magic extraction (tt `ngspice()` 27 °C, slow `ngspice(hrhc)` 125 °C); "
+             "the kit: its Liberty (typ at 25 °C; its leakage mean includes the RESET_B = 0 states).",
+             "",
+             f"| figure | corner | `{cell}` | `{other}` [kit lib] | ratio |",
+             "|---|---|---|---|---|"]
+    for label, _, _, fmt, _ in FF_ROWS:
+        for c in cs:
+            a, b = ours[c][label], theirs[c][label]
+            ratio = f"{a / b:.3f}" if b and (a / b) > 0 else "—"
+            lines.append(f"| {label} | {c} | {fmt.format(a)} | {fmt.format(b)} | {ratio} |")
+    return "\n".join(lines) + "\n"
+
+
+def calib_table(rows: list[dict]) -> str:
+    """erla.char.calib.calibrate_ff's rows: our characterizer on the kit's flip-flop beside the
+    kit's own Liberty, each with its gate."""
+    if not rows:
+        return ""
+    r0 = rows[0]
+    lines = [f"#### Our characterizer on `{r0['cell']}` beside the kit's Liberty",
+             "",
+             f"Netlist: {r0['netlist']}; each corner at its kit Liberty's temperature; setup and hold "
+             f"criterion: {next((r['criterion'] for r in rows if r['criterion']), '')}. Times in ps, "
+             "capacitance in fF, leakage in pW (the kit counts gate leakage of inputs held high).",
+             "",
+             "| figure | corner | point (ns, pF) | ours | kit lib | ours / kit | ours − kit | gate |",
+             "|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        scale = 1 if r["group"].startswith("leakage") else 1e3
+        pt = "—" if r["point"] is None else ", ".join(f"{x:g}" for x in r["point"])
+        lines.append(f"| {r['group']} | {r['corner']} | {pt} | {r['ours'] * scale:.4g} | "
+                     f"{r['kit'] * scale:.4g} | {r['ratio']:.3f} | {r['diff'] * scale:+.3g} | "
+                     f"{r['gate']} {'met' if r['ok'] else '**missed**'} |")
+    return "\n".join(lines) + "\n"
+
+
+def replace_block(text: str, begin: str, end: str, body: str) -> str:
+    """`text` with what stands between the markers `begin` and `end` replaced by body."""
+    if begin not in text or end not in text:
+        raise ValueError(f"no {begin} ... {end} block")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    return f"{head}{begin}\n{body}{end}{tail}"
+
+
+def refresh_readme(text: str, begin: str = BEGIN, end: str = END) -> None:
     if not README.exists():
         return
     r = README.read_text()
-    if BEGIN in r and END in r:
-        head, rest = r.split(BEGIN, 1)
-        _, tail = rest.split(END, 1)
-        README.write_text(f"{head}{BEGIN}\n{text}{END}{tail}")
+    if begin in r and end in r:
+        README.write_text(replace_block(r, begin, end, text))
 
 
 @kit.cli
 def main(argv=None) -> int:
     body = "\n".join(table(c) for c in build.combinational_cells())
+    ff = "\n".join(ff_table(c) for c in build.sequential_cells())
+    calib = calib_table(char.calib.calibrate_ff())
     REPORT.parent.mkdir(exist_ok=True)
-    REPORT.write_text("# ERLA figure table\n\nGenerated by `python3 -m erla.figures` (`make figures`).\n\n" + body)
-    refresh_readme(body)
-    print(body)
+    REPORT.write_text("# ERLA figure table\n\nGenerated by `python3 -m erla.figures` (`make figures`).\n\n"
+                      + "\n\n".join(f"{b}\n{t}{e}" for b, t, e in ((BEGIN, body, END), (FF_BEGIN, ff, FF_END),
+                                                                   (CALIB_BEGIN, calib, CALIB_END))) + "\n")
+    for b, t, e in ((BEGIN, body, END), (FF_BEGIN, ff, FF_END), (CALIB_BEGIN, calib, CALIB_END)):
+        refresh_readme(t, b, e)
+    print(body + "\n" + ff + "\n" + calib)
     return 0
 
 

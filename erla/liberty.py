@@ -22,6 +22,28 @@ Writer: ``write_library(data) -> str`` from the dict erla.char produces:
                         "internal_power": [{"related_pin": "A",
                                             "tables": {"rise_power": 7x7, "fall_power": 7x7}}]}}}}}
 
+A flip-flop cell (e.g. erla_tgff_1, pins D, CLK, Q) is the same dict with these entries more
+(the contract of issue 7; written like the kit's sg13g2_dfrbpq_1):
+
+    "ff": {"iq": "IQ", "iqn": "IQN", "clocked_on": "CLK", "next_state": "D"}
+          -> ff (IQ,IQN) { clocked_on : "CLK"; next_state : "D"; }  (the cell's last group; any
+             further key, e.g. "clear", is written as an attribute too, keys in sorted order)
+    output pin: "function": "IQ"; timing [{"related_pin": "CLK", "timing_sense": "non_unate",
+          "timing_type": "rising_edge", "tables": 7x7 as above, rows = CLK slew}];
+          internal_power [{"related_pin": "CLK", "tables": rise_power/fall_power 7x7}]
+    input pins: ["clock": True] -> clock : true;  ["nextstate_type": "data"] -> nextstate_type : "data";
+          ["timing": [{"related_pin": "CLK", "timing_type": t, "tables": {"rise_constraint": ...,
+                       "fall_constraint": ...}}]]
+             t = setup_rising / hold_rising (any type but min_pulse_width): CONSTRAINT_4x4, 4x4
+                 rows = index_1 = constrained pin (D) slew, columns = index_2 = related pin
+                 (CLK) slew, both the spec's constraint_slews;
+             t = min_pulse_width: mpw_CONSTRAINT_4x4, 4 values along index_1 = CLK slew
+                 (rise_constraint = shortest high pulse, fall_constraint = shortest low pulse);
+          "internal_power": [{["when": "D&Q"], ["related_pin": ...], "tables": {7 values}}]
+             (passive_POWER_7x1ds1, index = the pin's own slew; several groups per pin, told
+             apart by their `when`).
+Constraint values are times (ns): the 0.5 ps absolute gate applies to them as to delays.
+
 Header like the kit's (units ns/pF/V/uA/pW/kohm, thresholds 50 % and 20/80 %, slew_derate 1,
 templates TIMING_DELAY_7x7ds1, POWER_7x7ds1, passive_POWER_7x1ds1, CONSTRAINT_4x4,
 mpw_CONSTRAINT_4x4; every table states its own index_1/index_2 as the kit's do), plus
@@ -31,9 +53,12 @@ Reader: ``parse(text)`` -> a Group tree for any Liberty file (the kit's too);
 ``library_data(tree)`` -> the dict above (for our own files, to merge cells);
 ``flat(tree, cells)`` -> every attribute of the header and the cells keyed by place
 ("library/time_unit", "erla_inv_1/Y/function", ".../timing[A,combinational]/cell_rise",
-".../cell_rise/index_1"): measured numbers as float or array, indices as arrays, the rest as
-text; ``compare(committed, regen)`` lists every difference: keys only one side has, text and
-indices not equal exactly, measured numbers outside the spec's gates (1 %, or 0.5 ps for times).
+".../cell_rise/index_1"; a flip-flop's "erla_tgff_1/ff[IQ,IQN]/clocked_on",
+".../D/timing[CLK,setup_rising]/rise_constraint", ".../CLK/internal_power[,D&Q]/rise_power"):
+measured numbers as float or array, indices as arrays, the rest as text; ``compare(committed,
+regen)`` lists every difference: keys only one side has, text and indices not equal exactly,
+measured numbers outside the spec's gates (1 %, or 0.5 ps for times: delays, transitions and
+the constraints rise_constraint / fall_constraint).
 """
 from __future__ import annotations
 
@@ -51,6 +76,10 @@ TIME_GROUPS = {"cell_rise", "cell_fall", "rise_transition", "fall_transition",
                "max_transition", "rise_constraint", "fall_constraint"}
 TABLE_GROUPS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_GROUPS = ("rise_power", "fall_power")
+CONSTRAINT_GROUPS = ("rise_constraint", "fall_constraint")
+# an input pin's timing group: 1-D on mpw_CONSTRAINT_4x4 (index_1 = the pin's slew) for these
+# types, 2-D on CONSTRAINT_4x4 (constrained pin slew x related pin slew) for every other type
+PULSE_TYPES = ("min_pulse_width",)
 
 
 class LibertyError(ValueError):
@@ -99,6 +128,10 @@ class _W:
         if idx2 is not None:
             self.line(f'index_2 ("{idx(idx2)}");')
         rows = [rows] if idx2 is None else rows
+        want = (len(idx1),) if idx2 is None else (len(idx1), len(idx2))
+        got = (len(rows[0]),) if idx2 is None else (len(rows), *{len(r) for r in rows})
+        if got != want:
+            raise LibertyError(f"{group} ({template}): values of shape {got}, its index is {want}")
         self.line("values ( \\")
         body = [f'{INDENT}"' + ", ".join(num(v) for v in r) + '"' for r in rows]
         for i, b in enumerate(body):
@@ -183,6 +216,7 @@ def _write_cell(w: _W, cname: str, c: dict, lib: dict):
     # a cell's tables carry its own index (drive k: loads x k after the first, SPEC S-5); the
     # library's slews/loads are the templates' (drive 1)
     slews, loads = c.get("slews", lib["slews"]), c.get("loads", lib["loads"])
+    cs = spec.conventions()["constraint_slews"]      # constraint tables: the spec's 4 slews
     w.open(f"cell ({cname})")
     w.attr("area", num(c["area"], 8))
     if c.get("cell_leakage_power") is not None:
@@ -211,22 +245,14 @@ def _write_cell(w: _W, cname: str, c: dict, lib: dict):
             w.attr("max_capacitance", num(d["max_capacitance"], 10))
             w.attr("max_transition", num(d["max_transition"], 10))
             for t in d.get("timing", []):
-                w.open("timing ()")
-                w.attr("related_pin", t["related_pin"], quote=True)
-                w.attr("timing_sense", t["timing_sense"])
-                w.attr("timing_type", t["timing_type"])
-                for g in TABLE_GROUPS:
-                    if g in t["tables"]:
-                        w.table(g, "TIMING_DELAY_7x7ds1", t["tables"][g], slews, loads)
-                w.close()
+                _write_timing(w, t, TABLE_GROUPS, lambda g, v: w.table(g, "TIMING_DELAY_7x7ds1", v, slews, loads))
             for ip in d.get("internal_power", []):
-                w.open("internal_power ()")
-                w.attr("related_pin", ip["related_pin"], quote=True)
-                for g in POWER_GROUPS:
-                    if g in ip["tables"]:
-                        w.table(g, "POWER_7x7ds1", ip["tables"][g], slews, loads)
-                w.close()
+                _write_power(w, ip, lambda g, v: w.table(g, "POWER_7x7ds1", v, slews, loads))
         else:
+            if d.get("clock"):
+                w.attr("clock", "true")
+            if d.get("nextstate_type"):
+                w.attr("nextstate_type", d["nextstate_type"], quote=True)
             w.attr("max_transition", num(d["max_transition"], 10))
             w.attr("capacitance", num(d["capacitance"]))
             w.attr("rise_capacitance", num(d["rise_capacitance"]))
@@ -235,14 +261,57 @@ def _write_cell(w: _W, cname: str, c: dict, lib: dict):
             w.attr("fall_capacitance", num(d["fall_capacitance"]))
             lo, hi = d["fall_capacitance_range"]
             w.line(f"fall_capacitance_range ({num(lo)}, {num(hi)});")
+            for t in d.get("timing", []):                # constraints: setup, hold, pulse width
+                if t["timing_type"] in PULSE_TYPES:
+                    table = lambda g, v: w.table(g, "mpw_CONSTRAINT_4x4", v, cs)         # noqa: E731
+                else:
+                    table = lambda g, v: w.table(g, "CONSTRAINT_4x4", v, cs, cs)         # noqa: E731
+                _write_timing(w, t, CONSTRAINT_GROUPS, table)
             for ip in d.get("internal_power", []):      # passive power (input toggles alone)
-                w.open("internal_power ()")
-                for g in POWER_GROUPS:
-                    if g in ip["tables"]:
-                        w.table(g, "passive_POWER_7x1ds1", ip["tables"][g], slews)
-                w.close()
+                _write_power(w, ip, lambda g, v: w.table(g, "passive_POWER_7x1ds1", v, slews))
+        w.close()
+    if "ff" in c:
+        ff = c["ff"]
+        w.open(f"ff ({ff['iq']},{ff['iqn']})")
+        for k in sorted(set(ff) - {"iq", "iqn"}):
+            w.attr(k, ff[k], quote=True)
         w.close()
     w.close()
+
+
+def _write_timing(w: _W, t: dict, groups: tuple, table):
+    """One timing group: related_pin, [timing_sense], timing_type, then its tables in `groups`
+    order, each written by table(group, values)."""
+    _known(t["tables"], groups, f"timing {t['related_pin']} {t['timing_type']}")
+    w.open("timing ()")
+    w.attr("related_pin", t["related_pin"], quote=True)
+    if t.get("timing_sense"):
+        w.attr("timing_sense", t["timing_sense"])
+    w.attr("timing_type", t["timing_type"])
+    for g in groups:
+        if g in t["tables"]:
+            table(g, t["tables"][g])
+    w.close()
+
+
+def _write_power(w: _W, ip: dict, table):
+    """One internal_power group: [related_pin], [when], rise_power, fall_power."""
+    _known(ip["tables"], POWER_GROUPS, "internal_power")
+    w.open("internal_power ()")
+    if ip.get("related_pin"):
+        w.attr("related_pin", ip["related_pin"], quote=True)
+    if ip.get("when"):
+        w.attr("when", ip["when"], quote=True)
+    for g in POWER_GROUPS:
+        if g in ip["tables"]:
+            table(g, ip["tables"][g])
+    w.close()
+
+
+def _known(tables: dict, groups: tuple, where: str):
+    unknown = sorted(set(tables) - set(groups))
+    if unknown:
+        raise LibertyError(f"{where}: table(s) {unknown}; this group holds {list(groups)}")
 
 
 # ---------------------------------------------------------------- reader
@@ -393,14 +462,17 @@ MEASURED = {"area", "cell_leakage_power", "capacitance", "rise_capacitance", "fa
 
 
 def _group_key(g: Group) -> str:
-    """A group's part of a flat key: cells and pins by name, arcs by what they relate, tables
-    by kind, other groups as kind[args] (e.g. pg_pin[VDD], lu_table_template[CONSTRAINT_4x4])."""
+    """A group's part of a flat key: cells and pins by name, arcs by what they relate (timing
+    [related_pin,timing_type], internal_power[related_pin], each with ",when" added when the group
+    has a when: internal_power[,D&Q] on a flip-flop's CLK), leakage by its when, tables by kind,
+    other groups as kind[args] (e.g. pg_pin[VDD], lu_table_template[CONSTRAINT_4x4], ff[IQ,IQN])."""
     if g.kind in ("cell", "pin"):
         return g.args[0]
+    when = f",{g.get('when')}" if g.get("when") else ""
     if g.kind == "timing":
-        return f"timing[{g.get('related_pin')},{g.get('timing_type', 'combinational')}]"
+        return f"timing[{g.get('related_pin')},{g.get('timing_type', 'combinational')}{when}]"
     if g.kind == "internal_power":
-        return f"internal_power[{g.get('related_pin', '')}]"
+        return f"internal_power[{g.get('related_pin', '')}{when}]"
     if g.kind == "leakage_power":
         return f"leakage_power[{g.get('when', '')}]"
     if "values" in g.attrs:
@@ -414,22 +486,27 @@ def _text(vals: list) -> str:
 
 
 def _flatten(out: dict, key: str, g: Group):
+    def put(k, v):
+        if k in out:
+            raise LibertyError(f"Liberty: two entries share the key {k} (groups not told apart)")
+        out[k] = v
+
     if "values" in g.attrs:                   # a table: its values at the key, its template
-        out[key] = table_values(g)
+        put(key, table_values(g))
         if g.args:
-            out[f"{key}/template"] = g.args[0]
+            put(f"{key}/template", g.args[0])
     for name, vals in g.attrs.items():
         if name == "values":
             continue
         if name == "value" and g.kind == "leakage_power":
-            out[key] = float(vals[0])
+            put(key, float(vals[0]))
         elif is_index(name):
-            out[f"{key}/{name}"] = np.array(floats(vals[0]))
+            put(f"{key}/{name}", np.array(floats(vals[0])))
         elif name in MEASURED:
             v = vals[0]
-            out[f"{key}/{name}"] = float(v) if isinstance(v, str) else np.array(floats(v))
+            put(f"{key}/{name}", float(v) if isinstance(v, str) else np.array(floats(v)))
         else:
-            out[f"{key}/{name}"] = _text(vals)
+            put(f"{key}/{name}", _text(vals))
     for sub in g.groups:
         if sub.kind != "cell":
             _flatten(out, f"{key}/{_group_key(sub)}", sub)
@@ -534,38 +611,52 @@ def library_data(lib: Group) -> dict:
             if d["direction"] == "output":
                 d.update(function=p.get("function"), max_capacitance=float(p.get("max_capacitance")),
                          max_transition=float(p.get("max_transition")), timing=[], internal_power=[])
-                for t in p.sub("timing"):
-                    d["timing"].append({"related_pin": t.get("related_pin"),
-                                        "timing_sense": t.get("timing_sense"),
-                                        "timing_type": t.get("timing_type"),
-                                        "tables": {g.kind: table_values(g).tolist() for g in t.groups}})
-                for ip in p.sub("internal_power"):
-                    d["internal_power"].append({"related_pin": ip.get("related_pin"),
-                                                "tables": {g.kind: table_values(g).tolist()
-                                                           for g in ip.groups}})
             else:
+                if p.get("clock") == "true":
+                    d["clock"] = True
+                if p.get("nextstate_type"):
+                    d["nextstate_type"] = p.get("nextstate_type")
                 d.update(max_transition=float(p.get("max_transition")),
                          capacitance=float(p.get("capacitance")),
                          rise_capacitance=float(p.get("rise_capacitance")),
                          fall_capacitance=float(p.get("fall_capacitance")),
                          rise_capacitance_range=tuple(floats(p.attrs["rise_capacitance_range"][0])),
                          fall_capacitance_range=tuple(floats(p.attrs["fall_capacitance_range"][0])))
-                ips = p.sub("internal_power")
-                if ips:
-                    d["internal_power"] = [{"tables": {g.kind: table_values(g)[0].tolist()
-                                                       for g in ip.groups}} for ip in ips]
+            for t in p.sub("timing"):
+                d.setdefault("timing", []).append(
+                    {**_present(t, "related_pin", "timing_sense", "timing_type"),
+                     "tables": {g.kind: _table_list(g) for g in t.groups}})
+            for ip in p.sub("internal_power"):
+                d.setdefault("internal_power", []).append(
+                    {**_present(ip, "related_pin", "when"),
+                     "tables": {g.kind: _table_list(g) for g in ip.groups}})
             cell["pins"][p.args[0]] = d
+        for ff in c.sub("ff"):
+            cell["ff"] = {"iq": ff.args[0], "iqn": ff.args[1],
+                          **{k: ff.get(k) for k in ff.attrs}}
         data["cells"][c.args[0]] = cell
     return data
 
 
+def _present(g: Group, *names) -> dict:
+    """The named simple attributes a group has, as {name: text}."""
+    return {n: g.get(n) for n in names if g.get(n) is not None}
+
+
+def _table_list(g: Group) -> list:
+    """A table's values as lists: rows (2-D) when it has index_2, else the one row (1-D)."""
+    v = table_values(g)
+    return v.tolist() if "index_2" in g.attrs else v[0].tolist()
+
+
 def _cell_index(c: Group) -> dict:
-    """{"slews": index_1, "loads": index_2} of a cell's first timing table ({} if it has none)."""
+    """{"slews": index_1, "loads": index_2} of a cell's first delay table (TABLE_GROUPS) ({} if
+    it has none): constraint tables carry the constraint_slews, not the cell's index."""
     for p in c.sub("pin"):
         for t in p.sub("timing"):
             for g in t.groups:
                 i1, i2 = _table_index(g, 1), _table_index(g, 2)
-                if i1 and i2:
+                if g.kind in TABLE_GROUPS and i1 and i2:
                     return {"slews": i1, "loads": i2}
     return {}
 

@@ -69,13 +69,19 @@ def prepare_dir(run_dir) -> Path:
     return run_dir
 
 
-def parse(output: str, names) -> dict:
-    """Measures `names` from ngspice's output; raises SpiceError if one failed or is absent."""
+def parse(output: str, names, optional=()) -> dict:
+    """Measures `names` from ngspice's output; raises SpiceError if one failed or is absent.
+    A name in `optional` that failed (e.g. a crossing that a failing trial never makes) comes
+    back as None; absent from the output altogether, it still raises."""
     failed = {m.lower() for m in _FAILED.findall(output)}
     got = {k.lower(): float(v) for k, v in _MEAS_OUT.findall(output)}
+    opt = {n.lower() for n in optional}
     out = {}
     for n in names:
         key = n.lower()
+        if key in failed and key in opt:
+            out[n] = None
+            continue
         if key in failed:
             raise SpiceError(f"measure {n} failed")
         if key not in got:
@@ -113,11 +119,12 @@ def _aborted(out: str) -> bool:
     return "Timestep too small" in out or "simulation(s) aborted" in out
 
 
-def run_bench(name: str, params: dict, run_dir, stem: str | None = None) -> dict:
+def run_bench(name: str, params: dict, run_dir, stem: str | None = None, optional=()) -> dict:
     """Render benches/<name>.cir with params, run it, return {measure: float} (SI units).
 
     A bench with a ``tstop`` field must measure ``tlast`` (ns) and is rerun with a nudged tstop
     when ngspice aborts with "Timestep too small" or its last time point is not tstop.
+    `optional`: measures that may fail (returned as None; see ``parse``).
     """
     stem = stem or name
     params = dict(params)
@@ -136,11 +143,11 @@ def run_bench(name: str, params: dict, run_dir, stem: str | None = None) -> dict
                              "whose voltage is time in ns) to check its last time point")
         out = run_deck(deck, run_dir, stem)
         if tstop0 is None:
-            return parse(out, names)
+            return parse(out, names, optional)
         if _aborted(out):
             why = "ngspice: Timestep too small"
             continue
-        res = parse(out, names)
+        res = parse(out, names, optional)
         if abs(res["tlast"] - tstop * 1e9) > 1e-6 * tstop * 1e9:
             why = f"last time point {res['tlast']} ns is not tstop {tstop * 1e9} ns"
             continue

@@ -317,4 +317,302 @@ library (erla_stdcell_slow_1p08V_125C) {
       fall_capacitance_range (0.0098418, 0.012791);
     }
   }
+  cell (erla_tgff_1) {
+    area : 32.6592;
+    cell_leakage_power : 1686.2;
+    leakage_power () {
+      value : 1714.3;
+      when : "!CLK&!D&!Q";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 1471.8;
+      when : "!CLK&!D&Q";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 2157.3;
+      when : "!CLK&D&!Q";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 1401.3;
+      when : "!CLK&D&Q";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 1536;
+      when : "CLK&!D&!Q";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 1560.6;
+      when : "CLK&!D&Q";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 2068.5;
+      when : "CLK&D&!Q";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 1579.6;
+      when : "CLK&D&Q";
+      related_pg_pin : "VDD";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pin (Q) {
+      direction : "output";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "IQ";
+      max_capacitance : 0.3;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.35383, 0.46425, 0.53225, 0.64391, 0.83042, 1.141, 1.6586", \
+            "0.40255, 0.51298, 0.58097, 0.69263, 0.87915, 1.1898, 1.7073", \
+            "0.44393, 0.55436, 0.62235, 0.73401, 0.92048, 1.2312, 1.7487", \
+            "0.51238, 0.62295, 0.69091, 0.80254, 0.98904, 1.2996, 1.8172", \
+            "0.6187, 0.72923, 0.79711, 0.9088, 1.0952, 1.4059, 1.9234", \
+            "0.77328, 0.88408, 0.95208, 1.0637, 1.2502, 1.5609, 2.0784", \
+            "0.98933, 1.1004, 1.1685, 1.2801, 1.4666, 1.7773, 2.2949" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.042139, 0.16691, 0.26163, 0.42026, 0.68683, 1.1315, 1.8726", \
+            "0.04213, 0.16691, 0.26164, 0.42025, 0.68683, 1.1315, 1.8726", \
+            "0.042202, 0.16695, 0.26165, 0.42027, 0.68683, 1.1315, 1.8726", \
+            "0.042979, 0.16711, 0.26172, 0.4203, 0.68686, 1.1315, 1.8726", \
+            "0.043312, 0.16752, 0.26196, 0.42044, 0.68694, 1.1315, 1.8727", \
+            "0.046103, 0.16751, 0.26189, 0.42033, 0.6869, 1.1315, 1.8725", \
+            "0.046574, 0.16771, 0.26211, 0.42053, 0.68687, 1.1315, 1.8726" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.42473, 0.5255, 0.58403, 0.6793, 0.838, 1.1021, 1.542", \
+            "0.4734, 0.57419, 0.63273, 0.72793, 0.88663, 1.1507, 1.5906", \
+            "0.51514, 0.61593, 0.67444, 0.76964, 0.92834, 1.1924, 1.6323", \
+            "0.5845, 0.68547, 0.74387, 0.83907, 0.99777, 1.2619, 1.7018", \
+            "0.69176, 0.79276, 0.85126, 0.94646, 1.1052, 1.3692, 1.8091", \
+            "0.84833, 0.94913, 1.0076, 1.1027, 1.2614, 1.5255, 1.9654", \
+            "1.0658, 1.1666, 1.225, 1.3202, 1.4788, 1.7429, 2.1828" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.03876, 0.13976, 0.21397, 0.33938, 0.55141, 0.90572, 1.4965", \
+            "0.038731, 0.13977, 0.21397, 0.33938, 0.55141, 0.90572, 1.4965", \
+            "0.038863, 0.13979, 0.214, 0.33938, 0.55142, 0.90572, 1.4965", \
+            "0.039082, 0.13996, 0.21409, 0.33944, 0.55146, 0.90574, 1.4965", \
+            "0.041959, 0.14046, 0.21435, 0.33958, 0.55154, 0.90578, 1.4965", \
+            "0.040125, 0.14013, 0.21408, 0.33953, 0.55151, 0.90576, 1.4965", \
+            "0.039591, 0.14, 0.21434, 0.33954, 0.55153, 0.9058, 1.4964" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.019022, 0.019385, 0.019471, 0.019537, 0.019585, 0.019622, 0.019655", \
+            "0.01872, 0.01915, 0.019234, 0.019299, 0.019346, 0.019383, 0.019416", \
+            "0.018643, 0.01902, 0.019103, 0.019166, 0.019213, 0.01925, 0.019282", \
+            "0.018526, 0.018903, 0.018982, 0.019045, 0.019091, 0.019127, 0.019159", \
+            "0.018546, 0.018906, 0.018987, 0.019048, 0.019094, 0.019129, 0.019161", \
+            "0.018845, 0.019138, 0.019216, 0.019276, 0.019322, 0.019357, 0.019387", \
+            "0.019674, 0.020011, 0.020085, 0.020147, 0.020194, 0.020229, 0.020259" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.020095, 0.020499, 0.020581, 0.020646, 0.020697, 0.02074, 0.020779", \
+            "0.019664, 0.020298, 0.020377, 0.02044, 0.020491, 0.020533, 0.020571", \
+            "0.019803, 0.020227, 0.020305, 0.020366, 0.020415, 0.020457, 0.020495", \
+            "0.019844, 0.020243, 0.020317, 0.020377, 0.020424, 0.020464, 0.020503", \
+            "0.019911, 0.020351, 0.020418, 0.020476, 0.020519, 0.020556, 0.020592", \
+            "0.020404, 0.020798, 0.020862, 0.020913, 0.020955, 0.02099, 0.021022", \
+            "0.021428, 0.021829, 0.021906, 0.021953, 0.02199, 0.022021, 0.02205" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : "input";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      clock : true;
+      max_transition : 2.5074;
+      capacitance : 0.0020058;
+      rise_capacitance : 0.0020303;
+      rise_capacitance_range (0.0019216, 0.0021366);
+      fall_capacitance : 0.0019813;
+      fall_capacitance_range (0.0018731, 0.0020958);
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.196, 0.8606, 2.105, 4.179" \
+          );
+        }
+        fall_constraint (mpw_CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.23037, 0.8606, 2.105, 4.179" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0088302, 0.0086227, 0.008522, 0.0084475, 0.0084763, 0.0087573, 0.0095591" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.010372, 0.010175, 0.01008, 0.010012, 0.010034, 0.010307, 0.011071" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.008974, 0.0087634, 0.0086618, 0.0085871, 0.0086128, 0.0088925, 0.0096986" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.010275, 0.010073, 0.009977, 0.0099067, 0.0099288, 0.0102, 0.010965" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      nextstate_type : "data";
+      max_transition : 2.5074;
+      capacitance : 0.0020562;
+      rise_capacitance : 0.002077;
+      rise_capacitance_range (0.0018505, 0.0022285);
+      fall_capacitance : 0.0020355;
+      fall_capacitance_range (0.0018286, 0.0022258);
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.058415, 0.05971, 0.1519, 0.25429", \
+            "-0.2537, -0.12933, -0.037767, 0.065463", \
+            "-0.40632, -0.28007, -0.18945, -0.089658", \
+            "-0.57049, -0.44799, -0.35861, -0.26028" \
+          );
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.02471, 0.22846, 0.39221, 0.57075", \
+            "-0.13245, 0.065671, 0.23098, 0.41338", \
+            "-0.24945, -0.058825, 0.10711, 0.29305", \
+            "-0.35549, -0.18486, -0.024548, 0.16201" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.12027, -0.00535, -0.10004, -0.20847", \
+            "0.33284, 0.19471, 0.098153, -0.012785", \
+            "0.51887, 0.3645, 0.26294, 0.15117", \
+            "0.73123, 0.5631, 0.45341, 0.3381" \
+          );
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.060275, -0.14722, -0.32222, -0.51264", \
+            "0.26722, 0.042215, -0.14153, -0.33966", \
+            "0.447, 0.217, 0.02325, -0.18654", \
+            "0.6306, 0.40685, 0.20998, -0.008775" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0076625, 0.007526, 0.0074727, 0.0074531, 0.0075169, 0.0078533, 0.0086876" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0078995, 0.0077701, 0.0077212, 0.0077038, 0.0077801, 0.0080999, 0.0089268" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0017922, 0.0016274, 0.0016128, 0.0016589, 0.0018294, 0.0022575, 0.0032363" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0014643, 0.001327, 0.0013213, 0.0013692, 0.0015322, 0.0019452, 0.0028985" \
+          );
+        }
+      }
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+  }
 }

@@ -317,4 +317,302 @@ library (erla_stdcell_typ_1p20V_27C) {
       fall_capacitance_range (0.01066, 0.01399);
     }
   }
+  cell (erla_tgff_1) {
+    area : 32.6592;
+    cell_leakage_power : 341.35;
+    leakage_power () {
+      value : 332.53;
+      when : "!CLK&!D&!Q";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 342.72;
+      when : "!CLK&!D&Q";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 387.71;
+      when : "!CLK&D&!Q";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 302.44;
+      when : "!CLK&D&Q";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 316.89;
+      when : "CLK&!D&!Q";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 337.53;
+      when : "CLK&!D&Q";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 392.9;
+      when : "CLK&D&!Q";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 318.07;
+      when : "CLK&D&Q";
+      related_pg_pin : "VDD";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pin (Q) {
+      direction : "output";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "IQ";
+      max_capacitance : 0.3;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.21673, 0.28724, 0.33073, 0.40211, 0.52132, 0.71982, 1.0505", \
+            "0.25935, 0.32987, 0.37336, 0.44474, 0.56395, 0.76247, 1.0932", \
+            "0.29174, 0.36229, 0.40578, 0.47716, 0.59631, 0.79481, 1.1256", \
+            "0.34225, 0.41292, 0.45643, 0.52775, 0.64699, 0.84549, 1.1762", \
+            "0.41673, 0.48727, 0.5307, 0.60207, 0.72127, 0.91977, 1.2505", \
+            "0.51991, 0.59061, 0.63411, 0.70551, 0.82471, 1.0232, 1.3539", \
+            "0.6593, 0.7305, 0.7737, 0.8452, 0.9643, 1.1628, 1.4936" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.026198, 0.1073, 0.16874, 0.27153, 0.44425, 0.73232, 1.2125", \
+            "0.026194, 0.10731, 0.16874, 0.27153, 0.44425, 0.73232, 1.2125", \
+            "0.026508, 0.10738, 0.16877, 0.27155, 0.44425, 0.73232, 1.2125", \
+            "0.028026, 0.10754, 0.16883, 0.27164, 0.44425, 0.73237, 1.2126", \
+            "0.028613, 0.10798, 0.169, 0.27167, 0.44431, 0.73244, 1.2125", \
+            "0.030825, 0.10801, 0.16899, 0.27178, 0.44431, 0.73243, 1.2126", \
+            "0.030744, 0.10838, 0.16932, 0.27184, 0.44445, 0.73236, 1.2126" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.2595, 0.32164, 0.3569, 0.41399, 0.50909, 0.66719, 0.93069", \
+            "0.30229, 0.36442, 0.3997, 0.4568, 0.5519, 0.71, 0.9734", \
+            "0.3351, 0.39721, 0.43247, 0.48957, 0.58467, 0.74277, 1.0062", \
+            "0.38611, 0.44845, 0.48365, 0.54075, 0.63585, 0.79395, 1.0573", \
+            "0.46065, 0.52325, 0.55835, 0.61555, 0.71055, 0.86865, 1.1321", \
+            "0.56421, 0.62671, 0.66201, 0.71901, 0.81401, 0.97221, 1.2355", \
+            "0.70323, 0.76513, 0.80033, 0.85743, 0.95243, 1.1106, 1.3739" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.02407, 0.08509, 0.12964, 0.20513, 0.33302, 0.54695, 0.90372", \
+            "0.024058, 0.085086, 0.12964, 0.20513, 0.33302, 0.54695, 0.90372", \
+            "0.024347, 0.085081, 0.12968, 0.20511, 0.33303, 0.54695, 0.90372", \
+            "0.025934, 0.085504, 0.12974, 0.20528, 0.33305, 0.54701, 0.90375", \
+            "0.026212, 0.085237, 0.13017, 0.20552, 0.33313, 0.54704, 0.90373", \
+            "0.028223, 0.086079, 0.12991, 0.20517, 0.33311, 0.54706, 0.9038", \
+            "0.028116, 0.086257, 0.13021, 0.20531, 0.33324, 0.54703, 0.90375" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.023202, 0.023689, 0.023796, 0.023878, 0.023937, 0.023981, 0.024016", \
+            "0.02286, 0.02332, 0.023426, 0.023507, 0.023566, 0.02361, 0.023645", \
+            "0.022749, 0.023196, 0.0233, 0.02338, 0.023438, 0.023482, 0.023517", \
+            "0.022707, 0.02319, 0.023293, 0.023372, 0.023429, 0.023473, 0.023507", \
+            "0.023074, 0.023493, 0.023597, 0.023678, 0.023738, 0.023782, 0.023815", \
+            "0.024281, 0.024629, 0.024738, 0.024819, 0.024879, 0.024924, 0.02496", \
+            "0.0266, 0.027027, 0.02713, 0.02721, 0.027273, 0.027319, 0.027352" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.024532, 0.025094, 0.025193, 0.025269, 0.025327, 0.025373, 0.02541", \
+            "0.024303, 0.024824, 0.02492, 0.024995, 0.025053, 0.025098, 0.025135", \
+            "0.024303, 0.024801, 0.024898, 0.024972, 0.025028, 0.025073, 0.02511", \
+            "0.024494, 0.025, 0.025077, 0.025156, 0.025206, 0.02525, 0.025287", \
+            "0.024971, 0.025431, 0.025551, 0.025617, 0.025668, 0.025709, 0.025741", \
+            "0.025993, 0.026661, 0.026744, 0.026815, 0.026862, 0.026899, 0.026932", \
+            "0.028774, 0.029399, 0.029514, 0.029558, 0.029602, 0.029637, 0.029664" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : "input";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      clock : true;
+      max_transition : 2.5074;
+      capacitance : 0.0020825;
+      rise_capacitance : 0.0021039;
+      rise_capacitance_range (0.0019658, 0.0022346);
+      fall_capacitance : 0.0020611;
+      fall_capacitance_range (0.0019262, 0.0022022);
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.11787, 0.8606, 2.105, 4.179" \
+          );
+        }
+        fall_constraint (mpw_CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.141, 0.8606, 2.105, 4.179" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.010765, 0.01046, 0.010378, 0.010417, 0.010759, 0.011749, 0.014098" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.012555, 0.012269, 0.012207, 0.012259, 0.012619, 0.013607, 0.016018" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.010921, 0.010612, 0.010528, 0.010566, 0.010908, 0.011908, 0.014256" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.012401, 0.012109, 0.012047, 0.0121, 0.012463, 0.013455, 0.015869" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      nextstate_type : "data";
+      max_transition : 2.5074;
+      capacitance : 0.0021382;
+      rise_capacitance : 0.0021549;
+      rise_capacitance_range (0.0019094, 0.002338);
+      fall_capacitance : 0.0021216;
+      fall_capacitance_range (0.0019034, 0.002355);
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.03779, 0.050335, 0.11065, 0.17742", \
+            "-0.17933, -0.088704, -0.029642, 0.035671", \
+            "-0.2782, -0.18882, -0.13039, -0.067367", \
+            "-0.38174, -0.29924, -0.24299, -0.18174" \
+          );
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.01096, 0.16283, 0.27127, 0.387", \
+            "-0.10808, 0.043796, 0.15661, 0.2765", \
+            "-0.1832, -0.040075, 0.073362, 0.1968", \
+            "-0.24736, -0.12299, -0.013298, 0.11014" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.0684, -0.022225, -0.086912, -0.15847", \
+            "0.22972, 0.12534, 0.059403, -0.012993", \
+            "0.3545, 0.23825, 0.1695, 0.095542", \
+            "0.49185, 0.36748, 0.29529, 0.2206" \
+          );
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.037775, -0.1216, -0.23691, -0.35723", \
+            "0.19909, 0.024715, -0.10185, -0.23153", \
+            "0.3145, 0.14138, 0.0085625, -0.12904", \
+            "0.42623, 0.26185, 0.12841, -0.012733" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.009287, 0.0091203, 0.0091078, 0.0091912, 0.0095909, 0.010596, 0.013081" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0095947, 0.0094338, 0.0094336, 0.0095438, 0.0099685, 0.01105, 0.013544" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0020451, 0.0019009, 0.001958, 0.0021671, 0.0027042, 0.0039337, 0.0065844" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.001681, 0.0015956, 0.0016682, 0.00189, 0.002437, 0.0036734, 0.0063338" \
+          );
+        }
+      }
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+  }
 }

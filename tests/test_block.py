@@ -7,13 +7,14 @@ Every damaged case is made here at test time from the real inputs; nothing damag
 from __future__ import annotations
 
 import copy
+import dataclasses
 import re
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from erla import block, kit
+from erla import block, kit, liberty
 from erla.spec import ROOT, spec
 
 B = spec()["block"]
@@ -39,6 +40,31 @@ def block_run(cell_gds):
     return block.run(check=False)
 
 
+def test_row_cell_without_liberty_stops_before_the_flow(cell_gds, tmp_path):
+    """Views whose typ Liberty lacks erla_tgff_1 (its cell block cut out of a copy): the runner
+    stops naming the cell and the file, before any flow work. The slow Liberty is checked alike."""
+    views = block.default_views()
+    text = views.typ_lib.read_text()
+    m = re.search(r"(?m)^\s*cell\s*\(\s*\"?erla_tgff_1\"?\s*\)\s*\{", text)
+    if m:
+        depth, i = 0, m.end() - 1
+        while True:
+            depth += text[i] == "{"
+            depth -= text[i] == "}"
+            i += 1
+            if depth == 0:
+                break
+        text = text[:m.start()] + text[i:]
+    cut = tmp_path / views.typ_lib.name
+    cut.write_text(text)
+    bad = dataclasses.replace(views, typ_lib=cut)
+    assert block.missing_liberty(bad) == [f"{FLOP} ({cut})"]
+    assert block.missing_liberty(dataclasses.replace(views, slow_lib=cut)) == [f"{FLOP} ({cut})"]
+    with pytest.raises(block.BlockError, match=rf"without Liberty.*{FLOP} \({re.escape(str(cut))}\)"):
+        block.run(views=bad, work=tmp_path / "w")
+    assert not (tmp_path / "w").exists()
+
+
 def test_block_flow_ran(block_run):
     r = block_run
     assert Path(r["gds"]).is_file() and Path(r["odb"]).is_file()
@@ -46,22 +72,91 @@ def test_block_flow_ran(block_run):
     print(block.summary(r))
 
 
-# hand-instantiated ERLA cells of erla_block.v: every row cell at least once (SPEC S-2 lab 6)
-INSTANCES = {"erla_inv_1": 8, "erla_inv_4": 2}
+# hand-instantiated ERLA cells of erla_block.v: a pair of erla_inv_1 after each of the 8 shift
+# stages, a pair of erla_inv_4 on q; the flip-flop erla_tgff_1 comes from yosys (DFF_LIB_FILE)
+INSTANCES = {"erla_inv_1": 16, "erla_inv_4": 2}
+FLOP = "erla_tgff_1"
+RTL_FLOPS = 8 + 4          # shift register + counter
 
 
 def test_every_erla_instance_kept(block_run):
-    """Every hand-instantiated ERLA cell (8 erla_inv_1, 2 erla_inv_4) survives to the routed
-    netlist (none removed), and every ERLA row cell is used."""
-    assert set(INSTANCES) == set(block.row_cells())
+    """Every hand-instantiated ERLA cell (16 erla_inv_1, 2 erla_inv_4) survives to the routed
+    netlist (none removed), and every ERLA row cell is used (the flip-flop by mapping)."""
+    assert set(INSTANCES) | {FLOP} == set(block.row_cells())
     final_v = Path(block_run["odb"]).with_suffix(".v").read_text()
     src = block.VERILOG.read_text()
+    assert not re.search(rf"^\s*{FLOP}\s", src, re.M), "the flip-flops must come from yosys, not by hand"
     for cell, n in INSTANCES.items():
         assert re.search(rf"^\s*{cell}\s+u_", src, re.M), cell
         insts = re.findall(rf"^\s*{cell}\s+(\S+)", final_v, re.M)
         assert len(insts) == n, (cell, insts)
         assert block_run["placement"]["erla_masters"].get(cell) == n, block_run["placement"]
-    assert block_run["placement"]["erla_instances"] == sum(INSTANCES.values())
+    assert block_run["placement"]["erla_masters"].get(FLOP) == RTL_FLOPS, block_run["placement"]
+    assert block_run["placement"]["erla_instances"] == sum(INSTANCES.values()) + RTL_FLOPS
+
+
+# ----------------------------------------------------------------------------- flip-flops: erla_tgff_1 only
+def test_rtl_has_twelve_plain_flip_flops(tmp_path):
+    """yosys elaborates the RTL into 12 plain posedge flip-flop bits ($dff; the synchronous reset
+    and the enable are logic in front of D): no asynchronous reset, no latch anywhere."""
+    assert block.rtl_flops(work=tmp_path) == {"$dff": RTL_FLOPS}
+
+
+def test_kit_sequential_cells_come_from_its_liberty():
+    """The kit's sequential cells are those with an ff/latch group in its Liberty: its D
+    flip-flops and latches are in, its delay cells (sg13g2_dlygate*, named like latches) are not."""
+    seq = block.kit_sequential_cells()
+    lib = liberty.read(kit.path("lib_typ"))
+    names = {c.args[0] for c in lib.sub("cell")}
+    for c in lib.sub("cell"):
+        if c.sub("ff") or c.sub("latch"):
+            assert c.args[0] in seq
+    assert all(n in names for n in seq)
+    assert any(c.sub("latch") for c in lib.sub("cell") if c.args[0] in seq)
+    dly = [n for n in names if n.startswith("sg13g2_dly")]
+    assert dly and not set(dly) & set(seq)
+
+
+@pytest.mark.parametrize("stage", ["1_2_yosys.v", "6_final.v"])
+def test_no_kit_flip_flop_left(block_run, stage):
+    """After synthesis and in the routed netlist: no kit sequential cell (from the kit Liberty's
+    ff/latch groups), and as many erla_tgff_1 as the RTL has flip-flop bits (12)."""
+    cells = block.netlist_instances(Path(block_run["odb"]).parent / stage)
+    seq = block.kit_sequential_cells()
+    assert not {m: n for m, n in cells.items() if m in seq}, cells
+    assert cells.get(FLOP) == RTL_FLOPS == sum(block_run["rtl_flops"].values()), cells
+    assert block.flop_problems(cells, block_run["rtl_flops"], seq) == []
+    assert block_run["cells"] == block.netlist_instances(Path(block_run["odb"]).with_suffix(".v"))
+
+
+def test_flop_gate_just_past_each_limit():
+    """The flip-flop gate passes the exact counts and fails one kit flop more, one erla_tgff_1
+    fewer or more, an asynchronous-reset or latch bit in the RTL, and an RTL without flip-flops."""
+    seq = block.kit_sequential_cells()
+    good = {FLOP: RTL_FLOPS, "erla_inv_1": 16, "sg13g2_nor2b_1": 8}
+    rtl = {"$dff": RTL_FLOPS}
+    assert block.flop_problems(good, rtl, seq) == []
+    for kit_flop in (seq[0], seq[-1]):
+        assert block.flop_problems({**good, kit_flop: 1}, rtl, seq)
+    for n in (RTL_FLOPS - 1, RTL_FLOPS + 1):
+        assert block.flop_problems({**good, FLOP: n}, rtl, seq)
+    assert block.flop_problems(good, {"$dff": RTL_FLOPS - 1, "$adff": 1}, seq)
+    assert block.flop_problems(good, {"$dff": RTL_FLOPS - 1, "$dlatch": 1}, seq)
+    assert block.flop_problems({**good, FLOP: 0}, {}, seq)
+
+
+def test_async_reset_in_rtl_is_caught(tmp_path):
+    """The counter's reset made asynchronous in a copy of the RTL: yosys gives $adff bits and the
+    gate names them."""
+    src = block.VERILOG.read_text()
+    old = "always @(posedge clk)\n        if (rst)\n            cnt"
+    assert src.count(old) == 1
+    bad = tmp_path / "erla_block.v"
+    bad.write_text(src.replace(old, "always @(posedge clk or posedge rst)\n        if (rst)\n            cnt"))
+    rtl = block.rtl_flops(bad, work=tmp_path / "y")
+    assert rtl == {"$dff": 8, "$adff": 4}, rtl
+    errs = block.flop_problems({FLOP: RTL_FLOPS}, rtl, block.kit_sequential_cells())
+    assert any("$adff" in e for e in errs), errs
 
 
 @pytest.mark.parametrize("corner", list(B["corner_rc"]))
@@ -71,7 +166,8 @@ def test_timing_met(block_run, corner):
     print(f"{corner}: setup WS {r['setup_ws']} ns, hold WS {r['hold_ws']} ns ({r['rc']} RC)")
     assert r["rc"] == B["corner_rc"][corner]
     assert Path(r["rc_rules"]).name == f"{kit.KIT_NAME}.{B['corner_rc'][corner]}.magic.rules"
-    assert r["endpoints"] >= 9          # 4 D pins, 4 RESET_B (recovery), output q
+    # every flip-flop's D (no reset pin: no recovery/removal check) and every output bit
+    assert r["endpoints"] == RTL_FLOPS + len(block.port_bits(block.OUTPUTS))
     assert r["unannotated_drivers"] == 0
     assert Path(r["spef"]).stat().st_size > 0
     assert block.timing_problems(r) == []
@@ -112,7 +208,7 @@ def _damaged_netlist(src: Path, dst: Path, edit) -> Path:
 
 
 def test_lvs_catches_swapped_inputs(block_run, tmp_path):
-    """d and rst_n swapped in the reference: the verdict must be a mismatch (exit code is 0 anyway)."""
+    """d and rst swapped in the reference: the verdict must be a mismatch (exit code is 0 anyway)."""
     src = Path(block_run["lvs"]["netlist"])
 
     def swap(t):
@@ -123,8 +219,8 @@ def test_lvs_catches_swapped_inputs(block_run, tmp_path):
             n += 1                      # the .SUBCKT header keeps its port order
         body = "\n".join(lines[n:])
         body = re.sub(r"(?<=\s)d(?=\s)", "@@D@@", body)
-        body = re.sub(r"(?<=\s)rst_n(?=\s)", "d", body)
-        body = body.replace("@@D@@", "rst_n")
+        body = re.sub(r"(?<=\s)rst(?=\s)", "d", body)
+        body = body.replace("@@D@@", "rst")
         return t.replace(m.group(0), "\n".join(lines[:n]) + "\n" + body)
 
     bad = _damaged_netlist(src, tmp_path / "swapped.cdl", swap)
@@ -133,14 +229,16 @@ def test_lvs_catches_swapped_inputs(block_run, tmp_path):
     assert not r["match"], r
 
 
-def test_lvs_checks_inside_the_erla_cell(block_run, tmp_path):
-    """erla_inv_1's PMOS removed from its CDL: LVS compares the cell's devices, so it must mismatch."""
+@pytest.mark.parametrize("cell,device", [("erla_inv_1", "sg13_lv_pmos"), (FLOP, "M19 ")])
+def test_lvs_checks_inside_the_erla_cell(block_run, tmp_path, cell, device):
+    """One device removed from an ERLA cell's CDL (erla_inv_1's PMOS; erla_tgff_1's slave-keeper
+    PMOS M19): LVS compares the cells' devices, so it must mismatch."""
     src = Path(block_run["lvs"]["netlist"])
 
     def cut(t):
-        m = re.search(r"^\.SUBCKT erla_inv_1 .*?^\.ENDS", t, re.M | re.S)
+        m = re.search(rf"^\.SUBCKT {cell} .*?^\.ENDS", t, re.M | re.S)
         sub = m.group(0)
-        new = "\n".join(l for l in sub.splitlines() if "sg13_lv_pmos" not in l)
+        new = "\n".join(l for l in sub.splitlines() if not (device in l and not l.startswith("*")))
         assert new != sub
         return t.replace(sub, new)
 
@@ -173,9 +271,13 @@ def test_drc_catches_spacing(tmp_path):
 # ----------------------------------------------------------------------------- SDC against the spec
 def test_verilog_ports():
     src = block.VERILOG.read_text()
-    ins = re.findall(r"input\s+wire\s+(\w+)", src)
-    outs = re.findall(r"output\s+wire\s+(\w+)", src)
-    assert tuple(ins) == block.INPUTS and tuple(outs) == block.OUTPUTS
+
+    def decl(kind):
+        return tuple(n + w.replace(" ", "") for w, n in
+                     re.findall(rf"{kind}\s+wire\s+(\[\s*\d+\s*:\s*\d+\s*\]\s*)?(\w+)", src))
+    ins, outs = decl("input"), decl("output")
+    assert ins == block.INPUTS and outs == block.OUTPUTS
+    assert block.port_bits(["count[3:0]"]) == {f"count[{i}]" for i in range(4)}
     assert B["clock_port"] in ins and re.search(rf"module\s+{B['name']}\b", src)
 
 
@@ -212,7 +314,7 @@ def test_sdc_just_past_each_value_fails(key, sign):
 
 
 @pytest.mark.parametrize("case", [
-    "clock_on_d", "no_net_derate", "no_cell_derate", "cell_derate_0.949", "rst_n_no_input_delay",
+    "clock_on_d", "no_net_derate", "no_cell_derate", "cell_derate_0.949", "rst_en_no_input_delay",
     "output_delay_other_clock", "no_max_fanout", "hold_uncertainty_off",
 ])
 def test_sdc_structural_damage_fails(case):
@@ -226,7 +328,7 @@ def test_sdc_structural_damage_fails(case):
         t = "\n".join(l for l in t.splitlines() if "-cell_delay" not in l)
     elif case == "cell_derate_0.949":
         t = t.replace(f"-early -cell_delay {block._num(B['derate_early'])}", "-early -cell_delay 0.949")
-    elif case == "rst_n_no_input_delay":
+    elif case == "rst_en_no_input_delay":
         t = t.replace(f"set_input_delay {block._num(B['input_delay'])} -clock {clk} [all_inputs -no_clocks]",
                       f"set_input_delay {block._num(B['input_delay'])} -clock {clk} [get_ports d]")
     elif case == "output_delay_other_clock":
@@ -240,12 +342,25 @@ def test_sdc_structural_damage_fails(case):
     assert block.compare_sdc(block.parse_sdc(t)), case
 
 
+@pytest.mark.parametrize("port", ["count[0]", "count[3]", "q"])
+def test_opensta_read_back_missing_one_output_bit_fails(block_run, port):
+    """OpenSTA writes the count bus bit by bit: its SDC with one bit's output delay or load left
+    out is caught, naming that bit; the whole read-back passes."""
+    text = Path(block_run["sta"]["tt"]["read_back_sdc"]).read_text()
+    assert block.compare_sdc(block.parse_sdc(text)) == []
+    for cmd, key in (("set_output_delay", "output_delay"), ("set_load", "output_load")):
+        lines = [l for l in text.splitlines() if l.startswith(cmd) and l.endswith(f"[get_ports {{{port}}}]")]
+        assert len(lines) == 1, (cmd, port, lines)
+        errs = block.compare_sdc(block.parse_sdc(text.replace(lines[0] + "\n", "")))
+        assert errs == [f"{key}: ports {[port]} not covered"], errs
+
+
 @pytest.mark.parametrize("key", ["clock_period", "derate_early", "derate_late", "max_capacitance",
                                  "max_fanout", "output_load", "input_delay"])
 def test_opensta_read_back_of_damage_fails(block_run, tmp_path, key):
     """The damaged SDC read by OpenSTA and written back is still caught (units, rounding)."""
     res = Path(block_run["odb"]).parent
-    libs = [p for p in block.corner_setup()["tt"]["libs"]]
+    libs = block_run["sta"]["tt"]["libs"]
     good = block.sta_read_back(block.sdc_text(), res / "6_final.v", libs, tmp_path / "good")
     assert block.compare_sdc(block.parse_sdc(good)) == []
     bad = block.sta_read_back(block.sdc_text(_nudged(key, -1)), res / "6_final.v", libs, tmp_path / "bad")

@@ -221,11 +221,12 @@ def test_committed_internal_power_non_negative():
 
 
 # ---------------------------------------------------------------- committed Liberty (S-6.5)
-@pytest.mark.parametrize("cell", build.combinational_cells())
+@pytest.mark.parametrize("cell", build.cell_names())
 def test_committed_liberty_matches_regeneration(cell):
-    """Each cell rebuilt from source now, re-characterized at every corner: the committed lib/
-    files' header and the cell's entry equal the regenerated ones (text and indices exactly,
-    every measured value within 1 % or 0.5 ps; erla.liberty.compare)."""
+    """Each cell rebuilt from source now, re-characterized at every corner (the flip-flop too:
+    its full tables, erla.char.seq): the committed lib/ files' header and the cell's entry equal
+    the regenerated ones (text and indices exactly, every measured value within 1 % or 0.5 ps;
+    erla.liberty.compare)."""
     root = spec.build_dir() / "char" / "regen" / cell
     gds = build.build_gds(cell, root / f"{cell}.gds")
     bad = char.check_committed(cell, gds, ROOT / "lib", run_root=root)

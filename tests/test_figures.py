@@ -20,8 +20,8 @@ def regenerated():
     return "\n".join(figures.table(c) for c in build.combinational_cells())
 
 
-def block(text: str) -> str:
-    return text.split(figures.BEGIN, 1)[1].split(figures.END, 1)[0]
+def block(text: str, begin: str = figures.BEGIN, end: str = figures.END) -> str:
+    return text.split(begin, 1)[1].split(end, 1)[0]
 
 
 def mismatches(text: str, regenerated: str) -> list:
@@ -36,8 +36,33 @@ def mismatches(text: str, regenerated: str) -> list:
 
 @pytest.mark.parametrize("where", ["README", "report"])
 def test_committed_table_is_current(regenerated, where):
-    text = block(figures.README.read_text()) if where == "README" else figures.REPORT.read_text()
-    assert mismatches(text, regenerated) == []
+    text = (figures.README if where == "README" else figures.REPORT).read_text()
+    assert mismatches(block(text), regenerated) == []
+
+
+@pytest.fixture(scope="module")
+def ff_regenerated():
+    return "\n".join(figures.ff_table(c) for c in build.sequential_cells())
+
+
+@pytest.mark.parametrize("where", ["README", "report"])
+def test_committed_flipflop_table_is_current(ff_regenerated, where):
+    """The flip-flop table (CLK->Q, setup, hold, CLK cap, leakage of erla_tgff_1 beside the kit's
+    sg13g2_dfrbpq_1) in README.md and reports/figures.md is what lib/ and the kit's Liberty say."""
+    text = (figures.README if where == "README" else figures.REPORT).read_text()
+    got = block(text, figures.FF_BEGIN, figures.FF_END)
+    assert mismatches(got, ff_regenerated) == []
+    for label in ["CLK→Q rise", "CLK→Q fall", "setup, D rise", "setup, D fall", "hold, D rise",
+                  "hold, D fall", "CLK capacitance", "leakage"]:
+        for corner in ["tt", "slow"]:
+            assert re.search(rf"\| {label}[^|]*\| {corner} \|", got), (label, corner)
+
+
+@pytest.mark.parametrize("factor", [1.011, 0.989])
+def test_flipflop_table_check_fails_just_past_its_gate(ff_regenerated, factor):
+    row = re.search(r"\| CLK→Q rise \(ps\) \| slow \| (\d+\.\d) \|", ff_regenerated)
+    moved = ff_regenerated.replace(row.group(0), row.group(0).replace(row.group(1), f"{float(row.group(1)) * factor:.1f}"))
+    assert mismatches(moved, ff_regenerated) != []
 
 
 def test_table_states_the_issue_figures(regenerated):

@@ -9,7 +9,9 @@ erla.specmd, not from spec/erla.toml, so a wrong spec file value fails here.
 """
 from __future__ import annotations
 
+import copy
 import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -43,6 +45,97 @@ def _data(seed: int = 1) -> dict:
             "thresholds": {"delay": MID, "lower": LO, "upper": HI, "derate": 1.0},
             "cells": {"erla_inv_1": {"area": 5.4432, "cell_leakage_power": 64.2,
                                      "leakage": [("!A&Y", 42.9), ("A&!Y", 85.4)], "pins": pins}}}
+
+
+# ---------------------------------------------------------------- a synthetic flip-flop
+# MADE-UP NUMBERS, for the writer/reader and the views' tests only (tests/test_verilog.py,
+# tests/test_sta_reads.py and tests/test_yosys_map.py import these): not a characterization,
+# never written to lib/. Plain formulas of the index points, chosen so that the checks can tell
+# every entry from its partner: setup > 0 > hold at the fast corner, fall = 1.3 x rise, every
+# value at least 2 ps away from 0 (so a halved value passes no 0.5 ps gate).
+FF = "erla_tgff_1"
+
+
+def synthetic_ff(drive: int = 1) -> dict:
+    """A rising-edge D flip-flop (D, CLK -> Q) in the issue 7 data contract, numbers MADE UP."""
+    slews, loads, cs = char.index_slews(), char.index_loads(drive), CONV["constraint_slews"]
+    grid = lambda f: [[round(f(a, b), 6) for b in loads] for a in slews]            # noqa: E731
+    cgrid = lambda f: [[round(f(d, c), 6) for c in cs] for d in cs]                 # noqa: E731
+    cap = {"capacitance": 0.0021, "rise_capacitance": 0.0022, "fall_capacitance": 0.0020,
+           "rise_capacitance_range": (0.0019, 0.0024), "fall_capacitance_range": (0.0018, 0.0023),
+           "max_transition": slews[-1]}
+    passive = lambda k: {"rise_power": [round(k * (1 + s), 6) for s in slews],       # noqa: E731
+                         "fall_power": [round(1.3 * k * (1 + s), 6) for s in slews]}
+    return {
+        "area": 32.6592, "slews": slews, "loads": loads,
+        "cell_leakage_power": 100.5,                                  # the 8 states' mean
+        "leakage": [(f"{'' if c else '!'}CLK&{'' if d else '!'}D&{'' if q else '!'}Q", 90.0 + 3 * k)
+                    for k, (c, d, q) in enumerate((c, d, q) for c in (0, 1) for d in (0, 1) for q in (0, 1))],
+        "ff": {"iq": "IQ", "iqn": "IQN", "clocked_on": "CLK", "next_state": "D"},
+        "pins": {
+            "Q": {"direction": "output", "function": "IQ", "max_capacitance": loads[-1],
+                  "max_transition": slews[-1],
+                  "timing": [{"related_pin": "CLK", "timing_sense": "non_unate", "timing_type": "rising_edge",
+                              "tables": {"cell_rise": grid(lambda s, c: 0.15 + 0.2 * s + 3.0 * c),
+                                         "rise_transition": grid(lambda s, c: 0.03 + 0.05 * s + 6.0 * c),
+                                         "cell_fall": grid(lambda s, c: 0.17 + 0.25 * s + 2.5 * c),
+                                         "fall_transition": grid(lambda s, c: 0.025 + 0.04 * s + 5.0 * c)}}],
+                  "internal_power": [{"related_pin": "CLK",
+                                      "tables": {"rise_power": grid(lambda s, c: 0.004 + 0.001 * s + 0.01 * c),
+                                                 "fall_power": grid(lambda s, c: 0.005 + 0.001 * s + 0.01 * c)}}]},
+            "CLK": {"direction": "input", "clock": True, **cap,
+                    "timing": [{"related_pin": "CLK", "timing_type": "min_pulse_width",
+                                "tables": {"rise_constraint": [round(0.09 + 0.4 * c, 6) for c in cs],
+                                           "fall_constraint": [round(1.3 * (0.09 + 0.4 * c), 6) for c in cs]}}],
+                    "internal_power": [{"when": "!D&!Q", "tables": passive(0.0021)},
+                                       {"when": "D&Q", "tables": passive(0.0025)}]},
+            "D": {"direction": "input", "nextstate_type": "data", **cap,
+                  "timing": [{"related_pin": "CLK", "timing_type": "hold_rising",
+                              "tables": {"rise_constraint": cgrid(lambda d, c: -0.03 - 0.08 * d + 0.03 * c),
+                                         "fall_constraint": cgrid(lambda d, c: 1.3 * (-0.03 - 0.08 * d + 0.03 * c))}},
+                             {"related_pin": "CLK", "timing_type": "setup_rising",
+                              "tables": {"rise_constraint": cgrid(lambda d, c: 0.06 + 0.1 * d - 0.02 * c),
+                                         "fall_constraint": cgrid(lambda d, c: 1.3 * (0.06 + 0.1 * d - 0.02 * c))}}],
+                  "internal_power": [{"when": "CLK", "tables": passive(0.0011)},
+                                     {"when": "!CLK", "tables": passive(0.0016)}]}}}
+
+
+def synthetic_library(corner: str = "tt", ff: dict | None = None) -> dict:
+    """The committed Liberty of `corner` (its inverters, as characterized) plus the synthetic
+    flip-flop (MADE-UP numbers; the slow corner's slower by 1.4 x, so the slots differ)."""
+    data = liberty.library_data(liberty.read(spec.ROOT / "lib" / spec.corner(corner)["lib"]))
+    cell = ff or synthetic_ff()
+    if corner != "tt" and ff is None:
+        cell = _scaled(cell, 1.4)
+    return {**data, "cells": {**data["cells"], FF: cell}}
+
+
+def ff_liberty(corner: str, folder) -> Path:
+    """The Liberty file of `corner` holding the flip-flop: the committed one once the
+    characterizer has written the cell into lib/; until then the committed cells plus the
+    synthetic flip-flop (MADE-UP numbers), written to `folder` (a tmp_path)."""
+    committed = spec.ROOT / "lib" / spec.corner(corner)["lib"]
+    if liberty.parse(committed.read_text()).sub("cell", FF):
+        return committed
+    p = Path(folder) / spec.corner(corner)["lib"]
+    p.write_text(liberty.write_library(synthetic_library(corner)))
+    return p
+
+
+def _scaled(cell: dict, k: float) -> dict:
+    """A copy of a cell dict with every timing table value (delays, transitions, constraints)
+    multiplied by k."""
+    out = copy.deepcopy(cell)
+    for p in out["pins"].values():
+        for t in p.get("timing", []):
+            t["tables"] = {g: (np.array(v) * k).round(6).tolist() for g, v in t["tables"].items()}
+    return out
+
+
+def _gate_data() -> dict:
+    """The gate tests' library: erla_inv_1 of _data() and the synthetic flip-flop."""
+    d = _data()
+    return {**d, "cells": {**d["cells"], FF: synthetic_ff()}}
 
 
 def _keys(report: list[str]) -> list[str]:
@@ -115,6 +208,85 @@ def test_liberty_header_like_the_kit():
     assert y.one("timing").get("timing_sense") == "negative_unate"
 
 
+@pytest.mark.parametrize("name", spec.corners())
+def test_committed_library_round_trip(name):
+    """The committed file is what the writer writes from its own data, byte for byte."""
+    text = (spec.ROOT / "lib" / spec.corner(name)["lib"]).read_text()
+    assert liberty.write_library(liberty.library_data(liberty.parse(text))) == text
+
+
+# ---------------------------------------------------------------- flip-flops
+def test_flipflop_round_trip(tmp_path):
+    """The synthetic flip-flop (made-up numbers) written, read back and written again: byte-
+    stable, every entry back in the dict, and merge_cells keeps it when the inverters are rewritten."""
+    d = synthetic_library("tt")
+    text = liberty.write_library(d)
+    back = liberty.library_data(liberty.parse(text))
+    assert liberty.write_library(back) == text
+    want, got = d["cells"][FF], back["cells"][FF]
+    assert got["ff"] == want["ff"] and got["leakage"] == want["leakage"]
+    assert set(got["pins"]) == {"D", "CLK", "Q"}
+    for p, pin in want["pins"].items():
+        assert set(got["pins"][p]) == set(pin), p
+        for what in ("timing", "internal_power"):
+            for g, w in zip(got["pins"][p][what], pin[what]):
+                assert {k: v for k, v in g.items() if k != "tables"} == {k: v for k, v in w.items() if k != "tables"}
+                assert g["tables"].keys() == w["tables"].keys()
+                for t in w["tables"]:
+                    assert np.allclose(g["tables"][t], w["tables"][t], rtol=1e-4, atol=0), (p, what, t)
+    assert got["pins"]["CLK"]["clock"] is True and got["pins"]["D"]["nextstate_type"] == "data"
+    lib = tmp_path / "lib.lib"
+    lib.write_text(text)
+    inv_only = {**d, "cells": {k: v for k, v in d["cells"].items() if k != FF}}
+    assert liberty.write_library(liberty.merge_cells(lib, inv_only)) == text
+
+
+def test_flipflop_like_the_kits_dfrbpq():
+    """Its groups, attributes, timing types, templates and table indices are those of the kit's
+    sg13g2_dfrbpq_1 (which has RESET_B besides: its own entries are left out)."""
+    ours = liberty.flat(liberty.parse(liberty.write_library(synthetic_library("tt"))), cells=[FF])
+    kit_cell = "sg13g2_dfrbpq_1"
+    theirs = liberty.flat(liberty.read(kit.path("lib_typ"), cells=[kit_cell]), cells=[kit_cell])
+    same = [f"ff[IQ,IQN]/{a}" for a in ("clocked_on", "next_state")]
+    same += ["CLK/clock", "CLK/direction", "D/nextstate_type", "D/direction", "Q/function"]
+    arcs = {"Q/timing[CLK,rising_edge]": liberty.TABLE_GROUPS, "Q/internal_power[CLK]": liberty.POWER_GROUPS,
+            "D/timing[CLK,setup_rising]": liberty.CONSTRAINT_GROUPS,
+            "D/timing[CLK,hold_rising]": liberty.CONSTRAINT_GROUPS,
+            "CLK/timing[CLK,min_pulse_width]": liberty.CONSTRAINT_GROUPS}
+    same += [f"{a}/{attr}" for a in arcs for attr in ("related_pin", "timing_type", "timing_sense")
+             if f"{kit_cell}/{a}/{attr}" in theirs]
+    same += [f"{a}/{g}/{x}" for a, gs in arcs.items() for g in gs for x in ("template", "index_1", "index_2")
+             if f"{kit_cell}/{a}/{g}/{x}" in theirs]
+    assert len(same) > 40
+    for k in same:
+        a, b = ours[f"{FF}/{k}"], theirs[f"{kit_cell}/{k}"]
+        assert (a == b if isinstance(a, str) else np.array_equal(a, b)), (k, a, b)
+    assert ours[f"{FF}/Q/timing[CLK,rising_edge]/timing_sense"] == "non_unate"
+    # the input pins' passive power tables: the kit's template and index, told apart by when
+    for p, whens in (("CLK", ("!D&!Q", "D&Q")), ("D", ("CLK", "!CLK"))):
+        for w in whens:
+            for g in liberty.POWER_GROUPS:
+                k = f"{p}/internal_power[,{w}]/{g}"
+                assert ours[f"{FF}/{k}/template"] == "passive_POWER_7x1ds1" == \
+                    theirs[f"{kit_cell}/{p}/internal_power[]/{g}/template"]
+                assert np.array_equal(ours[f"{FF}/{k}/index_1"], theirs[f"{kit_cell}/{p}/internal_power[]/{g}/index_1"])
+    # the constraint tables are 4x4 (D slew rows x CLK slew columns), pulse widths 4 long
+    assert ours[f"{FF}/D/timing[CLK,setup_rising]/rise_constraint"].shape == (4, 4)
+    assert ours[f"{FF}/CLK/timing[CLK,min_pulse_width]/fall_constraint"].shape == (1, 4)
+
+
+def test_writer_refuses_a_table_off_its_index():
+    """A constraint table of the wrong shape, or an unknown table name, is an error."""
+    ff = synthetic_ff()
+    ff["pins"]["D"]["timing"][1]["tables"]["rise_constraint"] = [[0.1] * 4] * 3
+    with pytest.raises(liberty.LibertyError, match=r"rise_constraint \(CONSTRAINT_4x4\): values of shape \(3, 4\)"):
+        liberty.write_library(synthetic_library("tt", ff))
+    ff = synthetic_ff()
+    ff["pins"]["CLK"]["timing"][0]["tables"]["rise_constrant"] = [0.1] * 4
+    with pytest.raises(liberty.LibertyError, match="rise_constrant"):
+        liberty.write_library(synthetic_library("tt", ff))
+
+
 def test_kit_liberty_parses():
     lib = liberty.read(kit.path("lib_typ"))
     assert len(lib.sub("cell")) > 50
@@ -147,11 +319,51 @@ def _mutate(text: str, case: dict) -> str:
 @pytest.mark.parametrize("case", CASES["structure"], ids=lambda c: c["name"])
 def test_structure_change_is_reported(case):
     """Text and indices must match exactly: the change is reported under the item's key."""
-    text = liberty.write_library(_data())
+    text = liberty.write_library(_gate_data())
     changed = _mutate(text, case)
     assert changed != text
     bad = liberty.compare(liberty.flat(liberty.parse(changed)), liberty.flat(liberty.parse(text)))
     assert any(case["reported"] in k for k in _keys(bad)), bad
+
+
+def _swap(text: str, case: dict) -> str:
+    """The first case['a'] and the first case['b'] at or after the first case['after'] swapped."""
+    start = text.index(case.get("after", ""))
+    i, j = text.index(case["a"], start), text.index(case["b"], start)
+    (i, x), (j, y) = sorted([(i, case["a"]), (j, case["b"])])
+    return text[:i] + (case["b"] if x == case["a"] else case["a"]) + text[i + len(x):j] + \
+        (case["a"] if y == case["b"] else case["b"]) + text[j + len(y):]
+
+
+@pytest.mark.parametrize("case", CASES["swap"], ids=lambda c: c["name"])
+def test_swap_is_reported(case):
+    """Two entries swapped (setup with hold, rise with fall): each is reported under its key."""
+    text = liberty.write_library(_gate_data())
+    changed = _swap(text, case)
+    assert changed != text
+    keys = _keys(liberty.compare(liberty.flat(liberty.parse(changed)), liberty.flat(liberty.parse(text))))
+    for r in case["reported"]:
+        assert any(k.startswith(f"{FF}/{r}") for k in keys), (r, keys)
+
+
+HALVED = ["D/timing[CLK,setup_rising]/rise_constraint", "D/timing[CLK,setup_rising]/fall_constraint",
+          "D/timing[CLK,hold_rising]/rise_constraint", "D/timing[CLK,hold_rising]/fall_constraint",
+          "CLK/timing[CLK,min_pulse_width]/rise_constraint", "CLK/timing[CLK,min_pulse_width]/fall_constraint",
+          "Q/timing[CLK,rising_edge]/cell_rise", "CLK/internal_power[,D&Q]/rise_power",
+          "D/internal_power[,!CLK]/fall_power"]
+
+
+@pytest.mark.parametrize("entry", HALVED)
+def test_halved_flipflop_table_is_reported(entry):
+    """Every value of the table halved (S-6.7) is reported, value by value: the synthetic values
+    are all at least 2 ps from 0, so half of each lies beyond the 0.5 ps gate too."""
+    f = liberty.flat(liberty.parse(liberty.write_library(_gate_data())))
+    key = f"{FF}/{entry}"
+    assert np.abs(f[key]).min() >= 0.002
+    g = dict(f)
+    g[key] = f[key] * 0.5
+    bad = liberty.compare(g, f)
+    assert set(_keys(bad)) == {f"{key}[{i}]" for i in range(f[key].size)}, bad
 
 
 def _number_cases():
@@ -174,7 +386,7 @@ def _set(value, at, x: float):
 def test_number_change_against_the_gate(case, times, caught):
     """The key's value is `base` on the regenerated side and base + times x gate on the
     committed side (gate: 1 % of base, or 0.5 ps, as SPEC.md S-6.5 states them)."""
-    f = liberty.flat(liberty.parse(liberty.write_library(_data())))
+    f = liberty.flat(liberty.parse(liberty.write_library(_gate_data())))
     key, at, base = case["key"], case.get("at"), case["base"]
     step = GATES["lib_rel"] * base if case["side"] == "rel" else GATES["lib_abs"]
     regen, committed = dict(f), dict(f)

@@ -30,9 +30,16 @@ KITS = ["unset", "empty"]
 
 
 def erla_commands() -> list[str]:
-    """Every module of erla/ that runs as `python3 -m erla.<module>`."""
-    return sorted(f"erla.{p.stem}" for p in (ROOT / "erla").glob("*.py")
-                  if re.search(r'^if __name__ == "__main__":', p.read_text(), re.M))
+    """Every module of erla/ that runs as `python3 -m erla.<module>`: modules with a main guard,
+    in erla/ or in its packages (erla.char.bench), and the packages with a __main__.py (erla.char)."""
+    out = []
+    for p in (ROOT / "erla").rglob("*.py"):
+        parts = p.relative_to(ROOT).with_suffix("").parts
+        if p.name == "__main__.py":
+            out.append(".".join(parts[:-1]))
+        elif re.search(r'^if __name__ == "__main__":', p.read_text(), re.M):
+            out.append(".".join(parts))
+    return sorted(out)
 
 
 def make_targets() -> list[str]:
@@ -48,6 +55,7 @@ ARGS = {
     "erla.char": [["--cell", "erla_inv_1", "--gds", "{w}/x.gds", "--corners", "tt", "--out", "{w}/lib"],
                   ["--all", "--out", "{w}/lib"],
                   ["--all", "--check", "--out", "{w}/lib"]],
+    "erla.char.bench": [["--cell", "erla_tgff_1", "--jobs", "1"]],
     "erla.drc": [["{w}/x.gds", "--run-dir", "{w}/drc"]],
     "erla.lvs": [["{w}/x.gds", "{w}/x.cdl", "--run-dir", "{w}/lvs"]],
     "erla.indep": [["--cell", "erla_inv_1", "--gds", "{w}/x.gds", "--lib-dir", "{w}/lib"]],

@@ -23,14 +23,21 @@ export SDC_FILE ?= $(WORK_HOME)/erla_block.sdc
 export ERLA_LEF ?= $(ERLA_ROOT)/lef/erla_stdcell.lef
 export ERLA_TYP_LIB ?= $(ERLA_ROOT)/lib/erla_stdcell_typ_1p20V_27C.lib
 export ERLA_SLOW_LIB ?= $(ERLA_ROOT)/lib/erla_stdcell_slow_1p08V_125C.lib
-# one GDS and one hand CDL per ERLA row cell (space-separated; erla/block.py passes them all)
-export ERLA_GDS ?= $(ERLA_ROOT)/build/gds/erla_inv_1.gds $(ERLA_ROOT)/build/gds/erla_inv_4.gds
-export ERLA_CDL ?= $(ERLA_ROOT)/cells/erla_inv_1/erla_inv_1.cdl $(ERLA_ROOT)/cells/erla_inv_4/erla_inv_4.cdl
+# one GDS and one hand CDL per ERLA row cell, every cell of cells/ (space-separated;
+# erla/block.py passes them all, from erla.block.row_cells())
+export ERLA_CELLS ?= $(notdir $(patsubst %/cell.toml,%,$(wildcard $(ERLA_ROOT)/cells/*/cell.toml)))
+export ERLA_GDS ?= $(foreach c,$(ERLA_CELLS),$(ERLA_ROOT)/build/gds/$(c).gds)
+export ERLA_CDL ?= $(foreach c,$(ERLA_CELLS),$(ERLA_ROOT)/cells/$(c)/$(c).cdl)
 
 export ADDITIONAL_LEFS = $(ERLA_LEF)
 export ADDITIONAL_TYP_LIBS = $(ERLA_TYP_LIB)
 export ADDITIONAL_SLOW_LIBS = $(ERLA_SLOW_LIB)
 export ADDITIONAL_GDS = $(ERLA_GDS)
+
+# Every flip-flop onto erla_tgff_1: yosys dfflibmap reads this one Liberty (its `ff` groups;
+# DFF_LIB_FILE is singular, KIT-NOTES). erla_tgff_1 has no reset or enable: dfflibmap's
+# dfflegalize turns the synchronous reset and the enable into kit logic in front of D.
+export DFF_LIB_FILE = $(ERLA_TYP_LIB)
 
 # The kit's own views from $PDK_ROOT (the platform folder holds copies of an older revision);
 # the platform keeps its tracks, PDN, tap and fill scripts

@@ -1,7 +1,9 @@
 # Changes to a committed Liberty file that the committed-vs-regenerated gate (SPEC S-6.5,
 # erla.liberty.flat + erla.liberty.compare) must judge. Read by tests/test_liberty.py, which
-# writes one library (erla_inv_1, made-up numbers), changes a copy and compares the copy
-# (the "committed" side) with the original (the "regenerated" side).
+# writes one library (erla_inv_1 and the flip-flop erla_tgff_1, both with made-up numbers:
+# tests/test_liberty.py _data and synthetic_ff), changes a copy and compares the copy (the
+# "committed" side) with the original (the "regenerated" side). erla_inv_1 comes first in the
+# file, so a case without `after` changes the inverter.
 
 # ---------------------------------------------------------------- structure and text
 # In the written text, the first `old` at or after the first `after` becomes `new`.
@@ -247,6 +249,177 @@ old = 'voltage_name : "VSS"'
 new = 'voltage_name : "VDD"'
 reported = "erla_inv_1/pg_pin[VSS]/voltage_name"
 
+# ---- the flip-flop (erla_tgff_1: ff group, clock, next state, constraint arcs, when labels)
+[[structure]]
+name = "ff clocked_on changed to the falling edge"
+old = 'clocked_on : "CLK"'
+new = 'clocked_on : "!CLK"'
+reported = "erla_tgff_1/ff[IQ,IQN]/clocked_on"
+
+[[structure]]
+name = "ff next_state changed"
+old = 'next_state : "D"'
+new = 'next_state : "!D"'
+reported = "erla_tgff_1/ff[IQ,IQN]/next_state"
+
+[[structure]]
+name = "ff state variables renamed"
+old = "ff (IQ,IQN)"
+new = "ff (IQ,IQB)"
+reported = "erla_tgff_1/ff[IQ,IQN]"
+
+[[structure]]
+name = "clock attribute dropped"
+old = "clock : true;"
+new = ""
+reported = "erla_tgff_1/CLK/clock"
+
+[[structure]]
+name = "nextstate_type changed"
+old = 'nextstate_type : "data"'
+new = 'nextstate_type : "load"'
+reported = "erla_tgff_1/D/nextstate_type"
+
+[[structure]]
+name = "CLK->Q timing_type changed"
+old = "timing_type : rising_edge"
+new = "timing_type : falling_edge"
+reported = "erla_tgff_1/Q/timing[CLK,falling_edge]/timing_type"
+
+[[structure]]
+name = "CLK->Q timing_sense changed"
+after = "cell (erla_tgff_1)"
+old = "timing_sense : non_unate"
+new = "timing_sense : positive_unate"
+reported = "erla_tgff_1/Q/timing[CLK,rising_edge]/timing_sense"
+
+[[structure]]
+name = "setup_rising became setup_falling"
+old = "timing_type : setup_rising"
+new = "timing_type : setup_falling"
+reported = "erla_tgff_1/D/timing[CLK,setup_falling]"
+
+[[structure]]
+name = "hold related_pin changed"
+after = "pin (D)"
+old = 'related_pin : "CLK"'
+new = 'related_pin : "D"'
+reported = "erla_tgff_1/D/timing[D,hold_rising]"
+
+[[structure]]
+name = "min_pulse_width became a setup arc"
+old = "timing_type : min_pulse_width"
+new = "timing_type : setup_rising"
+reported = "erla_tgff_1/CLK/timing[CLK,min_pulse_width]"
+
+[[structure]]
+name = "setup constraint index_2 (CLK slew) changed"
+after = "timing_type : setup_rising"
+old = 'index_2 ("0.0186'
+new = 'index_2 ("0.0187'
+reported = "erla_tgff_1/D/timing[CLK,setup_rising]/rise_constraint/index_2"
+
+[[structure]]
+name = "hold constraint index_1 (D slew) changed"
+after = "timing_type : hold_rising"
+old = "0.51636"
+new = "0.5164"
+reported = "erla_tgff_1/D/timing[CLK,hold_rising]/rise_constraint/index_1"
+
+[[structure]]
+name = "pulse width template changed"
+old = "rise_constraint (mpw_CONSTRAINT_4x4)"
+new = "rise_constraint (CONSTRAINT_4x4)"
+reported = "erla_tgff_1/CLK/timing[CLK,min_pulse_width]/rise_constraint/template"
+
+[[structure]]
+name = "setup constraint template changed"
+after = "timing_type : setup_rising"
+old = "fall_constraint (CONSTRAINT_4x4)"
+new = "fall_constraint (mpw_CONSTRAINT_4x4)"
+reported = "erla_tgff_1/D/timing[CLK,setup_rising]/fall_constraint/template"
+
+[[structure]]
+name = "CLK power when label changed"
+old = 'when : "D&Q"'
+new = 'when : "D&!Q"'
+reported = "erla_tgff_1/CLK/internal_power[,D&Q]"
+
+[[structure]]
+name = "D power when label changed"
+old = 'when : "!CLK";'
+new = 'when : "!CLK&Q";'
+reported = "erla_tgff_1/D/internal_power[,!CLK]"
+
+[[structure]]
+name = "CLK power table index changed"
+after = 'when : "!D&!Q"'
+old = "0.0966"
+new = "0.0967"
+reported = "erla_tgff_1/CLK/internal_power[,!D&!Q]/rise_power/index_1"
+
+[[structure]]
+name = "flip-flop leakage when label changed"
+old = 'when : "CLK&D&!Q"'
+new = 'when : "CLK&D&Q&!Q"'
+reported = "erla_tgff_1/leakage_power[CLK&D&!Q]"
+
+# ---------------------------------------------------------------- swaps
+# The first `a` and the first `b` at or after the first `after` trade places (a group's name or
+# type: the values then sit under the other key). Each key in `reported` (after "erla_tgff_1/")
+# must be reported: the synthetic numbers keep setup > 0 > hold at the fast corner and
+# fall = 1.3 x rise, as a real flip-flop's differ.
+
+[[swap]]
+name = "setup swapped with hold"
+after = "pin (D)"
+a = "timing_type : hold_rising"
+b = "timing_type : setup_rising"
+reported = ["D/timing[CLK,setup_rising]/rise_constraint", "D/timing[CLK,setup_rising]/fall_constraint",
+            "D/timing[CLK,hold_rising]/rise_constraint", "D/timing[CLK,hold_rising]/fall_constraint"]
+
+[[swap]]
+name = "setup rise_constraint swapped with fall_constraint"
+after = "timing_type : setup_rising"
+a = "rise_constraint (CONSTRAINT_4x4)"
+b = "fall_constraint (CONSTRAINT_4x4)"
+reported = ["D/timing[CLK,setup_rising]/rise_constraint", "D/timing[CLK,setup_rising]/fall_constraint"]
+
+[[swap]]
+name = "hold rise_constraint swapped with fall_constraint"
+after = "timing_type : hold_rising"
+a = "rise_constraint (CONSTRAINT_4x4)"
+b = "fall_constraint (CONSTRAINT_4x4)"
+reported = ["D/timing[CLK,hold_rising]/rise_constraint", "D/timing[CLK,hold_rising]/fall_constraint"]
+
+[[swap]]
+name = "min pulse width high swapped with low"
+after = "timing_type : min_pulse_width"
+a = "rise_constraint (mpw_CONSTRAINT_4x4)"
+b = "fall_constraint (mpw_CONSTRAINT_4x4)"
+reported = ["CLK/timing[CLK,min_pulse_width]/rise_constraint", "CLK/timing[CLK,min_pulse_width]/fall_constraint"]
+
+[[swap]]
+name = "CLK->Q cell_rise swapped with cell_fall"
+after = "cell (erla_tgff_1)"
+a = "cell_rise (TIMING_DELAY_7x7ds1)"
+b = "cell_fall (TIMING_DELAY_7x7ds1)"
+reported = ["Q/timing[CLK,rising_edge]/cell_rise", "Q/timing[CLK,rising_edge]/cell_fall"]
+
+[[swap]]
+name = "CLK power rise swapped with fall"
+after = 'when : "D&Q"'
+a = "rise_power (passive_POWER_7x1ds1)"
+b = "fall_power (passive_POWER_7x1ds1)"
+reported = ["CLK/internal_power[,D&Q]/rise_power", "CLK/internal_power[,D&Q]/fall_power"]
+
+[[swap]]
+name = "CLK power of the two states swapped"
+after = "pin (CLK)"
+a = 'when : "!D&!Q"'
+b = 'when : "D&Q"'
+reported = ["CLK/internal_power[,!D&!Q]/rise_power", "CLK/internal_power[,D&Q]/fall_power"]
+
 # ---------------------------------------------------------------- measured numbers
 # `key` (at [row, col] for a table) is set to `base` on both sides; the committed side then
 # moves by times x the gate of `side`, both gates read from SPEC.md S-6.5 ("within 1 % (or
@@ -348,3 +521,76 @@ base = 0.010
 side = "abs"
 caught = [0.8, -0.8]
 passed = []
+
+# ---- the flip-flop's constraints (times: the 0.5 ps gate applies) and input power (pJ)
+[[number]]
+name = "setup constraint at 1 ns, relative side"
+key = "erla_tgff_1/D/timing[CLK,setup_rising]/rise_constraint"
+at = [1, 1]
+base = 1.0
+side = "rel"
+caught = [1.1, -1.1]
+passed = [0.9, -0.9]
+
+[[number]]
+name = "setup constraint at 0.010 ns, absolute side"
+key = "erla_tgff_1/D/timing[CLK,setup_rising]/fall_constraint"
+at = [0, 1]
+base = 0.010
+side = "abs"
+caught = [1.1, -1.1]
+passed = [0.9, -0.9]
+
+[[number]]
+name = "negative hold at -0.010 ns, absolute side"
+key = "erla_tgff_1/D/timing[CLK,hold_rising]/rise_constraint"
+at = [2, 0]
+base = -0.010
+side = "abs"
+caught = [1.1, -1.1]
+passed = [0.9, -0.9]
+
+[[number]]
+name = "negative hold at -1 ns, relative side"
+key = "erla_tgff_1/D/timing[CLK,hold_rising]/fall_constraint"
+at = [3, 3]
+base = -1.0
+side = "rel"
+caught = [1.1, -1.1]
+passed = [0.9, -0.9]
+
+[[number]]
+name = "min pulse width at 0.010 ns, absolute side"
+key = "erla_tgff_1/CLK/timing[CLK,min_pulse_width]/fall_constraint"
+at = [0, 2]
+base = 0.010
+side = "abs"
+caught = [1.1, -1.1]
+passed = [0.9, -0.9]
+
+[[number]]
+name = "CLK power, relative side"
+key = "erla_tgff_1/CLK/internal_power[,D&Q]/rise_power"
+at = [0, 3]
+base = 0.0042
+side = "rel"
+caught = [1.1, -1.1]
+passed = [0.9, -0.9]
+
+[[number]]
+name = "CLK power, a 0.4 ps-sized change is not excused"
+key = "erla_tgff_1/CLK/internal_power[,!D&!Q]/fall_power"
+at = [0, 1]
+base = 0.010
+side = "abs"
+caught = [0.8, -0.8]
+passed = []
+
+[[number]]
+name = "D power, relative side"
+key = "erla_tgff_1/D/internal_power[,!CLK]/rise_power"
+at = [0, 6]
+base = 0.0031
+side = "rel"
+caught = [1.1, -1.1]
+passed = [0.9, -0.9]

@@ -1,22 +1,18 @@
 """Independent simulation of every Liberty entry type of a single-input cell (SPEC S-6.5, S-6.10).
 
-Written apart from the characterizer (erla.char): its own decks (benches/indep/*.cir), its own
-stimulus, windows and measures; from erla it uses only the ngspice runner/parser (erla.spice),
-Magic extraction and port-by-name instance lines (erla.extract), and the Liberty reader.
+Written apart from the characterizer (erla.char): its own decks (benches/indep/edge.cir,
+slew.cir, static.cir), its own stimulus, windows and measures; from erla it uses only the ngspice
+runner/parser (erla.spice), Magic extraction and port-by-name instance lines (erla.extract), and
+the Liberty reader; the driver and its tuning are erla.indep.common's.
 
     python3 -m erla.indep --cell erla_inv_1 --gds build/gds/erla_inv_1.gds [--lib-dir lib/]
 
 What is simulated (per corner: models from the spec corner, VDD and temperature from the
 Liberty's operating_conditions, netlist = Magic extraction in the corner's style):
 
-* **Input edge, driven like a cell** (benches/indep/edge.cir): an ideal linear ramp (20-80 % time
-  = the target slew) into a kit cell (schematic netlist, own supply) whose output carries a
-  capacitor Ctune, then a 0 V sense source into the pin. The driver is the first of DRIVERS
-  (buf_1, buf_2, ... buf_16, then inv_16 fed the opposite ramp), starting at the buffer of the
-  cell's drive (buf_k for drive k: ``drivers``), whose output, with Ctune = 0,
-  is not slower than the target; Ctune is then found by search (benches/indep/slew.cir, the same
-  circuit stopped after the edge) until the pin's own 20-80 % slew is within SLEW_MATCH of the
-  target. At the figure slew that is buf_1 with ~10-26 fF: the kit's driver, as erla.char's
+* **Input edge, driven like a cell** (benches/indep/edge.cir): the kit driver of
+  erla.indep.common, tuned on the cell's pin (the cell and its load in the tuning run) to the
+  target slew. At the figure slew that is buf_1 with ~10-26 fF: the kit's driver, as erla.char's
   shape, generated here by simulating it in the deck. Only a target faster than every driver
   would fall back to an ideal linear ramp on the pin (reported as the stimulus used; not needed
   at tt or slow). One run per input edge (rising and falling input separately).
@@ -47,36 +43,21 @@ Tolerances and the reasons for them: see the TOL_* constants.
 """
 from __future__ import annotations
 
-import argparse
 import concurrent.futures as cf
 import itertools
 import math
-import os
 import re
-import sys
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import extract, kit, liberty, spec, spice
+from .. import extract, kit, liberty, spec, spice
+from .common import (SETTLE_TOL, SETTLE_TRIES, T0, IndepError, Load, gates, index_pos, levels,
+                     resim_ok, stimulus, tstep, tune, workers)
+from .common import drivers as kit_drivers
 
 # ---------------------------------------------------------------- constants
-# Kit cells that may drive the pin, in the order tried: (cell, output pin, inverting). The last,
-# an inverter driven by a ramp of the opposite sense, is the only one fast enough for the
-# 0.0186 ns index at the slow corner (buf_16 alone gives 0.0196 ns on a falling edge there).
-DRIVERS = (("sg13g2_buf_1", "X", False), ("sg13g2_buf_2", "X", False), ("sg13g2_buf_4", "X", False),
-           ("sg13g2_buf_8", "X", False), ("sg13g2_buf_16", "X", False), ("sg13g2_inv_16", "Y", True))
-SLEW_MATCH = 0.003          # the pin's 20-80 % slew within 0.3 % of the target
-C_TUNE_MAX = 8e-12          # F: largest Ctune tried
-TUNE_STEPS = 40             # at most this many tuning runs per edge
-T0 = 0.1e-9                 # s: the ramp starts here (everything at rest before)
-STEP_PER_SLEW = 50          # max time step = slew / STEP_PER_SLEW, clamped to [STEP_MIN, STEP_MAX]
-STEP_MIN, STEP_MAX = 0.2e-12, 2e-12
-SETTLE_TOL = 0.002          # output within 0.2 % of VDD of its rail at the end of a run
-SETTLE_TRIES = 4            # run-length doublings before giving up
-
 # Tolerances of the comparisons other than the re-simulated arc, each set from the spread measured
 # between this bench and erla.char on erla_inv_1 at tt and slow (in brackets) with a margin of
 # several times, and each far below what a damaged entry moves: a factor of 2 is a 50 % / 100 %
@@ -96,21 +77,6 @@ RISE_FALL_PAIRS = (("cell_rise", "cell_fall"), ("rise_transition", "fall_transit
                    ("rise_power", "fall_power"), ("rise_capacitance", "fall_capacitance"))
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER = ("rise_power", "fall_power")
-
-
-class IndepError(RuntimeError):
-    pass
-
-
-def gates() -> tuple[float, float]:
-    g = spec.spec()["gates"]
-    return g["resim_rel"], g["resim_abs"]
-
-
-def resim_ok(value: float, ref: float) -> bool:
-    """The re-simulation gate (S-6.5): value within resim_rel of ref, or within resim_abs (ns)."""
-    rel, ab = gates()
-    return liberty.within(value, ref, rel, ab)
 
 
 # ---------------------------------------------------------------- the Liberty side
@@ -133,16 +99,9 @@ class View:
         """The table value at index point (slew, load); the point must be on the index."""
         i1, i2, v = self.tables[group]
         try:
-            return float(v[_pos(i1, slew), _pos(i2, load)])
+            return float(v[index_pos(i1, slew), index_pos(i2, load)])
         except ValueError:
             raise IndepError(f"{group}: ({slew}, {load}) is not an index point") from None
-
-
-def _pos(index, x) -> int:
-    for k, y in enumerate(index):
-        if abs(y - x) <= 1e-9 * max(1.0, abs(x)):
-            return k
-    raise ValueError(x)
 
 
 def view(lib: liberty.Group, cell: str) -> View:
@@ -234,139 +193,33 @@ def dut(gds, cell: str, corner: str, v: View, run_dir) -> Dut:
 
 
 def drivers(d: Dut) -> tuple:
-    """The DRIVERS tried for this cell, strongest last: from the kit buffer of the cell's drive
-    (buf_k for drive k) on. A drive-k pin has about k times the gate capacitance of a drive-1
-    pin, so buf_k keeps the driver-to-pin ratio of buf_1 driving a 1x pin (the kit's driver).
-    Why it matters: the pin is driven through the driver's finite impedance, so the cell's
-    own gate-drain coupling kicks back into the pin as its output moves (a real driver, not
-    an ideal source). With buf_1 on erla_inv_4's 12 fF pin (tt, figure point) that kick made
-    the output fall transition 8.9 % slower than with buf_4 (1.5 %) and than erla.char's
-    stimulus; the kit's own inv_4 Liberty agrees with the latter (tests/test_calibration.py)."""
-    names = [n for n, _, _ in DRIVERS]
-    first = f"sg13g2_buf_{d.drive}"
-    if first not in names:
-        raise IndepError(f"{d.cell}: no kit driver {first} for drive {d.drive}")
-    return DRIVERS[names.index(first):]
+    """The kit drivers tried on this cell's pin (erla.indep.common.drivers of its drive)."""
+    return kit_drivers(d.drive, d.cell)
 
 
-def _tstep(slew: float) -> float:
-    return min(STEP_MAX, max(STEP_MIN, slew / STEP_PER_SLEW))
-
-
-def _levels(vdd: float, rising: bool) -> tuple[str, str, str]:
-    conv = spec.conventions()
-    lo, hi = conv["slew_lower"] * vdd, conv["slew_upper"] * vdd
-    a, b = (lo, hi) if rising else (hi, lo)
-    return spice.fmt(a), spice.fmt(b), "RISE" if rising else "FALL"
-
-
-def _stimulus(d: Dut, driver: tuple | None, slew: float, rising: bool) -> tuple[str, str, float]:
-    """(deck lines, description, end time of the ramp) for an input edge of 20-80 % time `slew`:
-    a linear ramp into the kit `driver` (DRIVERS entry), or on the pin itself (None)."""
-    conv = spec.conventions()
-    ramp = slew / (conv["slew_upper"] - conv["slew_lower"])      # 0-100 % of a linear ramp
-    up = rising if driver is None or not driver[2] else not rising
-    v0, v1 = (0.0, d.vdd) if up else (d.vdd, 0.0)
-    pwl = f"PWL(0 {spice.fmt(v0)} {spice.fmt(T0)} {spice.fmt(v0)} {spice.fmt(T0 + ramp)} {spice.fmt(v1)})"
-    if driver is None:
-        return (f"Vramp drv 0 {pwl}", f"ideal linear ramp of 20-80 % time {slew:.4g} s on the pin",
-                T0 + ramp)
-    cell, out, _ = driver
-    x = extract.instance_line("Xdrv", kit.path("stdcell_spice"), cell,
-                              {"A": "ramp", out: "drv", "VDD": "bvdd", "VSS": "0"})
-    return (f"Vramp ramp 0 {pwl}\n{x}",
-            f"linear ramp ({slew:.4g} s 20-80) into kit {cell}, Ctune on its output", T0 + ramp)
-
-
-def _slew_run(d: Dut, driver, ctune, slew, load, rising, run_dir, tag) -> float:
-    """The pin's 20-80 % slew (s) with this driver and Ctune. The run stops soon after the edge
-    (made longer if it had not passed); max step slew / STEP_PER_SLEW (edge() checks that its
-    own, finer run sees the same slew)."""
-    lines, desc, t_end = _stimulus(d, driver, slew, rising)
-    frm, to, dirn = _levels(d.vdd, rising)
-    tstop = t_end + 2 * slew + 0.3e-9
-    for _ in range(SETTLE_TRIES):
-        p = dict(d.params(), kit_spice=str(kit.path("stdcell_spice")), driver=lines, stimulus=desc,
-                 ctune=spice.fmt(ctune), cload=spice.fmt(load * 1e-12), xdut=d.xdut("pin_in", "pin_out"),
-                 tstop=tstop, tstep=spice.fmt(max(STEP_MIN, slew / STEP_PER_SLEW)),
-                 in_from=frm, in_to=to, in_dir=dirn)
-        try:
-            return spice.run_bench("indep/slew", p, run_dir, stem=f"slew_{tag}")["in_slew"]
-        except spice.SpiceError as e:
-            if "in_slew" not in str(e):
-                raise
-            tstop *= 2                        # the edge had not passed yet
-    raise IndepError(f"{tag}: input edge never completed")
-
-
-def tune(d: Dut, slew: float, load: float, rising: bool, run_dir, tag: str) -> tuple:
-    """(driver or None, Ctune F, pin slew s) giving the pin a 20-80 % slew of `slew` (s).
-
-    The pin's slew grows monotonically with Ctune: first bracket the target (extrapolating
-    from the last two runs, at least x1.2 and at most x8 a step), then false position with the
-    Illinois modification; at most TUNE_STEPS runs.
-    """
-    for drv in drivers(d):
-        s0 = _slew_run(d, drv, 0.0, slew, load, rising, run_dir, tag)
-        if s0 <= slew * (1 + SLEW_MATCH):
-            break
-    else:
-        return None, 0.0, _slew_run(d, None, 0.0, slew, load, rising, run_dir, tag)
-    tol = SLEW_MATCH * slew
-    if abs(s0 - slew) <= tol:
-        return drv, 0.0, s0
-    run = lambda c: _slew_run(d, drv, c, slew, load, rising, run_dir, tag) - slew  # noqa: E731
-    lo, flo = 0.0, s0 - slew
-    hi, fhi = 2e-15, None
-    steps = 0
-    while True:                               # bracket
-        fhi = run(hi)
-        steps += 1
-        if abs(fhi) <= tol:
-            return drv, hi, fhi + slew
-        if fhi > 0:
-            break
-        slope = (fhi - flo) / (hi - lo)
-        nxt = hi - fhi / slope * 1.1 if slope > 0 else 8 * hi
-        lo, flo = hi, fhi
-        hi = min(max(nxt, 1.2 * hi), 8 * hi)
-        if hi > C_TUNE_MAX or steps >= TUNE_STEPS:
-            raise IndepError(f"{tag}: {drv[0]} with up to {C_TUNE_MAX} F faster than {slew} s")
-    side = 0
-    while steps < TUNE_STEPS:                 # false position (Illinois)
-        c = hi - fhi * (hi - lo) / (fhi - flo)
-        f = run(c)
-        steps += 1
-        if abs(f) <= tol:
-            return drv, c, f + slew
-        if f > 0:
-            hi, fhi = c, f
-            if side == 1:
-                flo /= 2
-            side = 1
-        else:
-            lo, flo = c, f
-            if side == -1:
-                fhi /= 2
-            side = -1
-    raise IndepError(f"{tag}: Ctune did not converge to {slew} s in {TUNE_STEPS} runs")
+def load(d: Dut, load_pf: float) -> Load:
+    """What the driver sees: the cell with its output loaded by `load_pf` pF."""
+    return Load(d.netlist, d.models, d.vdd, d.temp,
+                f"{d.xdut('pin_in', 'pin_out')}\nCload pin_out 0 {spice.fmt(load_pf * 1e-12)}",
+                d.drive, f"{d.cell} (pin {d.inp}, {d.out} loaded by {load_pf:g} pF)")
 
 
 def edge(d: Dut, slew_ns: float, load_pf: float, rising: bool, out_rises: bool, run_dir,
          tag: str) -> dict:
     """One input edge at (slew ns, load pF); numbers in ns, pF, pJ."""
     slew = slew_ns * 1e-9
-    drv, ctune, got = tune(d, slew, load_pf, rising, run_dir, tag)
-    lines, desc, t_end = _stimulus(d, drv, slew, rising)
-    frm, to, idir = _levels(d.vdd, rising)
-    ofrm, oto, odir = _levels(d.vdd, out_rises)
+    t = tune(load(d, load_pf), slew, rising, run_dir, tag)
+    drv, ctune, got = t.driver, t.ctune, t.slew
+    lines, desc, t_end = stimulus(drv, slew, rising, d.vdd)
+    frm, to, idir = levels(d.vdd, rising)
+    ofrm, oto, odir = levels(d.vdd, out_rises)
     settle = 0.5e-9 + 40e-9 * load_pf + 3 * slew
     for _ in range(SETTLE_TRIES):
         tend = t_end + settle
-        tstop = tend + 2 * _tstep(slew)
+        tstop = tend + 2 * tstep(slew)
         p = dict(d.params(), kit_spice=str(kit.path("stdcell_spice")), driver=lines, stimulus=desc,
                  ctune=spice.fmt(ctune), cload=spice.fmt(load_pf * 1e-12),
-                 xdut=d.xdut("pin_in", "pin_out"), tstop=tstop, tstep=spice.fmt(_tstep(slew)),
+                 xdut=d.xdut("pin_in", "pin_out"), tstop=tstop, tstep=spice.fmt(tstep(slew)),
                  in_from=frm, in_to=to, in_dir=idir, out_from=ofrm, out_to=oto, out_dir=odir,
                  vhalf=spice.fmt(spec.conventions()["delay_threshold"] * d.vdd),
                  tend=spice.fmt(tend), tquiet=spice.fmt(T0 / 2))
@@ -411,7 +264,7 @@ def simulate(d: Dut, pts: dict, run_dir, jobs: int | None = None, cache: dict | 
     several Liberty views of one cell simulates each point once.
     """
     run_dir = Path(run_dir)
-    jobs = min(4, jobs or int(os.environ.get("ERLA_JOBS", "4") or 4))
+    jobs = workers(jobs)
     cache = {} if cache is None else cache
     if "static" not in cache:
         cache["static"] = {lv: static(d, lv, run_dir / "static", f"{d.inp}{lv}") for lv in (0, 1)}
@@ -526,39 +379,3 @@ def check(lib_path, gds, cell: str, corner: str, run_dir, jobs: int | None = Non
     d = dut(gds, cell, corner, v, run_dir)
     res = simulate(d, points(v), Path(run_dir) / corner, jobs)
     return v, res, rows(v, res)
-
-
-# ---------------------------------------------------------------- CLI
-def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python3 -m erla.indep", description=__doc__.split("\n")[0])
-    ap.add_argument("--cell", required=True)
-    ap.add_argument("--gds", required=True)
-    ap.add_argument("--lib-dir", default="lib/")
-    ap.add_argument("--corners", nargs="+", default=None)
-    ap.add_argument("--jobs", type=int, default=None)
-    a = ap.parse_args(argv)
-    try:
-        kit.kit_dir()
-        bad = 0
-        for n in a.corners or spec.corners():
-            t0 = time.monotonic()
-            _, res, rs = check(Path(a.lib_dir) / spec.corner(n)["lib"], a.gds, a.cell, n,
-                               spec.build_dir() / "indep" / a.cell, a.jobs)
-            print(f"== {n} ({time.monotonic() - t0:.1f} s)")
-            for r in rs:
-                print(f"  {'ok ' if r['ok'] else 'BAD'} {r['what']:58s} lib {r['lib']:<11.5g} "
-                      f"indep {r['indep']:<11.5g} ratio {r['ratio']:.4f}  limit {r['tol']:.3g}")
-                bad += not r["ok"]
-            for name, p in res["points"].items():
-                print(f"  stimulus {name}: rise {p['stim_rise']}; fall {p['stim_fall']}")
-        return 1 if bad else 0
-    except kit.NoKit as e:
-        print(f"erla.indep: {e}", file=sys.stderr)
-        return 2
-    except (IndepError, extract.ExtractError, spice.SpiceError, liberty.LibertyError) as e:
-        print(f"erla.indep: {e}", file=sys.stderr)
-        return 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())

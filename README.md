@@ -20,18 +20,20 @@ make test     # install what is missing, then run every test (what CI runs: .ci/
 Both set `PDK=ihp-sg13g2` themselves (this machine's `$PDK` says sky130A). Without the kit
 (`PDK_ROOT` unset, or no `ihp-sg13g2` in it) every command stops with a message containing
 `nokit`. `make help` lists every target (`gds drc lvs lib lef verilog block figures pictures
-grade`). `JOBS=N` sets the workers (default `nproc`).
+grade bench-char`). `JOBS=N` sets the workers (default `nproc`). `make bench-char` prints how long
+one flip-flop's full Liberty (both corners) takes on 8 and on 2 workers, and how many simulator
+runs it needs (a printed benchmark, never a test).
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
-| `erla/` | the library: `kit` (kit files, layers, rules), `geom` (µm ↔ dbu), `pcells` (`mos`, `contact`, `via`), `template`, `drc`, `lvs`, `extract` (Magic), `spice`, `char` (characterizer), `liberty`, `lef`, `verilog`, `funcsim` (combinational), `seqsim` (flip-flops), `indep` (independent bench), `original`, `block`, `grade`, `figures`, `specmd` (SPEC.md read), `measure` (template measured from GDS) |
+| `erla/` | the library: `kit` (kit files, layers, rules), `geom` (µm ↔ dbu), `pcells` (`mos`, `contact`, `via`), `template`, `drc`, `lvs`, `extract` (Magic), `spice`, `char/` (the characterizer, one module per concern: `cells`, `corner`, `waveform`, `pool`, `comb`, `seq` for flip-flops, `leakage`, `calib`, `cli`, `bench`), `liberty`, `lef`, `verilog`, `funcsim` (combinational), `seqsim` (flip-flops), `indep/` (independent bench: combinational and sequential), `original`, `block`, `grade`, `figures`, `specmd` (SPEC.md read), `measure` (template measured from GDS) |
 | `cells/<cell>/` | one folder per cell: `generator.py`, hand schematic `<cell>.cdl`, definition `cell.toml` |
 | `labs/lab1_inverter/` | lab 1: `student.py`, `student_inv_4.py` (starting cells), `reference.py` (each cell's own generator), `rubric.toml`, the pytest grader |
 | `labs/lab2_tgff/` | lab 2: the flip-flop `erla_tgff_1`: `student.py` (the 24 devices placed, unwired), `reference.py`, `rubric.toml`, the pytest grader |
 | `lef/ lib/ verilog/` | release views, named like the kit's |
-| `block/erla_block/` | the block: Verilog, flow config, STA scripts |
+| `block/erla_block/` | the block (lab 6 in small form): an 8-bit shift register and a 4-bit counter with synchronous reset, every flip-flop mapped onto `erla_tgff_1` (`DFF_LIB_FILE`), `erla_inv_1`/`erla_inv_4` hand-placed, kit logic around them; Verilog, flow config, STA scripts |
 | `benches/` | SPICE bench templates (characterizer, independent benches, function check) |
 | `spec/erla.toml` | SPEC values stated once |
 | `tests/` | pytest; `tests/cases/` inputs we wrote (damaged-copy recipes), `tests/fixtures/` files from elsewhere |
@@ -109,6 +111,109 @@ Figure point: input slew 0.0966 ns, load 0.0936 pF (drive 4); Magic extraction (
 | leakage (pW) | slow | 1216 | 1216 [1226] | 1.000 |
 <!-- figures:end -->
 
+The flip-flop's Liberty beside the kit's, and our characterizer's reading of the kit's own
+flip-flop (how far to trust the first table):
+
+<!-- ff-lib:begin -->
+#### `erla_tgff_1` beside `sg13g2_dfrbpq_1` (each from its own Liberty)
+
+CLK→Q at CLK slew 0.0966 ns, load 0.0234 pF; setup and hold at D and CLK slew 0.0186 ns (criterion SPEC S-5: CLK→Q pushed out 10 % above settled, or Q fails to capture; found to 1 ps; ours with Q loaded by 0.0648 pF). ERLA: Magic extraction (tt `ngspice()` 27 °C, slow `ngspice(hrhc)` 125 °C); the kit: its Liberty (typ at 25 °C; its leakage mean includes the RESET_B = 0 states).
+
+| figure | corner | `erla_tgff_1` | `sg13g2_dfrbpq_1` [kit lib] | ratio |
+|---|---|---|---|---|
+| CLK→Q rise (ps) | tt | 329.9 | 259.6 | 1.271 |
+| CLK→Q rise (ps) | slow | 513.0 | 387.9 | 1.322 |
+| CLK→Q fall (ps) | tt | 364.4 | 246.8 | 1.477 |
+| CLK→Q fall (ps) | slow | 574.2 | 374.9 | 1.532 |
+| setup, D rise (ps) | tt | 68.4 | 112.5 | 0.608 |
+| setup, D rise (ps) | slow | 120.3 | 190.7 | 0.631 |
+| setup, D fall (ps) | tt | 37.8 | 112.5 | 0.336 |
+| setup, D fall (ps) | slow | 60.3 | 178.5 | 0.338 |
+| hold, D rise (ps) | tt | -37.8 | -58.7 | 0.644 |
+| hold, D rise (ps) | slow | -58.4 | -97.8 | 0.597 |
+| hold, D fall (ps) | tt | 11.0 | -34.2 | — |
+| hold, D fall (ps) | slow | 24.7 | -48.9 | — |
+| CLK capacitance (fF) | tt | 2.083 | 2.770 | 0.752 |
+| CLK capacitance (fF) | slow | 2.006 | 2.587 | 0.775 |
+| leakage, mean of the states (pW) | tt | 341.4 | 510.5 | 0.669 |
+| leakage, mean of the states (pW) | slow | 1686 | 2384 | 0.707 |
+<!-- ff-lib:end -->
+
+<!-- calib-ff:begin -->
+#### Our characterizer on `sg13g2_dfrbpq_1` beside the kit's Liberty
+
+Netlist: the kit's CDL schematic (libs.ref/sg13g2_stdcell/cdl), RESET_B tied to VDD; each corner at its kit Liberty's temperature; setup and hold criterion: CLK->Q pushed out 10% above settled, or Q fails to capture; bisection to 1 ps. Times in ps, capacitance in fF, leakage in pW (the kit counts gate leakage of inputs held high).
+
+| figure | corner | point (ns, pF) | ours | kit lib | ours / kit | ours − kit | gate |
+|---|---|---|---|---|---|---|---|
+| cell_rise | tt | 0.0966, 0.0234 | 251.2 | 259.6 | 0.967 | -8.44 | 5% met |
+| cell_rise | tt | 0.6408, 0.108 | 602.7 | 613.5 | 0.982 | -10.8 | 5% met |
+| cell_fall | tt | 0.0966, 0.0234 | 235.1 | 246.8 | 0.953 | -11.7 | 5% met |
+| cell_fall | tt | 0.6408, 0.108 | 531.8 | 546.7 | 0.973 | -14.9 | 5% met |
+| rise_transition | tt | 0.0966, 0.0234 | 102.2 | 103.1 | 0.992 | -0.844 | 5% met |
+| rise_transition | tt | 0.6408, 0.108 | 439.8 | 443.1 | 0.992 | -3.34 | 5% met |
+| fall_transition | tt | 0.0966, 0.0234 | 77.76 | 78.72 | 0.988 | -0.957 | 5% met |
+| fall_transition | tt | 0.6408, 0.108 | 328.4 | 331.4 | 0.991 | -3.08 | 5% met |
+| hold_rising rise_constraint | tt | 0.0186, 0.0186 | -58.41 | -58.68 | 0.995 | +0.27 | 10 ps met |
+| hold_rising rise_constraint | tt | 0.0186, 0.51636 | -12.17 | -5.238 | 2.322 | -6.93 | 10 ps met |
+| hold_rising rise_constraint | tt | 0.51636, 0.0186 | -193.7 | -194.4 | 0.996 | +0.724 | 10 ps met |
+| hold_rising rise_constraint | tt | 0.51636, 0.51636 | -145 | -140.1 | 1.035 | -4.9 | 10 ps met |
+| hold_rising fall_constraint | tt | 0.0186, 0.0186 | -32.79 | -34.23 | 0.958 | +1.44 | 10 ps met |
+| hold_rising fall_constraint | tt | 0.0186, 0.51636 | 64.71 | 69.64 | 0.929 | -4.93 | 10 ps met |
+| hold_rising fall_constraint | tt | 0.51636, 0.0186 | -189.3 | -191.9 | 0.986 | +2.6 | 10 ps met |
+| hold_rising fall_constraint | tt | 0.51636, 0.51636 | -96.83 | -94.22 | 1.028 | -2.61 | 10 ps met |
+| setup_rising rise_constraint | tt | 0.0186, 0.0186 | 107.8 | 112.5 | 0.958 | -4.7 | 10 ps met |
+| setup_rising rise_constraint | tt | 0.0186, 0.51636 | 43.4 | 40.18 | 1.080 | +3.22 | 10 ps met |
+| setup_rising rise_constraint | tt | 0.51636, 0.0186 | 269.7 | 274.3 | 0.983 | -4.58 | 10 ps met |
+| setup_rising rise_constraint | tt | 0.51636, 0.51636 | 189.1 | 185.9 | 1.017 | +3.2 | 10 ps met |
+| setup_rising fall_constraint | tt | 0.0186, 0.0186 | 109.6 | 112.5 | 0.975 | -2.83 | 10 ps met |
+| setup_rising fall_constraint | tt | 0.0186, 0.51636 | -10.97 | -14.73 | 0.745 | +3.75 | 10 ps met |
+| setup_rising fall_constraint | tt | 0.51636, 0.0186 | 290.3 | 291.8 | 0.995 | -1.43 | 10 ps met |
+| setup_rising fall_constraint | tt | 0.51636, 0.51636 | 171.6 | 168.1 | 1.021 | +3.52 | 10 ps met |
+| CLK capacitance | tt | — | 2.802 | 2.77 | 1.012 | +0.0323 | 10% met |
+| leakage !CLK&!D&RESET_B&Q | tt | — | 531.1 | 569.7 | 0.932 | -38.7 | 10% met |
+| leakage !CLK&!D&RESET_B&!Q | tt | — | 441.2 | 474 | 0.931 | -32.8 | 10% met |
+| leakage !CLK&D&RESET_B&Q | tt | — | 506.6 | 548.1 | 0.924 | -41.5 | 10% met |
+| leakage !CLK&D&RESET_B&!Q | tt | — | 552.2 | 593.7 | 0.930 | -41.4 | 10% met |
+| leakage CLK&!D&RESET_B&Q | tt | — | 514.7 | 556.2 | 0.925 | -41.4 | 10% met |
+| leakage CLK&!D&RESET_B&!Q | tt | — | 445.6 | 478.5 | 0.931 | -32.9 | 10% met |
+| leakage CLK&D&RESET_B&Q | tt | — | 525.2 | 566.7 | 0.927 | -41.4 | 10% met |
+| leakage CLK&D&RESET_B&!Q | tt | — | 520.9 | 559.5 | 0.931 | -38.6 | 10% met |
+| cell_rise | slow | 0.0966, 0.0234 | 377.2 | 387.9 | 0.972 | -10.7 | 5% met |
+| cell_rise | slow | 0.6408, 0.108 | 902.9 | 921.2 | 0.980 | -18.3 | 5% met |
+| cell_fall | slow | 0.0966, 0.0234 | 358.9 | 374.9 | 0.957 | -16 | 5% met |
+| cell_fall | slow | 0.6408, 0.108 | 824.7 | 848.4 | 0.972 | -23.8 | 5% met |
+| rise_transition | slow | 0.0966, 0.0234 | 158.3 | 159.4 | 0.993 | -1.08 | 5% met |
+| rise_transition | slow | 0.6408, 0.108 | 680.2 | 683.8 | 0.995 | -3.59 | 5% met |
+| fall_transition | slow | 0.0966, 0.0234 | 128.5 | 129.7 | 0.991 | -1.2 | 5% met |
+| fall_transition | slow | 0.6408, 0.108 | 544.1 | 549.2 | 0.991 | -5.12 | 5% met |
+| hold_rising rise_constraint | slow | 0.0186, 0.0186 | -90.91 | -97.81 | 0.930 | +6.89 | 10 ps met |
+| hold_rising rise_constraint | slow | 0.0186, 0.51636 | -29.66 | -22.71 | 1.306 | -6.96 | 10 ps met |
+| hold_rising rise_constraint | slow | 0.51636, 0.0186 | -273.1 | -279.3 | 0.978 | +6.21 | 10 ps met |
+| hold_rising rise_constraint | slow | 0.51636, 0.51636 | -205 | -198.6 | 1.032 | -6.33 | 10 ps met |
+| hold_rising fall_constraint | slow | 0.0186, 0.0186 | -46.54 | -48.9 | 0.952 | +2.36 | 10 ps met |
+| hold_rising fall_constraint | slow | 0.0186, 0.51636 | 82.83 | 94.59 | 0.876 | -11.8 | 10 ps **missed** |
+| hold_rising fall_constraint | slow | 0.51636, 0.0186 | -246.8 | -249.3 | 0.990 | +2.51 | 10 ps met |
+| hold_rising fall_constraint | slow | 0.51636, 0.51636 | -120 | -107 | 1.122 | -13 | 10 ps **missed** |
+| setup_rising rise_constraint | slow | 0.0186, 0.0186 | 185.3 | 190.7 | 0.971 | -5.45 | 10 ps met |
+| setup_rising rise_constraint | slow | 0.0186, 0.51636 | 93.4 | 90.1 | 1.037 | +3.3 | 10 ps met |
+| setup_rising rise_constraint | slow | 0.51636, 0.0186 | 391 | 396.6 | 0.986 | -5.62 | 10 ps met |
+| setup_rising rise_constraint | slow | 0.51636, 0.51636 | 286 | 285.2 | 1.003 | +0.761 | 10 ps met |
+| setup_rising fall_constraint | slow | 0.0186, 0.0186 | 180.3 | 178.5 | 1.010 | +1.78 | 10 ps met |
+| setup_rising fall_constraint | slow | 0.0186, 0.51636 | 15.28 | 7.734 | 1.975 | +7.54 | 10 ps met |
+| setup_rising fall_constraint | slow | 0.51636, 0.0186 | 405.3 | 404.1 | 1.003 | +1.26 | 10 ps met |
+| setup_rising fall_constraint | slow | 0.51636, 0.51636 | 242.2 | 234.3 | 1.034 | +7.94 | 10 ps met |
+| CLK capacitance | slow | — | 2.607 | 2.587 | 1.008 | +0.0199 | 10% met |
+| leakage !CLK&!D&RESET_B&Q | slow | — | 2668 | 2699 | 0.989 | -30.9 | 10% met |
+| leakage !CLK&!D&RESET_B&!Q | slow | — | 2232 | 2258 | 0.988 | -26.3 | 10% met |
+| leakage !CLK&D&RESET_B&Q | slow | — | 2427 | 2460 | 0.986 | -33.6 | 10% met |
+| leakage !CLK&D&RESET_B&!Q | slow | — | 2867 | 2901 | 0.988 | -33.6 | 10% met |
+| leakage CLK&!D&RESET_B&Q | slow | — | 2390 | 2423 | 0.986 | -33.4 | 10% met |
+| leakage CLK&!D&RESET_B&!Q | slow | — | 2136 | 2162 | 0.988 | -26.6 | 10% met |
+| leakage CLK&D&RESET_B&Q | slow | — | 2527 | 2560 | 0.987 | -33.4 | 10% met |
+| leakage CLK&D&RESET_B&!Q | slow | — | 2634 | 2665 | 0.988 | -31.2 | 10% met |
+<!-- calib-ff:end -->
+
 ## `erla_tgff_1`: the 24T transmission-gate flip-flop (lab 2)
 
 A rising-edge D flip-flop without reset (the kit has none: every kit flip-flop has a reset),
@@ -149,6 +254,10 @@ slave transmission gate) take ckb through a GatPoly Z in the channel and cki thr
 link that crosses it. The storage nodes m and s reach the inverter they drive by a lower and an
 upper Metal1 wire, and that gate line joins them; the channel between the rows carries the data.
 Internal nets are labelled (`ckb cki db m mb s sb`) so benches and graders probe them by name.
+Its Liberty (both corners, in `lib/`) is made by the flip-flop characterizer (below; its figures
+beside the kit's `sg13g2_dfrbpq_1` are in the table above), its Verilog model carries the
+Liberty's CLK→Q delays, setup/hold and pulse-width limits, and `erla_block` uses it for every
+flip-flop.
 
 ## Labs and grading
 
@@ -204,9 +313,30 @@ loses only the width points.
   `tests/test_calibration.py`). CI regenerates every cell's Liberty and compares it with the
   committed files: numbers within 1 % (or 0.5 ps for times), indices, functions, senses, types,
   related pins, directions, units and template names exactly (`tests/test_liberty.py`).
-- **Independent bench** (`erla/indep.py`, its own decks): every Liberty entry type of every cell
+- **Flip-flop Liberty** (`erla/char/seq.py`, whose doc states every definition; the cell as data in
+  `cell.toml`: `ff`, and a `nodeset` of its internal nodes per state): on the Magic extraction at
+  tt and slow, every edge driver-shaped. CLK→Q 7×7 (CLK slew × Q load; `rising_edge`,
+  `non_unate`); `setup_rising` and `hold_rising` 4×4 (D slew × CLK slew) for both D edges, found
+  by bisection to 1 ps with the S-5 criterion (CLK→Q pushed out 10 % above settled, or Q fails
+  to capture), Q loaded by the load index's middle point (0.0648 pF: there our reading of the
+  kit's flip-flop meets the kit's setup and hold; at the figure load it was up to 27 ps more
+  pessimistic); `min_pulse_width` high and low; internal power of Q (the CLK edge that switches
+  it), of CLK (`when` D = Q, Q not switching) and of D (`when` CLK held high or low); D and CLK
+  capacitance; leakage in all 8 (CLK, D, Q) states, one `.op` each with `.nodeset` and Q read
+  back. The same code run on the kit's `sg13g2_dfrbpq_1` (its CDL schematic, RESET_B tied high)
+  is the calibration table above (`tests/test_calibration.py`; gates 5 % on CLK→Q, 10 ps on setup
+  and hold, 10 % on the CLK capacitance and on each RESET_B = 1 leakage state). The Verilog model
+  takes its delays, `$setuphold` and `$width` limits from the Liberty; yosys `dfflibmap` maps
+  `$_DFF_P_` onto `erla_tgff_1` (`tests/test_yosys_map.py`).
+- **Independent bench** (`erla/indep/`, its own decks): every Liberty entry type of every cell
   re-simulated at both corners, the pin driven by a real kit buffer of the cell's drive
   (`sg13g2_buf_1` for `erla_inv_1`, `sg13g2_buf_4` for `erla_inv_4`) tuned to the slew.
+- **Block** (`erla/block.py`, `tests/test_block.py`): OpenROAD-flow-scripts places and routes
+  `erla_block` with the ERLA views; OpenSTA on OpenRCX parasitics times it at tt (`nom` RC) and
+  slow (`max` RC) with the S-8 SDC (setup and hold met at both); the merged GDS passes the kit's
+  DRC and LVS (`run_lvs.py --run_mode=deep`, strict ports). Neither the synthesized nor the
+  routed netlist holds a kit flip-flop (the kit's sequential cells read from its Liberty), and
+  the `erla_tgff_1` count equals the RTL's 12 flip-flop bits.
 - **Damaged copies** (recipes in `tests/cases/`) must be caught, each by its named check
   reporting the fault: a Metal1 spacing 5 nm under M1.b (the DRC rule), the only gate contact
   removed and A/Y swapped (the LVS mismatch, the wrong logic values), a LEF pin moved off its
