@@ -3,6 +3,12 @@
 run_drc.py exits 1 on violations. The verdict here is read from both the exit code and the
 result database (<stem>_<top>_full.lyrdb): its <item> count, and its <category> entries, which
 prove the rules really ran.
+
+A deck whose KLayout process crashed is reported by run_drc.py only in its log ("... generated an
+exception: ... returned non-zero exit status"; seen: KLayout 0.30.8 with signal 11 in a worker
+thread of the maximal deck on a routed block, once in several runs), while its exit code stays 0
+and the merged database simply lacks that deck's rules. Such a run is never a verdict: it is run
+again, at most CRASH_RETRIES times, and then raises naming the deck.
 """
 from __future__ import annotations
 
@@ -15,6 +21,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit
+
+CRASH_RETRIES = 2
+_CRASH = re.compile(r"(\S+) generated an exception|returned non-zero exit status|Signal number")
 
 
 @dataclass
@@ -57,9 +66,20 @@ def run(gds: Path, run_dir: Path, top: str | None = None, mp: int = 1,
     if top:
         cmd.append(f"--topcell={top}")
     t0 = time.monotonic()
-    p = subprocess.run(cmd, cwd=run_dir, env=kit.env(), capture_output=True, text=True, timeout=timeout)
-    log = run_dir / "run_drc.stdout.log"
-    log.write_text(p.stdout + p.stderr)
+    for attempt in range(CRASH_RETRIES + 1):
+        if attempt:
+            shutil.rmtree(run_dir)
+            run_dir.mkdir(parents=True)
+        p = subprocess.run(cmd, cwd=run_dir, env=kit.env(), capture_output=True, text=True,
+                           timeout=timeout)
+        log = run_dir / "run_drc.stdout.log"
+        log.write_text(p.stdout + p.stderr)
+        crash = _CRASH.search(p.stdout + p.stderr)
+        if crash is None:
+            break
+    else:
+        raise RuntimeError(f"DRC: a rule deck crashed in each of {CRASH_RETRIES + 1} runs "
+                           f"({crash.group(0)}); see {log}")
     dbs = sorted(run_dir.glob("*_full.lyrdb"))
     if not dbs:
         raise RuntimeError(f"DRC wrote no *_full.lyrdb in {run_dir} (exit {p.returncode}):\n{p.stdout[-2000:]}{p.stderr[-2000:]}")

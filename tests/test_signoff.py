@@ -69,3 +69,24 @@ def test_damaged_copy_is_caught(run_root, case):
             assert res.clean and lvs.MATCH in text, res.log
         else:
             assert not res.clean and damage.reported(text, rec["reason"]["lvs"]), res.log
+
+
+def test_drc_deck_crash_is_an_error_not_a_verdict(monkeypatch, tmp_path):
+    """A rule deck whose KLayout crashed (run_drc.py logs it and still exits 0, its rules missing
+    from the merged database) is run again, and after CRASH_RETRIES more crashes raises naming the
+    crash: never a clean verdict."""
+    import subprocess as sp
+    from erla import drc
+    calls = []
+    crashed = ("ERROR | sg13g2_maximal generated an exception: Command 'klayout -b -r ...' "
+               "returned non-zero exit status 11.\n")
+
+    def fake(cmd, **kw):
+        calls.append(cmd)
+        return sp.CompletedProcess(cmd, 0, stdout=crashed, stderr="")
+    monkeypatch.setattr(drc.subprocess, "run", fake)
+    gds = tmp_path / "x.gds"
+    gds.write_bytes(b"")
+    with pytest.raises(RuntimeError, match="sg13g2_maximal generated an exception"):
+        drc.run(gds, tmp_path / "drc")
+    assert len(calls) == drc.CRASH_RETRIES + 1

@@ -330,7 +330,13 @@ loses only the width points.
   `$_DFF_P_` onto `erla_tgff_1` (`tests/test_yosys_map.py`).
 - **Independent bench** (`erla/indep/`, its own decks): every Liberty entry type of every cell
   re-simulated at both corners, the pin driven by a real kit buffer of the cell's drive
-  (`sg13g2_buf_1` for `erla_inv_1`, `sg13g2_buf_4` for `erla_inv_4`) tuned to the slew.
+  (`sg13g2_buf_1` for `erla_inv_1`, `sg13g2_buf_4` for `erla_inv_4`) tuned to the slew. For the
+  flip-flop (`erla/indep/seq.py`, `tests/test_indep_seq.py`): CLK→Q and transitions, setup and
+  hold for both D edges (its own search), both pulse widths, Q, CLK and D power, D and CLK
+  capacitance and every leakage state, at the figure point and at the far corner of each table;
+  damaged copies (a factor of 2, rise/fall, setup/hold and high/low swaps, min for max) are each
+  caught, and the pairs too close to tell apart are proven on a skewed variant (weak output
+  pull-up and clock and data inverters skewed) characterized by `erla.char`.
 - **Block** (`erla/block.py`, `tests/test_block.py`): OpenROAD-flow-scripts places and routes
   `erla_block` with the ERLA views; OpenSTA on OpenRCX parasitics times it at tt (`nom` RC) and
   slow (`max` RC) with the S-8 SDC (setup and hold met at both); the merged GDS passes the kit's
