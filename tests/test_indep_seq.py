@@ -24,7 +24,7 @@ import time
 import pytest
 
 from erla import build, char, liberty, seqsim, spec
-from erla.indep import common, seq
+from erla.indep import common, seq, seqview
 from erla.spec import ROOT
 
 CELL = "erla_tgff_1"
@@ -32,7 +32,7 @@ CORNERS = spec.corners()
 REL, ABS = common.gates()
 EPS, EPS_ABS = 1e-3, 1e-6          # relative / ns: just past a gate
 
-# Every sequential entry type the bench must cover (row kinds of erla.indep.seq.rows).
+# Every sequential entry type the bench must cover (row kinds of erla.indep.seqview.rows).
 ENTRY_TYPES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                "Q.rise_power", "Q.fall_power",
                "setup.rise_constraint", "setup.fall_constraint",
@@ -44,8 +44,8 @@ ENTRY_TYPES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                "D.power[!CLK].rise_power", "D.power[!CLK].fall_power",
                "CLK.capacitance", "CLK.rise_capacitance", "CLK.fall_capacitance",
                "D.capacitance", "D.rise_capacitance", "D.fall_capacitance",
-               "cell_leakage_power") + tuple(f"leakage[{seq.when_text(frozenset(zip(('CLK', 'D', 'Q'), st)), ('CLK', 'D', 'Q'))}]"
-                                             for st in seq.STATES)
+               "cell_leakage_power") + tuple(f"leakage[{seqview.when_text(frozenset(zip(('CLK', 'D', 'Q'), st)), ('CLK', 'D', 'Q'))}]"
+                                             for st in seqview.STATES)
 
 # Damaged copies, each made from the committed Liberty at test time (ops: scale an entry by
 # `factor`; swap entries a and b; flip = a table read from the opposite end of its index, min
@@ -107,7 +107,7 @@ def lib_path(corner: str):
 
 # ---------------------------------------------------------------- damaging a library-data dict
 def _slot(cell: dict, entry: str):
-    """(container, key) holding `entry` (a row kind of erla.indep.seq.rows) in one cell's dict."""
+    """(container, key) holding `entry` (a row kind of erla.indep.seqview.rows) in one cell's dict."""
     pins = cell["pins"]
     clk, d = cell["ff"]["clocked_on"], cell["ff"]["next_state"]
     q = next(p for p, x in pins.items() if x["direction"] == "output")
@@ -115,7 +115,7 @@ def _slot(cell: dict, entry: str):
     def timing(pin, ttype):
         return next(t for t in pins[pin]["timing"] if t["timing_type"] == ttype)["tables"]
 
-    if entry in seq.TIMING:
+    if entry in seqview.TIMING:
         return timing(q, "rising_edge"), entry
     if entry.startswith("Q."):
         return next(ip for ip in pins[q]["internal_power"] if not ip.get("when"))["tables"], entry[2:]
@@ -126,16 +126,16 @@ def _slot(cell: dict, entry: str):
         return timing(d, f"{m.group(1)}_rising"), m.group(2)
     m = re.fullmatch(r"(\w+)\.power\[(.*)\]\.(\w+)", entry)
     if m:
-        want = seq.literals(m.group(2))
-        ip = next(ip for ip in pins[m.group(1)]["internal_power"] if seq.literals(ip.get("when")) == want)
+        want = seqview.literals(m.group(2))
+        ip = next(ip for ip in pins[m.group(1)]["internal_power"] if seqview.literals(ip.get("when")) == want)
         return ip["tables"], m.group(3)
     m = re.fullmatch(r"(\w+)\.(\w*capacitance)", entry)
     if m:
         return pins[m.group(1)], m.group(2)
     m = re.fullmatch(r"leakage\[(.*)\]", entry)
     if m:
-        want = seq.literals(m.group(1))
-        return cell["leakage"], next(k for k, (w, _) in enumerate(cell["leakage"]) if seq.literals(w) == want)
+        want = seqview.literals(m.group(1))
+        return cell["leakage"], next(k for k, (w, _) in enumerate(cell["leakage"]) if seqview.literals(w) == want)
     if entry == "cell_leakage_power":
         return cell, entry
     raise KeyError(entry)
@@ -207,7 +207,7 @@ def sims(tmp_path_factory):
     for n in CORNERS:
         assert CELL in lib_path(n).read_text(), f"{lib_path(n)} holds no {CELL}"
         data = liberty.library_data(liberty.read(lib_path(n)))
-        v = seq.view(data, CELL)
+        v = seqview.view(data, CELL)
         b = seq.Bench(seq.dut(CELL, n, root / n, gds=gds, vdd=v.vdd, temp=v.temp), root / n,
                       min(2, common.workers()))
         benches.append(b)
@@ -223,12 +223,12 @@ def test_reference_agrees(sims):
     """(a) Every sequential entry type of the committed Liberty, both corners, both points."""
     bad = []
     for n, (_, v, b, res) in sims.items():
-        rows = seq.rows(v, res)
+        rows = seqview.rows(v, res)
         _print_rows(n, rows)
         print("\n".join(f"{n:5s} stimulus {s}" for s in seq.Check(v, b, res, rows).stimuli()))
         covered = {k for r in rows for k in r["kinds"]}
         assert set(ENTRY_TYPES) <= covered, set(ENTRY_TYPES) - covered
-        bad += [f"{n}: {m}" for m in seq.compare(v, res)]
+        bad += [f"{n}: {m}" for m in seqview.compare(v, res)]
     assert not bad, "\n".join(bad)
 
 
@@ -239,8 +239,8 @@ def test_damaged_copy_caught(sims, recipe, tmp_path):
         text = liberty.write_library(damage(data, recipe))
         p = tmp_path / f"damaged_{n}.lib"
         p.write_text(text)
-        dv = seq.view(liberty.library_data(liberty.read(p)), CELL)
-        caught = _caught(seq.rows(v, res), seq.rows(dv, res), _kinds(recipe))
+        dv = seqview.view(liberty.library_data(liberty.read(p)), CELL)
+        caught = _caught(seqview.rows(v, res), seqview.rows(dv, res), _kinds(recipe))
         print(n, recipe, "->", [(r["what"], round(r["ratio"], 3)) for r in caught])
         assert caught, f"{n}: damaged copy {recipe} passed the independent bench"
 
@@ -265,14 +265,14 @@ def _moved(res, path, value):
 
 
 def _row(v, res, what_start):
-    rows = [r for r in seq.rows(v, res) if r["what"].startswith(what_start)
+    rows = [r for r in seqview.rows(v, res) if r["what"].startswith(what_start)
             and not r["what"].endswith(" level")]
     assert len(rows) == 1, (what_start, [r["what"] for r in rows])
     return rows[0]
 
 
 def test_gates_fail_just_past_each_side(sims):
-    """Each tolerance, through seq.rows: the simulated value moved to just past the limit on each
+    """Each tolerance, through seqview.rows: the simulated value moved to just past the limit on each
     side fails, just inside passes."""
     assert (REL, ABS) == (0.05, 0.002)                     # SPEC S-6.5; never loosened
     n = CORNERS[0]
@@ -282,20 +282,20 @@ def test_gates_fail_just_past_each_side(sims):
     ds, cs = at["constraint"]["figure"]
     fs, fc = at["constraint"]["far"]
     ps = at["passive"]["figure"]
-    rel_c, abs_c = seq.TOL_CONSTRAINT
+    rel_c, abs_c = seqview.TOL_CONSTRAINT
     cases = [  # (row text start, result path, Liberty value, relative limit, absolute limit)
         ("cell_rise @figure", ("clkq", "figure", "cell_rise"), v.entry("cell_rise", s, ld), REL, ABS),
         ("Q rise_power (related CLK) @figure", ("clkq", "figure", "Q.rise_power"),
-         v.entry("Q.rise_power", s, ld), seq.TOL_POWER, 0.0),
+         v.entry("Q.rise_power", s, ld), seqview.TOL_POWER, 0.0),
         ("CLK internal_power when D&Q fall_power @figure", ("clk_power", "figure", 1, "fall_power"),
-         v.entry("CLK.power[D&Q].fall_power", ps), seq.TOL_POWER, 0.0),
+         v.entry("CLK.power[D&Q].fall_power", ps), seqview.TOL_POWER, 0.0),
         ("leakage CLK&D&Q", ("leakage", (1, 1, 1), "power"),
-         v.leakage[seq.literals("CLK&D&Q")], seq.TOL_LEAK, 0.0),
+         v.leakage[seqview.literals("CLK&D&Q")], seqview.TOL_LEAK, 0.0),
     ]
     # constraints: the relative side on a value above abs/rel, the absolute side below it
-    big = max(((k, g, v.entry(f"{k}.{g}", fs, fc)) for k in ("setup", "hold") for g in seq.CONSTRAINTS),
+    big = max(((k, g, v.entry(f"{k}.{g}", fs, fc)) for k in ("setup", "hold") for g in seqview.CONSTRAINTS),
               key=lambda x: abs(x[2]))
-    small = min(((k, g, v.entry(f"{k}.{g}", ds, cs)) for k in ("setup", "hold") for g in seq.CONSTRAINTS),
+    small = min(((k, g, v.entry(f"{k}.{g}", ds, cs)) for k in ("setup", "hold") for g in seqview.CONSTRAINTS),
                 key=lambda x: abs(x[2]))
     assert rel_c * abs(big[2]) > abs_c > rel_c * abs(small[2])
     cases += [(f"{big[0]}_rising {big[1]} @far", (big[0], "far", big[1], "value"), big[2], rel_c, 0.0),
@@ -320,7 +320,7 @@ def test_gates_fail_just_past_each_side(sims):
     runs = [(role, lv) for role in res["clk_power"] for lv in res["clk_power"][role]]
     mean = sum(res["clk_power"][r][lv]["rise_capacitance"] for r, lv in runs) / len(runs)
     for sign in (1, -1):
-        for k, ok in ((seq.TOL_CAP + EPS, False), (seq.TOL_CAP - EPS, True)):
+        for k, ok in ((seqview.TOL_CAP + EPS, False), (seqview.TOL_CAP - EPS, True)):
             moved = copy.deepcopy(res)
             for r, lv in runs:
                 moved["clk_power"][r][lv]["rise_capacitance"] *= lib * (1 + sign * k) / mean
@@ -358,7 +358,7 @@ def skewed(tmp_path_factory):
     net = root / f"{CELL}_skewed.spice"
     net.write_text(seqsim.cdl_to_spice(text))
     n = SKEW["corner"]
-    pts = seq.points(("figure",))
+    pts = seqview.points(("figure",))
     t0 = time.monotonic()
     opts = char.Options(jobs=min(2, common.workers()), points=list(pts["clkq"].values()),
                         constraint_points=[], mpw_slews=[], power_slews=list(pts["passive"].values()),
@@ -368,12 +368,12 @@ def skewed(tmp_path_factory):
     b = seq.Bench(seq.dut(CELL, n, root / "indep", netlist=net), root / "indep", min(2, common.workers()))
     res = seq.simulate(b, ("clkq", "clk_power", "d_power", "leakage"), roles=("figure",))
     print(f"skewed {CELL}: erla.char {t1 - t0:.1f} s, independent bench {time.monotonic() - t1:.1f} s")
-    return data, seq.view(data, CELL), res
+    return data, seqview.view(data, CELL), res
 
 
 def test_skewed_variant_agrees(skewed):
     _, v, res = skewed
-    rows = seq.rows(v, res)
+    rows = seqview.rows(v, res)
     _print_rows("skew", rows)
     kinds = {k for r in rows for k in r["kinds"]}
     for pair in SKEW["pairs"]:
@@ -385,7 +385,7 @@ def test_skewed_variant_agrees(skewed):
 def test_skewed_variant_tells_the_pair_apart(skewed, pair):
     data, v, res = skewed
     recipe = {"op": "swap", "a": pair[0], "b": pair[1]}
-    caught = _caught(seq.rows(v, res), seq.rows(seq.view(damage(data, recipe), CELL), res), set(pair))
+    caught = _caught(seqview.rows(v, res), seqview.rows(seqview.view(damage(data, recipe), CELL), res), set(pair))
     print(pair, "->", [(r["what"], round(r["ratio"], 3)) for r in caught])
     assert caught, f"swapping {pair} on the skewed variant was not caught"
 
@@ -395,14 +395,14 @@ def test_close_pairs_are_the_skewed_ones(sims):
     some corner is one of SKEW["pairs"]: nothing left unproven."""
     skewed = {tuple(p) for p in SKEW["pairs"]}
     rf = [(a, a.replace("rise", "fall")) for a in ENTRY_TYPES if "rise" in a and "leakage" not in a]
-    states = [f"leakage[{seq.when_text(frozenset(zip(('CLK', 'D', 'Q'), st)), ('CLK', 'D', 'Q'))}]"
-              for st in seq.STATES]
+    states = [f"leakage[{seqview.when_text(frozenset(zip(('CLK', 'D', 'Q'), st)), ('CLK', 'D', 'Q'))}]"
+              for st in seqview.STATES]
     pairs = rf + [(a, b) for i, a in enumerate(states) for b in states[i + 1:]]
     unproven = []
     for n, (data, v, _, res) in sims.items():
-        good = seq.rows(v, res)
+        good = seqview.rows(v, res)
         for a, b in pairs:
-            bad = seq.rows(seq.view(damage(data, {"op": "swap", "a": a, "b": b}), CELL), res)
+            bad = seqview.rows(seqview.view(damage(data, {"op": "swap", "a": a, "b": b}), CELL), res)
             if not _caught(good, bad, {a, b}) and (a, b) not in skewed:
                 unproven.append((n, a, b))
     assert not unproven, unproven

@@ -28,7 +28,7 @@ runs it needs (a printed benchmark, never a test).
 
 | folder | what |
 |---|---|
-| `erla/` | the library: `kit` (kit files, layers, rules), `geom` (µm ↔ dbu), `pcells` (`mos`, `contact`, `via`), `template`, `drc`, `lvs`, `extract` (Magic), `spice`, `char/` (the characterizer, one module per concern: `cells`, `corner`, `waveform`, `pool`, `comb`, `seq` for flip-flops, `leakage`, `calib`, `cli`, `bench`), `liberty`, `lef`, `verilog`, `funcsim` (combinational), `seqsim` (flip-flops), `indep/` (independent bench: combinational and sequential), `original`, `block`, `grade`, `figures`, `specmd` (SPEC.md read), `measure` (template measured from GDS) |
+| `erla/` | the library: `kit` (kit files, layers, rules), `geom` (µm ↔ dbu), `pcells` (`mos`, `contact`, `via`), `template`, `drc`, `lvs`, `extract` (Magic), `spice`, `char/` (the characterizer, one module per concern: `cells`, `corner`, `waveform`, `pool`, `comb`, `seq` for flip-flops, `leakage`, `calib`, `cli`, `bench`), `liberty`, `lef`, `verilog`, `funcsim` (combinational), `seqsim` (flip-flops), `indep/` (independent bench: `common` drivers, `comb` for single-input cells, `seq` the flip-flop runs, `seqview` its Liberty side and comparisons), `original`, `block`, `grade`, `figures`, `specmd` (SPEC.md read), `measure` (template measured from GDS) |
 | `cells/<cell>/` | one folder per cell: `generator.py`, hand schematic `<cell>.cdl`, definition `cell.toml` |
 | `labs/lab1_inverter/` | lab 1: `student.py`, `student_inv_4.py` (starting cells), `reference.py` (each cell's own generator), `rubric.toml`, the pytest grader |
 | `labs/lab2_tgff/` | lab 2: the flip-flop `erla_tgff_1`: `student.py` (the 24 devices placed, unwired), `reference.py`, `rubric.toml`, the pytest grader |
