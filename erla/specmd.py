@@ -250,6 +250,9 @@ def _s5(t: str) -> dict:
                 "the figure point", sid)
     cal = _find(t, rf"within ({NUM}) % at the figure point and at \(({NUM}) ns, ({NUM}) pF\)",
                 "the calibration points and tolerance", sid)
+    crit = _find(t, rf"Setup and hold: the D-to-CLK offset at which CLK→Q rises ({NUM}) % above its "
+                    rf"settled value, or Q fails to capture, found to ({NUM}) ps",
+                 "the setup/hold criterion", sid)
     fp = [_qty(fig.group(1), "ns"), _qty(fig.group(2), "pF")]
     units_text = _find(t, r"Units: (.*?)\.(?: |$)", "the units", sid).group(1)
     units = {}
@@ -275,6 +278,8 @@ def _s5(t: str) -> dict:
             "figure_load": fp[1],
             "calib_points": [fp, [_qty(cal.group(2), "ns"), _qty(cal.group(3), "pF")]],
             "calib_tolerance": _qty(cal.group(1), "%"),
+            "constraint_pushout": _qty(crit.group(1), "%"),
+            "constraint_resolution": _qty(crit.group(2), "ps"),
             "units": units,
         },
         "index_drive": int(idx.group(5)),

@@ -49,7 +49,8 @@ def test_capture_criterion_just_past_each_side(new):
     vdd, settled = 1.2, 0.3e-9
     rail = vdd if new else 0.0
     limit = (1 + seq.PUSH) * settled
-    assert seq.PUSH == 0.10                                    # SPEC S-5: 10 %, never loosened
+    # the criterion is the spec file's (held to SPEC.md S-5 by tests/test_spec.py), not a copy
+    assert seq.PUSH == CONV["constraint_pushout"] and seq.RESOLUTION == round(CONV["constraint_resolution"] * 1e-9, 15)
     assert seq.captures(limit * (1 - 1e-3), rail, settled, new, vdd)
     assert not seq.captures(limit * (1 + 1e-3), rail, settled, new, vdd)     # pushed out: fails
     assert not seq.captures(None, rail, settled, new, vdd)                   # no transition

@@ -6,7 +6,7 @@ OpenSTA times it as the Verilog model's specify block says: at CLK slew = D slew
 and Q load = figure_load, its CLK->Q delays, setup and hold (D rising and falling) and minimum
 pulse widths (high and low) are the numbers erla.verilog writes. The Liberty is the committed one
 once the characterizer has written the cell into lib/; until then the committed one plus the
-synthetic flip-flop of tests/test_liberty.py (MADE-UP numbers) written to tmp_path.
+synthetic flip-flop of tests/synthetic_ff.py (MADE-UP numbers) written to tmp_path.
 """
 from __future__ import annotations
 
@@ -18,7 +18,7 @@ import pytest
 from erla import build, kit, liberty, spec
 from erla import verilog as vmod
 from erla.spec import ROOT, corner, corners
-from test_liberty import FF, ff_liberty
+from synthetic_ff import FF, ff_liberty
 
 
 def sta_run(tcl_text: str, tmp_path, name: str = "run.tcl") -> str:

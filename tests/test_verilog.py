@@ -2,7 +2,7 @@
 
 Flip-flops: while lib/*.lib do not hold one, its committed module is the function alone (no
 specify block); its specify block (CLK->Q path, $setuphold, $width from the Liberty) is tested
-on a Liberty with the synthetic flip-flop of tests/test_liberty.py (MADE-UP numbers) written to
+on a Liberty with the synthetic flip-flop of tests/synthetic_ff.py (MADE-UP numbers) written to
 tmp_path: every number against its Liberty entry, and a scaled, a swapped setup/hold and a
 swapped rise/fall entry each reported by name; Icarus runs that model as the function.
 """
@@ -20,7 +20,7 @@ import pytest
 from erla import build, liberty, seqsim, spec
 from erla import verilog as vmod
 from erla.spec import ROOT
-from test_liberty import FF, synthetic_ff, synthetic_library
+from synthetic_ff import FF, synthetic_ff, synthetic_library
 
 CASE = tomllib.loads((ROOT / "tests" / "cases" / "damaged_views.toml").read_text())["liberty_delay"]
 # cells with Liberty delays (combinational); a flip-flop's module follows whether the Liberty

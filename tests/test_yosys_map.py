@@ -3,8 +3,8 @@ turns every `$_DFF_P_` of an RTL shift register into an erla_tgff_1 clocked stra
 clock port, and leaves no `$_DFF_` cell.
 
 The Liberty is the committed typ file once the characterizer has written erla_tgff_1 into lib/;
-until then the committed cells plus the synthetic flip-flop of tests/test_liberty.py (MADE-UP
-numbers) in tmp_path (test_liberty.ff_liberty). Negative cases: the same Liberty with its ff
+until then the committed cells plus the synthetic flip-flop of tests/synthetic_ff.py (MADE-UP
+numbers) in tmp_path (synthetic_ff.ff_liberty). Negative cases: the same Liberty with its ff
 clocked on "!CLK" does not take a `$_DFF_P_` as it is (yosys puts an inverter on the clock),
 and without its ff group nothing can take it (yosys stops).
 """
@@ -14,7 +14,7 @@ import re
 import subprocess
 
 from erla import kit
-from test_liberty import FF, ff_liberty
+from synthetic_ff import FF, ff_liberty
 
 BITS = 3
 RTL = f"""module shift (input clk, input d, output reg q0, output reg q1, output reg q2);

@@ -70,19 +70,15 @@ from __future__ import annotations
 from pathlib import Path
 
 from .. import liberty, spec
-from .calib import CALIB_CELL, CALIB_GROUPS, CALIB_POWER_GROUPS, calib_points, calibrate, kit_libs
-from .cells import KIT_CELLS, CellDef, CharError, FFDef, cell_area, cell_def, evaluate, is_ff, unateness
-from .comb import (SETTLE_BASE, SETTLE_PER_PF, SETTLE_RETRIES, SETTLE_TOL, T_START, TSTEP_DIV,
-                   TSTEP_MAX, TSTEP_MIN, arc_job, tstep_for)
+from .calib import CALIB_GROUPS, calib_points, calibrate
+from .cells import CellDef, CharError, cell_def, evaluate, is_ff, unateness
+from .comb import arc_job
 from .comb import characterize as characterize_comb
 from .corner import Corner, figure_point, index_loads, index_slews
-from .leakage import leak_job
 from .options import Options
-from .pool import Pool, jobs_default
+from .pool import jobs_default
 from .pool import run as _run
-from .waveform import (DRIVER_CELL, SHAPE_LEVELS, Shape, driver_job, pwl_crossing, pwl_edges,
-                       pwl_text, shape_from_wave, stretch)
-
+from .waveform import Shape, pwl_crossing, pwl_edges, shape_from_wave, stretch
 
 def characterize(cell: str, gds, corners: list[str], opts: Options | None = None, run_root=None,
                  netlists: dict | None = None, cdef=None) -> dict:

@@ -93,7 +93,9 @@ CALIB_FF_CELL = "sg13g2_dfrbpq_1"
 # at the constraint slews below within 10 ps; the CLK pin capacitance within 10 %; the leakage of
 # each RESET_B = 1 state within 10 %.
 CALIB_FF_TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-CALIB_FF_CONSTRAINT_SLEWS = (0.0186, 0.51636)      # ns: D and CLK slews of the setup/hold points
+# ns: D and CLK slews of the setup/hold points, the constraint index's first two (issue 7: 0.0186
+# and 0.51636)
+CALIB_FF_CONSTRAINT_SLEWS = tuple(spec.conventions()["constraint_slews"][:2])
 CALIB_FF_CONSTRAINT_ABS = 0.010                    # ns
 CALIB_FF_CAP_REL = 0.10
 CALIB_FF_LEAK_REL = 0.10
@@ -125,7 +127,7 @@ def calibrate_ff(corners=None, jobs: int | None = None, run_root=None) -> list[d
     setup/hold rise/fall_constraint at (D slew, CLK slew) in CALIB_FF_CONSTRAINT_SLEWS^2; the CLK
     pin's capacitance; leakage_power of every RESET_B = 1 state (the kit's `when` without
     RESET_B is ours)."""
-    from .seq import PUSH
+    from .seq import PUSH, RESOLUTION
     corners = corners or spec.corners()
     cell = CALIB_FF_CELL
     run_root = Path(run_root) if run_root else spec.build_dir() / "char" / "calib" / cell
@@ -137,7 +139,8 @@ def calibrate_ff(corners=None, jobs: int | None = None, run_root=None) -> list[d
     data = characterize_ff_opts(cd, corners, run_root, net, Options(
         jobs=jobs or jobs_default(), points=points, temps=temps, constraint_points=cpts,
         mpw_slews=[], leakage=True))
-    crit = f"CLK->Q pushed out {PUSH:.0%} above settled, or Q fails to capture; bisection to 1 ps"
+    crit = (f"CLK->Q pushed out {PUSH:.0%} above settled, or Q fails to capture; bisection to "
+            f"{RESOLUTION * 1e12:g} ps")
     rows = []
     slews, loads = index_slews(), index_loads(cd.drive)
     cs = list(spec.conventions()["constraint_slews"])

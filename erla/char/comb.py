@@ -24,6 +24,19 @@ SETTLE_TOL = 0.01                  # output must end within 1 % of VDD of its ra
 SETTLE_RETRIES = 3                 # window doublings before giving up
 
 
+def settle_window(load_pf: float) -> float:
+    """s: how long an output loaded by load_pf is given to settle after an edge."""
+    return SETTLE_BASE + SETTLE_PER_PF * load_pf
+
+
+def energy(vdd: float, q_vdd_meas: float, q_vss_meas: float, cl: float, ya: float, yb: float) -> float:
+    """J: the internal energy of a window (package doc, step 3),
+    1/2*VDD*(Q_VDD + Q_VSS) - 1/2*C_L*VDD*|dV_out|, from the measured INTEG of i(vvdd) (negative
+    while VDD delivers) and of i(vvss) (positive while charge returns to VSS), C_L in F, and the
+    output at the window's ends."""
+    return 0.5 * vdd * (-q_vdd_meas + q_vss_meas) - 0.5 * cl * vdd * abs(yb - ya)
+
+
 def tstep_for(slew: float) -> float:
     return min(TSTEP_MAX, max(TSTEP_MIN, slew / TSTEP_DIV))
 
@@ -38,7 +51,7 @@ def arc_job(job: dict) -> dict:
     fall = stretch(Shape(np.array(job["shape"]["fall"][0]), np.array(job["shape"]["fall"][1])),
                    job["slew"], lo, hi)
     cl = job["load"]
-    settle = SETTLE_BASE + SETTLE_PER_PF * cl
+    settle = settle_window(cl)
     e1, e2 = job["out_edges"]            # output edge on input rise / fall: "RISE" / "FALL"
     rdir = wdir(job)
     stem = f"arc_{c['name']}_{job['tag']}"
@@ -70,16 +83,10 @@ def arc_job(job: dict) -> dict:
     else:
         raise CharError(f"{stem}: output not settled within 1 % after {SETTLE_RETRIES} doublings")
     cf_ = cl * 1e-12
-
-    def e_int(q_vdd_meas, q_vss_meas, ya, yb):
-        """J: 1/2*VDD*(Q_VDD + Q_VSS) - 1/2*C_L*VDD*|dV_out| (module doc, step 3)."""
-        q_vdd = -q_vdd_meas          # i(vvdd) is negative while VDD delivers charge
-        q_vss = q_vss_meas           # i(vvss) is positive while charge returns to VSS
-        return 0.5 * vdd * (q_vdd + q_vss) - 0.5 * cf_ * vdd * abs(yb - ya)
     return {
         "d1": m["d1"], "s1": m["s1"], "d2": m["d2"], "s2": m["s2"],
-        "e1": e_int(m["q1"], m["qs1"], m["y1a"], m["y1b"]),
-        "e2": e_int(m["q2"], m["qs2"], m["y2a"], m["y2b"]),
+        "e1": energy(vdd, m["q1"], m["qs1"], cf_, m["y1a"], m["y1b"]),
+        "e2": energy(vdd, m["q2"], m["qs2"], cf_, m["y2a"], m["y2b"]),
         "e_vdd1": -vdd * m["q1"], "e_vdd2": -vdd * m["q2"],    # J: VDD energy of each window
         "cin_rise": -m["qin1"] / (job["mid"] * vdd), "cin_fall": m["qin2"] / (job["mid"] * vdd),
     }

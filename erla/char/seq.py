@@ -81,15 +81,17 @@ import numpy as np
 from .. import extract as ex
 from .. import spec, spice
 from .cells import CharError, FFDef, cell_area
-from .comb import SETTLE_BASE, SETTLE_PER_PF, SETTLE_RETRIES, SETTLE_TOL, T_START
+from .comb import SETTLE_RETRIES, SETTLE_TOL, T_START, energy, settle_window
 from .corner import Corner, index_loads, index_slews
 from .options import Options
 from .pool import Pool, wdir
 from .leakage import state_line
 from .waveform import Shape, pwl_edges, pwl_text, stretch
 
-PUSH = 0.10              # CLK->Q more than 10 % above its settled value: a failed capture (S-5)
-RESOLUTION = 1e-12       # s: constraints and pulse widths to 1 ps (S-5)
+# SPEC S-5 (spec/erla.toml conventions): CLK->Q more than PUSH above its settled value is a
+# failed capture; constraints and pulse widths are found to RESOLUTION (s)
+PUSH = spec.conventions()["constraint_pushout"]
+RESOLUTION = round(spec.conventions()["constraint_resolution"] * 1e-9, 15)
 BRACKET = 20e-12         # s: first half-width of the bracket around a warm start
 EXPANDS = 12             # bracket doublings at most
 BISECTS = 40             # bisection steps at most
@@ -237,10 +239,6 @@ def _f(x: float) -> str:
     return spice.fmt(x)
 
 
-def settle_window(load_pf: float) -> float:
-    return SETTLE_BASE + SETTLE_PER_PF * load_pf
-
-
 # ---------------------------------------------------------------- CLK->Q tables
 def clkq_job(job: dict) -> dict:
     """One (CLK slew, Q load) point: delays, transitions and Q's internal energy (SI)."""
@@ -285,11 +283,6 @@ def clkq_job(job: dict) -> dict:
     return {"d_rise": m["tq2"] - c2, "d_fall": m["tq3"] - c3, "s_rise": m["s2"], "s_fall": m["s3"],
             "e_rise": energy(vdd, m["q2"], m["qs2"], cl, m["y2a"], m["y2b"]),
             "e_fall": energy(vdd, m["q3"], m["qs3"], cl, m["y3a"], m["y3b"])}
-
-
-def energy(vdd: float, q_vdd_meas: float, q_vss_meas: float, cl: float, ya: float, yb: float) -> float:
-    """J: 1/2*VDD*(Q_VDD + Q_VSS) - 1/2*C_L*VDD*|dV_out| (i(vvdd) < 0 while VDD delivers)."""
-    return 0.5 * vdd * (-q_vdd_meas + q_vss_meas) - 0.5 * cl * vdd * abs(yb - ya)
 
 
 # ---------------------------------------------------------------- captures: setup, hold, pulse width

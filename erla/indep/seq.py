@@ -101,9 +101,10 @@ from .common import (DRIVERS, SETTLE_TOL, T0, IndepError, Load, Tuned, driver_ne
 from .seqview import ROLES, STATES, SeqView, _get, kit_data, points, rows, view
 
 # ---------------------------------------------------------------- constants
-PUSH_OUT = 0.10             # SPEC S-5: CLK->Q at most 10 % above its settled value
+PUSH_OUT = spec.conventions()["constraint_pushout"]     # SPEC S-5: CLK->Q at most this above settled
 CAPTURE_TOL = 0.10          # Q ends within 10 % of VDD of the captured rail (as erla.seqsim)
-RESOLUTION = 1e-12          # s: searches stop when the pass/fail bracket is this narrow (SPEC S-5)
+RESOLUTION = round(spec.conventions()["constraint_resolution"] * 1e-9, 15)   # s: searches stop when the
+                                                                  # pass/fail bracket is this narrow (S-5)
 PUSH_MIN = 0.002            # push-outs above this are in the exponential regime ``boundary`` uses
 SEARCH_STEPS = 30           # at most this many trials per search (bracketing included)
 TSTEP_MIN = 5e-12           # s: max time step of a transient (KIT-NOTES: 5 ps is within 0.1 ps of 1 ps) ...

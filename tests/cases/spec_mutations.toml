@@ -69,6 +69,22 @@ new = 0.10
 text_old = "within 5 % at the figure point"
 text_new = "within 10 % at the figure point"
 
+[[specmd]]
+section = "S-5"
+key = "conventions.constraint_pushout"
+old = 0.10
+new = 0.20
+text_old = "CLK→Q rises 10 % above its settled value"
+text_new = "CLK→Q rises 20 % above its settled value"
+
+[[specmd]]
+section = "S-5"
+key = "conventions.constraint_resolution"
+old = 0.001
+new = 0.005
+text_old = "or Q fails to capture, found to 1 ps"
+text_new = "or Q fails to capture, found to 5 ps"
+
 # ----------------------------------------------------------------- S-6 (issue 5: lib_abs 0.0005 -> 0 passed)
 [[specmd]]
 section = "S-6"
