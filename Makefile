@@ -8,8 +8,12 @@ export ERLA_JOBS ?= $(JOBS)
 CELLS ?= $(notdir $(patsubst %/cell.toml,%,$(wildcard cells/*/cell.toml)))
 LAB ?= 1
 SUB ?=
+DUT ?=
+SWEEP_CORNERS ?=
+SWEEP_TEMPS ?=
+SWEEP_OUT ?=
 
-.PHONY: all help setup gds drc lvs function lib lef verilog views block figures pictures grade test bench-char clean
+.PHONY: all help setup gds drc lvs function lib lef verilog views block figures bench temp-sweep pictures grade test bench-char bench-time clean
 
 all: setup gds drc lvs function views block figures pictures ## the main job: build, sign off and characterize every cell, print the figure table
 
@@ -46,8 +50,15 @@ views: lib lef verilog ## Liberty, LEF and Verilog
 block: views ## place and route erla_block with OpenROAD; STA at both corners; DRC + LVS of the merged GDS
 	$(PY) -m erla.block --cores $(JOBS)
 
-figures: ## print the figure table (ERLA cells beside the kit's) and write reports/figures.md
+figures: gds ## print the figure tables (ERLA cells beside the kit's; the S-7 flip-flop bench at tt and slow) into reports/figures.md and README.md
 	$(PY) -m erla.figures
+	$(PY) -m erla.ffbench.report --jobs $(JOBS)
+
+bench: gds ## the S-7 flip-flop bench (one erla_inv_4 driving ten DUTs) at tt and slow, every figure printed: make bench [DUT=erla_tgff_1]
+	$(PY) -m erla.ffbench --jobs $(JOBS) $(if $(DUT),--dut $(DUT))
+
+temp-sweep: gds ## the S-7 bench on every DUT at tt and slow at SPEC S-4's sweep temperatures into reports/temp_sweep.md [SWEEP_CORNERS= SWEEP_TEMPS= SWEEP_OUT=]
+	$(PY) -m erla.ffbench.report --sweep --jobs $(JOBS) $(if $(SWEEP_CORNERS),--corners $(SWEEP_CORNERS)) $(if $(SWEEP_TEMPS),--temps $(SWEEP_TEMPS)) $(if $(SWEEP_OUT),--out $(SWEEP_OUT))
 
 pictures: gds ## PNG of every cell's layout and its key waveforms into reports/
 	$(PY) -m erla.signoff pictures
@@ -62,6 +73,9 @@ test: setup ## run every test (what CI runs)
 
 bench-char: gds ## printed benchmark: one flip-flop's full Liberty (both corners) on 8 and on 2 workers, wall time and transients
 	$(PY) -m erla.char.bench --cell erla_tgff_1 --jobs 8 2
+
+bench-time: gds ## printed benchmark: the S-7 bench of erla_tgff_1 at tt on 8 and on 2 workers, wall time and the longest tasks
+	$(PY) -m erla.ffbench --dut erla_tgff_1 --corners tt --benchmark 8 2
 
 clean: ## remove build/
 	rm -rf build

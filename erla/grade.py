@@ -1,5 +1,7 @@
 """Lab graders as data: a rubric (labs/<lab>/rubric.toml) names the lab's cells and lists checks
-as (metric, comparison, limit, points); one generic checker scores a submission against it.
+as (metric, comparison, limit, points); one generic checker scores a submission against it. A
+check with ``relative_to = "reference"`` compares against limit x the value of the same metric on
+the lab's reference solution, plus its ``margin`` if it has one (in the metric's unit).
 
 A submission is a GDS file holding the graded cell, or a Python generator module with
 ``build(layout, name)``. Each metric is a function of the submission that returns its value and
@@ -16,6 +18,7 @@ import json
 import operator
 import os
 import re
+import threading
 import tomllib
 import traceback
 from concurrent.futures import ThreadPoolExecutor
@@ -48,7 +51,21 @@ def rubric(lab_dir: Path) -> dict:
     for c in r["check"]:
         if c.get("relative_to", "reference") != "reference":
             raise ValueError(f"{lab_dir}/rubric.toml: check {c['name']}: relative_to must be \"reference\"")
+        if "margin" in c and (not c.get("relative_to") or isinstance(c["margin"], bool)
+                              or not isinstance(c["margin"], (int, float))):
+            raise ValueError(f"{lab_dir}/rubric.toml: check {c['name']}: margin must be a number on a check "
+                             "relative_to the reference")
     return r
+
+
+def limit_of(c: dict, reference: float | None = None) -> float:
+    """The value a check compares against: its `limit` as it stands, or, on a check relative to
+    the reference, limit x reference + margin (margin in the metric's unit, 0 when not given)."""
+    if not c.get("relative_to"):
+        return float(c["limit"])
+    if reference is None:
+        raise ValueError(f"check {c['name']}: no reference value for a limit relative to the reference")
+    return float(c["limit"]) * reference + float(c.get("margin", 0.0))
 
 
 def lab_cell(rb: dict, cell: str | None) -> str:
@@ -236,6 +253,87 @@ def m_width_sites(ctx: Ctx) -> tuple[float, str]:
     return sites, f"prBoundary {w:g} µm wide = {sites:g} sites of {site:g} µm"
 
 
+# The S-7 figures (erla.ffbench: one erla_inv_4 clock buffer driving ten copies of the submission
+# at 500 MHz, Q loaded 3 fF) at tt. The three figure metrics share one bench measurement per
+# submission: the tasks below in one erla.ffbench.figures.measure call.
+FF_CORNER = "tt"
+FF_TASKS = [("power", "d0"), ("power", "clkq"), ("search", "hold", "rise"), ("search", "hold", "fall")]
+_FF: dict = {}                 # (cell, gds sha) -> the bench's figures (SI) or the FigureError text
+_FF_LOCKS: dict = {}           # (cell, gds sha) -> the lock the figure rows of that layout wait on
+_FF_GUARD = threading.Lock()
+
+
+class FigureError(RuntimeError):
+    """The S-7 bench gave no figures for the layout (a run that failed, flip-flops that did not
+    capture, a hold search that found no boundary)."""
+
+
+def ff_measure(cell: str, gds: Path, root: Path) -> dict:
+    """The bench's figures of FF_TASKS for `gds` as `cell` at FF_CORNER: {figure: value} (SI).
+    jobs=1: the tasks run one after another in this grader worker (one ngspice at a time, as
+    every other metric), the power runs first; the first task that raises stops the rest."""
+    from .ffbench import figures
+    from .ffbench.deck import Point
+    p = Point.of(FF_CORNER)
+    out = figures.measure([cell], [p], jobs=1, root=root, gds={cell: gds}, only=FF_TASKS)
+    return out[(cell, p.tag())]
+
+
+def ff_figures(ctx: Ctx) -> dict:
+    """The S-7 figures of ctx.gds (ff_measure), measured once per layout (cell, gds sha): the
+    figure rows of one layout wait on one lock, the first measures, the others read. A bench that
+    raised raises FigureError (naming the task that failed) for every figure row of that layout:
+    the figures come from one bench, and a flip-flop that fails any of its runs gets none."""
+    key = (ctx.cell, _sha(ctx.gds))
+    with _FF_GUARD:
+        lock = _FF_LOCKS.setdefault(key, threading.Lock())
+    with lock:
+        if key not in _FF:
+            try:
+                _FF[key] = ff_measure(ctx.cell, ctx.gds, ctx.run_dir.parent / f"ffbench_{FF_CORNER}")
+            except Exception as e:     # noqa: BLE001 — kept as text: every figure row of the layout raises it
+                tasks = ", ".join(" ".join(t) for t in FF_TASKS)
+                _FF[key] = f"S-7 bench at {FF_CORNER} ({tasks}): {type(e).__name__}: {e}".strip()
+    got = _FF[key]
+    if isinstance(got, str):
+        raise FigureError(got)
+    return got
+
+
+def _bench_text() -> str:
+    from .ffbench.deck import BUFFER, pb
+    b = pb()
+    return f"S-7 bench: {BUFFER} driving {b['duts']:g} copies, {b['clock_mhz']:g} MHz, Q {b['q_load'] * 1e3:g} fF"
+
+
+def m_clock_power_tt(ctx: Ctx) -> tuple[float, str]:
+    """Clock power (µW per flip-flop) at tt: 0 % activity, D = 0 (the bench's clock_power_d0)."""
+    f = ff_figures(ctx)
+    uw = f["clock_power_d0"] * 1e6
+    return uw, f"{FF_CORNER}: clock power {uw:.5g} µW per flip-flop (0 % activity, D = 0; {_bench_text()})"
+
+
+def m_clkq_tt(ctx: Ctx) -> tuple[float, str]:
+    """C-Q (ps) at tt: the worse (larger) of rise and fall, named (the bench's C-Q run, DUT 0)."""
+    from .ffbench.figures import worst
+    f = ff_figures(ctx)
+    ps = {e: f[f"clkq_{e}"] * 1e12 for e in ("rise", "fall")}
+    edge, v = worst(ps)
+    return v, (f"{FF_CORNER}: C-Q rise {ps['rise']:.5g} ps, fall {ps['fall']:.5g} ps; the worse: {edge} "
+               f"(C-Q run, DUT 0; {_bench_text()})")
+
+
+def m_hold_time_tt(ctx: Ctx) -> tuple[float, str]:
+    """Hold time (ps) at tt: the worse (larger) of the two D edges, named (the bench's hold
+    searches, SPEC S-5 criterion: C-Q pushed out 10 % or Q fails to capture, to 1 ps)."""
+    from .ffbench.figures import worst
+    f = ff_figures(ctx)
+    ps = {e: f[f"hold_{e}"] * 1e12 for e in ("rise", "fall")}
+    edge, v = worst(ps)
+    return v, (f"{FF_CORNER}: hold D rise {ps['rise']:.5g} ps, D fall {ps['fall']:.5g} ps; the worse: D {edge} "
+               f"({_bench_text()})")
+
+
 METRICS = {name[2:]: f for name, f in list(globals().items()) if name.startswith("m_") and callable(f)}
 
 
@@ -250,6 +348,7 @@ class Row:
     value: float | None = None
     reference: float | None = None
     relative_to: str = ""  # "reference": the limit is a factor of the reference's value
+    margin: float = 0.0    # relative rows: added to limit x reference (in the metric's unit)
     passed: bool = False
     score: int = 0
     detail: str = ""      # what the metric found (rules hit, verdict, wrong values), one fact a line
@@ -279,16 +378,18 @@ class Report:
         """One line a check: value, limit, points and the first line of its detail (or error)."""
         nw = max([10] + [len(r.name) for r in self.rows])
         mw = max([20] + [len(r.metric) for r in self.rows])
+        lims = [f"{r.compare} {r.limit:g}" + (" x ref" if r.relative_to else "") +
+                (f" {'+' if r.margin >= 0 else '-'} {abs(r.margin):g}" if r.margin else "") for r in self.rows]
+        lw = max([12] + [len(x) for x in lims])
         lines = [f"Lab {self.lab} ({self.cell}) — submission {self.submission}",
-                 f"{'check':<{nw}} {'metric':<{mw}} {'value':>9} {'limit':>12} {'points':>7}  detail"]
-        for r in self.rows:
-            lim = f"{r.compare} {r.limit:g}" + (" x ref" if r.relative_to else "")
+                 f"{'check':<{nw}} {'metric':<{mw}} {'value':>9} {'limit':>{lw}} {'points':>7}  detail"]
+        for r, lim in zip(self.rows, lims):
             val = "error" if r.error else f"{r.value:.5g}"
             why = f"ERROR {r.error}" if r.error else r.detail
             why = why.splitlines()[0] if why else ""
             why = why if len(why) <= 72 else why[:71] + "…"
-            lines.append(f"{r.name:<{nw}} {r.metric:<{mw}} {val:>9} {lim:>12} {r.score:>3}/{r.points:<3}  {why}")
-        lines.append(f"{'total':<{nw}} {'':<{mw}} {'':>9} {'':>12} {self.total:>3}/100")
+            lines.append(f"{r.name:<{nw}} {r.metric:<{mw}} {val:>9} {lim:>{lw}} {r.score:>3}/{r.points:<3}  {why}")
+        lines.append(f"{'total':<{nw}} {'':<{mw}} {'':>9} {'':>{lw}} {self.total:>3}/100")
         return "\n".join(lines)
 
 
@@ -325,36 +426,46 @@ def grade(lab_dir: Path, sub: Path | None = None, run_dir: Path | None = None,
         gds = as_gds(sub, cell, run_dir / "submission")
     except Exception as e:       # noqa: BLE001 — a submission that does not build: every row an error
         why = f"submission does not build: {_error(e)}"
-        rep.rows = [Row(c["name"], c["points"], c["metric"], c["compare"], c["limit"],
-                        relative_to=c.get("relative_to", ""), error=why) for c in rb["check"]]
+        rep.rows = [_row(c, error=why) for c in rb["check"]]
         return _finish(rep, run_dir)
     ref_gds = as_gds(lab_dir / rb["reference"], cell, run_dir / "reference")
     sub_dir = run_dir / ("sub_" + _sha(gds))
 
     def one(c: dict) -> Row:
-        r = Row(c["name"], c["points"], c["metric"], c["compare"], float(c["limit"]),
-                relative_to=c.get("relative_to", ""))
-        try:
-            r.value, r.detail = measure(c["metric"], Ctx(cell, gds, sub_dir / c["name"]))
-        except Exception as e:   # noqa: BLE001 — not measured: an error row, 0 points, never a pass
-            r.error = _error(e)
-            return r
-        limit = r.limit
-        if r.relative_to == "reference":
-            try:
-                r.reference, _ = measure(c["metric"], Ctx(cell, ref_gds, run_dir / "ref" / c["name"]))
-            except Exception as e:   # noqa: BLE001
-                r.error = "reference: " + _error(e)
-                return r
-            limit = r.limit * r.reference
-            r.detail += f"\nlimit {r.limit:g} × reference {r.reference:.5g} = {limit:.5g}"
-        r.passed = passes(r.value, r.compare, limit)
-        r.score = r.points if r.passed else 0
-        return r
+        return check(c, cell, gds, sub_dir / c["name"], ref_gds, run_dir / "ref" / c["name"])
 
     with ThreadPoolExecutor(max_workers=jobs or jobs_default()) as ex:
         rep.rows = list(ex.map(one, rb["check"]))
     return _finish(rep, run_dir)
+
+
+def _row(c: dict, **kw) -> Row:
+    return Row(c["name"], c["points"], c["metric"], c["compare"], float(c["limit"]),
+               relative_to=c.get("relative_to", ""), margin=float(c.get("margin", 0.0)), **kw)
+
+
+def check(c: dict, cell: str, gds: Path, sub_dir: Path, ref_gds: Path, ref_dir: Path) -> Row:
+    """One rubric check `c` scored on the submission `gds` (its metric run in sub_dir), a check
+    relative to the reference also measuring `ref_gds` (in ref_dir): the generic checker."""
+    r = _row(c)
+    try:
+        r.value, r.detail = measure(c["metric"], Ctx(cell, Path(gds), Path(sub_dir)))
+    except Exception as e:   # noqa: BLE001 — not measured: an error row, 0 points, never a pass
+        r.error = _error(e)
+        return r
+    if r.relative_to == "reference":
+        try:
+            r.reference, _ = measure(c["metric"], Ctx(cell, Path(ref_gds), Path(ref_dir)))
+        except Exception as e:   # noqa: BLE001
+            r.error = "reference: " + _error(e)
+            return r
+    limit = limit_of(c, r.reference)
+    if r.relative_to == "reference":
+        plus = f" {'+' if r.margin >= 0 else '-'} margin {abs(r.margin):g}" if r.margin else ""
+        r.detail += f"\nlimit {r.limit:g} × reference {r.reference:.5g}{plus} = {limit:.5g}"
+    r.passed = passes(r.value, r.compare, limit)
+    r.score = r.points if r.passed else 0
+    return r
 
 
 def _finish(rep: Report, run_dir: Path) -> Report:

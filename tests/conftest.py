@@ -34,13 +34,23 @@ def run_root() -> Path:
     return d
 
 
+@pytest.fixture(scope="session")
+def ffbench_figures(cell_gds) -> dict:
+    """The S-7 bench (erla.ffbench) on every DUT of benches/ffbench/duts.toml at the CI corners
+    (tt, slow), measured once per session: {(dut, point tag): figures dict (SI units)}."""
+    from erla.ffbench import dut, figures
+    from erla.ffbench.deck import Point
+    from erla.spec import corners
+    return figures.measure(dut.names(), [Point.of(c) for c in corners()], root=build_dir() / "test" / "ffbench")
+
+
 # CI order (SPEC S-6.12): the block first (it is the row cells' proof), then the central cells'
 # sign-off (every cell, the flip-flop included), then their Liberty arcs and views, then the
 # sequential cells' function (test_seqsim), the rest last. Files not named run at the end.
 ORDER = ["test_kit.py", "test_nokit.py", "test_spec.py", "test_block.py", "test_signoff.py", "test_template.py",
          "test_char.py", "test_char_seq.py", "test_liberty.py", "test_calibration.py", "test_indep.py",
          "test_indep_seq.py", "test_lef.py", "test_verilog.py", "test_sta_reads.py", "test_yosys_map.py",
-         "test_funcsim.py", "test_seqsim.py", "test_original.py", "test_graders.py", "test_figures.py"]
+         "test_funcsim.py", "test_seqsim.py", "test_ffbench.py", "test_indep_ffbench.py", "test_original.py", "test_graders.py", "test_figures.py"]
 
 
 def pytest_collection_modifyitems(session, config, items):

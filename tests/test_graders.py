@@ -4,15 +4,22 @@ and 6): lab 1 grades both its cells, lab 2 the flip-flop erla_tgff_1; each cell'
 tests/cases/damaged_layout.toml loses the points of the checks (of its cell's lab) that must catch
 it, and each of those rows was measured and names the fault (a crash, a missing tool or an empty
 result is an error row, never a catch); the generic comparison fails just past each limit on each
-side, and lab 2's width gate passes a copy 22 sites wide and fails one 23 sites wide."""
+side, and lab 2's width gate passes a copy 22 sites wide and fails one 23 sites wide. Lab 2's
+figure rows (issue 8 item 6: clock power, C-Q and hold at tt from the S-7 bench, against the
+reference; tests/cases/lab2_figures.toml): the reference's are measured and named, each broken
+copy's are error rows naming the bench run that failed, the copy one site too wide passes them,
+and each passes just inside and fails just outside its limit with figures planted in its input."""
 from __future__ import annotations
 
 import json
 import subprocess
+import tomllib
+from pathlib import Path
 
 import pytest
 
 from erla import build, char, damage, grade
+from erla.char import calib
 from erla.spec import ROOT, spec
 
 LAB1 = grade.lab_dir(1)
@@ -21,6 +28,9 @@ LABS = [LAB1, LAB2]
 LAB_OF = {c: lab for lab in LABS for c in grade.rubric(lab)["cells"]}     # cell -> its lab
 GRADED = [c for c, r in damage.recipes().items() if r.get("reason")]
 WIDTH_CASES = [c for c, r in damage.recipes().items() if r["op"] == "reframe"]
+with open(ROOT / "tests" / "cases" / "lab2_figures.toml", "rb") as _f:
+    FIGURES = tomllib.load(_f)              # lab 2's figure rows on the copies, and the planted figures
+FIGURE_ROWS = ["clock_power", "clkq", "hold_time"]
 
 
 def caught(row: grade.Row, reason: str) -> bool:
@@ -48,11 +58,22 @@ def test_rubric_is_data_adding_to_100(lab, cells):
 
 def test_lab2_rubric_rows():
     """Lab 2 (SPEC S-2): sign-off, function at both corners, hold with CLK stopped, width gate
-    at most 22 sites (the limit is the rubric's)."""
+    at most 22 sites (the limit is the rubric's), and the S-7 figures at tt against the reference
+    (clock power and C-Q: factor 1.10; hold: factor 1 + the calibration's 10 ps margin)."""
     r = {c["name"]: c for c in grade.rubric(LAB2)["check"]}
-    assert list(r) == ["template", "drc", "abutment", "lvs", "function_tt", "function_slow", "hold", "width"]
+    assert list(r) == ["template", "drc", "abutment", "lvs", "function_tt", "function_slow", "hold", "width"] + \
+        FIGURE_ROWS
     assert (r["width"]["metric"], r["width"]["compare"]) == ("width_sites", "<=")
     assert r["width"]["limit"] == spec()["labs"]["lab2"]["max_sites"] == 22      # SPEC S-2 (test_spec.py)
+    # the figures (issue 8 item 6), relative to the reference: clock power and C-Q at most 10 %
+    # above it (lab 1's delay limit), hold at most the calibration's setup/hold gate above it
+    lab1_delay = next(c for c in grade.rubric(LAB1)["check"] if c["name"] == "delay")
+    for name, metric in zip(FIGURE_ROWS, ["clock_power_tt", "clkq_tt", "hold_time_tt"]):
+        assert (r[name]["metric"], r[name]["compare"], r[name]["relative_to"]) == (metric, "<=", "reference")
+    assert r["clock_power"]["limit"] == r["clkq"]["limit"] == lab1_delay["limit"] == 1.10
+    assert "margin" not in r["clock_power"] and "margin" not in r["clkq"]
+    assert r["hold_time"]["limit"] == 1
+    assert r["hold_time"]["margin"] == round(calib.CALIB_FF_CONSTRAINT_ABS * 1e3, 9) == 10    # ns -> ps
 
 
 def test_unknown_cell_is_refused():
@@ -77,6 +98,15 @@ def test_reference_scores_100(run_root, cell):
     else:
         sites = build.generator(cell).SITES
         assert rep.row("width").value == sites and f"= {sites:g} sites" in rep.row("width").detail
+        # the figure rows: measured on the reference itself, each naming its values (and the worse edge)
+        for name in FIGURE_ROWS:
+            row = rep.row(name)
+            assert row.passed and row.value == row.reference, rep.table()
+        assert damage.reported(rep.row("clock_power").detail, "tt: clock power * µW per flip-flop (0 % activity, D = 0;*")
+        assert damage.reported(rep.row("clkq").detail, "tt: C-Q rise * ps, fall * ps; the worse: *")
+        assert damage.reported(rep.row("hold_time").detail, "tt: hold D rise * ps, D fall * ps; the worse: D *")
+        assert damage.reported(rep.row("hold_time").detail, "limit 1 × reference * + margin 10 = *")
+        print("\n".join(f"{n}: {rep.row(n).value:.5g}\n{rep.row(n).detail}" for n in FIGURE_ROWS))
     data = report_json(rep)
     assert data["cell"] == cell and data["total"] == 100 and len(data["checks"]) == len(rep.rows)
     assert all(c["measured"] and c["error"] == "" for c in data["checks"])
@@ -102,9 +132,17 @@ def test_damaged_copy_loses_points(run_root, case):
     gds = damage.make(case, run_root / "grade_damaged" / f"{case}.gds")
     rep = grade.grade(LAB_OF[rec["cell"]], gds, cell=rec["cell"], run_dir=run_root / f"grade_{case}")
     errors = rec.get("grader_errors", [])
-    assert set(rec["reason"]) | set(errors) <= {r.name for r in rep.rows}, "reason names no row of the lab"
+    fig = FIGURES["copy"].get(case, {})         # lab 2's figure rows (tests/cases/lab2_figures.toml)
+    assert set(rec["reason"]) | set(errors) | set(fig.get("errors", {})) | set(fig.get("passed", [])) <= \
+        {r.name for r in rep.rows}, "reason names no row of the lab"
     for row in rep.rows:
-        if row.name in rec["reason"]:
+        if row.name in fig.get("errors", {}):
+            assert not row.measured and row.score == 0 and not row.passed, rep.table()
+            assert damage.reported(row.error, fig["errors"][row.name]), \
+                f"{row.name} error did not name {fig['errors'][row.name]!r}:\n{row.error}"
+        elif row.name in fig.get("passed", []):
+            assert row.measured and row.passed and row.score == row.points, f"{row.detail}\n{row.error}\n{rep.table()}"
+        elif row.name in rec["reason"]:
             assert caught(row, rec["reason"][row.name]), \
                 f"{row.name} did not name {rec['reason'][row.name]!r}:\n{row.detail}\n{row.error}\n{rep.table()}"
         elif row.name in errors:
@@ -115,6 +153,17 @@ def test_damaged_copy_loses_points(run_root, case):
     data = report_json(rep)
     assert [(c["name"], c["measured"], c["detail"], c["error"]) for c in data["checks"]] == \
         [(r.name, r.measured, r.detail, r.error) for r in rep.rows]
+
+
+def test_every_lab2_copy_states_its_figure_rows():
+    """Every lab 2 copy the grader grades says what its figure rows do (error naming the failed
+    run, or pass): no copy's figures go unstated; the broken ones lose all three."""
+    lab2 = {c for c in GRADED if LAB_OF[damage.recipes()[c]["cell"]] == LAB2}
+    assert set(FIGURES["copy"]) == lab2
+    for case, fig in FIGURES["copy"].items():
+        assert sorted(list(fig.get("errors", {})) + fig.get("passed", [])) == sorted(FIGURE_ROWS), case
+        broken = "lvs" in damage.recipes()[case]["reason"]
+        assert bool(fig.get("errors")) == broken and bool(fig.get("passed")) == (not broken), case
 
 
 def test_width_cases_sit_on_both_sides_of_the_limit():
@@ -168,6 +217,123 @@ def test_metric_that_crashes_is_an_error_row_not_a_catch(run_root, monkeypatch):
 def test_generic_comparison_fails_just_past_its_limit(compare, limit, ok, bad):
     assert grade.passes(ok, compare, limit)
     assert not grade.passes(bad, compare, limit)
+
+
+def test_limit_relative_to_the_reference_factor_and_margin(tmp_path):
+    """The generic checker's limit on a check relative to the reference: limit x reference for a
+    factor-only row, limit x reference + margin for a margin row (the margin in the metric's
+    unit, whatever the reference's sign); a row not relative keeps its limit; a margin on a row
+    not relative to the reference is refused."""
+    factor = {"name": "clkq", "limit": 1.10, "relative_to": "reference"}
+    margin = {"name": "hold_time", "limit": 1, "margin": 10, "relative_to": "reference"}
+    assert grade.limit_of(factor, 282.2) == 1.10 * 282.2
+    assert grade.limit_of(margin, 3.5) == 3.5 + 10
+    assert grade.limit_of(margin, -58.6) == -58.6 + 10
+    assert grade.limit_of({**margin, "limit": 1.10}, 3.5) == 1.10 * 3.5 + 10
+    assert grade.limit_of({"name": "width", "limit": 22}) == 22
+    with pytest.raises(ValueError, match="no reference value"):
+        grade.limit_of(factor)
+    base = (LAB2 / "rubric.toml").read_text()
+    for bad in ('[[check]]\nname = "x"\nmetric = "width_sites"\ncompare = "<="\nlimit = 22\nmargin = 1\npoints = 0\n',
+                '[[check]]\nname = "x"\nmetric = "clkq_tt"\ncompare = "<="\nlimit = 1\nrelative_to = "reference"\n'
+                'margin = "10 ps"\npoints = 0\n'):
+        (tmp_path / "rubric.toml").write_text(base + "\n" + bad)
+        with pytest.raises(ValueError, match="check x: margin must be a number on a check relative_to the reference"):
+            grade.rubric(tmp_path)
+
+
+def _planted(monkeypatch, tmp_path):
+    """Plant S-7 bench figures in the figure metrics' input: a GDS path of its own per figures
+    dict (the bench is never run), the grader's caches emptied for the test; returns a function
+    giving the layout path of a figures dict."""
+    monkeypatch.setattr(grade, "_CACHE", {})
+    monkeypatch.setattr(grade, "_FF", {})
+    monkeypatch.setattr(grade, "_FF_LOCKS", {})
+    by_path = {}
+
+    def layout(f: dict) -> Path:
+        path = tmp_path / f"planted_{len(by_path)}.gds"
+        path.write_text(json.dumps(f, sort_keys=True))      # its own content: its own sha
+        by_path[str(path)] = dict(f)
+        return path
+
+    monkeypatch.setattr(grade, "ff_measure", lambda cell, gds, root: dict(by_path[str(gds)]))
+    return layout
+
+
+def _figure_cases():
+    """(check, edge or None, reference, side): each figure row with its graded edge (C-Q and hold:
+    either edge the worse) just inside and just outside its limit, for the planted reference; the
+    hold row also for a reference whose hold is negative."""
+    out = []
+    for name, edges in (("clock_power", [None]), ("clkq", ["rise", "fall"]), ("hold_time", ["rise", "fall"])):
+        refs = ["reference"] + (["reference_negative_hold"] if name == "hold_time" else [])
+        out += [(name, e, ref, side) for e in edges for ref in refs for side in ("inside", "outside")]
+    return out
+
+
+FIGURE_KEY = {"clock_power": ("clock_power_d0", 1e6), "clkq": ("clkq", 1e12), "hold_time": ("hold", 1e12)}
+
+
+@pytest.mark.parametrize("name, edge, ref, side", _figure_cases(),
+                         ids=lambda v: str(v) if v is not None else "-")
+def test_figure_gate_just_past(monkeypatch, tmp_path, name, edge, ref, side):
+    """Each figure row through the generic checker (grade.check, as grade() scores it), the bench's
+    figures planted in its input: the submission's graded figure just inside its limit passes, just
+    outside fails (factor rows: limit x (1 -/+ step); the margin row: limit -/+ step, in ps); the
+    value is the worse edge's, and the detail names it."""
+    layout = _planted(monkeypatch, tmp_path)
+    c = next(c for c in grade.rubric(LAB2)["check"] if c["name"] == name)
+    step = FIGURES["planted"]["step"]
+    reff = FIGURES["planted"][ref]
+    key, unit = FIGURE_KEY[name]
+    keys = [key] if edge is None else [f"{key}_{e}" for e in ("rise", "fall")]
+    graded = key if edge is None else f"{key}_{edge}"
+    ref_value = max(reff[k] for k in keys) * unit                 # the reference's worse edge
+    limit = c["limit"] * ref_value + c.get("margin", 0)           # as the rubric states it
+    if "margin" in c:
+        value = limit - step["margin"] if side == "inside" else limit + step["margin"]
+    else:
+        value = limit * (1 - step["factor"]) if side == "inside" else limit * (1 + step["factor"])
+    sub = dict(reff)
+    for k in keys:                          # the other edge well below the reference's worse one
+        sub[k] = (ref_value - 50.0) / unit
+    sub[graded] = value / unit
+    row = grade.check(c, "erla_tgff_1", layout(sub), tmp_path / "sub", layout(reff), tmp_path / "ref")
+    assert row.measured, row.error
+    assert row.reference == pytest.approx(ref_value, rel=1e-12) and row.value == pytest.approx(value, rel=1e-12)
+    assert row.passed == (side == "inside") and row.score == (row.points if side == "inside" else 0), row.detail
+    assert f"= {limit:.5g}" in row.detail.splitlines()[-1], row.detail
+    if edge is not None:
+        assert damage.reported(row.detail, f"; the worse: {'D ' if name == 'hold_time' else ''}{edge} "), row.detail
+
+
+def test_figure_rows_share_one_bench_run(monkeypatch, tmp_path):
+    """The three figure rows of one layout ask the bench once; a bench that raises gives each of
+    them an error row naming the failure (asked once too), never a value."""
+    layout = _planted(monkeypatch, tmp_path)
+    calls = []
+    good = FIGURES["planted"]["reference"]
+    path = layout(good)
+    bad = tmp_path / "bad.gds"
+    bad.write_text("not a flip-flop")
+
+    def bench(cell, gds, root):
+        calls.append(str(gds))
+        if str(gds) == str(bad):
+            raise RuntimeError("clkq: the flip-flops did not capture the pattern (100 wrong)")
+        return dict(good)
+
+    monkeypatch.setattr(grade, "ff_measure", bench)
+    rows = {c["name"]: c for c in grade.rubric(LAB2)["check"]}
+    for name in FIGURE_ROWS:
+        row = grade.check(rows[name], "erla_tgff_1", path, tmp_path / "s" / name, path, tmp_path / "r" / name)
+        assert row.measured and row.passed, row.error
+        row = grade.check(rows[name], "erla_tgff_1", bad, tmp_path / "b" / name, path, tmp_path / "r" / name)
+        assert not row.measured and row.score == 0 and not row.passed and row.value is None
+        assert row.error.startswith("FigureError: S-7 bench at tt (power d0, power clkq, search hold rise, "
+                                    "search hold fall): RuntimeError: clkq: the flip-flops did not capture"), row.error
+    assert calls == [str(path), str(bad)]
 
 
 def test_submission_that_does_not_build_scores_0(run_root, tmp_path):

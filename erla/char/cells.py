@@ -37,7 +37,8 @@ class FFDef:
     clock, data, output: its pins; next_state / clocked_on: the Liberty ``ff`` group; ties: inputs
     held at a level throughout (the kit's RESET_B = 1); nodeset: internal node -> its value as a
     Liberty function of the clock, the data pin and the stored state IQ (the leakage ``.op`` of
-    each state starts there); drive: the output's drive (its load index)."""
+    each state starts there); drive: the output's drive (its load index); open: outputs left
+    unloaded, each on its own net (the kit's sg13g2_dfrbp_1: Q_N)."""
     name: str
     clock: str
     data: str
@@ -48,6 +49,7 @@ class FFDef:
     ties: dict = field(default_factory=dict)
     drive: int = 1
     power: tuple = ("VDD", "VSS")
+    open: tuple = ()
 
     @property
     def inputs(self) -> tuple:
@@ -80,6 +82,12 @@ KIT_CELLS = {
                              {"clkneg": "!CLK", "clkpos": "CLK", "Db": "!D", "net6": f"!{_MASTER}",
                               "net4": _MASTER, "net5": "IQ", "net1": "!IQ", "net2": "!IQ", "Q": "IQ"},
                              {"RESET_B": 1}),
+    # sg13g2_dfrbp_1 on its Magic-extracted layout (the S-7 bench's kit DUT; erla.indep.ffbench reads
+    # its CLK->Q with it): RESET_B tied high, Q_N left open. Its internal nets carry Magic's
+    # generated names, so the nodeset holds Q alone: enough for the CLK->Q tables (their runs start
+    # by clocking the state in), not for the leakage states.
+    "sg13g2_dfrbp_1": FFDef("sg13g2_dfrbp_1", "CLK", "D", "Q", "D", "CLK", {"Q": "IQ"}, {"RESET_B": 1},
+                            open=("Q_N",)),
 }
 
 

@@ -554,6 +554,7 @@ def characterize_ff(cd: FFDef, gds, corners: list[str], opts: Options | None = N
     nets = {cd.clock: NETS["clock"], cd.data: NETS["data"], cd.output: NETS["output"],
             "VDD": "vdd", "VSS": "vss"}
     nets.update({p: "vdd" if v else "vss" for p, v in cd.ties.items()})
+    nets.update({p: f"open_{p.lower()}" for p in cd.open})
     netlists = dict(netlists) if netlists else {
         n: ex.extract(gds, cd.name, n, run_root / f"extract_{n}") for n in cs}
     area = cell_area(gds, cd.name) if gds else None

@@ -3,9 +3,11 @@
     python3 -m erla.indep --cell erla_inv_1 --gds build/gds/erla_inv_1.gds [--lib-dir lib/]
     python3 -m erla.indep --cell erla_tgff_1 --gds build/gds/erla_tgff_1.gds [--lib-dir lib/]
     python3 -m erla.indep --kit-cell sg13g2_dfrbpq_1 [--corners tt]
+    python3 -m erla.indep --ffbench build/ffbench/erla_tgff_1/tt_27C_1200mV/figures.json [--netlist N]
 
 A cell with an ``ff`` group (its cell.toml, or the kit cell's Liberty) goes to erla.indep.seq,
-every other cell to erla.indep.comb. ``--kit-cell`` checks the bench itself: the kit flip-flop's
+every other cell to erla.indep.comb; ``--ffbench`` checks S-7 bench figures (erla.indep.ffbench).
+``--kit-cell`` checks the bench itself: the kit flip-flop's
 CDL schematic (tied pins held) against the kit's own Liberty (calibration; see erla.indep.seq).
 Prints one line per comparison; exit 1 on a miss, 2 without the kit.
 """
@@ -40,6 +42,10 @@ def _is_ff(cell: str) -> bool:
 
 @kit.cli
 def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["--ffbench"]:                 # the S-7 bench's figures: erla.indep.ffbench
+        from . import ffbench
+        return ffbench.main(argv[1:])
     ap = argparse.ArgumentParser(prog="python3 -m erla.indep", description=__doc__.split("\n")[0])
     ap.add_argument("--cell")
     ap.add_argument("--gds")

@@ -19,25 +19,26 @@ make test     # install what is missing, then run every test (what CI runs: .ci/
 
 Both set `PDK=ihp-sg13g2` themselves (this machine's `$PDK` says sky130A). Without the kit
 (`PDK_ROOT` unset, or no `ihp-sg13g2` in it) every command stops with a message containing
-`nokit`. `make help` lists every target (`gds drc lvs lib lef verilog block figures pictures
-grade bench-char`). `JOBS=N` sets the workers (default `nproc`). `make bench-char` prints how long
-one flip-flop's full Liberty (both corners) takes on 8 and on 2 workers, and how many simulator
-runs it needs (a printed benchmark, never a test).
+`nokit`. `make help` lists every target (`gds drc lvs lib lef verilog block figures bench
+temp-sweep pictures grade bench-char bench-time`). `JOBS=N` sets the workers (default `nproc`).
+`make bench-char` prints how long one flip-flop's full Liberty (both corners) takes on 8 and on 2
+workers, and how many simulator runs it needs; `make bench-time` how long the S-7 bench of one
+flip-flop at one corner takes on 8 and on 2 workers (printed benchmarks, never tests).
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
-| `erla/` | the library: `kit` (kit files, layers, rules), `geom` (µm ↔ dbu), `pcells` (`mos`, `contact`, `via`), `template`, `drc`, `lvs`, `extract` (Magic), `spice`, `char/` (the characterizer, one module per concern: `cells`, `corner`, `waveform`, `pool`, `comb`, `seq` for flip-flops, `leakage`, `calib`, `cli`, `bench`), `liberty`, `lef`, `verilog`, `funcsim` (combinational), `seqsim` (flip-flops), `indep/` (independent bench: `common` drivers, `comb` for single-input cells, `seq` the flip-flop runs, `seqview` its Liberty side and comparisons), `original`, `block`, `grade`, `figures`, `specmd` (SPEC.md read), `measure` (template measured from GDS) |
+| `erla/` | the library: `kit` (kit files, layers, rules), `geom` (µm ↔ dbu), `pcells` (`mos`, `contact`, `via`), `template`, `drc`, `lvs`, `extract` (Magic), `spice`, `char/` (the characterizer, one module per concern: `cells`, `corner`, `waveform`, `pool`, `comb`, `seq` for flip-flops, `leakage`, `calib`, `cli`, `bench`), `liberty`, `lef`, `verilog`, `funcsim` (combinational), `seqsim` (flip-flops), `ffbench/` (the S-7 flip-flop bench: `dut`, `deck`, `power`, `timing`, `leakage`, `vmin`, `figures`, `report`), `indep/` (independent bench: `common` drivers, `comb` for single-input cells, `seq` the flip-flop runs, `seqview` its Liberty side and comparisons), `original`, `block`, `grade`, `figures`, `specmd` (SPEC.md read), `measure` (template measured from GDS) |
 | `cells/<cell>/` | one folder per cell: `generator.py`, hand schematic `<cell>.cdl`, definition `cell.toml` |
 | `labs/lab1_inverter/` | lab 1: `student.py`, `student_inv_4.py` (starting cells), `reference.py` (each cell's own generator), `rubric.toml`, the pytest grader |
 | `labs/lab2_tgff/` | lab 2: the flip-flop `erla_tgff_1`: `student.py` (the 24 devices placed, unwired), `reference.py`, `rubric.toml`, the pytest grader |
 | `lef/ lib/ verilog/` | release views, named like the kit's |
 | `block/erla_block/` | the block (lab 6 in small form): an 8-bit shift register and a 4-bit counter with synchronous reset, every flip-flop mapped onto `erla_tgff_1` (`DFF_LIB_FILE`), `erla_inv_1`/`erla_inv_4` hand-placed, kit logic around them; Verilog, flow config, STA scripts |
-| `benches/` | SPICE bench templates (characterizer, independent benches, function check) |
+| `benches/` | SPICE bench templates (characterizer, independent benches, function check, the S-7 bench `ffbench/` with its DUT list `duts.toml`) |
 | `spec/erla.toml` | SPEC values stated once |
 | `tests/` | pytest; `tests/cases/` inputs we wrote (damaged-copy recipes), `tests/fixtures/` files from elsewhere |
-| `reports/` | short reports and pictures (layout PNGs, the figure table) |
+| `reports/` | short reports and pictures (layout PNGs, the figure table; the S-7 bench's figures at full precision, `ffbench.json`, and its temperature sweep, `temp_sweep.json` / `.md`) |
 
 ## The template (SPEC S-3), in numbers
 
@@ -259,6 +260,114 @@ beside the kit's `sg13g2_dfrbpq_1` are in the table above), its Verilog model ca
 Liberty's CLK→Q delays, setup/hold and pulse-width limits, and `erla_block` uses it for every
 flip-flop.
 
+## The S-7 flip-flop bench: `erla_tgff_1` beside `sg13g2_dfrbp_1`
+
+`make bench [DUT=erla_tgff_1]` runs the bench of SPEC S-7 (the S2CFF paper's one-buffer, ten-DUT
+setup, its text on Fig. 27.8.4) and prints every figure; `make figures` writes
+`reports/ffbench.json` (every figure at full precision) and the tables below and in
+`reports/figures.md`; `make temp-sweep` writes `reports/temp_sweep.json` and `.md` (tt and slow
+at −40 °C and 150 °C). The code is `erla/ffbench/` (one module per concern; each module's doc states its
+definitions), the DUTs are data (`benches/ffbench/duts.toml`: clock, data and output pins, tied
+pins, open outputs; an ERLA cell's pins come from its `cell.toml`).
+
+- **Circuit**: the Magic-extracted `erla_inv_4` (the corner's style) driven by an ideal 500 MHz
+  source (linear edges of 0.0966 ns 20–80 %) drives the CLK pins of ten Magic-extracted DUTs;
+  each Q loaded by 3 fF; each D from its own ideal source (linear edges of 0.0966 ns); one VDD
+  source feeds buffer and DUTs. The kit's `sg13g2_dfrbp_1` is read from the kit GDS at run time
+  and extracted the same way, RESET_B tied to VDD, Q_N left open.
+- **Power** = VDD × the charge of that source over 20 whole cycles after 2 warm-up cycles, ÷ 10.
+  Clock power: D held at 0 (and at 1, a second row). 20 % activity: D follows the SPEC pattern
+  repeated, so the window holds it once (4 D changes); D moves half way through the clock's high
+  phase. Every run checks every DUT's Q after each edge: a bench that does not capture gives no
+  figure.
+- **C-Q**: in the activity run, DUT 0's CLK pin at 50 % to its Q at 50 %, at the first 0→1 and
+  1→0 capture of the window; the clock slew at the DUT pins is printed beside it.
+- **Setup and hold** (both D edges, SPEC S-5: C-Q pushed out 10 % above settled, or no capture;
+  to 1 ps) and **setup + C-Q** (the least D→Q over the D arrival): capture runs at 500 MHz in
+  which DUT 0 is the settled reference and DUTs 1–9 are nine trials at nine D offsets, each run
+  shrinking the pass/fail bracket tenfold (`erla/ffbench/timing.py`). The worst of the two
+  edges is named (the larger value).
+- **Leakage**: one DUT per (CLK, D, Q) state, clocked into it by ideal sources, then one `.op`
+  with a `.nodeset` of every node at its settled value, Q read back; P = VDD × I(VDD) + VDD ×
+  I(each input held high); the mean of the 8 states and each state. For `erla_tgff_1` each state
+  equals its Liberty's `leakage_power` (a test).
+- **Vmin**: the lowest VDD on the 10 mV grid down from nominal at which all ten DUTs capture the
+  16-bit pattern `1001101011100010` at 1 MHz (Q within 10 % of the right rail at mid-cycle; the
+  sources swing to the VDD under test), bisected on the grid between nominal (passes) and
+  0.05 V (fails); Vmin and Vmin − 10 mV are both simulated runs.
+
+<!-- s7:begin -->
+Made by `python3 -m erla.ffbench.report` (ngspice-45 with the kit's PSP models on Magic extractions; corner points: tt 27 °C 1.2 V, slow 125 °C 1.08 V; Vmin pattern 1001101011100010).
+
+#### tt at 27 °C, VDD 1.2 V (`mos_tt`): `erla_tgff_1` beside `sg13g2_dfrbp_1`
+
+S-7 bench: one `erla_inv_4` (Magic-extracted) driven by an ideal 500 MHz clock of 96.6 ps slew drives the clock pins of 10 DUTs; each Q loaded by 3 fF, D from ideal sources of 96.6 ps slew. Extractor: Magic ngspice() for the DUTs and the buffer. Power = mean VDD × I(VDD) of buffer + DUTs over 20 cycles after 2 warm-up cycles, ÷ 10. Setup and hold: SPEC S-5 (C-Q pushed out 10 % above settled, or no capture), to 1 ps. Leakage: one DUT, one operating point per state. Sizes: `erla_tgff_1` 24 devices, L 0.13 µm, NMOS W 0.42–0.74, PMOS W 0.64–1.12 µm; gates on CLK: NMOS 0.42 + PMOS 0.64 µm; `sg13g2_dfrbp_1` 34 devices, L 0.13 µm, NMOS W 0.42–0.74, PMOS W 0.42–1.12 µm; gates on CLK: NMOS 0.74 + PMOS 1.12 µm; buffer `erla_inv_4` 8 devices, L 0.13 µm, NMOS W 0.74–0.74, PMOS W 1.12–1.12 µm; gates on CLK: NMOS 2.96 + PMOS 4.48 µm.
+
+| figure | `erla_tgff_1` | `sg13g2_dfrbp_1` | ratio | the S2CFF paper: S2CFF vs TGFF (45 nm; printed, never a pass mark) |
+|---|---|---|---|---|
+| clock power, 0 % activity, D = 0 (µW) | 14.16 | 17.06 | 0.830 | −41 % at 1V/1GHz (text on Fig. 27.8.5, line 22) |
+| clock power, 0 % activity, D = 1 (µW) | 14.17 | 17.13 | 0.827 | — |
+| total power, 20 % activity (µW) | 16.78 | 21.24 | 0.790 | −39 % at 1V/1GHz, −38 % at 0.4V/200MHz (text on Fig. 27.8.5, line 22) |
+| energy per cycle, 20 % activity (fJ) | 33.56 | 42.47 | 0.790 | −32 % at 1.0V, −34 % at 0.4V (text on Fig. 27.8.5, line 22) |
+| C-Q rise (ps) | 239.3 | 237.5 | 1.007 | — |
+| C-Q fall (ps) | 281.8 | 229.0 | 1.231 | — |
+| setup + C-Q, D rise (ps) | 360.2 | 456.7 | 0.789 | — |
+| setup + C-Q, D fall (ps) | 367.8 | 434.6 | 0.846 | — |
+| setup + C-Q, worst (ps) | 367.8 (D fall) | 456.7 (D rise) | 0.805 | 15.5 % faster at 1.0V (text on Fig. 27.8.6, line 22) |
+| setup, D rise (ps) | 98.9 | 198.7 | 0.498 | — |
+| setup, D fall (ps) | 60.8 | 184.0 | 0.330 | — |
+| setup, worst (ps) | 98.9 (D rise) | 198.7 (D rise) | 0.498 | — |
+| hold, D rise (ps) | -58.6 | -43.7 | 1.341 | — |
+| hold, D fall (ps) | 3.5 | -52.3 | — | — |
+| hold, worst (ps) | 3.5 (D fall) | -43.7 (D rise) | — | 3.4× smaller (3σ) at 0.32V (text on Fig. 27.8.3, line 18) |
+| leakage, mean of the 8 states (pW) | 341.3 | 601.6 | 0.567 | −35 % at 1.0V (text on Fig. 27.8.6, line 22) |
+| leakage, state !CLK&!D&!Q (pW) | 332.5 | 511.2 | 0.650 | — |
+| leakage, state !CLK&!D&Q (pW) | 342.7 | 653.2 | 0.525 | — |
+| leakage, state !CLK&D&!Q (pW) | 387.7 | 632.9 | 0.613 | — |
+| leakage, state !CLK&D&Q (pW) | 302.4 | 625.2 | 0.484 | — |
+| leakage, state CLK&!D&!Q (pW) | 316.9 | 515 | 0.615 | — |
+| leakage, state CLK&!D&Q (pW) | 337.5 | 633.6 | 0.533 | — |
+| leakage, state CLK&D&!Q (pW) | 392.9 | 597.4 | 0.658 | — |
+| leakage, state CLK&D&Q (pW) | 318.1 | 644.6 | 0.493 | — |
+| Vmin, 16-bit pattern at 1 MHz (mV) | 330 | 350 | 0.943 | — |
+| clock slew at the DUT pins, rise (ps) | 42.8 | 53.0 | 0.807 | — |
+| clock slew at the DUT pins, fall (ps) | 35.1 | 41.1 | 0.854 | — |
+
+#### slow at 125 °C, VDD 1.08 V (`mos_ss`): `erla_tgff_1` beside `sg13g2_dfrbp_1`
+
+S-7 bench: one `erla_inv_4` (Magic-extracted) driven by an ideal 500 MHz clock of 96.6 ps slew drives the clock pins of 10 DUTs; each Q loaded by 3 fF, D from ideal sources of 96.6 ps slew. Extractor: Magic ngspice(hrhc) for the DUTs and the buffer. Power = mean VDD × I(VDD) of buffer + DUTs over 20 cycles after 2 warm-up cycles, ÷ 10. Setup and hold: SPEC S-5 (C-Q pushed out 10 % above settled, or no capture), to 1 ps. Leakage: one DUT, one operating point per state. Sizes: `erla_tgff_1` 24 devices, L 0.13 µm, NMOS W 0.42–0.74, PMOS W 0.64–1.12 µm; gates on CLK: NMOS 0.42 + PMOS 0.64 µm; `sg13g2_dfrbp_1` 34 devices, L 0.13 µm, NMOS W 0.42–0.74, PMOS W 0.42–1.12 µm; gates on CLK: NMOS 0.74 + PMOS 1.12 µm; buffer `erla_inv_4` 8 devices, L 0.13 µm, NMOS W 0.74–0.74, PMOS W 1.12–1.12 µm; gates on CLK: NMOS 2.96 + PMOS 4.48 µm.
+
+| figure | `erla_tgff_1` | `sg13g2_dfrbp_1` | ratio | the S2CFF paper: S2CFF vs TGFF (45 nm; printed, never a pass mark) |
+|---|---|---|---|---|
+| clock power, 0 % activity, D = 0 (µW) | 11.64 | 13.92 | 0.836 | −41 % at 1V/1GHz (text on Fig. 27.8.5, line 22) |
+| clock power, 0 % activity, D = 1 (µW) | 11.65 | 13.98 | 0.833 | — |
+| total power, 20 % activity (µW) | 13.78 | 17.37 | 0.794 | −39 % at 1V/1GHz, −38 % at 0.4V/200MHz (text on Fig. 27.8.5, line 22) |
+| energy per cycle, 20 % activity (fJ) | 27.56 | 34.73 | 0.794 | −32 % at 1.0V, −34 % at 0.4V (text on Fig. 27.8.5, line 22) |
+| C-Q rise (ps) | 391.9 | 378.8 | 1.034 | — |
+| C-Q fall (ps) | 462.9 | 374.3 | 1.237 | — |
+| setup + C-Q, D rise (ps) | 578.3 | 741.4 | 0.780 | — |
+| setup + C-Q, D fall (ps) | 583.7 | 699.7 | 0.834 | — |
+| setup + C-Q, worst (ps) | 583.7 (D fall) | 741.4 (D rise) | 0.787 | 15.5 % faster at 1.0V (text on Fig. 27.8.6, line 22) |
+| setup, D rise (ps) | 149.0 | 330.8 | 0.450 | — |
+| setup, D fall (ps) | 78.8 | 289.0 | 0.273 | — |
+| setup, worst (ps) | 149.0 (D rise) | 330.8 (D rise) | 0.450 | — |
+| hold, D rise (ps) | -79.5 | -29.9 | 2.658 | — |
+| hold, D fall (ps) | 28.5 | -58.1 | — | — |
+| hold, worst (ps) | 28.5 (D fall) | -29.9 (D rise) | — | 3.4× smaller (3σ) at 0.32V (text on Fig. 27.8.3, line 18) |
+| leakage, mean of the 8 states (pW) | 1686 | 2789 | 0.605 | −35 % at 1.0V (text on Fig. 27.8.6, line 22) |
+| leakage, state !CLK&!D&!Q (pW) | 1714 | 2364 | 0.725 | — |
+| leakage, state !CLK&!D&Q (pW) | 1472 | 3143 | 0.468 | — |
+| leakage, state !CLK&D&!Q (pW) | 2157 | 3000 | 0.719 | — |
+| leakage, state !CLK&D&Q (pW) | 1401 | 2902 | 0.483 | — |
+| leakage, state CLK&!D&!Q (pW) | 1536 | 2269 | 0.677 | — |
+| leakage, state CLK&!D&Q (pW) | 1561 | 2865 | 0.545 | — |
+| leakage, state CLK&D&!Q (pW) | 2068 | 2767 | 0.748 | — |
+| leakage, state CLK&D&Q (pW) | 1580 | 3002 | 0.526 | — |
+| Vmin, 16-bit pattern at 1 MHz (mV) | 300 | 320 | 0.938 | — |
+| clock slew at the DUT pins, rise (ps) | 49.3 | 65.8 | 0.750 | — |
+| clock slew at the DUT pins, fall (ps) | 40.8 | 51.5 | 0.793 | — |
+<!-- s7:end -->
+
 ## Labs and grading
 
 `make grade LAB=1 [CELL=erla_inv_4] SUB=path/to/<cell>.gds` (or a generator `.py` with
@@ -276,12 +385,16 @@ comparison, limit, points) checked by one generic checker (`erla/grade.py`).
 abutment DRC, LVS, the extracted cell's function at tt and at slow (`erla/seqsim.py`: clock
 500 MHz, 32 fixed-seed D bits, Q sampled before each next rising edge against the Verilog model),
 the hold test at slow (CLK stopped high, then low, 2 µs each, storing 1 and then 0: Q within 10 %
-of its rail) and the width (at most 22 sites, measured from the prBoundary). The starting cell
-`student.py` has the 24 devices placed and nothing wired; the reference scores 100. Three broken
-copies made from the reference in the tests (recipes in `tests/cases/damaged_layout.toml`: the
-clock inverter's output cut off the ckb track, D and CLK swapped, the master storage node opened)
-each lose the LVS, function and hold points with the reason named, and a copy one site too wide
-loses only the width points.
+of its rail), the width (at most 22 sites, measured from the prBoundary) and three figures of the
+S-7 bench at tt against the reference's (one bench run per layout: `erla.ffbench` with ten copies
+of the submission): clock power at D = 0 and the worse C-Q at most 10 % above the reference's,
+and the worse hold at most 10 ps above it (the 10 ps the flip-flop calibration allows on setup and
+hold; a factor means nothing for a hold near zero). The starting cell `student.py` has the 24
+devices placed and nothing wired; the reference scores 100. Three broken copies made from the
+reference in the tests (recipes in `tests/cases/damaged_layout.toml`: the clock inverter's output
+cut off the ckb track, D and CLK swapped, the master storage node opened) each lose the LVS,
+function, hold and figure points with the reason named (the bench stops: the flip-flops do not
+capture its pattern), and a copy one site too wide loses only the width points.
 
 ## How each stage is checked
 
@@ -337,6 +450,16 @@ loses only the width points.
   damaged copies (a factor of 2, rise/fall, setup/hold and high/low swaps, min for max) are each
   caught, and the pairs too close to tell apart are proven on a skewed variant (weak output
   pull-up and clock and data inverters skewed) characterized by `erla.char`.
+- **S-7 bench** (`erla/ffbench/`, `tests/test_ffbench.py`): CI runs it on both DUTs at tt and slow
+  and compares every figure with the committed `reports/ffbench.json` within 1 % (or 0.5 ps for
+  times), every worst naming the same edge; the tables in this README and `reports/figures.md` must
+  be that JSON rendered, exactly. One figure moved just past its gate (each side, each kind: a
+  long and a short time, a power, a leakage state, Vmin, a worst's edge) is caught by name, the
+  rest passing. The searches are tried on planted inputs (a pass rule, a D→Q curve, a Vmin
+  threshold) where the least or greatest answer is known, and each judged Q sample just inside
+  and just outside its 10 % band. The deck carries SPEC.md's S-7 numbers (read from SPEC.md).
+  `make temp-sweep` runs in CI at one sweep point (tt, −40 °C) and must reproduce the committed
+  `reports/temp_sweep.json` there.
 - **Block** (`erla/block.py`, `tests/test_block.py`): OpenROAD-flow-scripts places and routes
   `erla_block` with the ERLA views; OpenSTA on OpenRCX parasitics times it at tt (`nom` RC) and
   slow (`max` RC) with the S-8 SDC (setup and hold met at both); the merged GDS passes the kit's

@@ -6,9 +6,9 @@ while it holds a row. Each row names the SPEC item and the issue that will take 
 | SPEC | figure | state |
 |---|---|---|
 | S-5 (issue 7) | `sg13g2_dfrbpq_1` calibration, two of 32 setup/hold points outside the 10 ps gate: `slow hold_rising fall_constraint (0.0186, 0.51636)` ours 82.8 ps, kit 94.6 ps (−11.8 ps); `slow hold_rising fall_constraint (0.51636, 0.51636)` ours −120.0 ps, kit −106.9 ps (−13.0 ps) | every other point within 10 ps (README). Measured on the first point: the kit's 94.6 ps is where our CLK→Q is pushed out 6.6 % above settled (ours, at the S-5 10 %: 82.8 ps), where at the figure load two other points needed 15–20 % to reach the kit's values (that is why setup and hold are measured at the load index's middle point, `erla.char.seq.constraint_load`): the kit's push-out reference is not uniformly the one S-5 states (its CLK→Q tables also read 3–5 % above ours on its own schematic). Not widened; the S-5 criterion is kept |
-| S-2 lab 2, S-7 | `erla_tgff_1` baseline figures (clock power, power at 20 % activity, C-Q, setup + C-Q, hold, leakage, Vmin) | not built yet |
 | S-2 lab 3 | `erla_tspc_1` QN glitch peak (mV) and energy (fJ) | not built yet |
 | S-2 lab 4, S-7 | `erla_s2cff_1` figures beside TGFF and `sg13g2_dfrbp_1`; width ≤ TGFF + 0.48 µm | not built yet |
 | S-2 lab 5 | `erla_s2cff2_dh` both bits' figures; clock pin cap vs two single cells | not built yet |
 | S-2 lab 6 | lab 6 (its grader) | `erla_block` is the lab-6 circuit in small form (8-bit shift register, 4-bit counter, every flip-flop `erla_tgff_1`); the lab folder and grader are not built, and the later flip-flops join with their labs |
-| S-4 | `make temp-sweep` (tt and slow at −40 °C and 150 °C) | not built yet |
+| S-2 phase 2 | `erla_acff_1` (22T ACFF) and its activity lab (power at 0/20/50/100 %), `erla_s2cff_scan_1`, `erla_s2cff_rst_1`, `erla_s2cff4_dh`, the flip-flop-ring C-Q lab | not built yet |
+| S-9 | broken submissions: S2CFF with M15 removed and its stack closed, net2's precharge M8 disconnected (lab 4), a double-height cell with VDD on an outer rail (lab 5) | not built yet (their labs are not); D and CLK swapped and the TGFF clock inverter cut are lab 2's, built |
