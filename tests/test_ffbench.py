@@ -323,6 +323,24 @@ def test_vmin_is_the_least_passing_grid_point(monkeypatch, threshold, want):
     assert want in seen and round(want - 0.01, 6) in seen        # both ends simulated
 
 
+@pytest.mark.parametrize("wrong_at", [1, 3, 9, None])
+def test_vmin_trial_judges_every_edge(monkeypatch, wrong_at):
+    """A trial runs the first PREFIX edges, and the whole pattern only when they pass; a wrong
+    sample at any edge fails it (in the short run or in the whole one), none passes."""
+    vdd, runs = 0.33, []
+
+    def fake_run(b, st, tstop, tstep, tag):
+        runs.append(tag)
+        moved = {} if wrong_at is None else {(wrong_at, 4): vdd * 0.5}
+        return FakeWave(vmin.PATTERN, vmin.T0, vmin.period(), vdd, 10, moved), {}
+    monkeypatch.setattr(vmin, "run", fake_run)
+    b = deck.Bench(None, Point("tt", 27.0, 1.2), Path("x"), Path("y"), Path("z"))
+    got = vmin.trial(b, vdd)
+    short = wrong_at is not None and wrong_at < vmin.PREFIX
+    assert len(runs) == (1 if short else 2), runs
+    assert got == ([] if wrong_at is None else [f"edge {wrong_at}: DUT 4 Q = 165.0 mV, captured {vmin.PATTERN[wrong_at]}"])
+
+
 def test_vmin_without_a_bracket_stops(monkeypatch):
     b = deck.Bench(None, Point("tt", 27.0, 1.2), Path("x"), Path("y"), Path("z"))
     monkeypatch.setattr(vmin, "trial", lambda b, v: ["wrong"])

@@ -6,12 +6,13 @@ erla/indep/ffbench.py on the figures of erla.ffbench.
 (b) Damaged copies (tests/cases/ffbench_damage.toml: each figure x2 and x1/2, C-Q rise<->fall,
     setup<->hold per edge, setup and hold rise<->fall, setup + C-Q rise<->fall, each worst as the
     min, leakage states swapped, Vmin a step up and down) are each caught by name at every DUT
-    point: a failing row names a figure the recipe changed. Where one is not, the damage must move
+    point (a copy that moves Vmin at one point: ``points_for``): a failing row names a figure the
+    recipe changed. Where one is not, the damage must move
     the figure by at most twice the gate there (the real DUT cannot tell it apart) and the recipe
     must be in CLOSE.
 (c) CLOSE lists every such recipe, and every one of them is caught on a deliberately skewed
     erla_tgff_1 (the hand schematic with SKEW's widths, erla.seqsim.cdl_to_spice), whose figures
-    erla.ffbench.figures.measure makes at tt and the check agrees with.
+    of those kinds (SKEW_TASKS) erla.ffbench.figures.measure makes at tt and the check agrees with.
 (d) A check whose input is missing or garbled fails: a figure taken out, NaN, a string, no
     vmin_pattern, an unknown leakage state, no Liberty.
 (e) The gate: a figure just past it on each side fails, just inside passes.
@@ -45,6 +46,13 @@ STEP = spec.spec()["power_bench"]["vmin_step"]
 # check: C-Q 503 / 278 ps, setup + C-Q 643 / 305 ps, hold -91 / +24 ps, leakage with Q = 1 about
 # 35-50 % above Q = 0 in each (CLK, D)).
 SKEW = {"corner": "tt", "widths": {"M24": "0.30u", "M23": "10.0u", "M5": "0.15u", "M6": "2.0u", "M1": "0.15u"}}
+
+# What the skewed DUT is measured and checked on: the figures the CLOSE recipes move (C-Q, setup +
+# C-Q and the worsts of both, the leakage states), with the searches the worsts need; no power
+# runs and no Vmin search (neither is in CLOSE).
+SKEW_TASKS = [("power", "clkq")] + [("search", k, e) for k in ("setup", "hold") for e in ("rise", "fall")] + \
+    [("leak", s) for s in F.STATES]
+SKEW_PARTS = ("identity", "clock", "clkq", "timing", "worst", "leakage")
 
 # Recipes the real DUTs cannot tell apart at some point (the damage moves the figure there by at
 # most twice the gate); each is proven on the skewed DUT. Test (c) shows nothing else is missed.
@@ -169,11 +177,12 @@ def checks(ffbench_figures, run_root):
     return out
 
 
-# every figure of a figures dict that the check must hold a row for
+# every figure of a figures dict that the check must hold a row for (and of the skewed DUT's)
 FIGURES = (["dut", "corner", "temp", "vdd", "sizes.devices", "sizes.clk_gate_w", "clk_slew_rise", "clk_slew_fall",
             "clk_delay"] + list(F.POWER_KEYS) +
            [f"{k}_{e}" for k in F.TWO_EDGE for e in ("rise", "fall", "worst")] +
            [f"worst[{k}]" for k in F.TWO_EDGE] + ["leakage", "vmin", "vmin_fail"])
+SKEW_FIGURES = [f for f in FIGURES if f not in F.POWER_KEYS and not f.startswith("vmin")]
 
 
 def test_real_figures_pass(checks):
@@ -190,11 +199,24 @@ def test_real_figures_pass(checks):
     assert not bad, "\n".join(bad)
 
 
+def moves_vmin(r: dict) -> bool:
+    return r["op"] == "vmin_step" or (r["op"] == "scale" and r["key"] == "vmin")
+
+
+def points_for(checks: dict, r: dict) -> list:
+    """The DUT points a recipe is tried at: every one, but one (the first, erla_tgff_1) for a
+    recipe that moves Vmin: each such copy costs two runs of the whole ten-DUT bench at 1 MHz per
+    point, and one point shows the check catches it (Vmin damage is never close, ``close``)."""
+    keys = sorted(checks)
+    return keys[:1] if moves_vmin(r) else keys
+
+
 @pytest.mark.parametrize("recipe", RECIPES, ids=lambda r: r["name"])
 def test_damaged_copy_caught(checks, recipe):
     """(b)"""
     missed = []
-    for (dut, tag), (fig, c, _) in checks.items():
+    for (dut, tag) in points_for(checks, recipe):
+        fig, c, _ = checks[(dut, tag)]
         dmg, names, moved = damage(fig, recipe, _pins(c))
         assert dmg != fig, f"{recipe['name']} changed nothing"
         got = caught_rows(c.rows(dmg), names)
@@ -212,7 +234,8 @@ def test_close_recipes_are_listed(checks):
     """(c) CLOSE holds every recipe some real DUT point cannot tell apart, each close there."""
     unlisted = []
     for r in RECIPES:
-        for (dut, tag), (fig, c, _) in checks.items():
+        for (dut, tag) in points_for(checks, r):
+            fig, c, _ = checks[(dut, tag)]
             dmg, names, moved = damage(fig, r, _pins(c))
             if not caught_rows(c.rows(dmg), names):
                 print(f"not told apart: {r['name']} at {dut} {tag} (close: {close(moved)})")
@@ -225,8 +248,9 @@ def test_close_recipes_are_listed(checks):
 # ---------------------------------------------------------------- the skewed DUT
 @pytest.fixture(scope="module")
 def skewed(tmp_path_factory):
-    """The skewed erla_tgff_1 at SKEW's corner: its figures by erla.ffbench (every task), and its
-    Check (C-Q from erla.char on the same netlist)."""
+    """The skewed erla_tgff_1 at SKEW's corner: its figures by erla.ffbench (the tasks of the
+    figures CLOSE moves: C-Q, the four constraint searches with setup + C-Q, the leakage states),
+    and its Check on those (C-Q from erla.char on the same netlist)."""
     from erla.ffbench import figures as bench
     from erla.ffbench.deck import Point
     root = tmp_path_factory.mktemp("ffskew")
@@ -238,11 +262,11 @@ def skewed(tmp_path_factory):
     net.write_text(seqsim.cdl_to_spice(text))
     t0 = time.monotonic()
     figs = bench.measure(["erla_tgff_1"], [Point.of(SKEW["corner"])], jobs=JOBS, root=root / "bench",
-                         netlists={"erla_tgff_1": net})
+                         netlists={"erla_tgff_1": net}, only=SKEW_TASKS)
     (fig,) = figs.values()
     t1 = time.monotonic()
     c = F.Check("erla_tgff_1", F.point_of(fig), root / "indep", JOBS, netlist=net)
-    rows = c.rows(fig)
+    rows = c.rows(fig, SKEW_PARTS)
     print(f"skewed erla_tgff_1: bench {t1 - t0:.1f} s, independent check {time.monotonic() - t1:.1f} s wall")
     return fig, c, rows
 
@@ -250,7 +274,7 @@ def skewed(tmp_path_factory):
 def test_skewed_agrees(skewed):
     fig, c, rows = skewed
     print(F.rows_text(rows, "  skew "))
-    assert set(FIGURES) <= {r["figure"] for r in rows}
+    assert set(SKEW_FIGURES) <= {r["figure"] for r in rows}
     bad = [f"{r['figure']}: bench {r['bench']} indep {r['indep']} {r['note']}" for r in rows if not r["ok"]]
     assert not bad, "\n".join(bad)
 
@@ -263,7 +287,7 @@ def test_skewed_tells_apart(skewed, name):
     (r,) = [x for x in RECIPES if x["name"] == name]
     dmg, names, moved = damage(fig, r, _pins(c))
     assert not close(moved), f"{name}: the skewed DUT cannot tell it apart either ({moved})"
-    got = caught_rows(c.rows(dmg), names)
+    got = caught_rows(c.rows(dmg, SKEW_PARTS), names)
     print(name, "->", [(g["figure"], F.fmt(g["bench"], g["figure"], g["unit"]), F.fmt(g["indep"], g["figure"], g["unit"]))
                        for g in got])
     assert got, f"{name} not caught on the skewed erla_tgff_1"

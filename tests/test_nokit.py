@@ -59,6 +59,7 @@ ARGS = {
     "erla.drc": [["{w}/x.gds", "--run-dir", "{w}/drc"]],
     "erla.lvs": [["{w}/x.gds", "{w}/x.cdl", "--run-dir", "{w}/lvs"]],
     "erla.indep": [["--cell", "erla_inv_1", "--gds", "{w}/x.gds", "--lib-dir", "{w}/lib"]],
+    "erla.indep.ffbench": [["{w}/figures.json"]],
     "erla.lef": [["write", "--lef", "{w}/x.lef"], ["check", "--lef", "{w}/x.lef"]],
     "erla.verilog": [["write", "--out", "{w}/x.v"], ["check", "--out", "{w}/x.v"]],
     "erla.picture": [["{w}/x.gds", "{w}/x.png"]],

@@ -90,15 +90,20 @@ def merge(parts: list[dict]) -> dict:
 
 
 def assemble(name: str, p: Point, parts: list[dict], sz: dict, buf_sz: dict) -> dict:
+    """One DUT's figures at one point from its tasks' results; the mean and the worsts of what
+    was measured (a partial set, ``measure(only=...)``, has only those)."""
     f = {"dut": name, "corner": p.corner, "temp": p.temp, "vdd": p.vdd,
          "extractor": f"{EXTRACTOR} {p.style}", "sizes": sz, "buffer_sizes": buf_sz, **merge(parts)}
-    f["vmin_pattern"] = list(vmin.PATTERN)
-    f["leakage"] = sum(f["leakage_states"].values()) / len(f["leakage_states"])
+    if "vmin" in f:
+        f["vmin_pattern"] = list(vmin.PATTERN)
+    if f["leakage_states"]:
+        f["leakage"] = sum(f["leakage_states"].values()) / len(f["leakage_states"])
     f["worst"] = {}
     for key in TWO_EDGE:
-        edge, v = worst({e: f[f"{key}_{e}"] for e in ("rise", "fall")})
-        f["worst"][key] = edge
-        f[f"{key}_worst"] = v
+        if all(f"{key}_{e}" in f for e in ("rise", "fall")):
+            edge, v = worst({e: f[f"{key}_{e}"] for e in ("rise", "fall")})
+            f["worst"][key] = edge
+            f[f"{key}_worst"] = v
     return f
 
 
@@ -107,7 +112,7 @@ def measure(names: list[str], points: list[Point], jobs: int | None = None, root
     """Figures of every DUT at every point: {(dut, point tag): figures}. gds: {dut: layout} to use
     instead of the default (a submission); netlists: {dut: SPICE file holding its .subckt} used
     instead of the extraction at every point (a schematic); only: a subset of ``tasks()``
-    (partial figures, not assembled)."""
+    (partial figures: what those tasks measure, and the worsts and mean of it)."""
     root = Path(root) if root else build_dir() / "ffbench"
     gds, netlists = gds or {}, netlists or {}
     nets, jobs_list, keys = {}, [], []
@@ -136,15 +141,13 @@ def measure(names: list[str], points: list[Point], jobs: int | None = None, root
         for p in points:
             parts = [r for k, r in zip(keys, res) if k == (name, p)]
             nl, buf = nets[(name, p.corner)]
-            if only:
-                out[(name, p.tag())] = merge(parts)
-                continue
             f = assemble(name, p, parts, sizes(dut(name), nl), sizes_of_buffer(buf))
             if name in netlists:
                 f["extractor"] = f"none (netlist {Path(netlists[name]).name})"
             out[(name, p.tag())] = f
-            path = root / name / p.tag() / "figures.json"
-            path.write_text(json.dumps(f, indent=1, default=float))
+            if not only:
+                path = root / name / p.tag() / "figures.json"
+                path.write_text(json.dumps(f, indent=1, default=float))
     return out
 
 

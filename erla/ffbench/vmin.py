@@ -6,7 +6,8 @@ source's falling edges at T0 + k T (T = 1 µs), edge k capturing PATTERN[k]; D m
 PATTERN[k] D_PHASE after edge k - 1 (a quarter period before edge k: setup 250 ns, hold 750 ns).
 The run passes when every DUT's Q, at mid-cycle after each edge (T/2 after the source edge, just
 before the clock falls), lies within Q_TOL of the rail of the bit that edge captured; all 16 edges
-are judged.
+are judged (a supply that fails in the pattern's first PREFIX edges is found failing by a short
+run of those edges alone, ``trial``).
 
 The search: grid points V_k = nominal - k x 10 mV. Nominal must pass and the grid point nearest
 FLOOR must fail (else the search stops: no bracket); the pass/fail boundary between them is
@@ -26,6 +27,9 @@ T0 = 0.5e-6
 D_PHASE = 0.75
 FLOOR = 0.05          # V: the lowest supply tried (a bench that still passes there stops the search)
 BISECTS = 12
+PREFIX = 4            # edges of the short first run of a trial (the pattern's first 1 -> 0 and 0 -> 1
+                      # captures). Seen 10 mV below Vmin at tt and slow: erla_tgff_1 fails at edge 1,
+                      # sg13g2_dfrbp_1 at edge 3; at 0.05 V both at edge 0
 
 
 def period() -> float:
@@ -46,20 +50,28 @@ def tstep() -> float:
 
 
 def trial(b: Bench, vdd: float) -> list[str]:
-    """Run the pattern at `vdd`; return the wrong Q samples (none: the run passes)."""
+    """Run the pattern at `vdd`; return the wrong Q samples (none: the run passes). The first
+    PREFIX edges run first, alone: a sample wrong there fails the supply without the rest of the
+    pattern (the same bench and sources up to that time); otherwise the whole pattern runs and
+    every edge is judged."""
     bv = b.at(vdd)
     T = period()
-    tstop = T0 + (len(PATTERN) - 1) * T + T / 2
-    w, _ = run(bv, stimulus(), tstop, tstep(), f"vmin_{round(vdd * 1000)}mV")
+    tag = f"vmin_{round(vdd * 1000)}mV"
+    w, _ = run(bv, stimulus(), T0 + (PREFIX - 1) * T + T / 2, tstep(), f"{tag}_first{PREFIX}")
+    wrong = judge(w, b.n, vdd, PREFIX)
+    if wrong:
+        return wrong
+    w, _ = run(bv, stimulus(), T0 + (len(PATTERN) - 1) * T + T / 2, tstep(), tag)
     return judge(w, b.n, vdd)
 
 
-def judge(w, n: int, vdd: float) -> list[str]:
-    """The wrong mid-cycle Q samples of the n DUTs in a pattern run's waveforms `w` at `vdd`."""
+def judge(w, n: int, vdd: float, edges: int | None = None) -> list[str]:
+    """The wrong mid-cycle Q samples of the n DUTs in a pattern run's waveforms `w` at `vdd`, at
+    the first `edges` edges (default: all)."""
     T = period()
     wrong = []
     r = ramp(pb()["clock_slew"] * 1e-9)
-    for k, bit in enumerate(PATTERN):
+    for k, bit in enumerate(PATTERN[:edges]):
         t = T0 + k * T + T / 2 - r
         for i in range(n):
             q = w.at(f"q{i}", t)

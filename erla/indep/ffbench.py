@@ -69,6 +69,9 @@ from .ffbench_lib import (around, bilinear, buffer_energy, lib_path, lib_tables,
 from .ffbench_runs import FfDut, Point, Sim, ff_dut
 
 TWO_EDGE = ("setup", "hold", "setup_clkq", "clkq")
+# the row groups of a check, in order (Check.rows(parts=...): a partial figures dict is checked on
+# the groups it has)
+PARTS = ("identity", "clock", "power", "clkq", "timing", "worst", "leakage", "vmin")
 SEARCHES = {("setup", "rise"): 1, ("setup", "fall"): 0, ("hold", "rise"): 0, ("hold", "fall"): 1}
 TIME_KEYS = {"clk_slew_rise", "clk_slew_fall", "clk_delay"} | \
     {f"{k}_{e}" for k in TWO_EDGE for e in ("rise", "fall", "worst")}
@@ -278,14 +281,18 @@ class Check:
             raise IndepError(f"erla.char: {e}") from None
 
     # ---- the rows
-    def prefetch(self, fig: dict) -> None:
-        """Run every simulation `fig` needs, in the pool (longest first)."""
-        jobs = [lambda: self._vmin_rows(fig), self.clock]
-        jobs += [lambda k=k, e=e: self.search(k, e) for k, e in SEARCHES]
-        jobs += [lambda e=e: self.least_dq(e) for e in ("rise", "fall")]
-        jobs += [lambda k=k: self._power_rows(fig, [k]) for k in POWER_KEYS]
-        jobs += [lambda: self._clkq_rows(fig)]
-        jobs += [lambda s=s: self.leak(s) for s in STATES]
+    def prefetch(self, fig: dict, parts=PARTS) -> None:
+        """Run every simulation `fig` needs for `parts`, in the pool (longest first)."""
+        jobs = ([lambda: self._vmin_rows(fig)] if "vmin" in parts else []) + [self.clock]
+        if {"timing", "worst"} & set(parts):
+            jobs += [lambda k=k, e=e: self.search(k, e) for k, e in SEARCHES]
+            jobs += [lambda e=e: self.least_dq(e) for e in ("rise", "fall")]
+        if "power" in parts:
+            jobs += [lambda k=k: self._power_rows(fig, [k]) for k in POWER_KEYS]
+        if {"clkq", "worst"} & set(parts):
+            jobs += [lambda: self._clkq_rows(fig)]
+        if "leakage" in parts:
+            jobs += [lambda s=s: self.leak(s) for s in STATES]
         with cf.ThreadPoolExecutor(self.jobs) as ex:
             futs = [ex.submit(j) for j in jobs]
             for f in futs:
@@ -294,20 +301,19 @@ class Check:
                 except (IndepError, spice.SpiceError, Missing):
                     pass                        # kept in the cache: the rows report it
 
-    def rows(self, fig: dict) -> list[dict]:
-        """Every row for the figures dict `fig` (SI units)."""
+    def rows(self, fig: dict, parts=PARTS) -> list[dict]:
+        """Every row of `parts` (default: all, PARTS) for the figures dict `fig` (SI units)."""
         if not isinstance(fig, dict):
             return failed(["figures"], f"not a figures dict: {type(fig).__name__}")
-        self.prefetch(fig)
-        out = self._identity_rows(fig)
-        out += self._clock_rows(fig)
-        out += self._power_rows(fig, POWER_KEYS)
-        out += self._clkq_rows(fig)
-        out += self._timing_rows(fig)
-        out += self._worst_rows(fig)
-        out += self._leak_rows(fig)
-        out += self._vmin_rows(fig)
-        return out
+        unknown = set(parts) - set(PARTS)
+        if unknown:
+            raise ValueError(f"unknown parts {sorted(unknown)} (parts: {', '.join(PARTS)})")
+        self.prefetch(fig, parts)
+        make = {"identity": self._identity_rows, "clock": self._clock_rows,
+                "power": lambda f: self._power_rows(f, POWER_KEYS), "clkq": self._clkq_rows,
+                "timing": self._timing_rows, "worst": self._worst_rows, "leakage": self._leak_rows,
+                "vmin": self._vmin_rows}
+        return [r for p in PARTS if p in parts for r in make[p](fig)]
 
     def _identity_rows(self, fig):
         p = self.point
@@ -536,6 +542,7 @@ def main(argv=None) -> int:
     ap.add_argument("--run-dir", default=str(spec.build_dir() / "indep_ffbench"))
     ap.add_argument("--jobs", type=int, default=None)
     a = ap.parse_args(argv)
+    kit.kit_dir()
     bad = 0
     for p in a.figures:
         fig = json.loads(Path(p).read_text())
