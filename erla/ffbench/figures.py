@@ -3,12 +3,13 @@
     measure(["erla_tgff_1", "sg13g2_dfrbp_1"], [Point.of("tt"), Point.of("slow")]) -> {(dut, point tag): figures}
 
 Each DUT and the buffer are extracted once per spec corner (Magic, the corner's style: the
-temperature sweep's points use their corner's); then every task (three power runs, four
-constraint searches, eight leakage states, the Vmin search) runs in its own run folder
+temperature sweep's points use their corner's); then every task (three power runs, the C-Q run,
+four constraint searches, eight leakage states, the Vmin search) runs in its own run folder
 build/ffbench/<dut>/<point>/<task>/, one ngspice at a time per worker, one thread each. No
-randomness: results are bit-identical run to run. A task that fails stops the measurement
-(after the tasks already running end); the error reported is the first failed task's in task order. Figures are SI (W, s, V) with the worst of each
-two-edge figure named (``worst``: the larger value, setup, hold, setup + C-Q and C-Q alike).
+randomness: results are bit-identical run to run. A task that fails stops the measurement (after
+the tasks already running end); the error reported is the first failed task's in task order.
+Figures are SI (W, s, V) with the worst of each two-edge figure named (``worst``: the larger
+value, setup, hold, setup + C-Q and C-Q alike).
 """
 from __future__ import annotations
 

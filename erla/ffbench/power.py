@@ -123,12 +123,3 @@ def clkq_run(b: Bench) -> dict:
     out["clk_delay"] = clock_edge(w, vdd, t_src) - t_src         # source 50 % -> DUT clock 50 %
     return out
 
-
-def measure(b: Bench) -> dict:
-    """Clock power (D = 0, D = 1), activity power (W per DUT), C-Q and the clock edge (s)."""
-    out = {}
-    for key, bs in (("clock_power_d0", bits(False, 0)), ("clock_power_d1", bits(False, 1))):
-        _, out[key] = power_run(b, bs, key)
-    _, out["activity_power"] = power_run(b, bits(True), "activity")
-    out.update(clkq_run(b))
-    return out

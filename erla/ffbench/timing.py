@@ -33,7 +33,7 @@ from __future__ import annotations
 import numpy as np
 
 from .. import spec
-from .deck import Bench, Stimulus, Wave, pb, run
+from .deck import Bench, Stimulus, Wave, run
 from .dut import BenchError
 from .power import Q_TOL, T0, clock_edge, period
 
