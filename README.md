@@ -280,8 +280,9 @@ pins, open outputs; an ERLA cell's pins come from its `cell.toml`).
   repeated, so the window holds it once (4 D changes); D moves half way through the clock's high
   phase. Every run checks every DUT's Q after each edge: a bench that does not capture gives no
   figure.
-- **C-Q**: in the activity run, DUT 0's CLK pin at 50 % to its Q at 50 %, at the first 0→1 and
-  1→0 capture of the window; the clock slew at the DUT pins is printed beside it.
+- **C-Q**: a short run of the same bench at a 2 ps max step capturing 0, 1, 0: DUT 0's CLK pin at
+  50 % to its Q at 50 % at the 0→1 and at the 1→0 capture; the clock slews at the DUT pins (printed
+  beside it) and the source-to-pin delay come from the same run.
 - **Setup and hold** (both D edges, SPEC S-5: C-Q pushed out 10 % above settled, or no capture;
   to 1 ps) and **setup + C-Q** (the least D→Q over the D arrival): capture runs at 500 MHz in
   which DUT 0 is the settled reference and DUTs 1–9 are nine trials at nine D offsets, each run
@@ -294,7 +295,17 @@ pins, open outputs; an ERLA cell's pins come from its `cell.toml`).
 - **Vmin**: the lowest VDD on the 10 mV grid down from nominal at which all ten DUTs capture the
   16-bit pattern `1001101011100010` at 1 MHz (Q within 10 % of the right rail at mid-cycle; the
   sources swing to the VDD under test), bisected on the grid between nominal (passes) and
-  0.05 V (fails); Vmin and Vmin − 10 mV are both simulated runs.
+  0.05 V (fails); Vmin and Vmin − 10 mV are both simulated runs (each trial runs the pattern's
+  first four edges alone first: a supply that fails there is not run further).
+- **Independent check** (`erla/indep/ffbench*.py`, its own decks; it never imports `erla.ffbench`):
+  every figure within 5 % or 2 ps. Power: one DUT on an ideal clock of the bench's slews, plus the
+  clock pin's charging charge × VDD and the buffer's own energy ÷ 10 from `erla_inv_4`'s Liberty.
+  Leakage: a 200 µs transient per state. C-Q: a Liberty at the bench's clock slew (the TGFF's
+  committed one; `erla.char` on the kit cell's extracted layout). Setup, hold, setup + C-Q: one
+  DUT on the reproduced clock edge with its own bisection. Vmin: its own deck passes at Vmin and
+  fails 10 mV below. Damaged copies (×2, ×½, rise↔fall, setup↔hold, a worst taken as the min,
+  leakage states swapped, Vmin a step off) are caught by name; the pairs the two DUTs cannot tell
+  apart are caught on a deliberately skewed TGFF schematic (`tests/test_indep_ffbench.py`).
 
 <!-- s7:begin -->
 Made by `python3 -m erla.ffbench.report` (ngspice-45 with the kit's PSP models on Magic extractions; corner points: tt 27 °C 1.2 V, slow 125 °C 1.08 V; Vmin pattern 1001101011100010).
