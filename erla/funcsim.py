@@ -208,50 +208,6 @@ def run(cell: str, corner: str, gds=None, netlist=None, run_dir=None, seed: int 
     return r
 
 
-# ----------------------------------------------------------------------------- damaged netlists
-def _subckt_span(lines: list[str], cell: str) -> tuple[int, int]:
-    start = next(i for i, l in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{re.escape(cell)}\b", l))
-    end = next(i for i in range(start, len(lines)) if re.match(r"(?i)\.ends", lines[i]))
-    return start, end
-
-
-def cut_node(text: str, cell: str, node: str) -> str:
-    """The netlist with `node` cut from its port: inside the subckt every element line names
-    ``<node>_cut`` instead, so the port reaches nothing."""
-    lines = text.splitlines()
-    s, e = _subckt_span(lines, cell)
-    for i in range(s + 1, e):
-        lines[i] = " ".join(f"{node}_cut" if t.upper() == node.upper() else t for t in lines[i].split())
-    return "\n".join(lines) + "\n"
-
-
-def swap_ports(text: str, cell: str, a: str, b: str) -> str:
-    """The netlist with the nodes of ports `a` and `b` exchanged inside the subckt (every element
-    line), so that port `a` reaches what `b` reached and the other way round. (Swapping the names
-    on the .subckt line alone changes nothing for a caller that connects by port name.)"""
-    lines = text.splitlines()
-    s, e = _subckt_span(lines, cell)
-    sw = {a.upper(): b, b.upper(): a}
-    for i in range(s + 1, e):
-        lines[i] = " ".join(sw.get(t.upper(), t) for t in lines[i].split())
-    return "\n".join(lines) + "\n"
-
-
-def remove_devices(text: str, cell: str, model: str) -> str:
-    """The netlist without the transistors of `model` (e.g. the pull-down network)."""
-    lines = text.splitlines()
-    s, e = _subckt_span(lines, cell)
-    keep = [l for i, l in enumerate(lines) if not (s < i < e and model in l.split())]
-    return "\n".join(keep) + "\n"
-
-
-DAMAGE = {"cut_node": cut_node, "swap_ports": swap_ports, "remove_devices": remove_devices}
-
-
-def damaged(text: str, cell: str, op: str, **args) -> str:
-    return DAMAGE[op](text, cell, **args)
-
-
 # ----------------------------------------------------------------------------- CLI
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)

@@ -219,68 +219,6 @@ def schematic_netlist(cell: str, run_dir: Path, cdl: Path | None = None) -> Path
     return out
 
 
-# ----------------------------------------------------------------------------- netlist damage
-def _span(lines: list[str], cell: str) -> range:
-    s = next(i for i, l in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{re.escape(cell)}\b", l))
-    e = next(i for i in range(s, len(lines)) if re.match(r"(?i)\.ends", lines[i]))
-    return range(s + 1, e)
-
-
-def _devices(text: str, cell: str):
-    """(lines, [(index, tokens)]) of the transistor calls (X d g s b sg13_lv_*) inside `cell`."""
-    lines = re.sub(r"\n\+", " ", text).splitlines()
-    devs = [(i, lines[i].split()) for i in _span(lines, cell)
-            if re.match(r"(?i)x", lines[i].strip()) and re.search(r"\bsg13_lv_[np]mos\b", lines[i])]
-    return lines, devs
-
-
-def regate(text: str, cell: str, node: str, old: str, new: str) -> str:
-    """The transistors with `node` on a source/drain and gate `old` get gate `new` (e.g. the
-    output stage fed from the master latch instead of the slave)."""
-    lines, devs = _devices(text, cell)
-    hits = 0
-    for i, t in devs:
-        if node.lower() in (t[1].lower(), t[3].lower()) and t[2].lower() == old.lower():
-            t[2] = new
-            lines[i] = " ".join(t)
-            hits += 1
-    if not hits:
-        raise SeqsimError(f"regate: no transistor of {cell} on {node} gated by {old}")
-    return "\n".join(lines) + "\n"
-
-
-def remove_gated(text: str, cell: str, gate: str, unless: str = "") -> str:
-    """The netlist without the transistors gated by `gate` (those with `unless` on a source/drain
-    kept): e.g. gate = the slave's inverted node, unless = Q, opens the slave keeper."""
-    lines, devs = _devices(text, cell)
-    drop = {i for i, t in devs if t[2].lower() == gate.lower()
-            and unless.lower() not in (t[1].lower(), t[3].lower())}
-    if not drop:
-        raise SeqsimError(f"remove_gated: no transistor of {cell} gated by {gate}")
-    return "\n".join(l for i, l in enumerate(lines) if i not in drop) + "\n"
-
-
-def leak(text: str, cell: str, node: str, to: str, ohms: float) -> str:
-    """The netlist with a resistor of `ohms` from `node` to `to` inside `cell` (a leaky storage
-    node: with its keeper it holds; without, it droops with the time constant R x C(node))."""
-    lines = re.sub(r"\n\+", " ", text).splitlines()
-    span = _span(lines, cell)
-    nodes = {t.lower() for i in span for t in lines[i].split()[1:]}
-    for n in (node, to):
-        if n.lower() not in nodes:
-            raise SeqsimError(f"leak: {cell} has no node {n}")
-    lines.insert(span.stop, f"Rleak_{node} {node} {to} {spice.fmt(ohms)}")
-    return "\n".join(lines) + "\n"
-
-
-DAMAGE = {"regate": regate, "remove_gated": remove_gated, "leak": leak,
-          "swap_ports": funcsim.swap_ports, "cut_node": funcsim.cut_node}
-
-
-def damaged(text: str, cell: str, op: str, **args) -> str:
-    return DAMAGE[op](text, cell, **args)
-
-
 # ----------------------------------------------------------------------------- stimulus
 def d_bits(seed: int = SEED, n: int = N_CYCLES) -> list[int]:
     rng = random.Random(seed)

@@ -657,47 +657,6 @@ def generate(out: Path = VERILOG_PATH, libs: dict | None = None) -> Path:
 
 
 # ----------------------------------------------------------------------------- checking
-def scaled_liberty(text: str, cell: str, table: str, factor: float, related_pin: str | None = None,
-                   timing_type: str | None = None) -> str:
-    """A damaged copy of a Liberty text: every value of the `table` groups (e.g. cell_rise,
-    rise_constraint) in cell `cell` (only the timing groups of `related_pin` and of `timing_type`
-    if given) multiplied by `factor`."""
-    m = re.search(rf'(?m)^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*{{', text)
-    if m is None:
-        raise VerilogError(f"no cell {cell} in the Liberty text")
-    # the cell group ends where its braces balance
-    depth, i = 0, m.end() - 1
-    while True:
-        depth += {"{": 1, "}": -1}.get(text[i], 0)
-        if depth == 0:
-            break
-        i += 1
-    body = text[m.start():i + 1]
-    hits = 0
-
-    def scale_values(g: re.Match) -> str:
-        nonlocal hits
-        hits += 1
-        vals = re.sub(r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?",
-                      lambda n: repr(float(n.group(0)) * factor), g.group(2))
-        return g.group(1) + vals + g.group(3)
-
-    def in_timing(t: re.Match) -> str:
-        if related_pin is not None and not re.search(rf'related_pin\s*:\s*"?{re.escape(related_pin)}"?\s*;',
-                                                     t.group(0)):
-            return t.group(0)
-        if timing_type is not None and not re.search(rf'timing_type\s*:\s*"?{re.escape(timing_type)}"?\s*;',
-                                                     t.group(0)):
-            return t.group(0)
-        return re.sub(rf"({table}\s*\([^)]*\)\s*{{[^}}]*?values\s*\()([^)]*)(\))",
-                      scale_values, t.group(0), flags=re.S)
-
-    new = re.sub(r"timing\s*\(\s*\)\s*{(?:[^{}]|{[^{}]*})*}", in_timing, body, flags=re.S)
-    if not hits:
-        raise VerilogError(f"no {table} table in cell {cell}")
-    return text[:m.start()] + new + text[i + 1:]
-
-
 _PATH = re.compile(r"^\s*(?:if\s*\((?P<cond>.*)\)\s*)?\(\s*(?P<edge>posedge|negedge)?\s*(?P<rel>\w+)\s*"
                    r"=>\s*\(\s*(?P<out>\w+)\s*:\s*(?P<source>\w+)\s*\)\s*\)\s*=\s*\((?P<rise>[^,]+),(?P<fall>[^)]+)\)\s*$",
                    re.S)

@@ -6,7 +6,9 @@ import tomllib
 
 import pytest
 
-from erla import build, damage, funcsim
+import damage
+import netlist_damage
+from erla import build, funcsim
 from erla import verilog as vmod
 from erla.spec import ROOT
 
@@ -76,7 +78,7 @@ def test_damaged_netlist_fails(extracted, tmp_path, corner, case):
     cell = CASES["funcsim_netlist"]["cell"]
     args = {k: v for k, v in case.items() if k not in ("op", "reason")}
     bad = tmp_path / "damaged.spice"
-    bad.write_text(funcsim.damaged(extracted[corner].read_text(), cell, case["op"], **args))
+    bad.write_text(netlist_damage.damaged(extracted[corner].read_text(), cell, case["op"], **args))
     r = funcsim.run(cell, corner, netlist=bad, run_dir=tmp_path / "run")
     assert_named_catch(r, case["reason"])
 

@@ -18,7 +18,8 @@ from pathlib import Path
 
 import pytest
 
-from erla import build, char, damage, grade
+import damage
+from erla import build, char, grade
 from erla.char import calib
 from erla.spec import ROOT, spec
 

@@ -7,7 +7,9 @@ import tomllib
 
 import pytest
 
-from erla import build, damage, seqsim
+import damage
+import netlist_damage
+from erla import build, seqsim
 from erla import verilog as vmod
 from erla.spec import ROOT
 
@@ -62,7 +64,7 @@ def assert_named_catch(r: seqsim.SeqResult, reason: str, hold: bool) -> None:
 
 def apply_ops(text: str, ops: list) -> str:
     for o in ops:
-        text = seqsim.damaged(text, CELL, o["op"], **{k: v for k, v in o.items() if k != "op"})
+        text = netlist_damage.damaged(text, CELL, o["op"], **{k: v for k, v in o.items() if k != "op"})
     return text
 
 

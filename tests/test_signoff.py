@@ -5,7 +5,8 @@ from __future__ import annotations
 
 import pytest
 
-from erla import arrays, build, damage, drc, lvs
+import damage
+from erla import arrays, build, drc, lvs
 
 
 @pytest.mark.parametrize("name", build.cell_names())

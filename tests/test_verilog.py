@@ -17,6 +17,7 @@ import tomllib
 import numpy as np
 import pytest
 
+import liberty_damage
 from erla import build, liberty, seqsim, spec
 from erla import verilog as vmod
 from erla.spec import ROOT
@@ -284,7 +285,7 @@ def test_scaled_flipflop_liberty_caught(synth, corner, factor, ttype, table, nam
     """One Liberty table of the flip-flop scaled (x2, x0.5, and 0.1 % either way): reported for
     that entry, in the slots of that corner, naming the Liberty entry."""
     _, libs, text, lib_text = synth
-    bad = {**libs, corner: liberty.parse(vmod.scaled_liberty(lib_text[corner], FF, table, factor,
+    bad = {**libs, corner: liberty.parse(liberty_damage.scaled_liberty(lib_text[corner], FF, table, factor,
                                                               timing_type=ttype))}
     _caught(vmod.check(text, bad), named, f"Liberty {corner} {ttype} {table}")
 
@@ -384,7 +385,7 @@ def test_synthetic_model_simulates(tmp_path, synth):
 def test_scaled_liberty_delay_caught(committed, libs, cell, corner, table, factor):
     text = vmod.lib_path(corner).read_text()
     bad = dict(libs)
-    bad[corner] = vmod.read_liberty(vmod.scaled_liberty(text, cell, table, factor))
+    bad[corner] = vmod.read_liberty(liberty_damage.scaled_liberty(text, cell, table, factor))
     problems = vmod.check(committed, bad)
     assert problems, (cell, corner, table, factor)
     # reported for that cell and that table alone

@@ -97,18 +97,6 @@ def _x_plan() -> dict:
 X = _x_plan()
 XP = snap(X["ckb"] + 0.20)            # the Cont of each clock track, in the break after strip A
 TRACK_CONT = (0.48, 3.30)             # their centres: ckb on the bottom track, cki on the top track
-# named cuts a damaged copy makes (tests/cases/damaged_layout.toml, erla/damage.py): the layer and
-# the boxes (µm) whose shapes of that layer are erased. Removing a Cont opens a connection without
-# leaving a DRC fault behind.
-CUTS: dict = {
-    # the clock inverter's output (ckb) reaches the ckb track only through this Cont
-    "ckb_driver": {"layer": "Cont", "boxes": [(snap(XP - 0.1), TRACK_CONT[0] - 0.1, snap(XP + 0.1), TRACK_CONT[0] + 0.1)]},
-    # the master inverter's gate takes m only through its two Cont: without them m is open
-    "master_node": {"layer": "Cont", "boxes": [(snap(X["m5"] - 0.1), INV_PAD_LO - 0.1, snap(X["m5"] + 0.1), INV_PAD_LO + 0.1),
-                                               (snap(X["m5"] - 0.1), INV_PAD_HI - 0.1, snap(X["m5"] + 0.1), INV_PAD_HI + 0.1)]},
-}
-
-
 def _m1(cell, x0, y0, x1, y1):
     add_box(cell, "Metal1", box(snap(x0), snap(y0), snap(x1), snap(y1)))
 

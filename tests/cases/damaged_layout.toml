@@ -1,5 +1,5 @@
 # Damaged layouts that sign-off and the lab graders must catch (SPEC S-6.7, S-6.9; issue 2 item 12).
-# Each is made at test time from the freshly generated reference (erla/damage.py); nothing damaged
+# Each is made at test time from the freshly generated reference (tests/damage.py); nothing damaged
 # is committed. A catch is a named catch:
 #   catch          the sign-off check that must fail (tests/test_signoff.py); "none": the case sits
 #                  just inside the limit and must pass DRC and LVS;

@@ -2,8 +2,8 @@
 
 Every check ERLA runs must catch its damaged copy (SPEC S-6.7). The recipes are data; this
 module only knows the operations: bar_beside_pin, remove_cont_on, swap_pins, cut_site (a layer
-erased inside the cell generator's named CUTS boxes) and reframe (the cell redrawn in a template
-of another width).
+erased inside the boxes named in CUTS, placed from the cell generator's coordinates) and reframe
+(the cell redrawn in a template of another width).
 """
 from __future__ import annotations
 
@@ -13,10 +13,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import build, kit, template
-from .geom import add_box, box, li, new_layout, snap, write_gds
-from .spec import ROOT
-from .spec import template as template_numbers
+from erla import build, kit, template
+from erla.geom import add_box, box, li, new_layout, snap, write_gds
+from erla.spec import ROOT
+from erla.spec import template as template_numbers
 
 RECIPES = ROOT / "tests" / "cases" / "damaged_layout.toml"
 
@@ -62,13 +62,31 @@ def swap_pins(cell: db.Cell, pins: list) -> None:
             t.text_string = b if t.text_string == a else a
 
 
+# Named cuts a damaged copy makes, per cell, from its generator's own coordinates: the layer and
+# the boxes (µm) whose shapes of that layer are erased. Removing a Cont opens a connection without
+# leaving a DRC fault behind.
+def _tgff_cuts(g) -> dict:
+    return {
+        # the clock inverter's output (ckb) reaches the ckb track only through this Cont
+        "ckb_driver": {"layer": "Cont", "boxes": [(snap(g.XP - 0.1), g.TRACK_CONT[0] - 0.1,
+                                                   snap(g.XP + 0.1), g.TRACK_CONT[0] + 0.1)]},
+        # the master inverter's gate takes m only through its two Cont: without them m is open
+        "master_node": {"layer": "Cont", "boxes": [
+            (snap(g.X["m5"] - 0.1), g.INV_PAD_LO - 0.1, snap(g.X["m5"] + 0.1), g.INV_PAD_LO + 0.1),
+            (snap(g.X["m5"] - 0.1), g.INV_PAD_HI - 0.1, snap(g.X["m5"] + 0.1), g.INV_PAD_HI + 0.1)]},
+    }
+
+
+CUTS = {"erla_tgff_1": _tgff_cuts}
+
+
 def cut_site(cell: db.Cell, site: str) -> float:
-    """Open the connection the cell generator names `site` in its ``CUTS``: erase the site's layer
+    """Open the connection named `site` in ``CUTS`` for the cell: erase the site's layer
     (e.g. Cont, Metal1) inside its boxes (µm), as a klayout.db Region op (the layer's shapes NOT
     the boxes). Returns the area cut (µm²). A site that is not named, a cut that removes nothing,
     or one that would have to reach into a subcell raises."""
     ly = cell.layout()
-    cuts = build.generator(cell.name).CUTS
+    cuts = CUTS[cell.name](build.generator(cell.name))
     if site not in cuts:
         raise KeyError(f"{cell.name} has no cut site {site!r}; its sites: {', '.join(cuts)}")
     layer = li(ly, cuts[site]["layer"])
