@@ -687,7 +687,10 @@ def write_lvs_netlist(odb: Path, views: Views, run_dir: Path, timeout: float = 6
 def lvs_compare(gds: Path, netlist: Path, run_dir: Path, timeout: float = 900) -> dict:
     """The kit's KLayout LVS (erla.lvs), deep mode, strict ports; the verdict from its log."""
     try:
-        r = lvs.run(gds, netlist, Path(run_dir) / "run", BLOCK, deep=True, timeout=timeout)
+        # ports=None: the block's reference is written by OpenROAD from the routed database, so its
+        # top .SUBCKT order is that tool's and no declared interface; each row cell's .SUBCKT in it
+        # is the cell's own hand schematic, whose order erla.lvs checks cell by cell
+        r = lvs.run(gds, netlist, Path(run_dir) / "run", BLOCK, deep=True, timeout=timeout, ports=None)
     except (RuntimeError, subprocess.TimeoutExpired) as e:
         raise BlockError(f"LVS: {e}") from None
     return {"match": r.clean, "port_mismatch": r.port_mismatch, "seconds": round(r.seconds, 1),

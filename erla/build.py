@@ -25,6 +25,29 @@ def definition(name: str) -> dict:
         return tomllib.load(f)
 
 
+SUPPLIES = ("VDD", "VSS")
+
+
+def port_order(d: dict) -> list[str]:
+    """A cell definition's interface, in the order every view lists it (`ports` of its cell.toml:
+    the hand schematic's .SUBCKT line, LEF PINs, Liberty pins, Verilog ports). It must name each
+    input, output and supply once: anything else raises."""
+    name = d.get("name", "?")
+    ports = d.get("ports")
+    if not isinstance(ports, list) or not all(isinstance(p, str) for p in ports):
+        raise ValueError(f"{name}: cell.toml has no ports list (the interface in view order)")
+    want = list(d.get("inputs", [])) + list(d.get("outputs", [])) + list(SUPPLIES)
+    if sorted(ports) != sorted(want) or len(set(ports)) != len(ports):
+        raise ValueError(f"{name}: cell.toml ports {ports} are not its inputs, outputs and "
+                         f"supplies {want}, each once")
+    return list(ports)
+
+
+def ports(name: str) -> list[str]:
+    """The declared interface of cell `name`, in view order (port_order of its cell.toml)."""
+    return port_order(definition(name))
+
+
 def sequential(name: str) -> bool:
     """A flip-flop: its cell.toml has an `ff` table (clocked_on, next_state)."""
     return "ff" in definition(name)

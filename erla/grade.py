@@ -9,6 +9,13 @@ a detail naming what it found (the DRC rules hit, the LVS verdict, the wrong log
 Every row of the report says whether its value was measured or its metric raised: a metric
 that raises is an error row (``Row.error``), which scores 0 and is never a pass. The report is
 a printed table and a JSON file.
+
+A check with ``gate = true`` (0 points) is a gate on the whole lab: the gate rows are scored
+first, and when one does not pass (or cannot be measured: a gate that cannot run fails) the
+lab's total is 0 and every other row is **not graded**: it is not run, scores 0 and says why in
+``Row.not_graded`` (the printed table and the JSON name the gate and what it found). Every lab has
+the originality gate (SPEC S-1, S-6.6; metric ``kit_copies``, erla.original): a submission that is
+a kit cell, or a near copy of one, scores 0 and its report names the kit cell.
 """
 from __future__ import annotations
 
@@ -48,7 +55,14 @@ def rubric(lab_dir: Path) -> dict:
         raise ValueError(f"{lab_dir}/rubric.toml: points add up to {total}, not 100")
     if not r.get("cells"):
         raise ValueError(f"{lab_dir}/rubric.toml names no cells")
+    gates = [c for c in r["check"] if c.get("gate")]
+    if not any(c["metric"] == "kit_copies" for c in gates):
+        raise ValueError(f"{lab_dir}/rubric.toml: no originality gate (a check with metric \"kit_copies\" and "
+                         "gate = true; SPEC S-1: every grader runs S-6.6's originality check)")
     for c in r["check"]:
+        if "gate" in c and (not isinstance(c["gate"], bool) or (c["gate"] and c["points"] != 0)):
+            raise ValueError(f"{lab_dir}/rubric.toml: check {c['name']}: gate must be true or false, and a gate "
+                             "has 0 points (its weight is the whole lab)")
         if c.get("relative_to", "reference") != "reference":
             raise ValueError(f"{lab_dir}/rubric.toml: check {c['name']}: relative_to must be \"reference\"")
         if "margin" in c and (not c.get("relative_to") or isinstance(c["margin"], bool)
@@ -112,6 +126,24 @@ def m_cell_present(ctx: Ctx) -> tuple[float, str]:
     return (1.0, f"cell {ctx.cell} found") if found else (0.0, f"no cell {ctx.cell} in {ctx.gds.name}")
 
 
+def m_kit_copies(ctx: Ctx) -> tuple[float, str]:
+    """SPEC S-6.6 originality, as a near copy (erla.original): the number of kit cells of the
+    kit's sg13g2_stdcell.gds (read now) that the submission is a copy of: equal, or with every
+    one of Activ, GatPoly and Metal1 differing by at most original.THRESHOLD of the kit cell's
+    area on that layer, in some orientation and alignment. The detail names each such kit cell
+    (nearest first), or the nearest kit cell when there is none."""
+    from . import original
+    near, best = original.near_copies(ctx.gds, ctx.cell)
+    rule = f"each layer at most {100 * original.THRESHOLD:g} % (erla.original THRESHOLD)"
+    if near:
+        lines = [f"copy of {original.describe(r)}" + (" (equal)" if r["equal"] else "") + f"; {rule}"
+                 for r in near]
+    else:
+        lines = [f"original: no kit cell within {100 * original.THRESHOLD:g} % on all three layers; nearest: "
+                 + original.describe(best)]
+    return float(len(near)), "\n".join(lines)
+
+
 def m_template_problems(ctx: Ctx) -> tuple[float, str]:
     ly = db.Layout()
     ly.read(str(ctx.gds))
@@ -141,11 +173,12 @@ def m_abut_drc_violations(ctx: Ctx) -> tuple[float, str]:
 
 
 def lvs_verdict(res: lvs.LvsResult) -> str:
-    """The verdict line of the kit's LVS log (erla.lvs.run has made sure there is one), and the
-    strict port check's."""
+    """The verdict line of the kit's LVS log (erla.lvs.run has made sure there is one), the
+    strict port check's, ERLA's .SUBCKT port-order check's and the unmatched devices."""
     text = res.log.read_text(errors="replace")
     verdict = lvs.MISMATCH if lvs.MISMATCH in text else lvs.MATCH
-    return verdict + ("; Port mismatch (strict ports)" if res.port_mismatch else "")
+    return "; ".join([verdict] + (["Port mismatch (strict ports)"] if res.port_mismatch else [])
+                     + ([res.port_order] if res.port_order else []) + res.devices)
 
 
 def m_lvs_match(ctx: Ctx) -> tuple[float, str]:
@@ -353,10 +386,12 @@ class Row:
     score: int = 0
     detail: str = ""      # what the metric found (rules hit, verdict, wrong values), one fact a line
     error: str = ""       # why the value could not be measured ("" = measured)
+    gate: bool = False    # a gate row: when it does not pass, the lab scores 0
+    not_graded: str = ""  # why the row was not run (a gate did not pass; "" = run)
 
     @property
     def measured(self) -> bool:
-        return not self.error
+        return not self.error and not self.not_graded
 
 
 @dataclass
@@ -368,8 +403,15 @@ class Report:
     json: str = ""
 
     @property
+    def gated(self) -> str:
+        """Why the lab scores 0 by a gate ("" = no gate failed)."""
+        return "\n".join(f"gate {r.name}: " + (f"ERROR {r.error}" if r.error else
+                                                  (r.detail.splitlines() or [f"value {r.value:g}"])[0])
+                         for r in self.rows if r.gate and not r.passed)
+
+    @property
     def total(self) -> int:
-        return sum(r.score for r in self.rows)
+        return 0 if self.gated else sum(r.score for r in self.rows)
 
     def row(self, name: str) -> Row:
         return next(r for r in self.rows if r.name == name)
@@ -384,12 +426,15 @@ class Report:
         lines = [f"Lab {self.lab} ({self.cell}) — submission {self.submission}",
                  f"{'check':<{nw}} {'metric':<{mw}} {'value':>9} {'limit':>{lw}} {'points':>7}  detail"]
         for r, lim in zip(self.rows, lims):
-            val = "error" if r.error else f"{r.value:.5g}"
-            why = f"ERROR {r.error}" if r.error else r.detail
+            val = "error" if r.error else "-" if r.not_graded else f"{r.value:.5g}"
+            why = f"ERROR {r.error}" if r.error else f"NOT GRADED: {r.not_graded}" if r.not_graded else r.detail
             why = why.splitlines()[0] if why else ""
-            why = why if len(why) <= 72 else why[:71] + "…"
-            lines.append(f"{r.name:<{nw}} {r.metric:<{mw}} {val:>9} {lim:>{lw}} {r.score:>3}/{r.points:<3}  {why}")
+            why = why if len(why) <= 120 else why[:119] + "…"
+            pts = (" pass" if r.passed else " FAIL") + "/gate" if r.gate else f"{r.score:>3}/{r.points:<3}"
+            lines.append(f"{r.name:<{nw}} {r.metric:<{mw}} {val:>9} {lim:>{lw}} {pts}  {why}")
         lines.append(f"{'total':<{nw}} {'':<{mw}} {'':>9} {'':>{lw}} {self.total:>3}/100")
+        for g in self.gated.splitlines():
+            lines.append(f"total 0: {g}")
         return "\n".join(lines)
 
 
@@ -434,14 +479,34 @@ def grade(lab_dir: Path, sub: Path | None = None, run_dir: Path | None = None,
     def one(c: dict) -> Row:
         return check(c, cell, gds, sub_dir / c["name"], ref_gds, run_dir / "ref" / c["name"])
 
-    with ThreadPoolExecutor(max_workers=jobs or jobs_default()) as ex:
-        rep.rows = list(ex.map(one, rb["check"]))
+    gates = {c["name"]: one(c) for c in rb["check"] if c.get("gate")}       # first, and cheap
+    shut = [r for r in gates.values() if not r.passed]
+    if shut:
+        why = "; ".join(_gate_reason(r) for r in shut)
+        rows = {c["name"]: _row(c, not_graded=why) for c in rb["check"] if not c.get("gate")}
+    else:
+        rest = [c for c in rb["check"] if not c.get("gate")]
+        with ThreadPoolExecutor(max_workers=jobs or jobs_default()) as ex:
+            rows = dict(zip([c["name"] for c in rest], ex.map(one, rest)))
+    rep.rows = [gates.get(c["name"]) or rows[c["name"]] for c in rb["check"]]
     return _finish(rep, run_dir)
+
+
+def _gate_reason(r: Row) -> str:
+    """Why the gate row `r` stops the grading, for the rows not graded."""
+    if r.error:
+        return f"the {r.name} gate could not run ({r.error}): a gate that cannot run fails"
+    names = re.findall(r"^copy of (kit cell \S+) ", r.detail, re.M) if r.metric == "kit_copies" else []
+    if names:
+        return f"the submission is a copy of {', '.join(names)} ({r.name} gate): the lab scores 0"
+    first = (r.detail.splitlines() or [f"value {r.value:g}"])[0]
+    return f"the {r.name} gate did not pass ({first}): the lab scores 0"
 
 
 def _row(c: dict, **kw) -> Row:
     return Row(c["name"], c["points"], c["metric"], c["compare"], float(c["limit"]),
-               relative_to=c.get("relative_to", ""), margin=float(c.get("margin", 0.0)), **kw)
+               relative_to=c.get("relative_to", ""), margin=float(c.get("margin", 0.0)),
+               gate=bool(c.get("gate", False)), **kw)
 
 
 def check(c: dict, cell: str, gds: Path, sub_dir: Path, ref_gds: Path, ref_dir: Path) -> Row:
@@ -473,7 +538,8 @@ def _finish(rep: Report, run_dir: Path) -> Report:
     out = run_dir / "report.json"
     checks = [{**asdict(r), "measured": r.measured} for r in rep.rows]
     out.write_text(json.dumps({"lab": rep.lab, "cell": rep.cell, "submission": rep.submission,
-                               "total": rep.total, "checks": checks}, indent=2, ensure_ascii=False))
+                               "total": rep.total, "gated": rep.gated, "checks": checks},
+                              indent=2, ensure_ascii=False))
     rep.json = str(out)
     LAST_REPORTS.append(rep)
     return rep

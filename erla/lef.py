@@ -6,8 +6,8 @@
 
 Everything in a MACRO comes from the GDS, never from the generator:
 - SIZE from the prBoundary (189/4) box, which must sit at the origin (ORIGIN 0 0);
-- a PIN per port of cells/<cell>/cell.toml (inputs, outputs) plus VDD and VSS. A pin is the set
-  of pin-purpose boxes (Metal1 8/2, Metal2 10/2) labelled by a text (8/25, 10/25) lying on them.
+- a PIN per port of cells/<cell>/cell.toml, in the order of its `ports`. A pin is the set of
+  pin-purpose boxes (Metal1 8/2, Metal2 10/2) labelled by a text (8/25, 10/25) lying on them.
   Signal pins: the pin boxes exactly. Power pins (USE POWER/GROUND, SHAPE ABUTMENT): the rail
   pin boxes plus the drawn metal connected to them on the same layer (as the kit's LEF does);
 - OBS: every drawn Metal1/Metal2 shape that is not in a pin;
@@ -241,7 +241,7 @@ def macro_text(g: CellGeom, definition: dict | None = None) -> str:
          f"  SIZE {num(w)} BY {num(h)} ;",
          "  SYMMETRY X Y ;",
          f"  SITE {site} ;"]
-    order = list(d.get("inputs", [])) + list(d.get("outputs", [])) + list(POWER)
+    order = build.port_order(d)                 # cell.toml's ports: the order of every view
     for p in order:
         L.append(f"  PIN {p}")
         L.append(f"    DIRECTION {g.directions[p]} ;")
@@ -484,33 +484,6 @@ def check(text: str, gds_by_cell: dict) -> list[str]:
     for name in sorted(set(macros) - set(gds_by_cell)):
         P.append(f"MACRO {name} has no ERLA cell GDS")
     return P
-
-
-def moved_pin(text: str, macro: str, pin: str, dx: float, dy: float) -> str:
-    """A copy of LEF `text` with every RECT of PIN `pin` in MACRO `macro` moved by (dx, dy) µm."""
-    lines = text.splitlines(keepends=True)
-    out, in_macro, in_pin, hits = [], False, False, 0
-    for line in lines:
-        s = line.split()
-        if s[:2] == ["MACRO", macro]:
-            in_macro = True
-        elif in_macro and s[:2] == ["END", macro]:
-            in_macro = False
-        elif in_macro and s[:2] == ["PIN", pin]:
-            in_pin = True
-        elif in_pin and s[:2] == ["END", pin]:
-            in_pin = False
-        elif in_pin and s and s[0] == "RECT":
-            v = [round(float(x) * DBU) for x in s[1:5]]
-            ddx, ddy = round(dx * DBU), round(dy * DBU)
-            v = [v[0] + ddx, v[1] + ddy, v[2] + ddx, v[3] + ddy]
-            indent = line[:len(line) - len(line.lstrip())]
-            line = f"{indent}RECT {' '.join(num(x) for x in v)} ;\n"
-            hits += 1
-        out.append(line)
-    if not hits:
-        raise LefError(f"no RECT of PIN {pin} in MACRO {macro}")
-    return "".join(out)
 
 
 def main(argv=None) -> int:

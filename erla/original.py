@@ -1,12 +1,12 @@
-"""Originality check (SPEC S-6.6): no ERLA cell equals a kit cell.
+"""Originality check (SPEC S-6.6): no ERLA cell equals a kit cell, nor is a near copy of one.
 
     python3 -m erla.original [cell ...]   build the cells, compare, write build/original/report.txt;
-                                          exit 1 when a cell equals a kit cell
+                                          exit 1 when a cell equals a kit cell or is a near copy
 
-Every ERLA cell is compared with **every** cell of the kit's sg13g2_stdcell.gds, whatever its
-prBoundary size. A KLayout XOR is taken on each of Activ, GatPoly and Metal1 (drawing purpose,
-all shapes merged, hierarchy flattened); the pair is **equal** when the XOR is empty on all three
-layers. Each pair is tried
+Every ERLA cell is compared with **every** cell of the kit's sg13g2_stdcell.gds (read at run
+time), whatever its prBoundary size. A KLayout XOR is taken on each of Activ, GatPoly and Metal1
+(drawing purpose, all shapes merged, hierarchy flattened); the pair is **equal** when the XOR is
+empty on all three layers (SPEC S-6.6 as it stands). Each pair is tried
 
 - in the four row orientations of the ERLA cell (the placements a row allows), inside its own
   prBoundary: as drawn (N), mirrored in x (FN: x -> W - x), mirrored in y (FS: y -> H - y) and
@@ -16,8 +16,42 @@ layers. Each pair is tried
   a kit cell copied with a padded prBoundary (wider on either side), whose shapes moved
   relative to its origin.
 
-One equal (orientation, alignment) makes the cell a copy. The report lists, per ERLA cell, the
-nearest kit cells by total XOR area.
+One equal (orientation, alignment) makes the cell a copy.
+
+**Near copy** (what the lab graders refuse, issue 13: a kit cell with a few shapes moved, added
+or removed). Per layer, the relative XOR is the XOR area over the kit cell's own area on that
+layer (a layer the kit cell does not draw: 0 if the XOR is empty, else infinite); the
+**distance** of a placement is the largest of the three. A cell is a near copy of a kit cell when
+some (orientation, alignment) has distance <= THRESHOLD = 0.10: every one of the three layers
+differs from the kit cell by at most 10 % of the kit cell's area on it. One layer beyond 10 % is
+enough to make the pair not a copy (a copy keeps all three layers). Equal implies near copy
+(distance 0).
+
+Why 0.10, from the distances measured (min over kit cells, orientations and alignments; the
+layer giving the distance in brackets). tests/test_original.py measures the copies, ERLA's cells,
+the starting cells and the kit pair again; the damaged copies and the scan of the kit's 84 cells
+each against every other were measured once with this module's compare(), not in a test:
+
+| layout | nearest kit cell | distance |
+|---|---|---|
+| sg13g2_inv_1 copied as erla_inv_1 | sg13g2_inv_1 | 0 |
+| the same with pins A and Y moved onto the pin tracks (10-15 nm) | sg13g2_inv_1 | 0.0232 (Metal1) |
+| the same with one extra Metal1 bar beside pin Y | sg13g2_inv_1 | 0.0381 (Metal1) |
+| sg13g2_dfrbp_1 copied as erla_tgff_1 | sg13g2_dfrbp_1 | 0 |
+| the closest pair of distinct kit cells: sg13g2_sdfrbpq_1 / _2 (drive variants) | each other | 0.0773 / 0.0804 (GatPoly) |
+| erla_inv_1 (the ERLA cell nearest any kit cell) | sg13g2_inv_1 N | 0.1797 (GatPoly; Activ 0.1068, Metal1 0.1526) |
+| erla_inv_1's damaged copies (tests/cases/damaged_layout.toml) | sg13g2_inv_1 N | 0.1797-0.1907 |
+| erla_inv_4 | sg13g2_inv_4 FN | 0.3268 (Metal1) |
+| erla_tgff_1 (and its damaged and reframed copies) | sg13g2_buf_16 FN | 1.24 (GatPoly) |
+| lab starting cells (lab 1 student.py, student_inv_4.py; lab 2 student.py) | | 0.482, 0.430, 1.12 |
+
+The copies with a few shapes changed lie at most 0.038 from their kit cell (0.10 is 2.6x that),
+ERLA's own cells at least 0.180 (1.8x above 0.10); a kit cell taken for its drive variant
+(sdfrbpq_1 against sdfrbpq_2, the same flip-flop at another drive) also lies inside. Without the
+gate, lab 1's rows (each scored once by erla.grade.check, not in a test) gave the copy with its
+pins on the tracks 100/100 and the copy as it is 90/100: only this check tells them apart.
+
+The report lists, per ERLA cell, the nearest kit cells by distance.
 """
 from __future__ import annotations
 
@@ -34,6 +68,7 @@ LAYERS = ("Activ", "GatPoly", "Metal1")
 ORIENTATIONS = ("N", "FN", "FS", "S")
 ALIGNMENTS = ("boundary", "shapes")
 NEAREST = 5          # kit cells per ERLA cell in the printed summary
+THRESHOLD = 0.10     # near copy: relative XOR at most this on each layer (see the module doc)
 
 
 class OriginalError(RuntimeError):
@@ -112,13 +147,24 @@ def xor_areas(a: dict, b: dict) -> dict:
     return {k: (a[k] ^ b[k]).area() for k in LAYERS}
 
 
+def relative(xor: dict, kit_layers: dict) -> dict:
+    """{layer: XOR area / the kit cell's area on that layer}; a layer the kit cell does not draw:
+    0 when the XOR is empty too, else infinite (a copy draws what the kit cell draws)."""
+    out = {}
+    for k in LAYERS:
+        area = kit_layers[k].area()
+        out[k] = xor[k] / area if area else (0.0 if xor[k] == 0 else float("inf"))
+    return out
+
+
 def may_be_equal(a: dict, b: dict) -> bool:
     """Same bounding box and area on every layer: needed for an empty XOR, and 40x faster."""
     return all(a[k].bbox() == b[k].bbox() and a[k].area() == b[k].area() for k in LAYERS)
 
 
 def compare(erla: Shapes, kit_shapes: dict, only_equal: bool = False) -> list[dict]:
-    """One row per (kit cell, orientation, alignment): XOR areas (µm²) and 'equal'.
+    """One row per (kit cell, orientation, alignment): XOR areas (µm²), the relative
+    XOR per layer, the distance (the largest of those), 'near' (distance <= THRESHOLD) and 'equal'.
     only_equal: the equal rows only (pairs that cannot be equal are not XORed)."""
     rows = []
     placed = {(o, a): align(orient(erla, o), a) for o in ORIENTATIONS for a in ALIGNMENTS}
@@ -129,8 +175,10 @@ def compare(erla: Shapes, kit_shapes: dict, only_equal: bool = False) -> list[di
                 if only_equal and not may_be_equal(placed[o, a], k):
                     continue
                 x = xor_areas(placed[o, a], k)
+                rel = relative(x, k)
                 rows.append({"cell": erla.name, "kit_cell": kname, "orientation": o, "align": a,
-                             "xor_um2": {l: v / 1e6 for l, v in x.items()},
+                             "xor_um2": {l: v / 1e6 for l, v in x.items()}, "relative": rel,
+                             "distance": max(rel.values()), "near": max(rel.values()) <= THRESHOLD,
                              "equal": all(v == 0 for v in x.values())})
     return rows
 
@@ -141,33 +189,49 @@ def copies(gds, cell: str, kit_shapes: dict | None = None) -> list[dict]:
     return [r for r in rows if r["equal"]]
 
 
+def near_copies(gds, cell: str, kit_shapes: dict | None = None) -> tuple[list[dict], dict]:
+    """(one row per kit cell that `cell` in `gds` is a near copy of, nearest first ([] =
+    original); the nearest row of all): every kit cell, orientation and alignment compared."""
+    rows = compare(read_cells(gds, [cell])[cell], kit_shapes or kit_cells())
+    best = nearest(rows)
+    return [r for r in best if r["near"]], best[0]
+
+
+def describe(r: dict) -> str:
+    """One row's placement and relative XOR per layer, in words."""
+    rel = ", ".join(f"{l} {100 * r['relative'][l]:.3g} %" for l in LAYERS)
+    return (f"kit cell {r['kit_cell']} (orientation {r['orientation']}, aligned by {r['align']}): "
+            f"XOR {rel} of the kit cell's area on each layer")
+
+
 def total(r: dict) -> float:
     return sum(r["xor_um2"].values())
 
 
 def nearest(rows: list[dict]) -> list[dict]:
-    """Per (ERLA cell, kit cell) the row with the smallest total XOR area, nearest first."""
+    """Per (ERLA cell, kit cell) the row with the smallest distance (then total XOR area),
+    nearest first."""
     best: dict = {}
     for r in rows:
         key = (r["cell"], r["kit_cell"])
-        if key not in best or total(r) < total(best[key]):
+        if key not in best or (r["distance"], total(r)) < (best[key]["distance"], total(best[key])):
             best[key] = r
-    return sorted(best.values(), key=lambda r: (r["cell"], total(r), r["kit_cell"]))
+    return sorted(best.values(), key=lambda r: (r["cell"], r["distance"], total(r), r["kit_cell"]))
 
 
 def report(rows: list[dict], limit: int | None = None) -> str:
     """One line per (ERLA cell, kit cell): its nearest orientation and alignment, nearest first;
     at most `limit` kit cells per ERLA cell (None: all)."""
     L = [f"{'cell':<16} {'kit cell':<22} {'or':<3} {'align':<9}"
-         + " ".join(f"{l + ' XOR µm²':>16}" for l in LAYERS) + "  verdict"]
+         + " ".join(f"{l + ' XOR µm²':>16}" for l in LAYERS) + f" {'distance':>9}  verdict"]
     shown: dict = {}
     for r in nearest(rows):
         shown[r["cell"]] = shown.get(r["cell"], 0) + 1
         if limit is not None and shown[r["cell"]] > limit:
             continue
         L.append(f"{r['cell']:<16} {r['kit_cell']:<22} {r['orientation']:<3} {r['align']:<9}"
-                 + " ".join(f"{r['xor_um2'][l]:>16.4f}" for l in LAYERS)
-                 + ("  EQUAL (copy)" if r["equal"] else "  different"))
+                 + " ".join(f"{r['xor_um2'][l]:>16.4f}" for l in LAYERS) + f" {r['distance']:>9.4f}"
+                 + ("  EQUAL (copy)" if r["equal"] else "  NEAR COPY" if r["near"] else "  different"))
     return "\n".join(L) + "\n"
 
 
@@ -190,8 +254,12 @@ def main(argv=None) -> int:
     for r in equal:
         print(f"{r['cell']} EQUALS kit cell {r['kit_cell']} (orientation {r['orientation']}, "
               f"aligned by {r['align']})")
+    near = [r for r in nearest(rows) if r["near"]]
+    for r in near:
+        print(f"{r['cell']} is a NEAR COPY of {describe(r)} (each at most {THRESHOLD:g})")
     print("originality:", "FAIL" if equal else "pass")
-    return 1 if equal else 0
+    print(f"near copy (distance <= {THRESHOLD:g}):", "FAIL" if near else "pass")
+    return 1 if equal or near else 0
 
 
 if __name__ == "__main__":

@@ -22,7 +22,11 @@ they are flip-flops (``ff = { clocked_on = "CLK", next_state = "D" }``). Per cel
    whose 20-80 % time is the spec figure slew (0-100 % = slew / 0.6), as erla.funcsim's; Q is
    loaded by the figure load x drive. Q is sampled ``SAMPLE_LEAD`` (50 ps) before rising edge
    k+1 starts (for the last cycle: before where edge N would start, which is tstop); a sample
-   reads 1 at or above 90 % of VDD, 0 at or below 10 %, else X (a miss; erla.funcsim.bit).
+   instant that does not lie inside its own cycle (after rising edge k starts, before edge k+1
+   starts; ``check_samples``, on the CLK events of the stimulus itself) raises
+   ``SampleTimeError`` before anything is simulated. A sample reads 1 at or above 90 % of VDD,
+   0 at or below 10 %, else X (erla.funcsim.bit); an X is a miss whatever the model says
+   (``capture_problems``).
    The first state: before edge 0 the flip-flop holds an unknown value in both views (Verilog
    ``IQ`` is x; ngspice starts from its operating point, which may be a latch's metastable
    point). That interval is never sampled: cycle 0 is the one that edge 0 opens, so edge 0 is
@@ -105,6 +109,10 @@ HOLD_BENCH = "seqsim/hold"
 
 class SeqsimError(RuntimeError):
     pass
+
+
+class SampleTimeError(SeqsimError):
+    """A sample instant outside its cycle (or a hold sample outside its window)."""
 
 
 @dataclass
@@ -252,7 +260,24 @@ def capture_stimulus(clk: str, data: str, bits: list[int]) -> Stimulus:
         ck += [(edge_time(k), 1), (edge_time(k) + PERIOD / 2, 0)]
     dv = [(edge_time(k - 1) + D_OFFSET, bits[k]) for k in range(1, n) if bits[k] != bits[k - 1]]
     samples = [edge_time(k + 1) - SAMPLE_LEAD for k in range(n)]
+    check_samples([t for t, v in ck if v == 1], samples, edge_time(n))
     return Stimulus({clk: (0, ck), data: (bits[0], dv)}, samples, edge_time(n))
+
+
+def check_samples(rises: list[float], samples: list[float], tstop: float) -> None:
+    """Sample k must lie inside cycle k: after rising CLK edge k starts (rises[k]) and before the
+    next rising edge starts (rises[k + 1]; for the last cycle tstop, where edge N would start).
+    One sample per rising edge. Raises SampleTimeError naming the first sample that does not."""
+    if len(samples) != len(rises):
+        raise SampleTimeError(f"{len(samples)} sample instants for {len(rises)} rising CLK edges")
+    for k, s in enumerate(samples):
+        nxt = rises[k + 1] if k + 1 < len(rises) else tstop
+        if not s > rises[k]:
+            raise SampleTimeError(f"cycle {k}: Q sampled at t = {s * 1e9:.4f} ns, not after its own rising "
+                                  f"CLK edge at {rises[k] * 1e9:.4f} ns")
+        if not s < nxt:
+            raise SampleTimeError(f"cycle {k}: Q sampled at t = {s * 1e9:.4f} ns, not before the next rising "
+                                  f"CLK edge at {nxt * 1e9:.4f} ns")
 
 
 def hold_windows() -> tuple[list, list, list[Hold]]:
@@ -272,6 +297,10 @@ def hold_windows() -> tuple[list, list, list[Hold]]:
 def hold_stimulus(clk: str, data: str) -> tuple[Stimulus, list[Hold]]:
     ck, dv, wins = hold_windows()
     samples = [t for w in wins for t in (w.t0 + SAMPLE_LEAD, w.t1 - SAMPLE_LEAD)]
+    for w in wins:
+        if not w.t0 < w.t0 + SAMPLE_LEAD < w.t1 - SAMPLE_LEAD < w.t1:
+            raise SampleTimeError(f"hold {w.name}: samples {SAMPLE_LEAD * 1e9:g} ns inside a window of "
+                                  f"{(w.t1 - w.t0) * 1e9:g} ns do not lie inside it")
     return Stimulus({clk: (0, ck), data: (HOLD_VALUES[0], dv)}, samples, wins[-1].t1), wins
 
 
@@ -315,9 +344,9 @@ def spice_capture(cell: str, netlist: Path, corner: str, stim: Stimulus, out: st
     return [res[f"s_{k}"] for k in range(len(stim.samples))]
 
 
-def spice_hold(cell: str, netlist: Path, corner: str, stim: Stimulus, wins: list[Hold], out: str,
-               run_dir: Path, d: dict, tmax: float = HOLD_TMAX) -> None:
-    """Fill qmin/qmax (V) and tmin/tmax (s) of every window from one hold transient."""
+def hold_params(cell: str, netlist: Path, corner: str, stim: Stimulus, wins: list[Hold], out: str,
+                d: dict, tmax: float = HOLD_TMAX) -> dict:
+    """The fields of the hold bench (benches/seqsim/hold.cir): sources, per-window measures."""
     p = _deck_params(cell, netlist, corner, stim, out, d)
     meas = []
     for w in wins:
@@ -328,6 +357,13 @@ def spice_hold(cell: str, netlist: Path, corner: str, stim: Stimulus, wins: list
                  f".meas tran {w.name}_tmax MAX_AT v({out}) {span}"]
     p.update(tstep=spice.fmt(TSTEP), tmax=spice.fmt(tmax), hold=spice.fmt(HOLD_TIME),
              measures="\n".join(meas))
+    return p
+
+
+def spice_hold(cell: str, netlist: Path, corner: str, stim: Stimulus, wins: list[Hold], out: str,
+               run_dir: Path, d: dict, tmax: float = HOLD_TMAX) -> None:
+    """Fill qmin/qmax (V) and tmin/tmax (s) of every window from one hold transient."""
+    p = hold_params(cell, netlist, corner, stim, wins, out, d, tmax)
     res = spice.run_bench(HOLD_BENCH, p, run_dir, stem="hold")
     for w in wins:
         w.qmin, w.qmax = res[f"{w.name}_min"], res[f"{w.name}_max"]
@@ -419,16 +455,10 @@ def run(cell: str, corner: str, gds=None, netlist=None, run_dir=None, seed: int 
         t1 = time.monotonic()
         stim = capture_stimulus(clk, data, r.d)
         r.volts = spice_capture(cell, netlist, corner, stim, out, run_dir / "capture", d)
-        r.spice = [funcsim.bit(v, vdd) for v in r.volts]
         r.verilog = verilog_samples(cell, stim, out, corner, run_dir / "capture" / "verilog", model, d)
         r.seconds_capture = time.monotonic() - t1
-        for k, t in enumerate(stim.samples):
-            s, v = r.spice[k], r.verilog[k]
-            if v not in ("0", "1"):
-                r.problems.append(f"cycle {k} (t = {t * 1e9:.2f} ns): Verilog {out} = {v}")
-            elif s != v:
-                r.problems.append(f"cycle {k} (t = {t * 1e9:.2f} ns): {out} extracted = {r.volts[k]:.4f} V "
-                                  f"({s}), Verilog model = {v}")
+        r.spice, probs = capture_problems(stim.samples, r.volts, r.verilog, out, vdd)
+        r.problems += probs
         if hold:
             t1 = time.monotonic()
             hstim, r.holds = hold_stimulus(clk, data)
@@ -441,6 +471,23 @@ def run(cell: str, corner: str, gds=None, netlist=None, run_dir=None, seed: int 
         r.problems.append(f"{type(e).__name__}: {e}")
     r.seconds = time.monotonic() - t0
     return r
+
+
+def capture_problems(samples: list[float], volts: list[float], verilog: list[str], out: str,
+                     vdd: float) -> tuple[list[str], list[str]]:
+    """(the SPICE bits '0'/'1'/'x' of the sampled voltages, the misses): sample k is a miss
+    unless the model gives 0 or 1 and the voltage reads that same bit; a mid-rail voltage (x)
+    is a miss whatever the model says."""
+    bits = [funcsim.bit(v, vdd) for v in volts]
+    P = []
+    for k, t in enumerate(samples):
+        s, v = bits[k], verilog[k]
+        if v not in ("0", "1"):
+            P.append(f"cycle {k} (t = {t * 1e9:.2f} ns): Verilog {out} = {v}")
+        elif s != v:
+            P.append(f"cycle {k} (t = {t * 1e9:.2f} ns): {out} extracted = {volts[k]:.4f} V "
+                     f"({s}), Verilog model = {v}")
+    return bits, P
 
 
 def hold_problems(w: Hold, v_start: str, v_end: str, out: str, vdd: float) -> list[str]:

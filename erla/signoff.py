@@ -29,7 +29,10 @@ def run_lvs(cells: list[str]) -> bool:
     for c in cells:
         res = lvs.run(build.gds_path(c), build.schematic(c), build_dir() / "lvs" / c, c)
         ok &= res.clean
-        print(f"LVS {c:<22} {'match' if res.clean else 'MISMATCH'}{' (port mismatch)' if res.port_mismatch else ''}")
+        print(f"LVS {c:<22} {'match' if res.clean else 'MISMATCH'} (kit deck, strict ports; .SUBCKT port "
+              f"order {' '.join(res.ports)})")
+        for line in res.problems:
+            print(f"    {line}")
     return ok
 
 

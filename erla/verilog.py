@@ -367,7 +367,7 @@ def module_head(name: str, d: dict, inputs: list, outputs: list) -> list[str]:
             f"//   cell_description : {d.get('function', '')}",
             "//*****************************************************************",
             "",
-            f"module {name} ({', '.join(outputs + inputs)});",
+            f"module {name} ({', '.join(p for p in build.port_order(d) if p not in build.SUPPLIES)});",
             "",
             f"\toutput {', '.join(outputs)};",
             f"\tinput {', '.join(inputs)};"]

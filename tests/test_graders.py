@@ -8,7 +8,12 @@ side, and lab 2's width gate passes a copy 22 sites wide and fails one 23 sites 
 figure rows (issue 8 item 6: clock power, C-Q and hold at tt from the S-7 bench, against the
 reference; tests/cases/lab2_figures.toml): the reference's are measured and named, each broken
 copy's are error rows naming the bench run that failed, the copy one site too wide passes them,
-and each passes just inside and fails just outside its limit with figures planted in its input."""
+and each passes just inside and fails just outside its limit with figures planted in its input.
+The originality gate (issue 13 item 2; SPEC S-1, S-6.6): each lab's rubric has it; a kit cell
+copied under the lab's cell name (tests/cases/kit_copies.toml: as it is, pins moved onto the
+tracks, an extra Metal1 bar, a kit flip-flop as erla_tgff_1) scores 0 on the whole lab with the
+kit cell named, no other row run, each saying it was not graded and why (table and JSON), also
+through `make grade`; a gate that cannot run zeroes the lab the same way."""
 from __future__ import annotations
 
 import json
@@ -19,7 +24,8 @@ from pathlib import Path
 import pytest
 
 import damage
-from erla import build, char, grade
+import kit_copies
+from erla import build, char, grade, original
 from erla.char import calib
 from erla.spec import ROOT, spec
 
@@ -32,6 +38,9 @@ WIDTH_CASES = [c for c, r in damage.recipes().items() if r["op"] == "reframe"]
 with open(ROOT / "tests" / "cases" / "lab2_figures.toml", "rb") as _f:
     FIGURES = tomllib.load(_f)              # lab 2's figure rows on the copies, and the planted figures
 FIGURE_ROWS = ["clock_power", "clkq", "hold_time"]
+KIT_COPIES = kit_copies.recipes()
+KIT_COPY_CASES = [c for c, r in KIT_COPIES.items() if "ops" in r]
+NEAREST_KIT_CELL = {"erla_inv_1": "sg13g2_inv_1", "erla_inv_4": "sg13g2_inv_4", "erla_tgff_1": "sg13g2_buf_16"}
 
 
 def caught(row: grade.Row, reason: str) -> bool:
@@ -55,6 +64,30 @@ def test_rubric_is_data_adding_to_100(lab, cells):
     assert r["cells"] == spec()["labs"][f"lab{r['lab']}"]["cells"]         # SPEC S-2 (test_spec.py)
     assert sorted(r["student"]) == sorted(cells)
     assert all((lab / r["student"][c]).is_file() for c in cells)
+    # the originality gate (SPEC S-1, S-6.6): first, 0 points of its own, the lab's only gate
+    gate = r["check"][0]
+    assert (gate["name"], gate["metric"], gate["compare"], gate["limit"], gate["points"], gate["gate"]) == \
+        ("originality", "kit_copies", "==", 0, 0, True)
+    assert [c["name"] for c in r["check"] if c.get("gate")] == ["originality"]
+
+
+@pytest.mark.parametrize("bad, why", [
+    ("originality", "no originality gate"),
+    ("points", "a gate has 0 points"),
+], ids=["no-gate", "gate-with-points"])
+def test_rubric_without_the_originality_gate_is_refused(tmp_path, bad, why):
+    """A rubric without the originality gate, or with a gate worth points, is refused."""
+    text = (LAB1 / "rubric.toml").read_text()
+    gate = 'metric = "kit_copies"            # the number of kit cells the submission is a copy of, each named\n'
+    assert gate in text and "gate = true\npoints = 0\n" in text
+    if bad == "originality":
+        text = text.replace(gate, 'metric = "template_problems"\n')
+    else:           # the gate worth 10 points, drc 10 instead of 20: still 100 in all
+        text = text.replace("gate = true\npoints = 0\n", "gate = true\npoints = 10\n").replace("points = 20\n",
+                                                                                                 "points = 10\n", 1)
+    (tmp_path / "rubric.toml").write_text(text)
+    with pytest.raises(ValueError, match=why):
+        grade.rubric(tmp_path)
 
 
 def test_lab2_rubric_rows():
@@ -62,8 +95,8 @@ def test_lab2_rubric_rows():
     at most 22 sites (the limit is the rubric's), and the S-7 figures at tt against the reference
     (clock power and C-Q: factor 1.10; hold: factor 1 + the calibration's 10 ps margin)."""
     r = {c["name"]: c for c in grade.rubric(LAB2)["check"]}
-    assert list(r) == ["template", "drc", "abutment", "lvs", "function_tt", "function_slow", "hold", "width"] + \
-        FIGURE_ROWS
+    assert list(r) == ["originality", "template", "drc", "abutment", "lvs", "function_tt", "function_slow", "hold",
+                       "width"] + FIGURE_ROWS
     assert (r["width"]["metric"], r["width"]["compare"]) == ("width_sites", "<=")
     assert r["width"]["limit"] == spec()["labs"]["lab2"]["max_sites"] == 22      # SPEC S-2 (test_spec.py)
     # the figures (issue 8 item 6), relative to the reference: clock power and C-Q at most 10 %
@@ -93,6 +126,10 @@ def test_reference_scores_100(run_root, cell):
     rep = grade.grade(LAB_OF[cell], cell=cell, run_dir=run_root / "grade_ref" / cell)
     assert rep.cell == cell and rep.total == 100, rep.table()
     assert all(r.measured for r in rep.rows), rep.table()
+    gate = rep.row("originality")
+    assert gate.gate and gate.passed and gate.value == 0 and rep.gated == "", rep.table()
+    assert damage.reported(gate.detail, f"original: no kit cell within {100 * original.THRESHOLD:g} % on all three "
+                           f"layers; nearest: kit cell {NEAREST_KIT_CELL[cell]} (orientation *"), gate.detail
     if LAB_OF[cell] == LAB1:
         slew, load = char.figure_point(cell)
         assert rep.row("delay").detail.startswith(f"at ({slew:g} ns, {load:g} pF): "), rep.row("delay").detail
@@ -110,7 +147,76 @@ def test_reference_scores_100(run_root, cell):
         print("\n".join(f"{n}: {rep.row(n).value:.5g}\n{rep.row(n).detail}" for n in FIGURE_ROWS))
     data = report_json(rep)
     assert data["cell"] == cell and data["total"] == 100 and len(data["checks"]) == len(rep.rows)
-    assert all(c["measured"] and c["error"] == "" for c in data["checks"])
+    assert all(c["measured"] and c["error"] == "" and c["not_graded"] == "" for c in data["checks"])
+    assert data["gated"] == ""
+
+
+def _no_other_metric(monkeypatch) -> list:
+    """Every metric but the originality gate's replaced by one that records its call and raises
+    (a row it scored would be an error row); the grader's cache emptied. Returns the calls."""
+    ran = []
+    monkeypatch.setattr(grade, "_CACHE", {})
+    for name in list(grade.METRICS):
+        if name != "kit_copies":
+            def called(ctx, name=name):
+                ran.append(name)
+                raise AssertionError(f"metric {name} was run")
+            monkeypatch.setitem(grade.METRICS, name, called)
+    return ran
+
+
+def _assert_gated(rep: grade.Report, why: str) -> None:
+    """The lab scores 0 by its originality gate: every other row not run, 0 points, not passed and
+    saying `why` in its not_graded text, in the table and in the JSON report."""
+    assert rep.total == 0 and damage.reported(rep.gated, "gate originality: *"), rep.table()
+    table = rep.table()
+    assert "total 0: gate originality: " in table and "  0/100" in table, table
+    data = report_json(rep)
+    assert data["total"] == 0 and data["gated"] == rep.gated
+    for row, c in zip(rep.rows, data["checks"]):
+        assert c["name"] == row.name
+        if row.gate:
+            continue
+        assert not row.measured and row.value is None and row.score == 0 and not row.passed and row.error == "", table
+        assert damage.reported(row.not_graded, why), row.not_graded
+        assert c["measured"] is False and c["score"] == 0 and c["not_graded"] == row.not_graded
+        assert f"NOT GRADED: {row.not_graded}"[:100] in table
+
+
+@pytest.mark.parametrize("case", KIT_COPY_CASES)
+def test_kit_copy_scores_0_on_the_whole_lab(run_root, monkeypatch, case):
+    """A kit cell copied as the lab's cell (as it is, or with pins moved, a bar added; a kit
+    flip-flop as erla_tgff_1): the originality row was measured, fails and names the kit cell;
+    the total is 0; no other row was run (its metric never called), each saying the submission
+    is a copy of that kit cell, in the table and the JSON report."""
+    rec = KIT_COPIES[case]
+    ran = _no_other_metric(monkeypatch)
+    gds = kit_copies.make(case, run_root / "grade_kit_copy" / case / f"{rec['as_cell']}.gds")
+    rep = grade.grade(LAB_OF[rec["as_cell"]], gds, cell=rec["as_cell"], run_dir=run_root / f"grade_{case}")
+    gate = rep.row("originality")
+    assert gate.measured and gate.gate and not gate.passed and gate.score == 0 and gate.value >= 1, rep.table()
+    assert damage.reported(gate.detail, rec["reason"]), gate.detail
+    assert gate.detail.startswith(f"copy of kit cell {rec['kit_cell']} (orientation "), gate.detail
+    _assert_gated(rep, f"the submission is a copy of kit cell {rec['kit_cell']}* (originality gate): the lab scores 0")
+    assert ran == []
+    print("\n" + rep.table())
+
+
+def test_originality_gate_that_cannot_run_zeroes_the_lab(run_root, monkeypatch):
+    """The originality metric raising (as if the kit GDS were missing) on the reference: an error
+    row, not a pass; the lab scores 0 and no other row is run, each saying the gate could not run."""
+    ran = _no_other_metric(monkeypatch)
+
+    def crash(ctx):
+        raise FileNotFoundError("sg13g2_stdcell.gds: no such file (the kit GDS is missing)")
+
+    monkeypatch.setitem(grade.METRICS, "kit_copies", crash)
+    rep = grade.grade(LAB1, run_dir=run_root / "grade_gate_crash")
+    gate = rep.row("originality")
+    assert not gate.measured and not gate.passed and "kit GDS is missing" in gate.error, rep.table()
+    _assert_gated(rep, "the originality gate could not run (FileNotFoundError: *kit GDS is missing*): "
+                       "a gate that cannot run fails")
+    assert ran == []
 
 
 @pytest.mark.parametrize("cell", list(LAB_OF))
@@ -376,6 +482,17 @@ def test_make_grade_passes_the_cell(run_root):
     assert p.returncode != 0 and "(erla_inv_4)" in p.stdout and "100/100" not in p.stdout, p.stdout[-3000:]
     p = make_grade("CELL=erla_inv_9")
     assert p.returncode != 0 and "has no cell erla_inv_9" in p.stdout + p.stderr, p.stdout[-3000:]
+
+
+def test_make_grade_refuses_a_kit_copy(run_root):
+    """`make grade LAB=1 SUB=<copy>.gds`, the kit's sg13g2_inv_1 with its pins moved onto the
+    tracks: exit non-zero, 0/100, the originality row naming the kit cell, the others not graded."""
+    gds = kit_copies.make("inv1_pins_on_tracks", run_root / "make_grade" / "kit_copy" / "erla_inv_1.gds")
+    p = make_grade(f"SUB={gds}")
+    assert p.returncode != 0 and "(erla_inv_1)" in p.stdout and "  0/100" in p.stdout, p.stdout[-3000:]
+    assert "copy of kit cell sg13g2_inv_1 (orientation N, aligned by boundary)" in p.stdout, p.stdout[-3000:]
+    assert "NOT GRADED: the submission is a copy of kit cell sg13g2_inv_1 (originality gate)" in p.stdout, \
+        p.stdout[-3000:]
 
 
 def test_make_grade_lab2(run_root):

@@ -11,6 +11,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+import lef_damage
 from erla import build, kit, lef
 from erla.spec import ROOT
 
@@ -131,7 +132,7 @@ def names_the_move(problems: list[str], cell: str, pin: str, dx: float, dy: floa
 
 def test_pin_moved_off_its_shape(gds, text):
     c = CASES["lef_pin_moved"]
-    bad = lef.moved_pin(text, c["cell"], c["pin"], c["dx"], c["dy"])
+    bad = lef_damage.moved_pin(text, c["cell"], c["pin"], c["dx"], c["dy"])
     problems = lef.check(bad, gds)
     assert names_the_move(problems, c["cell"], c["pin"], c["dx"], c["dy"]), problems
 
@@ -144,10 +145,10 @@ def test_pin_moved_just_past_limit(gds, text):
     for name in build.cell_names():
         for pin in macros[name]["pins"]:
             for dx, dy in c["limit_moves"]:
-                problems = lef.check(lef.moved_pin(text, name, pin, dx, dy), gds)
+                problems = lef.check(lef_damage.moved_pin(text, name, pin, dx, dy), gds)
                 assert names_the_move(problems, name, pin, dx, dy), (name, pin, dx, dy, problems)
             dx, dy = c["exact"]
-            assert lef.check(lef.moved_pin(text, name, pin, dx, dy), gds) == []
+            assert lef.check(lef_damage.moved_pin(text, name, pin, dx, dy), gds) == []
 
 
 def _edit(text: str, cell: str, old: str, new: str) -> str:

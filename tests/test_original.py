@@ -1,4 +1,8 @@
-"""Originality (SPEC S-6.6): no ERLA cell equals a kit cell; a copied kit cell is found."""
+"""Originality (SPEC S-6.6): no ERLA cell equals a kit cell; a copied kit cell is found. The
+near-copy threshold (issue 13 item 2, erla/original.py THRESHOLD): no ERLA cell or lab starting
+cell comes within it (with the margin erla/original.py states), the kit copies of
+tests/cases/kit_copies.toml lie well inside it, and each compare layer changed (added or erased)
+just inside it is still a copy while just outside it is not, the other two layers equal."""
 from __future__ import annotations
 
 import tomllib
@@ -6,7 +10,9 @@ import tomllib
 import klayout.db as db
 import pytest
 
-from erla import build, kit, original
+import kit_copies
+from erla import build, grade, kit, original
+from erla.geom import write_gds
 from erla.spec import ROOT, template
 
 CASE = tomllib.loads((ROOT / "tests" / "cases" / "damaged_views.toml").read_text())["original"]
@@ -68,6 +74,9 @@ def test_no_erla_cell_equals_a_kit_cell(tmp_path, kit_shapes):
         assert pairs == {(k, o, a) for k in kit_shapes for o in original.ORIENTATIONS
                          for a in original.ALIGNMENTS}, name
         assert [r for r in rows if r["equal"]] == [], original.report(rows)
+        assert [r for r in rows if r["near"]] == [], original.report(rows)
+        # the margin erla/original.py states: ERLA's nearest cell (erla_inv_1, 0.180) 1.8x above
+        assert min(r["distance"] for r in rows) >= 1.5 * original.THRESHOLD, original.report(rows, 3)
         print(f"\n{name}: nearest kit cell\n" + original.report(rows, 1), end="")
 
 
@@ -138,3 +147,97 @@ def test_one_shape_moved_5nm_is_different(tmp_path, kit_shapes):
                 assert found == [], (layer, i, move, found)
                 n += 1
     assert n >= 4 * len(CASE["layers"])
+
+
+# ---- near copies (issue 13 item 2) ---------------------------------------------------------
+COPIES = kit_copies.recipes()
+COPY_CASES = [c for c, r in COPIES.items() if "ops" in r]
+THRESHOLD_CASES = COPIES["threshold"]
+
+
+@pytest.mark.parametrize("cell", ["erla_inv_1", "erla_inv_4", "erla_tgff_1"])
+def test_starting_cells_are_not_near_copies(tmp_path, kit_shapes, cell):
+    """Each lab's starting cell (the lab's student generator) is far from every kit cell: its
+    originality gate passes, with the same margin as the reference cells."""
+    lab = next(grade.lab_dir(n) for n in (1, 2) if cell in grade.rubric(grade.lab_dir(n))["cells"])
+    gds = grade.as_gds(lab / grade.rubric(lab)["student"][cell], cell, tmp_path)
+    near, best = original.near_copies(gds, cell, kit_shapes)
+    assert near == [] and best["distance"] >= 1.5 * original.THRESHOLD, original.describe(best)
+    print(f"\n{cell} starting cell: distance {best['distance']:.4f} to " + original.describe(best))
+
+
+@pytest.mark.parametrize("case", COPY_CASES)
+def test_kit_copies_are_near_copies(tmp_path, kit_shapes, case):
+    """The kit copies the graders must refuse (tests/cases/kit_copies.toml): each is a near copy
+    of its kit cell, the nearest, at most half the threshold away (the margin stated in
+    erla/original.py: the farthest, the extra Metal1 bar, is 0.038)."""
+    rec = COPIES[case]
+    gds = kit_copies.make(case, tmp_path / f"{rec['as_cell']}.gds")
+    near, best = original.near_copies(gds, rec["as_cell"], kit_shapes)
+    assert near and near[0]["kit_cell"] == best["kit_cell"] == rec["kit_cell"], (near, best)
+    assert best["distance"] <= original.THRESHOLD / 2, original.describe(best)
+    assert best["equal"] == (rec["ops"] == [])
+    print(f"\n{case}: distance {best['distance']:.4f} to " + original.describe(best))
+
+
+def test_kit_drive_variants_are_near_copies(kit_shapes):
+    """The closest pair of distinct kit cells (each against every other, measured once for
+    erla/original.py's doc): sg13g2_sdfrbpq_1 and _2, the same flip-flop at another drive
+    strength, lie inside the threshold: a kit cell taken for its drive variant is a copy."""
+    for a, b, d in (("sg13g2_sdfrbpq_1", "sg13g2_sdfrbpq_2", 0.0773), ("sg13g2_sdfrbpq_2", "sg13g2_sdfrbpq_1", 0.0804)):
+        best = original.nearest(original.compare(kit_shapes[a], {b: kit_shapes[b]}))[0]
+        assert best["near"] and best["distance"] == pytest.approx(d, abs=5e-5), original.describe(best)
+
+
+def _kit_area(kit_shapes, layer) -> float:
+    return kit_shapes[THRESHOLD_CASES["kit_cell"]].layers[layer].area() / 1e6      # µm²
+
+
+def _threshold_copy(tmp_path, kit_shapes, ops, fraction):
+    ly, cell = kit_copies.copy_kit_cell(THRESHOLD_CASES["kit_cell"], THRESHOLD_CASES["as_cell"])
+    for op in ops:
+        changed = kit_copies.apply(cell, op, fraction=fraction, kit_area=_kit_area(kit_shapes, op["layer"]))
+        assert changed == pytest.approx(fraction * _kit_area(kit_shapes, op["layer"]), abs=2e-3)
+    return write_gds(ly, tmp_path / f"{THRESHOLD_CASES['as_cell']}.gds", cell)
+
+
+@pytest.mark.parametrize("side", ["inside", "outside"])
+@pytest.mark.parametrize("op", THRESHOLD_CASES["cases"], ids=lambda o: f"{o['op']}-{o['layer']}")
+def test_one_layer_just_past_the_threshold(tmp_path, kit_shapes, op, side):
+    """The kit cell copied, ONE compare layer changed (a box added beside it, or a part erased)
+    by THRESHOLD -/+ step of the kit cell's area on that layer, the other two layers equal: just
+    inside it is a near copy naming the kit cell (distance = that layer's relative XOR); just
+    outside it is no copy at all, though two layers of three are equal."""
+    step = THRESHOLD_CASES["step"]
+    t = original.THRESHOLD
+    fraction = t - step if side == "inside" else t + step
+    gds = _threshold_copy(tmp_path, kit_shapes, [op], fraction)
+    near, best = original.near_copies(gds, THRESHOLD_CASES["as_cell"], kit_shapes)
+    assert best["kit_cell"] == THRESHOLD_CASES["kit_cell"] and (best["orientation"], best["align"]) == ("N", "boundary")
+    assert best["relative"][op["layer"]] == pytest.approx(fraction, abs=1e-3), original.describe(best)
+    assert [v for l, v in best["relative"].items() if l != op["layer"]] == [0.0, 0.0]
+    if side == "inside":
+        assert [r["kit_cell"] for r in near] == [THRESHOLD_CASES["kit_cell"]], original.describe(best)
+    else:
+        assert near == [] and best["distance"] > t, original.describe(best)
+
+
+@pytest.mark.parametrize("kind", ["add_box", "cut"])
+def test_all_three_layers_just_inside_is_a_copy(tmp_path, kit_shapes, kind):
+    """Every compare layer changed by THRESHOLD - step at once: still a near copy (the rule is
+    per layer); with one of them at THRESHOLD + step instead: not a copy."""
+    step = THRESHOLD_CASES["step"]
+    ops = [o for o in THRESHOLD_CASES["cases"] if o["op"] == kind]
+    assert sorted(o["layer"] for o in ops) == sorted(original.LAYERS)
+    gds = _threshold_copy(tmp_path / "in", kit_shapes, ops, original.THRESHOLD - step)
+    near, best = original.near_copies(gds, THRESHOLD_CASES["as_cell"], kit_shapes)
+    assert [r["kit_cell"] for r in near] == [THRESHOLD_CASES["kit_cell"]], original.describe(best)
+    assert all(v == pytest.approx(original.THRESHOLD - step, abs=1e-3) for v in best["relative"].values())
+    ly, cell = kit_copies.copy_kit_cell(THRESHOLD_CASES["kit_cell"], THRESHOLD_CASES["as_cell"])
+    for i, o in enumerate(ops):
+        f = original.THRESHOLD + (step if i == len(ops) - 1 else -step)
+        kit_copies.apply(cell, o, fraction=f, kit_area=_kit_area(kit_shapes, o["layer"]))
+    gds = write_gds(ly, tmp_path / "out" / f"{THRESHOLD_CASES['as_cell']}.gds", cell)
+    near, best = original.near_copies(gds, THRESHOLD_CASES["as_cell"], kit_shapes)
+    assert near == [] and best["distance"] == pytest.approx(original.THRESHOLD + step, abs=1e-3), \
+        original.describe(best)

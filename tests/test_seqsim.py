@@ -9,7 +9,7 @@ import pytest
 
 import damage
 import netlist_damage
-from erla import build, seqsim
+from erla import build, seqsim, spec, spice
 from erla import verilog as vmod
 from erla.spec import ROOT
 
@@ -137,7 +137,7 @@ def test_damaged_netlist_fails_hold(reference, tmp_path, case):
     assert all(HOLD.match(p) for p in r.problems), "the capture test saw it too: not a hold case"
 
 
-@pytest.mark.parametrize("case", CASES["hold"], ids=lambda c: c["name"])
+@pytest.mark.parametrize("case", [c for c in CASES["hold"] if "control" in c], ids=lambda c: c["name"])
 def test_leak_with_keeper_passes(reference, tmp_path, case):
     """The control: the same leak with the keeper in place is held (the hold catch above is the
     missing keeper, not the resistor)."""
@@ -272,3 +272,161 @@ def test_cdl_conversion():
     # the hand schematic converts with all its devices
     conv = seqsim.cdl_to_spice(build.schematic(CELL).read_text())
     assert len(re.findall(r"(?m)^XM\d+ ", conv)) == 24
+
+
+# ----------------------------------------------------------------------------- the bench's own timing
+# Unit-level checks of the sample instants, the mid-rail reading and the hold windows: the kept
+# faults of tests/cases/faults/seqsim_*.toml each make one of these fail, by name.
+LAB2_README = ROOT / "labs" / "lab2_tgff" / "README.md"
+
+
+def lab2_hold_time() -> float:
+    """The hold window (s) that lab 2's grader states in its hold row ("CLK stopped high and then
+    low for N µs each"). SPEC.md states no hold window (S-2: lab 4 "static hold as lab 2")."""
+    m = re.findall(r"CLK stopped high and then low for (\d+(?:\.\d+)?) µs each", LAB2_README.read_text())
+    assert len(m) == 1, f"lab 2's README states no single hold window ({m})"
+    return float(m[0]) * 1e-6
+
+
+def hold_deck(tmp_path) -> tuple[str, list]:
+    """The hold deck as seqsim renders it for ngspice (its first run: tstop not nudged; the hand
+    schematic as DUT, slow), and its windows."""
+    d = build.definition(CELL)
+    clk, data, out = seqsim.pins(CELL, d)
+    net = seqsim.schematic_netlist(CELL, tmp_path)
+    stim, wins = seqsim.hold_stimulus(clk, data)
+    p = seqsim.hold_params(CELL, net, "slow", stim, wins, out, d)
+    p.update(tstop=spice.fmt(stim.tstop), tstop_ns=spice.fmt(stim.tstop * 1e9))
+    return spice.render(seqsim.HOLD_BENCH, p), wins
+
+
+def deck_pwl(deck: str, pin: str) -> list[tuple[float, float]]:
+    """The (t s, V) corners of the deck's PWL source of `pin`."""
+    m = re.search(rf"(?ms)^V{pin} {pin} 0 PWL\((.*?)\)", deck)
+    assert m, f"the deck has no PWL source for {pin}"
+    x = [float(v) for v in re.sub(r"\n\+", " ", m[1]).split()]
+    return list(zip(x[0::2], x[1::2]))
+
+
+def pwl_at(pts: list, t: float) -> float:
+    """The PWL's value at time t (linear between corners)."""
+    for (t0, v0), (t1, v1) in zip(pts, pts[1:]):
+        if t0 <= t <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+    return pts[-1][1]
+
+
+def ramp_starts(pts: list) -> list[tuple[float, float]]:
+    """(start time, level after) of every ramp of a PWL."""
+    return [(t0, v1) for (t0, v0), (_, v1) in zip(pts, pts[1:]) if v1 != v0]
+
+
+def test_samples_lie_inside_their_cycles():
+    """Every capture sample lies inside its own cycle: after rising CLK edge k starts, before edge
+    k+1 starts. The product refuses (SampleTimeError) a sample instant at or before its own edge,
+    or at or after the next; 1 ps inside either end passes."""
+    st = seqsim.capture_stimulus("CLK", "D", seqsim.d_bits())
+    rises = [t for t, v in st.inputs["CLK"][1] if v == 1] + [st.tstop]
+    for k, s in enumerate(st.samples):
+        assert rises[k] < s < rises[k + 1], f"cycle {k}: sample at {s * 1e9} ns outside its cycle"
+    ps = 1e-12
+    rises = [1e-9, 3e-9, 5e-9]
+    seqsim.check_samples(rises, [3e-9 - ps, 5e-9 - ps, 7e-9 - ps], 7e-9)
+    seqsim.check_samples(rises, [1e-9 + ps, 3e-9 + ps, 5e-9 + ps], 7e-9)
+    with pytest.raises(seqsim.SampleTimeError, match=r"cycle 1: Q sampled at t = 3.0000 ns, not after its own "
+                                                     r"rising CLK edge at 3.0000 ns"):
+        seqsim.check_samples(rises, [2.95e-9, 3e-9, 6.95e-9], 7e-9)
+    for k in range(3):
+        late = [3e-9 - ps, 5e-9 - ps, 7e-9 - ps]
+        late[k] += ps
+        with pytest.raises(seqsim.SampleTimeError, match=rf"cycle {k}: Q sampled at t = .* ns, not before the "
+                                                         r"next rising CLK edge at"):
+            seqsim.check_samples(rises, late, 7e-9)
+    with pytest.raises(seqsim.SampleTimeError, match="2 sample instants for 3 rising CLK edges"):
+        seqsim.check_samples(rises, [2e-9, 4e-9], 7e-9)
+
+
+def test_a_late_sample_is_refused_by_name(tmp_path, monkeypatch):
+    """run() with the samples 50 ps after the next edge starts (SAMPLE_LEAD negated for this test)
+    fails with SampleTimeError naming the first one, before anything is simulated (no SPICE
+    measure error)."""
+    monkeypatch.setattr(seqsim, "SAMPLE_LEAD", -seqsim.SAMPLE_LEAD)
+    r = seqsim.run(CELL, "tt", run_dir=tmp_path, schematic=True, hold=False)
+    assert r.problems == ["SampleTimeError: cycle 0: Q sampled at t = 3.0500 ns, not before the next "
+                          "rising CLK edge at 3.0000 ns"] and not r.volts, r.problems
+
+
+@pytest.mark.parametrize("vdd", [1.2, 1.08])
+def test_mid_rail_sample_is_a_miss(vdd):
+    """A Q sample reads 1 at or above 0.9 VDD and 0 at or below 0.1 VDD; between, it is x and a
+    miss against either model value: at the limits it passes, 1 mV past them (and at mid-rail) it
+    is a named miss."""
+    t = [seqsim.edge_time(1) - seqsim.SAMPLE_LEAD]
+    for want, v in (("1", 0.9 * vdd + 1e-9), ("0", 0.1 * vdd - 1e-9)):
+        assert seqsim.capture_problems(t, [v], [want], "Q", vdd) == ([want], []), (vdd, v)
+    for v in (0.5 * vdd, 0.9 * vdd - 1e-3, 0.1 * vdd + 1e-3):
+        for want in "01":
+            bits, P = seqsim.capture_problems(t, [v], [want], "Q", vdd)
+            assert bits == ["x"] and len(P) == 1, \
+                (f"a mid-rail (x) Q sample ({v:.4f} V at VDD {vdd} V, between 10 % and 90 %) is not a miss "
+                 f"against the model's {want}: {P}")
+            m = WRONG.match(P[0])
+            assert m and (m[1], m[2], m[5], m[6]) == ("0", "2.95", "x", want), P
+    # the model's own x is a miss too, whatever the voltage
+    assert seqsim.capture_problems(t, [vdd], ["x"], "Q", vdd)[1] == ["cycle 0 (t = 2.95 ns): Verilog Q = x"]
+
+
+def test_hold_windows_last_as_lab2_states(tmp_path):
+    """The hold transient stops CLK high, then low, for the window lab 2's grader states, each
+    time: in hold_windows() and in the deck ngspice gets (its CLK source, its tstop and each
+    window's MIN/MAX measure span). A CLK-high window is measured from HOLD_SETTLE after its
+    capturing edge, a CLK-low one from its falling edge; both end where the next edge starts."""
+    want = lab2_hold_time()
+    ps = 1e-12
+    ck, _, wins = seqsim.hold_windows()
+    assert [w.name for w in wins] == ["clk_high_1", "clk_low_1", "clk_high_0", "clk_low_0"]
+    for w in wins:
+        lead = seqsim.HOLD_SETTLE if w.clk else 0.0
+        assert abs(w.t1 - w.t0 + lead - want) < ps, \
+            (f"hold window {w.name} lasts {(w.t1 - w.t0 + lead) * 1e6:.4g} µs with CLK stopped "
+             f"{'high' if w.clk else 'low'}; lab 2 states {want * 1e6:g} µs each")
+    deck, _ = hold_deck(tmp_path)
+    starts = ramp_starts(deck_pwl(deck, "CLK"))
+    tstop = float(re.search(r"(?m)^\.tran \S+ (\S+) 0 \S+$", deck)[1])
+    assert [v > 0 for _, v in starts] == [True, False, True, False], starts
+    stops = [b - a for a, b in zip([t for t, _ in starts], [t for t, _ in starts[1:]] + [tstop])]
+    assert all(abs(x - want) < ps for x in stops), \
+        f"the hold deck stops CLK for {[round(x * 1e6, 4) for x in stops]} µs; lab 2 states {want * 1e6:g} µs each"
+    for w, (t, _) in zip(wins, starts):
+        span = re.findall(rf"(?m)^\.meas tran {w.name}_(?:min|max|tmin|tmax) \w+ v\(Q\) "
+                          r"FROM=(\S+) TO=(\S+)$", deck)
+        assert len(span) == 4 and len(set(span)) == 1, span
+        a, b = (float(x) for x in span[0])
+        assert abs(a - t - (seqsim.HOLD_SETTLE if w.clk else 0.0)) < ps and abs(b - t - want) < ps, \
+            f"hold window {w.name} is measured over {a * 1e9:.1f} .. {b * 1e9:.1f} ns, CLK stopped at {t * 1e9:.1f} ns"
+
+
+def test_hold_d_opposite_in_every_window(tmp_path):
+    """In every hold window D stands at the opposite of the stored value (the off transmission
+    gate then sees the opposite level across it), from HOLD_DMOVE into the window (after its
+    ramp) to HOLD_DMOVE before its end: in hold_stimulus() and in the deck's D source."""
+    stim, wins = seqsim.hold_stimulus("CLK", "D")
+    d0, dv = stim.inputs["D"]
+    deck, _ = hold_deck(tmp_path)
+    pts = deck_pwl(deck, "D")
+    vdd = float(spec.corner("slow")["vdd"])
+    tedge = max(b[0] - a[0] for a, b in zip(pts, pts[1:]) if a[1] != b[1])
+    assert tedge < seqsim.HOLD_DMOVE
+    for w in wins:
+        a, b = w.t0 + seqsim.HOLD_DMOVE, w.t1 - seqsim.HOLD_DMOVE
+        fs = 1e-15
+        level = ([d0] + [v for t, v in sorted(dv) if t <= a + fs])[-1]
+        inside = [(t * 1e9, v) for t, v in dv if a + fs < t < b - fs]
+        assert level == 1 - w.stored and not inside, \
+            (f"hold window {w.name} (stores {w.stored}): D = {level} from {a * 1e9:.1f} ns, then {inside}; "
+             f"D must stand at the opposite value {1 - w.stored} until {b * 1e9:.1f} ns")
+        # the deck: D at the opposite rail from the end of that ramp to b (ends and every corner between)
+        got = [pwl_at(pts, t) for t in [a + tedge, b] + [t for t, _ in pts if a + tedge < t < b]]
+        assert all(abs(v - (1 - w.stored) * vdd) < 1e-6 for v in got), \
+            (f"hold window {w.name} (stores {w.stored}): the deck's D source is at {sorted(set(got))} V "
+             f"between {(a + tedge) * 1e9:.1f} and {b * 1e9:.1f} ns, not at the opposite rail")

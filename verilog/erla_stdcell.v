@@ -69,7 +69,7 @@ endmodule
 //   cell_description : dff
 //*****************************************************************
 
-module erla_tgff_1 (Q, D, CLK);
+module erla_tgff_1 (Q, CLK, D);
 
 	output Q;
 	input D, CLK;

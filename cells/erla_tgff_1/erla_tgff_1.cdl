@@ -16,8 +16,8 @@
 *   M23 M24  output inverter, sb -> Q          N 0.74 P 1.12  Q drives like a 1x cell (the kit's dfrbp_1 output stage)
 * The N and P widths of the chain are one diffusion height each (0.42 / 0.64 um), so the keepers
 * share the strip's width: the layout keeps its channel between the rows for the wiring.
-.SUBCKT erla_tgff_1 D CLK Q VDD VSS
-*.PININFO D:I CLK:I Q:O VDD:B VSS:B
+.SUBCKT erla_tgff_1 Q CLK D VDD VSS
+*.PININFO Q:O CLK:I D:I VDD:B VSS:B
 M1 ckb CLK VSS VSS sg13_lv_nmos w=420n l=130n
 M2 ckb CLK VDD VDD sg13_lv_pmos w=640n l=130n
 M3 cki ckb VSS VSS sg13_lv_nmos w=420n l=130n

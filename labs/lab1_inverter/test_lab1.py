@@ -6,5 +6,5 @@ printed at the end."""
 
 def test_check(report, check):
     row = report.row(check)
-    assert row.measured, f"{check}: not measured: {row.error}"
+    assert row.measured, f"{check}: not measured: {row.error or row.not_graded}"
     assert row.passed, f"{check}: value {row.value} not {row.compare} {row.limit}: {row.detail}"

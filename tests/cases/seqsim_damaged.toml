@@ -24,8 +24,8 @@ reason = "cycle 2 (t = 6.95 ns): Q extracted = * V (1), Verilog model = 0"
 # ---- hold test (slow, 125 °C, 2 µs windows) ---------------------------------------------------
 # A storage node made dynamic (its keeper's feedback devices removed) and leaky (`leak` ohms to a
 # rail): it keeps its value over a clock cycle, so the capture test passes, but droops within the
-# 2 µs window, so only the hold test can catch it. `control` is the intact cell with the same
-# leak: its keeper holds, so it must pass (the catch is the keeper, not the resistor).
+# 2 µs window, so only the hold test can catch it. `control` (where a case has one) is the intact
+# cell with the same leak: its keeper holds, so it must pass (the catch is the keeper, not the resistor).
 [[hold]]
 name = "slave_dynamic"
 ops = [{ op = "remove_gated", gate = "sb", unless = "Q" }, { op = "leak", node = "s", to = "VSS", ohms = 1e7 }]
@@ -37,3 +37,13 @@ name = "master_dynamic"
 ops = [{ op = "remove_gated", gate = "mb" }, { op = "leak", node = "m", to = "VDD", ohms = 1e7 }]
 reason = "hold clk_high_1 (CLK high, master stores 1; * ns): Q min = * V at t = * ns, must stay within 0.108 V of VDD 1.08 V (Verilog model = 1)"
 control = [{ op = "leak", node = "m", to = "VDD", ohms = 1e7 }]
+
+[[hold]]
+# The same dynamic slave with a 40x weaker leak (4e8 ohms): measured at slow on the reference's
+# ngspice(hrhc) extraction, Q leaves the 10 % band 1.48 µs into the 2 µs clk_low_1 window
+# (0.52 µs before its end), so a window of 1.48 µs or less misses it; the reason pins the
+# window's full span. No control of its own: slave_dynamic's control keeps the same node (keeper
+# in place) against the stronger 1e7 leak.
+name = "slave_dynamic_slow_leak"
+ops = [{ op = "remove_gated", gate = "sb", unless = "Q" }, { op = "leak", node = "s", to = "VSS", ohms = 4e8 }]
+reason = "hold clk_low_1 (CLK low, slave stores 1; 2001.0 .. 4001.0 ns): Q min = * V at t = * ns, must stay within 0.108 V of VDD 1.08 V (Verilog model = 1)"

@@ -419,8 +419,17 @@ capture its pattern), and a copy one site too wide loses only the width points.
   cell, on an abutment array (three rows sharing VDD and VSS, cells mirrored; every ERLA cell
   beside kit `sg13g2_fill_1`, `sg13g2_inv_1`, `sg13g2_inv_4` read from the kit GDS, beside
   itself, and beside every other ERLA cell in all four edge pairings), and on a grid of PCell variants.
-- **LVS**: the kit's `run_lvs.py`, strict ports, against the hand schematic; the verdict is read
-  from its log (its exit code is 0 on a mismatch).
+- **LVS** (`erla/lvs.py`): the kit's `run_lvs.py`, strict ports, against the hand schematic; the
+  verdict is read from its log (its exit code is 0 on a mismatch). Beside the deck, ERLA compares
+  the schematic's `.SUBCKT` port order with the cell's declared interface (`ports` in
+  `cell.toml`: outputs, inputs, VDD, VSS, as the kit orders its cells); the deck alone does not,
+  so a schematic with two ports exchanged on that line matched. The CDL, LEF, Liberty and Verilog
+  list that same order (`tests/test_lvs.py`). W and L are compared by the deck with KLayout's
+  default relative tolerance of 1e-6 (the deck sets none for MOS devices); a failing device is
+  named with its W and L on both sides. For every cell, copies of its hand schematic with two
+  signal ports swapped, VDD/VSS swapped, and one device's W and L 1.2 × that tolerance off on
+  either side fail LVS by name, and the same at 0.8 × match
+  (`tests/cases/lvs_schematic_damage.toml`).
 - **Extraction and function**: Magic (tt `ngspice()`, slow `ngspice(hrhc)`), ngspice with the kit
   models at tt (mos_tt, 1.20 V, 27 °C) and slow (mos_ss, 1.08 V, 125 °C) against the Verilog
   model simulated by Icarus on the same fixed-seed stimulus. Flip-flops (`erla/seqsim.py`): a

@@ -36,12 +36,25 @@ make grade LAB=1 CELL=erla_inv_4                                            # th
 
 | check | points | passes when |
 |---|---|---|
+| originality | gate (0) | the cell is no kit cell nor a near copy of one (below); else the lab scores 0 |
 | template | 10 | the cell keeps every template number |
 | drc | 20 | `run_drc.py --no_density` reports 0 on the cell alone |
 | abutment | 10 | 0 violations on rows of the cell beside kit cells, mirrored and flipped |
 | lvs | 25 | `run_lvs.py` (strict ports) matches the cell's hand schematic |
 | function | 15 | the Magic-extracted cell in ngspice agrees with the Verilog model at tt and slow (16 fixed-seed vectors) |
 | delay | 20 | worst of rise/fall at the figure point, tt, at most 10 % slower than the cell's reference: 0.0966 ns and 0.0234 pF × drive (`erla_inv_4`: 0.0936 pF) |
+
+**Originality gate.** Before anything else the grader compares the submission with every cell
+of the kit's `sg13g2_stdcell.gds` (SPEC S-6.6, `erla/original.py`): a KLayout XOR of Activ,
+GatPoly and Metal1, in the four row orientations (N, FN, FS, S), with the prBoundary corners or
+the shapes' bounding boxes aligned. A submission that is a kit cell, or a near copy of one (every
+one of the three layers differing by at most 10 % of the kit cell's own area on that layer: a
+kit cell with a few shapes moved, added or removed), scores **0 on the whole lab**: the
+`originality` row names the kit cell, the other rows are not run, and each says
+`NOT GRADED: the submission is a copy of kit cell …` in the table and in the JSON report. The gate
+has no points of its own; an original cell passes it and is graded on the rows below. ERLA's
+own cells lie far outside the limit (the nearest, `erla_inv_1` against `sg13g2_inv_1`, differs
+by 18 % on GatPoly).
 
 Each row of the printed table gives the value, the limit, the points and what the check found:
 the DRC rules hit, the LVS verdict, the first wrong logic value. A check that could not be
