@@ -172,6 +172,92 @@ def test_timing_met(block_run, corner):
     assert Path(r["spef"]).stat().st_size > 0
     assert block.timing_problems(r) == []
     assert r["setup_ws"] >= 0 and r["hold_ws"] >= 0
+    # each printed slack is its own analysis's worst, as the reports of that run list them
+    out = Path(r["log"]).parent
+    assert r["hold_ws"] == pytest.approx(_worst_slack(out / f"hold_{corner}.rpt"), abs=1e-4), r
+    assert r["setup_ws"] == pytest.approx(_worst_slack(out / f"setup_{corner}.rpt"), abs=1e-4), r
+
+
+def _worst_slack(rpt: Path) -> float:
+    """The least slack of an OpenSTA report_checks report (one path per group)."""
+    vals = [float(x) for x in re.findall(r"^\s*(-?\d+\.\d+)\s+slack \((?:MET|VIOLATED)\)", rpt.read_text(), re.M)]
+    assert vals, f"no slack line in {rpt}"
+    return min(vals)
+
+
+# A routed design of kit cells only (two kit flip-flops with a buffer between them, its pins on
+# the die's edge), small enough to make in seconds: the sign-off script run on it must print each
+# slack from its own analysis. Its setup slack lies far from its hold slack.
+_TINY_V = """module tiny (clk, rb, d, q);
+  input clk, rb, d;
+  output q;
+  wire n1, n2;
+  sg13g2_dfrbpq_1 f1 (.CLK(clk), .D(d), .RESET_B(rb), .Q(n1));
+  sg13g2_buf_1 b1 (.A(n1), .X(n2));
+  sg13g2_dfrbpq_1 f2 (.CLK(clk), .D(n2), .RESET_B(rb), .Q(q));
+endmodule
+"""
+_TINY_SDC = """create_clock -name clk -period 2.0 [get_ports clk]
+set_input_delay 0.4 -clock clk [get_ports {d rb}]
+set_output_delay 0.4 -clock clk [get_ports q]
+"""
+_TINY_TCL = """read_lef {tech_lef}
+read_lef {cell_lef}
+read_liberty {lib}
+read_verilog tiny.v
+link_design tiny
+initialize_floorplan -die_area {{0 0 80 20}} -core_area {{2 2 78 18}} -site CoreSite
+make_tracks
+place_pins -hor_layers Metal3 -ver_layers Metal2
+foreach {{i x}} {{f1 4.32 b1 28.32 f2 52.32}} {{ place_inst -name $i -origin [list $x 3.78] -status PLACED }}
+set_routing_layers -signal Metal2-Metal4
+global_route
+detailed_route -verbose 0
+write_db tiny.odb
+"""
+_REF_TCL = """read_db tiny.odb
+read_liberty {lib}
+read_sdc tiny.sdc
+set_propagated_clock [all_clocks]
+read_spef {spef}
+report_worst_slack -min -digits 4
+report_worst_slack -max -digits 4
+"""
+
+
+def test_sta_script_reads_each_slack_from_its_analysis(tmp_path):
+    """block/erla_block/sta.tcl, through block.run_sta, on a small routed design of kit cells (tt
+    Liberty, nom RC): its setup_ws and hold_ws are the worst slacks of the setup (max) and the hold
+    (min) analyses, as OpenSTA's report_worst_slack gives them in a separate run on the same
+    database and parasitics, and as its own reports list them; the two differ by far more than the
+    4 digits printed, so one read from the other analysis is caught."""
+    import subprocess
+    lib = kit.kit_dir() / "libs.ref" / "sg13g2_stdcell" / "lib" / spec()["corners"]["tt"]["kit_lib"]
+    (tmp_path / "tiny.v").write_text(_TINY_V)
+    (tmp_path / "tiny.sdc").write_text(_TINY_SDC)
+    (tmp_path / "make.tcl").write_text(_TINY_TCL.format(tech_lef=kit.path("tech_lef"), cell_lef=kit.path("stdcell_lef"),
+                                                         lib=lib))
+    mk = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", "make.tcl"], cwd=tmp_path, env=kit.env(),
+                        capture_output=True, text=True, timeout=300)
+    assert mk.returncode == 0 and (tmp_path / "tiny.odb").is_file(), mk.stdout[-3000:] + mk.stderr[-3000:]
+    rc = B["corner_rc"]["tt"]
+    setup = {"tt": {"libs": [lib], "rc": rc, "rc_rules": kit.path("openrcx") / f"{kit.KIT_NAME}.{rc}.magic.rules"}}
+    out = tmp_path / "sta"
+    r = block.run_sta(tmp_path / "tiny.odb", tmp_path / "tiny.sdc", "tt", setup, out)
+    (tmp_path / "ref.tcl").write_text(_REF_TCL.format(lib=lib, spef=r["spef"]))
+    ref = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", "ref.tcl"], cwd=tmp_path, env=kit.env(),
+                         capture_output=True, text=True, timeout=300)
+    worst = dict(re.findall(r"^worst slack (min|max) (-?\d+\.\d+)", ref.stdout, re.M))
+    assert ref.returncode == 0 and set(worst) == {"min", "max"}, ref.stdout[-3000:] + ref.stderr[-3000:]
+    hold, setup_ = float(worst["min"]), float(worst["max"])
+    print(f"sta.tcl: setup_ws {r['setup_ws']} hold_ws {r['hold_ws']}; report_worst_slack: max {setup_} min {hold}")
+    assert abs(setup_ - hold) > 0.1
+    assert r["hold_ws"] == pytest.approx(hold, abs=1e-4), \
+        f"tt: hold_ws {r['hold_ws']} ns from sta.tcl, the hold analysis (report_worst_slack -min) gives {hold} ns"
+    assert r["setup_ws"] == pytest.approx(setup_, abs=1e-4), \
+        f"tt: setup_ws {r['setup_ws']} ns from sta.tcl, the setup analysis (report_worst_slack -max) gives {setup_} ns"
+    assert _worst_slack(out / "hold_tt.rpt") == pytest.approx(hold, abs=1e-4)
+    assert _worst_slack(out / "setup_tt.rpt") == pytest.approx(setup_, abs=1e-4)
 
 
 @pytest.mark.parametrize("corner", list(B["corner_rc"]))

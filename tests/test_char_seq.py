@@ -225,3 +225,165 @@ def test_min_pulse_width_not_under_the_floor(ff_lib):
         v = f[f"erla_tgff_1/CLK/timing[CLK,min_pulse_width]/{g}"][0]
         floor = [seq.pulse_floor(x, CONV["slew_lower"], CONV["slew_upper"]) for x in CONV["constraint_slews"]]
         assert (v[1:] > v[:-1]).all() and all(a >= b - 1e-9 for a, b in zip(v, floor)), (g, v)
+
+
+# ---------------------------------------------------------------- the assembly, on unequal made-up runs
+# erla.char.seq's results of one corner made up (no simulation; MADE-UP numbers, each telling its
+# own key apart) and assembled into the Liberty by the characterizer's own _assemble, written and
+# read back: each entry must land where the Liberty's own template and `when` say it belongs.
+def _made_up_results(cd, n: str) -> dict:
+    slews, loads, cs = char.index_slews(), char.index_loads(cd.drive), CONV["constraint_slews"]
+    res = {}
+    for s in slews:
+        for ld in loads:
+            res[("clkq", n, s, ld)] = {"d_rise": 1e-10 + s * 1e-10 + ld * 1e-9, "d_fall": 2e-10 + s * 1e-10,
+                                       "s_rise": 3e-11 + ld * 1e-9, "s_fall": 4e-11 + ld * 1e-9,
+                                       "e_rise": 1e-14 + ld * 1e-13, "e_fall": 2e-14 + ld * 1e-13}
+    for pin in ("clk", "data"):
+        for level in (0, 1):
+            for k, s in enumerate(slews):
+                # runs of one pin: capacitances spread over 1.0 .. 2.2 fF, in no sorted order
+                spread = ((3 * k + 5 * level) % 7) * 0.2e-15
+                res[("pin", n, pin, level, s)] = {
+                    "e_rise": (1.0 + level + 0.01 * s) * 1e-14, "e_fall": (3.0 + level + 0.01 * s) * 1e-14,
+                    "cin_rise": 1.0e-15 + spread, "cin_fall": 1.1e-15 + spread}
+    for what in ("mpw_high", "mpw_low"):
+        for s in cs:
+            res[("mpw", n, what, s)] = {"value": (1 + (what == "mpw_low")) * 1e-10 + s * 1e-9}
+    for what in ("setup", "hold"):
+        for d_rising in (True, False):
+            for ds in cs:
+                res[("con", n, what, d_rising, ds)] = {"values": {
+                    c * 1e-9: {"value": con_value(what, d_rising, ds, c) * 1e-9} for c in cs}}
+    for ck in (0, 1):
+        for dv in (0, 1):
+            for iq in (0, 1):
+                res[("leak", n, ck, dv, iq)] = {"power": (50 + 4 * ck + 2 * dv + iq) * 1e-12}
+    return res
+
+
+def con_value(what: str, d_rising: bool, d_slew: float, clk_slew: float) -> float:
+    """ns: the made-up setup/hold value of a (D slew, CLK slew) point: far from symmetric (D slew x
+    0.25, CLK slew x -0.1), so a table read along the wrong index is off by up to 0.8 ns."""
+    return (0.1 if what == "setup" else -0.05) + 0.01 * d_rising + 0.25 * d_slew - 0.1 * clk_slew
+
+
+@pytest.fixture(scope="module")
+def assembled():
+    """The made-up runs assembled by seq._assemble, written as a Liberty and read back (flat)."""
+    from erla import liberty
+    cd = char.cell_def("erla_tgff_1")
+    n = "tt"
+    res = _made_up_results(cd, n)
+    c = char.Corner.from_spec(n)
+    data = seq._assemble(cd, n, c, 10.0, res, char.index_slews(), char.index_loads(cd.drive),
+                         list(CONV["constraint_slews"]), char.Options())
+    text = liberty.write_library(data)
+    return cd, res, liberty.flat(liberty.parse(text))
+
+
+def test_assembled_capacitance_ranges_are_min_max(assembled):
+    """rise/fall_capacitance_range = (the least, the largest) of the pin's runs (Liberty: min, max),
+    with the mean between them; the runs are unequal and in no sorted order."""
+    cd, res, f = assembled
+    for pin, key in ((cd.clock, "clk"), (cd.data, "data")):
+        for edge in ("rise", "fall"):
+            vals = [r[f"cin_{edge}"] * 1e12 for k, r in res.items() if k[0] == "pin" and k[2] == key]
+            lo, hi = min(vals), max(vals)
+            assert hi > 1.5 * lo
+            rng = tuple(float(x) for x in f[f"erla_tgff_1/{pin}/{edge}_capacitance_range"])
+            assert rng == pytest.approx((lo, hi), rel=1e-4), \
+                f"{pin} {edge}_capacitance_range {rng} is not (min, max) of its runs ({lo:.5g}, {hi:.5g})"
+            assert rng[0] < f[f"erla_tgff_1/{pin}/{edge}_capacitance"] < rng[1]
+
+
+def test_assembled_clock_arc_is_non_unate_like_the_kit(assembled):
+    """The CLK->Q arc's timing_sense is that of the kit's sg13g2_dfrbpq_1 CLK->Q (rising_edge) arc:
+    non_unate (Q rises or falls on the same CLK edge, by D)."""
+    from erla import kit, liberty
+    _, _, f = assembled
+    theirs = liberty.flat(liberty.read(kit.path("lib_typ"), cells=["sg13g2_dfrbpq_1"]), cells=["sg13g2_dfrbpq_1"])
+    want = theirs["sg13g2_dfrbpq_1/Q/timing[CLK,rising_edge]/timing_sense"]
+    got = f["erla_tgff_1/Q/timing[CLK,rising_edge]/timing_sense"]
+    assert want == "non_unate"
+    assert got == want, f"CLK->Q timing_sense {got}, the kit's sg13g2_dfrbpq_1 CLK->Q arc is {want}"
+
+
+@pytest.mark.parametrize("what, ttype", [("setup", "setup_rising"), ("hold", "hold_rising")])
+def test_assembled_constraint_tables_follow_their_template(assembled, what, ttype):
+    """Each setup/hold value sits where the Liberty's own template puts its point: the template's
+    variable_1 is the constrained pin's (D) transition, variable_2 the related pin's (CLK); every
+    off-diagonal point is checked against the run made at that (D slew, CLK slew)."""
+    _, _, f = assembled
+    assert f["library/lu_table_template[CONSTRAINT_4x4]/variable_1"] == "constrained_pin_transition"
+    assert f["library/lu_table_template[CONSTRAINT_4x4]/variable_2"] == "related_pin_transition"
+    for d_rising, g in ((True, "rise_constraint"), (False, "fall_constraint")):
+        k = f"erla_tgff_1/D/timing[CLK,{ttype}]/{g}"
+        assert f[f"{k}/template"] == "CONSTRAINT_4x4"
+        t, i1, i2 = f[k], f[f"{k}/index_1"], f[f"{k}/index_2"]
+        for a, d_slew in enumerate(i1):
+            for b, clk_slew in enumerate(i2):
+                want = con_value(what, d_rising, d_slew, clk_slew)
+                assert t[a, b] == pytest.approx(want, abs=1e-5), \
+                    f"{ttype} {g} at (D {d_slew}, CLK {clk_slew}) = {t[a, b]:.5g}, the run there gave {want:.5g}"
+
+
+class _FakeCapture:
+    """seq._capture without a simulation: capturing v passes for a pulse of at least need[v] (s)."""
+
+    def __init__(self, need: dict):
+        self.need, self.calls = need, 0
+
+    def __call__(self, job, E, what, d_rising, d_slew, clk_slew, x, tag, settled=None):
+        self.calls += 1
+        v = int(d_rising)
+        vdd = job["corner"]["vdd"]
+        rail = vdd if v else 0.0
+        if x is None or x >= self.need[v]:
+            return 0.2e-9, rail
+        return None, vdd - rail
+
+
+@pytest.mark.parametrize("need1, need0", [(0.30e-9, 0.25e-9), (0.25e-9, 0.30e-9)],
+                         ids=["1_needs_more", "0_needs_more"])
+@pytest.mark.parametrize("what", ["mpw_high", "mpw_low"])
+def test_min_pulse_width_is_the_worse_capture(monkeypatch, what, need1, need0):
+    """seq.mpw_job on unequal captures, in both orders: the pulse the Liberty allows must capture
+    either value, so min_pulse_width is the larger of the two (never the smaller)."""
+    fake = _FakeCapture({1: need1, 0: need0})
+    monkeypatch.setattr(seq, "_capture", fake)
+    job = {"shape": LINEAR, "lo": CONV["slew_lower"], "hi": CONV["slew_upper"], "what": what,
+           "slew": 0.0186e-9, "fig": CONV["figure_slew"] * 1e-9, "tag": "fake",
+           "corner": {"name": "tt", "vdd": 1.2}}
+    r = seq.mpw_job(job)
+    assert fake.calls > 4
+    for v, need in ((1, need1), (0, need0)):
+        assert need <= r[v] <= need + seq.RESOLUTION, (v, r)
+    worse = max(need1, need0)
+    assert worse <= r["value"] <= worse + seq.RESOLUTION, \
+        (f"{what}: min_pulse_width {r['value'] * 1e9:.4f} ns with capturing 1 needing {need1 * 1e9:.3f} ns "
+         f"and 0 needing {need0 * 1e9:.3f} ns: not the worse (larger) of the two")
+
+
+def test_committed_ranges_and_sense(ff_lib):
+    """The committed Liberty, against facts that do not come from the characterizer: each input's
+    *_capacitance_range is (min, max) holding the pin's mean, and the CLK->Q arc is non_unate like
+    the kit's sg13g2_dfrbpq_1 CLK->Q arc."""
+    corner, f = ff_lib
+    for pin in ("CLK", "D"):
+        for edge in ("rise", "fall"):
+            lo, hi = f[f"erla_tgff_1/{pin}/{edge}_capacitance_range"]
+            assert lo < f[f"erla_tgff_1/{pin}/{edge}_capacitance"] < hi, (corner, pin, edge, lo, hi)
+    assert f["erla_tgff_1/Q/timing[CLK,rising_edge]/timing_sense"] == "non_unate"
+
+
+def test_assembled_clock_power_when_follows_d(assembled):
+    """The CLK pin's runs with D held at 1 (Q = 1: seq.pin_power_job holds D at the job's level)
+    are written under when "D&Q", those with D at 0 under "!D&!Q" (made-up energies: the D = 1
+    runs cost 2e-2 pJ more on the rising edge)."""
+    _, res, f = assembled
+    for level, when in ((1, "D&Q"), (0, "!D&!Q")):
+        want = [res[("pin", "tt", "clk", level, s)]["e_rise"] * 1e12 for s in char.index_slews()]
+        got = f[f"erla_tgff_1/CLK/internal_power[,{when}]/rise_power"][0]
+        assert got == pytest.approx(want, rel=1e-4), \
+            f"CLK internal_power when {when}: {got}, the D = {level} runs {want}"

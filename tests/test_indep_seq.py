@@ -6,8 +6,8 @@ S-6.9, S-6.10), erla/indep/seq.py.
     far corner of each table (points and tolerances: erla.indep.seq).
 (b) Damaged Liberty copies (written out and read back) are each caught by the entry they damage,
     on a row that passed on the undamaged file: a factor of 2 on a CLK->Q delay, rise/fall,
-    setup/hold and min-pulse high/low swapped, min for max, two leakage states swapped, a power
-    value halved (DAMAGES).
+    setup/hold and min-pulse high/low swapped, min for max, a setup or hold table transposed
+    (caught at the off-diagonal point), two leakage states swapped, a power value halved (DAMAGES).
 (c) Every tolerance has a value just past it on each side that fails, and one just inside that
     passes, through the comparison itself.
 (d) Pairs too close at the reference to tell apart (SKEW["pairs"]; (e) checks the list is
@@ -49,7 +49,8 @@ ENTRY_TYPES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
 
 # Damaged copies, each made from the committed Liberty at test time (ops: scale an entry by
 # `factor`; swap entries a and b; flip = a table read from the opposite end of its index, min
-# for max). Each must fail at every corner, on a row of its own entry that passed undamaged.
+# for max; transpose = a 4x4 table with index_1 and index_2 exchanged). Each must fail at every
+# corner, on a row of its own entry that passed undamaged.
 DAMAGES = [
     {"op": "scale", "entry": "cell_rise", "factor": 2.0},
     {"op": "scale", "entry": "cell_fall", "factor": 0.5},
@@ -65,6 +66,10 @@ DAMAGES = [
     {"op": "swap", "a": "setup.rise_constraint", "b": "setup.fall_constraint"},
     {"op": "swap", "a": "hold.rise_constraint", "b": "hold.fall_constraint"},
     {"op": "flip", "entry": "setup.rise_constraint"},
+    {"op": "transpose", "entry": "setup.rise_constraint"},
+    {"op": "transpose", "entry": "setup.fall_constraint"},
+    {"op": "transpose", "entry": "hold.rise_constraint"},
+    {"op": "transpose", "entry": "hold.fall_constraint"},
     {"op": "swap", "a": "mpw.rise_constraint", "b": "mpw.fall_constraint"},
     {"op": "scale", "entry": "mpw.rise_constraint", "factor": 2.0},
     {"op": "flip", "entry": "mpw.rise_constraint"},
@@ -87,17 +92,24 @@ DAMAGES = [
 
 # The skewed variant: hand-schematic devices with other widths (the output inverter's PMOS much
 # narrower: Q rises far slower than it falls; the clock and data inverters skewed: the pins'
-# rise and fall capacitances, D's power with CLK low and two leakage states pulled apart), and
-# the pairs (too close at the reference to tell apart) whose swap it must catch.
+# rise and fall capacitances, D's power with CLK low and two leakage states pulled apart; the
+# slave keeper's clocked devices wide, the cki-gated PMOS M19 and the ckb-gated NMOS M17: each
+# has a channel under its gate in one stored state only (M19 with s = 1, i.e. D = Q = 1; M17 with
+# s = 0, i.e. D = Q = 0), so the CLK pin's two `when` states differ: D&Q costs more on the rising
+# CLK edge, where cki rises, !D&!Q on the falling one, where ckb rises; both on the slave's node,
+# which D does not move), and the pairs (too close at the reference to tell apart) whose swap it
+# must catch.
 SKEW = {
     "corner": "tt",
-    "widths": {"M24": "0.30u", "M2": "0.15u", "M5": "1.5u", "M6": "0.15u"},
+    "widths": {"M24": "0.30u", "M2": "0.15u", "M5": "1.5u", "M6": "0.15u", "M9": "1.0u", "M19": "1.5u"},
     "pairs": [["cell_rise", "cell_fall"], ["rise_transition", "fall_transition"],
               ["Q.rise_power", "Q.fall_power"],
               ["D.power[!CLK].rise_power", "D.power[!CLK].fall_power"],
               ["CLK.rise_capacitance", "CLK.fall_capacitance"],
               ["D.rise_capacitance", "D.fall_capacitance"],
-              ["leakage[CLK&!D&!Q]", "leakage[CLK&D&Q]"]],
+              ["leakage[CLK&!D&!Q]", "leakage[CLK&D&Q]"],
+              ["CLK.power[D&Q].rise_power", "CLK.power[!D&!Q].rise_power"],
+              ["CLK.power[D&Q].fall_power", "CLK.power[!D&!Q].fall_power"]],
 }
 
 
@@ -170,6 +182,8 @@ def damage(data: dict, recipe: dict) -> dict:
         _set(cell, recipe["entry"], _scale(_get(cell, recipe["entry"]), recipe["factor"]))
     elif op == "flip":
         _set(cell, recipe["entry"], _flip(_get(cell, recipe["entry"])))
+    elif op == "transpose":
+        _set(cell, recipe["entry"], [list(r) for r in zip(*_get(cell, recipe["entry"]))])
     elif op == "swap":
         a, b = _get(cell, recipe["a"]), _get(cell, recipe["b"])
         _set(cell, recipe["a"], b)
@@ -327,6 +341,36 @@ def test_gates_fail_just_past_each_side(sims):
             assert _row(v, moved, "CLK rise_capacitance")["ok"] is ok, (sign, k)
 
 
+@pytest.mark.parametrize("corner", CORNERS)
+def test_off_point_tells_a_transposed_table(corner):
+    """At the bench's off-diagonal constraint point (D slew a, CLK slew b) every setup and hold
+    table of the committed Liberty differs from its own value at (b, a) by more than three times
+    the bench's tolerance there: a table written transposed fails the comparison at that point."""
+    v = seqview.view(liberty.library_data(liberty.read(lib_path(corner))), CELL)
+    a, b = seqview.points()["constraint"]["off"]
+    assert a != b
+    rel, ab = seqview.TOL_CONSTRAINT
+    for kind in ("setup", "hold"):
+        for g in seqview.CONSTRAINTS:
+            x, y = v.entry(f"{kind}.{g}", a, b), v.entry(f"{kind}.{g}", b, a)
+            assert abs(x - y) > 3 * max(rel * abs(x), ab), (corner, kind, g, x, y)
+
+
+def test_tolerances_are_specs():
+    """The bench's gates against SPEC.md itself (erla.specmd, not the spec file's copy): the
+    re-simulation gate of CLK->Q is S-6.5's "within 5 % (or 2 ps, whichever is larger)", and no
+    relative tolerance of the other entries (power, capacitance, leakage, constraints) is wider
+    than S-6.5's 5 %."""
+    from erla import specmd
+    md = specmd.read()["gates"]
+    rel, ab = md["resim_rel"], md["resim_abs"]
+    assert (rel, ab) == (0.05, 0.002)
+    assert common.gates() == (rel, ab), f"the bench's re-simulation gate {common.gates()}, SPEC S-6.5 {(rel, ab)}"
+    for name, tol in (("TOL_POWER", seqview.TOL_POWER), ("TOL_CAP", seqview.TOL_CAP),
+                      ("TOL_LEAK", seqview.TOL_LEAK), ("TOL_CONSTRAINT[0]", seqview.TOL_CONSTRAINT[0])):
+        assert 0 < tol <= rel, f"seqview.{name} {tol:g} is wider than SPEC S-6.5's {rel:g} (within {rel * 100:g} %)"
+
+
 def test_search_resolution(sims):
     """Every constraint and pulse-width search closed its bracket to RESOLUTION (1 ps, S-5) and
     its value's run passed (CLK->Q within 1 + PUSH_OUT of settled)."""
@@ -335,7 +379,7 @@ def test_search_resolution(sims):
                     for g, r in gs.items()]
         searches += [("mpw", role, f"{g} capturing {c}", r) for role, gs in b.cache["mpw_by"].items()
                      for g, by in gs.items() for c, r in by.items()]
-        assert len(searches) == 16, len(searches)
+        assert len(searches) == 20, len(searches)
         for kind, role, g, r in searches:
             assert r["clkq"] <= (1 + seq.PUSH_OUT) * r["settled_clkq"] + 1e-9, (n, kind, role, g, r)
             fails = [x for x, ok, rail, ratio in r["log"]

@@ -35,10 +35,11 @@ def _get(tree: dict, path: tuple):
 # the points above, the entries where the two agree on the definition (the others: the rows
 # tests/test_indep_seq.py prints), and on the skewed variant; each tolerance lies well below what a
 # damaged entry moves, which tests/test_indep_seq.py shows entry by entry (a factor of 2; rise
-# and fall, setup and hold, high and low swapped; min for max; two leakage states swapped):
+# and fall, setup and hold, high and low swapped; min for max; a setup or hold table transposed;
+# two leakage states swapped; on the skewed variant the CLK power's two `when` states swapped):
 # * CLK->Q delays and transitions: the re-simulation gate itself, gates.resim_rel or resim_abs,
 #   5 % or 2 ps (SPEC S-6.5) [0.51 %, 2.8 ps].
-TOL_POWER = 0.05            # internal energies (Q, CLK, D power) [0.84 %; skewed 0.43 %]
+TOL_POWER = 0.05            # internal energies (Q, CLK, D power) [0.84 %; skewed 0.51 %]
 # setup, hold, min pulse width: 5 % or 10 ps, the larger [5.4 ps; the kit's sg13g2_dfrbpq_1 from
 # its CDL against the kit's own Liberty, another characterizer: 12.9 ps = 5.0 % at the far
 # corner, within 6 ps at the figure point]. 10 ps is what issue 7 asks of the kit calibration;
@@ -51,19 +52,25 @@ TOL_LEAK = 0.01             # leakage per state and cell_leakage_power: the same
 
 
 # ---------------------------------------------------------------- points
-ROLES = ("figure", "far")
+ROLES = ("figure", "far", "off")
 
 
 def points(roles=ROLES) -> dict:
-    """The points simulated, by table kind and role ("figure", "far"; `roles` keeps some), from
-    the spec's indices: CLK->Q / Q power (clk slew ns, load pF); constraints (D slew, CLK slew);
-    min pulse width and passive power (slew)."""
+    """The points simulated, by table kind and role ("figure", "far", "off"; `roles` keeps some),
+    from the spec's indices: CLK->Q / Q power (clk slew ns, load pF); constraints (D slew, CLK
+    slew); min pulse width and passive power (slew). The constraints have a third point off the
+    diagonal ("off": D slew 1.263 ns, CLK slew 0.51636 ns, the third and the second index points):
+    the figure and far points lie on the diagonal, where a table written transposed (index_1 and
+    index_2 exchanged) reads the same; at the off point it does not (tests/test_indep_seq.py: by
+    more than three times the tolerance). (The slowest D edge against the fastest CLK edge does
+    not run here: the runs' time step follows the slowest edge, 25 ps, and the 18.6 ps CLK edge
+    then fails the bench's own slew check.)"""
     conv = spec.conventions()
     sl, ld, cs = conv["index_slews"], conv["index_loads"], conv["constraint_slews"]
     fig = conv["figure_slew"]
     near = min(cs, key=lambda x: abs(x - fig))
     pts = {"clkq": {"figure": (fig, conv["figure_load"]), "far": (sl[-1], ld[-1])},
-           "constraint": {"figure": (near, near), "far": (cs[-1], cs[-1])},
+           "constraint": {"figure": (near, near), "far": (cs[-1], cs[-1]), "off": (cs[2], cs[1])},
            "mpw": {"figure": near, "far": cs[-1]},
            "passive": {"figure": fig, "far": sl[-1]}}
     return {k: {r: x for r, x in v.items() if r in roles} for k, v in pts.items()}
