@@ -382,7 +382,9 @@ S-7 bench: one `erla_inv_4` (Magic-extracted) driven by an ideal 500 MHz clock o
 ## Labs and grading
 
 `make grade LAB=1 [CELL=erla_inv_4] SUB=path/to/<cell>.gds` (or a generator `.py` with
-`build(layout, name)`) scores a submission: points per check (template, DRC, abutment DRC, LVS,
+`build(layout, name)`) scores a submission: first the originality gate (a copy of a kit cell,
+whole or with a few shapes changed, scores 0 on the whole lab, the kit cell named), then points
+per check (template, DRC, abutment DRC, LVS with the `.SUBCKT` port order,
 extracted function at tt and slow, delay against the reference at the cell's figure point),
 total out of 100, a printed table and a JSON report in `build/grade/lab1_inverter/<cell>/`.
 Lab 1 has two cells, `erla_inv_1` (the default) and `erla_inv_4`, each with its own starting
@@ -394,7 +396,8 @@ comparison, limit, points) checked by one generic checker (`erla/grade.py`).
 
 `make grade LAB=2 [SUB=…]` grades the flip-flop `erla_tgff_1` (`labs/lab2_tgff/`): template, DRC,
 abutment DRC, LVS, the extracted cell's function at tt and at slow (`erla/seqsim.py`: clock
-500 MHz, 32 fixed-seed D bits, Q sampled before each next rising edge against the Verilog model),
+500 MHz, 32 fixed-seed D bits, Q sampled before each next rising edge against the Verilog model;
+a sample between 10 % and 90 % of VDD is a miss whatever the model gives),
 the hold test at slow (CLK stopped high, then low, 2 µs each, storing 1 and then 0: Q within 10 %
 of its rail), the width (at most 22 sites, measured from the prBoundary) and three figures of the
 S-7 bench at tt against the reference's (one bench run per layout: `erla.ffbench` with ten copies
@@ -466,10 +469,13 @@ capture its pattern), and a copy one site too wide loses only the width points.
   (`sg13g2_buf_1` for `erla_inv_1`, `sg13g2_buf_4` for `erla_inv_4`) tuned to the slew. For the
   flip-flop (`erla/indep/seq.py`, `tests/test_indep_seq.py`): CLK→Q and transitions, setup and
   hold for both D edges (its own search), both pulse widths, Q, CLK and D power, D and CLK
-  capacitance and every leakage state, at the figure point and at the far corner of each table;
-  damaged copies (a factor of 2, rise/fall, setup/hold and high/low swaps, min for max) are each
-  caught, and the pairs too close to tell apart are proven on a skewed variant (weak output
-  pull-up and clock and data inverters skewed) characterized by `erla.char`.
+  capacitance and every leakage state, at the figure point and at the far corner of each table,
+  and the setup and hold tables also at one point off their diagonal (D 1.263 ns, CLK 0.51636 ns),
+  where a transposed table reads otherwise; damaged copies (a factor of 2, rise/fall, setup/hold
+  and high/low swaps, min for max, a transposed table) are each caught, and the pairs too close to
+  tell apart are proven on a skewed variant (weak output pull-up, clock and data inverters skewed,
+  the slave keeper's clocked PMOS and the master keeper's clocked NMOS widened so that the CLK
+  pin's two `when` states differ by 9–11 %) characterized by `erla.char`.
 - **S-7 bench** (`erla/ffbench/`, `tests/test_ffbench.py`): CI runs it on both DUTs at tt and slow
   and compares every figure with the committed `reports/ffbench.json` within 1 % (or 0.5 ps for
   times), every worst naming the same edge; the tables in this README and `reports/figures.md` must
@@ -493,7 +499,21 @@ capture its pattern), and a copy one site too wide loses only the width points.
   fails the test instead; so in the graders, where a metric that errors is an error row.
 - **Originality**: a KLayout XOR of Activ, GatPoly and Metal1 against every kit cell, whatever its
   boundary size, aligned by boundary and by shapes, in all four orientations: no ERLA cell is
-  equal to one, and a kit cell copied with a padded boundary is found.
+  equal to one, and a kit cell copied with a padded boundary is found. The graders run it first,
+  as a gate (`erla/original.py` `THRESHOLD`): a submission within 10 % of a kit cell's area on
+  each of the three layers (XOR area over the kit cell's) is a copy, and the lab scores 0 with
+  the kit cell named and every other row marked not graded. ERLA's nearest cell is 0.18 from its
+  kit cell; the kit's `sg13g2_inv_1` renamed (0), the same with its pins moved onto the tracks
+  (0.023, which every other row of lab 1 scored 100) or with one extra Metal1 bar (0.038), and
+  `sg13g2_dfrbp_1` renamed `erla_tgff_1` each score 0 (`tests/cases/kit_copies.toml`).
+- **Kept faults** (`tests/cases/faults/`, `tests/test_kept_faults.py`): deliberate bugs that
+  once passed every test, each a patch applied to a copy of the project, whose named test must
+  fail and name the fault: the block's hold slack read from the setup analysis; the Liberty's
+  capacitance ranges as (max, min), the CLK power `when` labels exchanged, CLK→Q `positive_unate`,
+  the setup/hold tables transposed, the pulse width as the lesser of capturing 0 and 1; the
+  independent bench's power tolerance raised to 10 %; the hold windows shortened to 0.3 µs, D
+  left at the stored value in them, a mid-rail Q sample counted as a match, Q sampled after the
+  next edge (`erla.seqsim` refuses a sample outside its own cycle, `SampleTimeError`).
 - **No kit, no run**: every `python3 -m erla.*` command and every make target that reads the kit
   stops with a message starting `nokit:` when `PDK_ROOT` is unset or holds no kit
   (`tests/test_nokit.py`).
