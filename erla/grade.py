@@ -29,7 +29,7 @@ import threading
 import tomllib
 import traceback
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass, field, fields
 from pathlib import Path
 
 import klayout.db as db
@@ -542,6 +542,18 @@ def _finish(rep: Report, run_dir: Path) -> Report:
                               indent=2, ensure_ascii=False))
     rep.json = str(out)
     LAST_REPORTS.append(rep)
+    return rep
+
+
+def load_report(path: Path) -> Report:
+    """A report read back from its JSON file (what _finish wrote): the same rows, total and table.
+    A file that is not such a report raises."""
+    data = json.loads(Path(path).read_text())
+    names = {f.name for f in fields(Row)}
+    rows = [Row(**{k: v for k, v in c.items() if k in names}) for c in data["checks"]]
+    rep = Report(data["lab"], data["cell"], data["submission"], rows, str(path))
+    if rep.total != data["total"] or rep.gated != data["gated"]:
+        raise ValueError(f"{path}: total {data['total']} / gate {data['gated']!r} do not follow from its rows")
     return rep
 
 

@@ -17,6 +17,8 @@ through `make grade`; a gate that cannot run zeroes the lab the same way."""
 from __future__ import annotations
 
 import json
+import re
+import shutil
 import subprocess
 import tomllib
 from pathlib import Path
@@ -52,6 +54,58 @@ def caught(row: grade.Row, reason: str) -> bool:
 def report_json(rep: grade.Report) -> dict:
     with open(rep.json) as f:
         return json.load(f)
+
+
+def make_grade(*args: str, lab: int = 1) -> subprocess.CompletedProcess:
+    return subprocess.run(["make", "-s", "grade", f"LAB={lab}", *args], cwd=ROOT, capture_output=True,
+                          text=True, timeout=1800)
+
+
+# The gradings made through `make grade` (the CLI a student runs): each cell's reference and one
+# damaged copy per cell. The tests of the CLI read its output; the reference and damaged-copy
+# tests read the same grading back from the JSON report the CLI wrote (grade.load_report), so
+# each of these submissions is graded once, through the CLI, and checked both ways.
+CLI_REFS = list(LAB_OF)
+CLI_COPIES = {"erla_inv_1": "labels_swapped", "erla_inv_4": "inv4_only_contact_removed",
+              "erla_tgff_1": "tgff_d_clk_swapped"}
+
+
+@pytest.fixture(scope="module")
+def cli(run_root) -> dict:
+    """{(cell, None | damaged case): (the `make grade` process, its report read back)}."""
+    out = {}
+    root = run_root / "cli_grades"
+    for cell in CLI_REFS:
+        lab = grade.rubric(LAB_OF[cell])["lab"]
+        for case in (None, CLI_COPIES[cell]):
+            first = grade.rubric(LAB_OF[cell])["cells"][0]
+            args = [] if cell == first else [f"CELL={cell}"]      # the lab's first cell: the default
+            if case:
+                args.append(f"SUB={damage.make(case, root / case / f'{cell}.gds')}")
+            p = make_grade(*args, lab=lab)
+            m = re.findall(r"(?m)^JSON report: (\S+)$", p.stdout)
+            assert len(m) == 1, f"make grade {' '.join(args)}: no JSON report line\n{p.stdout[-3000:]}\n{p.stderr[-2000:]}"
+            kept = root / f"{cell}_{case or 'reference'}.json"      # the CLI's path is the cell's, reused
+            kept.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(m[0], kept)
+            out[(cell, case)] = (p, grade.load_report(kept))
+    return out
+
+
+def test_report_reads_back(tmp_path):
+    """grade.load_report gives the rows, total and gate of the JSON; a total that does not follow
+    from the rows is refused."""
+    rows = [grade.Row("a", 60, "m", "==", 0, value=0.0, passed=True, score=60),
+            grade.Row("b", 40, "m", "==", 0, value=1.0, passed=False, score=0, detail="x")]
+    rep = grade.Report(1, "erla_inv_1", "s.gds", rows)
+    grade._finish(rep, tmp_path)
+    back = grade.load_report(Path(rep.json))
+    assert back.rows == rep.rows and back.total == 60 and back.table() == rep.table()
+    data = json.loads(Path(rep.json).read_text())
+    data["total"] = 100
+    (tmp_path / "bad.json").write_text(json.dumps(data))
+    with pytest.raises(ValueError, match="do not follow from its rows"):
+        grade.load_report(tmp_path / "bad.json")
 
 
 @pytest.mark.parametrize("lab, cells", [(LAB1, ["erla_inv_1", "erla_inv_4"]), (LAB2, ["erla_tgff_1"])],
@@ -122,8 +176,9 @@ def test_delay_is_timed_at_the_cells_figure_point(cell, load):
 
 
 @pytest.mark.parametrize("cell", list(LAB_OF))
-def test_reference_scores_100(run_root, cell):
-    rep = grade.grade(LAB_OF[cell], cell=cell, run_dir=run_root / "grade_ref" / cell)
+def test_reference_scores_100(cli, cell):
+    """The reference as `make grade LAB=… CELL=…` graded it (fixture cli)."""
+    rep = cli[(cell, None)][1]
     assert rep.cell == cell and rep.total == 100, rep.table()
     assert all(r.measured for r in rep.rows), rep.table()
     gate = rep.row("originality")
@@ -232,12 +287,15 @@ def test_starting_cell_is_legal_but_incomplete(run_root, cell):
 
 
 @pytest.mark.parametrize("case", GRADED)
-def test_damaged_copy_loses_points(run_root, case):
+def test_damaged_copy_loses_points(run_root, request, case):
     """Each row named in the case's `reason` was measured, scored 0 and names the fault; the
     rows of `grader_errors` are error rows (0 points, no catch); every other row was measured."""
     rec = damage.recipes()[case]
-    gds = damage.make(case, run_root / "grade_damaged" / f"{case}.gds")
-    rep = grade.grade(LAB_OF[rec["cell"]], gds, cell=rec["cell"], run_dir=run_root / f"grade_{case}")
+    if CLI_COPIES.get(rec["cell"]) == case:          # graded through `make grade` (fixture cli)
+        rep = request.getfixturevalue("cli")[(rec["cell"], case)][1]
+    else:
+        gds = damage.make(case, run_root / "grade_damaged" / f"{case}.gds")
+        rep = grade.grade(LAB_OF[rec["cell"]], gds, cell=rec["cell"], run_dir=run_root / f"grade_{case}")
     errors = rec.get("grader_errors", [])
     fig = FIGURES["copy"].get(case, {})         # lab 2's figure rows (tests/cases/lab2_figures.toml)
     assert set(rec["reason"]) | set(errors) | set(fig.get("errors", {})) | set(fig.get("passed", [])) <= \
@@ -456,29 +514,22 @@ def test_submission_that_does_not_build_scores_0(run_root, tmp_path):
     assert data["total"] == 0 and not any(c["measured"] for c in data["checks"])
 
 
-def make_grade(*args: str, lab: int = 1) -> subprocess.CompletedProcess:
-    return subprocess.run(["make", "-s", "grade", f"LAB={lab}", *args], cwd=ROOT, capture_output=True,
-                          text=True, timeout=900)
-
-
-def test_make_grade_prints_the_score_table(run_root):
+def test_make_grade_prints_the_score_table(cli):
     """`make grade LAB=1 [CELL=…] SUB=…` runs the pytest grader: a table with points per check,
     the total and the JSON report; a damaged submission makes it exit non-zero."""
-    p = make_grade()
+    p = cli[("erla_inv_1", None)][0]
     assert p.returncode == 0, p.stdout[-3000:]
     assert "(erla_inv_1)" in p.stdout and "100/100" in p.stdout and "JSON report" in p.stdout, p.stdout[-3000:]
-    bad = damage.make("labels_swapped", run_root / "make_grade" / "erla_inv_1.gds")
-    p = make_grade(f"SUB={bad}")
+    p = cli[("erla_inv_1", "labels_swapped")][0]
     assert p.returncode != 0 and "100/100" not in p.stdout, p.stdout[-3000:]
     assert "Netlists don't match" in p.stdout, p.stdout[-3000:]
 
 
-def test_make_grade_passes_the_cell(run_root):
-    p = make_grade("CELL=erla_inv_4")
+def test_make_grade_passes_the_cell(cli):
+    p = cli[("erla_inv_4", None)][0]
     assert p.returncode == 0, p.stdout[-3000:]
     assert "(erla_inv_4)" in p.stdout and "100/100" in p.stdout and "0.0936 pF" in p.stdout, p.stdout[-3000:]
-    bad = damage.make("inv4_only_contact_removed", run_root / "make_grade" / "erla_inv_4.gds")
-    p = make_grade("CELL=erla_inv_4", f"SUB={bad}")
+    p = cli[("erla_inv_4", "inv4_only_contact_removed")][0]
     assert p.returncode != 0 and "(erla_inv_4)" in p.stdout and "100/100" not in p.stdout, p.stdout[-3000:]
     p = make_grade("CELL=erla_inv_9")
     assert p.returncode != 0 and "has no cell erla_inv_9" in p.stdout + p.stderr, p.stdout[-3000:]
@@ -495,13 +546,12 @@ def test_make_grade_refuses_a_kit_copy(run_root):
         p.stdout[-3000:]
 
 
-def test_make_grade_lab2(run_root):
+def test_make_grade_lab2(cli):
     """`make grade LAB=2` picks labs/lab2_tgff: the reference scores 100; D and CLK swapped make
     it exit non-zero, naming the LVS verdict."""
-    p = make_grade(lab=2)
+    p = cli[("erla_tgff_1", None)][0]
     assert p.returncode == 0, p.stdout[-3000:]
     assert "Lab 2 (erla_tgff_1)" in p.stdout and "100/100" in p.stdout and "JSON report" in p.stdout, p.stdout[-3000:]
-    bad = damage.make("tgff_d_clk_swapped", run_root / "make_grade" / "erla_tgff_1.gds")
-    p = make_grade(f"SUB={bad}", lab=2)
+    p = cli[("erla_tgff_1", "tgff_d_clk_swapped")][0]
     assert p.returncode != 0 and "(erla_tgff_1)" in p.stdout and "100/100" not in p.stdout, p.stdout[-3000:]
     assert "Netlists don't match" in p.stdout, p.stdout[-3000:]
