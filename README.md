@@ -505,7 +505,11 @@ capture its pattern), and a copy one site too wide loses only the width points.
   the kit cell named and every other row marked not graded. ERLA's nearest cell is 0.18 from its
   kit cell; the kit's `sg13g2_inv_1` renamed (0), the same with its pins moved onto the tracks
   (0.023, which every other row of lab 1 scored 100) or with one extra Metal1 bar (0.038), and
-  `sg13g2_dfrbp_1` renamed `erla_tgff_1` each score 0 (`tests/cases/kit_copies.toml`).
+  `sg13g2_dfrbp_1` renamed `erla_tgff_1` each score 0 (`tests/cases/kit_copies.toml`). The
+  distances are the largest per-layer relative XOR, measured by `python3 -m erla.original` and
+  `python3 -m pytest tests/test_original.py` against the kit GDS (no corner: layout only); the
+  score of 100 without the gate came from one grading by `make grade LAB=1 SUB=<copy>.gds` with
+  the gate row left out.
 - **Kept faults** (`tests/cases/faults/`, `tests/test_kept_faults.py`): deliberate bugs that
   once passed every test, each a patch applied to a copy of the project, whose named test must
   fail and name the fault: the block's hold slack read from the setup analysis; the Liberty's
