@@ -439,15 +439,23 @@ class Report:
 
 
 _CACHE: dict = {}
+_LOCKS: dict = {}              # (metric, cell, gds sha) -> the lock its measurements wait on
+_GUARD = threading.Lock()
 
 
 def measure(metric: str, ctx: Ctx) -> tuple[float, str]:
-    """(value, detail) of `metric` on ctx.gds; raises when it cannot be measured."""
+    """(value, detail) of `metric` on ctx.gds; raises when it cannot be measured. Measured once
+    per (metric, cell, gds sha) in this process: gradings running side by side in threads (the
+    rows of one grading, or several gradings that share a reference) wait on one lock per key,
+    the first measures and the others read (a measurement that raised is tried again)."""
     key = (metric, ctx.cell, _sha(ctx.gds))
-    if key not in _CACHE:
-        value, detail = METRICS[metric](ctx)
-        _CACHE[key] = (float(value), detail)
-    return _CACHE[key]
+    with _GUARD:
+        lock = _LOCKS.setdefault(key, threading.Lock())
+    with lock:
+        if key not in _CACHE:
+            value, detail = METRICS[metric](ctx)
+            _CACHE[key] = (float(value), detail)
+        return _CACHE[key]
 
 
 def _error(e: Exception) -> str:

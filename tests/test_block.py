@@ -9,12 +9,14 @@ from __future__ import annotations
 import copy
 import dataclasses
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from erla import block, kit, liberty
+from erla.char import jobs_default
 from erla.spec import ROOT, spec
 
 B = spec()["block"]
@@ -288,48 +290,67 @@ def test_no_problems(block_run):
 
 
 # ----------------------------------------------------------------------------- LVS and DRC catch damage
-def _damaged_netlist(src: Path, dst: Path, edit) -> Path:
-    dst.write_text(edit(src.read_text()))
-    return dst
+def _swap_d_rst(t: str) -> str:
+    """d and rst swapped in the body of erla_block's .SUBCKT (its header keeps its port order)."""
+    m = re.search(r"^\.SUBCKT erla_block .*?^\.ENDS", t, re.M | re.S)
+    lines = m.group(0).splitlines()
+    n = 1
+    while n < len(lines) and lines[n].startswith("+"):
+        n += 1                      # the .SUBCKT header keeps its port order
+    body = "\n".join(lines[n:])
+    body = re.sub(r"(?<=\s)d(?=\s)", "@@D@@", body)
+    body = re.sub(r"(?<=\s)rst(?=\s)", "d", body)
+    body = body.replace("@@D@@", "rst")
+    return t.replace(m.group(0), "\n".join(lines[:n]) + "\n" + body)
 
 
-def test_lvs_catches_swapped_inputs(block_run, tmp_path):
-    """d and rst swapped in the reference: the verdict must be a mismatch (exit code is 0 anyway)."""
-    src = Path(block_run["lvs"]["netlist"])
-
-    def swap(t):
-        m = re.search(r"^\.SUBCKT erla_block .*?^\.ENDS", t, re.M | re.S)
-        lines = m.group(0).splitlines()
-        n = 1
-        while n < len(lines) and lines[n].startswith("+"):
-            n += 1                      # the .SUBCKT header keeps its port order
-        body = "\n".join(lines[n:])
-        body = re.sub(r"(?<=\s)d(?=\s)", "@@D@@", body)
-        body = re.sub(r"(?<=\s)rst(?=\s)", "d", body)
-        body = body.replace("@@D@@", "rst")
-        return t.replace(m.group(0), "\n".join(lines[:n]) + "\n" + body)
-
-    bad = _damaged_netlist(src, tmp_path / "swapped.cdl", swap)
-    assert bad.read_text() != src.read_text()
-    r = block.lvs_compare(Path(block_run["gds"]), bad, tmp_path / "lvs")
-    assert not r["match"], r
-
-
-@pytest.mark.parametrize("cell,device", [("erla_inv_1", "sg13_lv_pmos"), (FLOP, "M19 ")])
-def test_lvs_checks_inside_the_erla_cell(block_run, tmp_path, cell, device):
-    """One device removed from an ERLA cell's CDL (erla_inv_1's PMOS; erla_tgff_1's slave-keeper
-    PMOS M19): LVS compares the cells' devices, so it must mismatch."""
-    src = Path(block_run["lvs"]["netlist"])
-
-    def cut(t):
+def _cut(cell: str, device: str):
+    """One device's line removed from `cell`'s .SUBCKT."""
+    def edit(t: str) -> str:
         m = re.search(rf"^\.SUBCKT {cell} .*?^\.ENDS", t, re.M | re.S)
         sub = m.group(0)
         new = "\n".join(l for l in sub.splitlines() if not (device in l and not l.startswith("*")))
         assert new != sub
         return t.replace(sub, new)
+    return edit
 
-    bad = _damaged_netlist(src, tmp_path / "cut.cdl", cut)
-    r = block.lvs_compare(Path(block_run["gds"]), bad, tmp_path / "lvs")
+
+CUTS = [("erla_inv_1", "sg13_lv_pmos"), (FLOP, "M19 ")]
+
+
+@pytest.fixture(scope="module")
+def damaged_lvs(block_run, tmp_path_factory) -> dict:
+    """The damaged copies of the block's LVS reference, each compared with the merged GDS, the
+    runs side by side in a pool of ERLA_JOBS threads: {name: (reference text, damaged text, verdict)}."""
+    src = Path(block_run["lvs"]["netlist"])
+    text = src.read_text()
+    root = tmp_path_factory.mktemp("block_damaged_lvs")
+    edits = {"swapped": _swap_d_rst, **{f"cut_{c}_{d.strip()}": _cut(c, d) for c, d in CUTS}}
+    bad = {}
+    for name, edit in edits.items():
+        bad[name] = root / f"{name}.cdl"
+        bad[name].write_text(edit(text))
+
+    def one(name):
+        return block.lvs_compare(Path(block_run["gds"]), bad[name], root / f"lvs_{name}")
+    with ThreadPoolExecutor(max_workers=max(1, jobs_default())) as ex:
+        verdicts = dict(zip(edits, ex.map(one, edits)))
+    return {n: (text, bad[n].read_text(), verdicts[n]) for n in edits}
+
+
+def test_lvs_catches_swapped_inputs(damaged_lvs):
+    """d and rst swapped in the reference: the verdict must be a mismatch (exit code is 0 anyway)."""
+    ref, bad, r = damaged_lvs["swapped"]
+    assert bad != ref
+    assert not r["match"], r
+
+
+@pytest.mark.parametrize("cell,device", CUTS)
+def test_lvs_checks_inside_the_erla_cell(damaged_lvs, cell, device):
+    """One device removed from an ERLA cell's CDL (erla_inv_1's PMOS; erla_tgff_1's slave-keeper
+    PMOS M19): LVS compares the cells' devices, so it must mismatch."""
+    ref, bad, r = damaged_lvs[f"cut_{cell}_{device.strip()}"]
+    assert bad != ref
     assert not r["match"], r
 
 
@@ -338,7 +359,7 @@ def test_drc_catches_spacing(tmp_path):
     run_drc must report it; the same boxes at exactly M1.b pass."""
     space = kit.rule("M1.b")
     grid = 0.005
-    results = {}
+    gdss = {}
     for name, gap in (("short", space - grid), ("exact", space)):
         ly = db.Layout()
         ly.dbu = 0.001
@@ -346,9 +367,10 @@ def test_drc_catches_spacing(tmp_path):
         m1 = ly.layer(*kit.layer("Metal1"))
         top.shapes(m1).insert(db.DBox(0, 0, 1.0, 1.0))
         top.shapes(m1).insert(db.DBox(1.0 + gap, 0, 2.0 + gap, 1.0))
-        gds = tmp_path / f"{name}.gds"
-        ly.write(str(gds))
-        results[name] = block.run_drc(gds, tmp_path / f"drc_{name}", cores=1)
+        gdss[name] = tmp_path / f"{name}.gds"
+        ly.write(str(gdss[name]))
+    with ThreadPoolExecutor(max_workers=max(1, min(2, jobs_default()))) as ex:       # the two runs side by side
+        results = dict(zip(gdss, ex.map(lambda n: block.run_drc(gdss[n], tmp_path / f"drc_{n}", cores=1), gdss)))
     assert not results["short"]["clean"] and results["short"]["violations"] >= 1
     assert "M1.b" in results["short"]["rules_hit"], results["short"]
     assert results["exact"]["clean"], results["exact"]

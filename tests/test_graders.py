@@ -21,6 +21,7 @@ import re
 import shutil
 import subprocess
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -28,7 +29,7 @@ import pytest
 import damage
 import kit_copies
 from erla import build, char, grade, original
-from erla.char import calib
+from erla.char import calib, jobs_default
 from erla.spec import ROOT, spec
 
 LAB1 = grade.lab_dir(1)
@@ -70,26 +71,73 @@ CLI_COPIES = {"erla_inv_1": "labels_swapped", "erla_inv_4": "inv4_only_contact_r
               "erla_tgff_1": "tgff_d_clk_swapped"}
 
 
+def _cli_grade(root: Path, cell: str, case: str | None):
+    """`make grade` of the cell's reference (case None) or of a damaged copy; (process, its report read back)."""
+    lab = grade.rubric(LAB_OF[cell])["lab"]
+    first = grade.rubric(LAB_OF[cell])["cells"][0]
+    args = [] if cell == first else [f"CELL={cell}"]      # the lab's first cell: the default
+    if case:
+        args.append(f"SUB={damage.make(case, root / case / f'{cell}.gds')}")
+    p = make_grade(*args, lab=lab)
+    m = re.findall(r"(?m)^JSON report: (\S+)$", p.stdout)
+    assert len(m) == 1, f"make grade {' '.join(args)}: no JSON report line\n{p.stdout[-3000:]}\n{p.stderr[-2000:]}"
+    kept = root / f"{cell}_{case or 'reference'}.json"      # the CLI's path is the cell's, reused
+    kept.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(m[0], kept)
+    return p, grade.load_report(kept)
+
+
+def _graded_copy(run_root: Path, case: str) -> grade.Report:
+    rec = damage.recipes()[case]
+    gds = damage.make(case, run_root / "grade_damaged" / f"{case}.gds")
+    return grade.grade(LAB_OF[rec["cell"]], gds, cell=rec["cell"], run_dir=run_root / f"grade_{case}")
+
+
+def _graded_student(run_root: Path, cell: str) -> grade.Report:
+    lab = LAB_OF[cell]
+    return grade.grade(lab, lab / grade.rubric(lab)["student"][cell], cell=cell, run_dir=run_root / "grade_student" / cell)
+
+
 @pytest.fixture(scope="module")
-def cli(run_root) -> dict:
+def gradings(run_root):
+    """Every grading of a submission in this file, started at once in a pool of ERLA_JOBS threads,
+    lab 2's first (the flip-flop's figure rows take longest): {key: Future}. ("cli", cell, case):
+    `make grade` of the reference (case None) or of the cell's CLI copy, (process, report);
+    ("student", cell) and ("damaged", case): grade.grade in this process, the report. Gradings of
+    one cell in threads measure its reference once (grade.measure waits per metric and layout).
+    Each test judges its own grading alone. The tests that change the grader's metrics for
+    themselves wait for every grading first (fixture ``settled``)."""
+    order = sorted(LAB_OF, key=lambda c: LAB_OF[c] != LAB2)
+    todo = []
+    for cell in order:
+        todo += [(("cli", cell, None), _cli_grade, (run_root / "cli_grades", cell, None)),
+                 (("cli", cell, CLI_COPIES[cell]), _cli_grade, (run_root / "cli_grades", cell, CLI_COPIES[cell]))]
+        todo += [(("damaged", c), _graded_copy, (run_root, c)) for c in GRADED
+                 if damage.recipes()[c]["cell"] == cell and CLI_COPIES.get(cell) != c]
+        todo.append((("student", cell), _graded_student, (run_root, cell)))
+    ex = ThreadPoolExecutor(max_workers=max(1, jobs_default()))
+    f = {key: ex.submit(fn, *args) for key, fn, args in todo}
+    _RUNNING.extend(f.values())
+    yield f
+    ex.shutdown(wait=True, cancel_futures=True)
+
+
+_RUNNING: list = []             # the futures of the pool, once started
+
+
+@pytest.fixture
+def settled():
+    """Every grading the pool started has ended (for a test that monkeypatches the grader's
+    module, which the pool's threads use too)."""
+    for fut in _RUNNING:
+        fut.exception()
+
+
+@pytest.fixture(scope="module")
+def cli(gradings) -> dict:
     """{(cell, None | damaged case): (the `make grade` process, its report read back)}."""
-    out = {}
-    root = run_root / "cli_grades"
-    for cell in CLI_REFS:
-        lab = grade.rubric(LAB_OF[cell])["lab"]
-        for case in (None, CLI_COPIES[cell]):
-            first = grade.rubric(LAB_OF[cell])["cells"][0]
-            args = [] if cell == first else [f"CELL={cell}"]      # the lab's first cell: the default
-            if case:
-                args.append(f"SUB={damage.make(case, root / case / f'{cell}.gds')}")
-            p = make_grade(*args, lab=lab)
-            m = re.findall(r"(?m)^JSON report: (\S+)$", p.stdout)
-            assert len(m) == 1, f"make grade {' '.join(args)}: no JSON report line\n{p.stdout[-3000:]}\n{p.stderr[-2000:]}"
-            kept = root / f"{cell}_{case or 'reference'}.json"      # the CLI's path is the cell's, reused
-            kept.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copyfile(m[0], kept)
-            out[(cell, case)] = (p, grade.load_report(kept))
-    return out
+    return {(cell, case): gradings[("cli", cell, case)].result()
+            for cell in CLI_REFS for case in (None, CLI_COPIES[cell])}
 
 
 def test_report_reads_back(tmp_path):
@@ -239,7 +287,7 @@ def _assert_gated(rep: grade.Report, why: str) -> None:
 
 
 @pytest.mark.parametrize("case", KIT_COPY_CASES)
-def test_kit_copy_scores_0_on_the_whole_lab(run_root, monkeypatch, case):
+def test_kit_copy_scores_0_on_the_whole_lab(settled, run_root, monkeypatch, case):
     """A kit cell copied as the lab's cell (as it is, or with pins moved, a bar added; a kit
     flip-flop as erla_tgff_1): the originality row was measured, fails and names the kit cell;
     the total is 0; no other row was run (its metric never called), each saying the submission
@@ -257,7 +305,7 @@ def test_kit_copy_scores_0_on_the_whole_lab(run_root, monkeypatch, case):
     print("\n" + rep.table())
 
 
-def test_originality_gate_that_cannot_run_zeroes_the_lab(run_root, monkeypatch):
+def test_originality_gate_that_cannot_run_zeroes_the_lab(settled, run_root, monkeypatch):
     """The originality metric raising (as if the kit GDS were missing) on the reference: an error
     row, not a pass; the lab scores 0 and no other row is run, each saying the gate could not run."""
     ran = _no_other_metric(monkeypatch)
@@ -275,10 +323,8 @@ def test_originality_gate_that_cannot_run_zeroes_the_lab(run_root, monkeypatch):
 
 
 @pytest.mark.parametrize("cell", list(LAB_OF))
-def test_starting_cell_is_legal_but_incomplete(run_root, cell):
-    lab = LAB_OF[cell]
-    student = lab / grade.rubric(lab)["student"][cell]
-    rep = grade.grade(lab, student, cell=cell, run_dir=run_root / "grade_student" / cell)
+def test_starting_cell_is_legal_but_incomplete(gradings, cell):
+    rep = gradings[("student", cell)].result()
     for check in ("template", "drc", "abutment"):
         assert rep.row(check).measured and rep.row(check).passed, rep.table()
     lvs = rep.row("lvs")
@@ -287,15 +333,14 @@ def test_starting_cell_is_legal_but_incomplete(run_root, cell):
 
 
 @pytest.mark.parametrize("case", GRADED)
-def test_damaged_copy_loses_points(run_root, request, case):
+def test_damaged_copy_loses_points(gradings, case):
     """Each row named in the case's `reason` was measured, scored 0 and names the fault; the
     rows of `grader_errors` are error rows (0 points, no catch); every other row was measured."""
     rec = damage.recipes()[case]
-    if CLI_COPIES.get(rec["cell"]) == case:          # graded through `make grade` (fixture cli)
-        rep = request.getfixturevalue("cli")[(rec["cell"], case)][1]
+    if CLI_COPIES.get(rec["cell"]) == case:          # graded through `make grade`
+        rep = gradings[("cli", rec["cell"], case)].result()[1]
     else:
-        gds = damage.make(case, run_root / "grade_damaged" / f"{case}.gds")
-        rep = grade.grade(LAB_OF[rec["cell"]], gds, cell=rec["cell"], run_dir=run_root / f"grade_{case}")
+        rep = gradings[("damaged", case)].result()
     errors = rec.get("grader_errors", [])
     fig = FIGURES["copy"].get(case, {})         # lab 2's figure rows (tests/cases/lab2_figures.toml)
     assert set(rec["reason"]) | set(errors) | set(fig.get("errors", {})) | set(fig.get("passed", [])) <= \
@@ -350,7 +395,7 @@ def test_width_gate_just_past(run_root, case):
     assert grade.measure("template_problems", grade.Ctx(rec["cell"], gds, run_root / "grade_width" / case))[0] == 0
 
 
-def test_metric_that_crashes_is_an_error_row_not_a_catch(run_root, monkeypatch):
+def test_metric_that_crashes_is_an_error_row_not_a_catch(settled, run_root, monkeypatch):
     """A metric that raises (here LVS, as if its tool were missing) gives an error row: no
     value, 0 points, not a pass, and not a catch of the damaged copy LVS must catch."""
     case = "labels_swapped"
@@ -442,7 +487,7 @@ FIGURE_KEY = {"clock_power": ("clock_power_d0", 1e6), "clkq": ("clkq", 1e12), "h
 
 @pytest.mark.parametrize("name, edge, ref, side", _figure_cases(),
                          ids=lambda v: str(v) if v is not None else "-")
-def test_figure_gate_just_past(monkeypatch, tmp_path, name, edge, ref, side):
+def test_figure_gate_just_past(settled, monkeypatch, tmp_path, name, edge, ref, side):
     """Each figure row through the generic checker (grade.check, as grade() scores it), the bench's
     figures planted in its input: the submission's graded figure just inside its limit passes, just
     outside fails (factor rows: limit x (1 -/+ step); the margin row: limit -/+ step, in ps); the
@@ -473,7 +518,7 @@ def test_figure_gate_just_past(monkeypatch, tmp_path, name, edge, ref, side):
         assert damage.reported(row.detail, f"; the worse: {'D ' if name == 'hold_time' else ''}{edge} "), row.detail
 
 
-def test_figure_rows_share_one_bench_run(monkeypatch, tmp_path):
+def test_figure_rows_share_one_bench_run(settled, monkeypatch, tmp_path):
     """The three figure rows of one layout ask the bench once; a bench that raises gives each of
     them an error row naming the failure (asked once too), never a value."""
     layout = _planted(monkeypatch, tmp_path)

@@ -24,6 +24,7 @@ import math
 import re
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -163,16 +164,21 @@ def _pins(check) -> tuple:
 # ---------------------------------------------------------------- the real figures
 @pytest.fixture(scope="module")
 def checks(ffbench_figures, run_root):
-    """{(dut, point tag): (figures, Check, rows)} of the real figures, one DUT point after another
-    (each with JOBS ngspice at once)."""
-    out = {}
+    """{(dut, point tag): (figures, Check, rows)} of the real figures, the DUT points side by side
+    in a pool of JOBS threads (each point's Check with JOBS ngspice at once)."""
     t0 = time.monotonic()
-    for (dut, tag), fig in sorted(ffbench_figures.items()):
+
+    def one(key):
+        (dut, tag), fig = key, ffbench_figures[key]
         t = time.monotonic()
         c = F.Check(dut, F.point_of(fig), run_root / "indep_ffbench" / dut, JOBS)
         rows = c.rows(fig)
         print(f"{dut} {tag}: {time.monotonic() - t:.1f} s wall, {sum(c.seconds.values()):.1f} s in runs")
-        out[(dut, tag)] = (fig, c, rows)
+        return fig, c, rows
+
+    keys = sorted(ffbench_figures)
+    with ThreadPoolExecutor(max_workers=max(1, JOBS)) as ex:
+        out = dict(zip(keys, ex.map(one, keys)))
     print(f"independent S-7 check of {len(out)} DUT points: {time.monotonic() - t0:.1f} s wall")
     return out
 
@@ -361,3 +367,32 @@ def test_gate_just_past_each_side():
         for sign in (1, -1):
             assert not F.within_gate(key, ref + sign * lim * (1 + eps), ref), (key, sign)
             assert F.within_gate(key, ref + sign * lim * (1 - eps), ref), (key, sign)
+
+
+def test_each_point_keeps_its_own_extraction(cell_gds, tmp_path):
+    """Two Checks of one DUT in one run folder, at tt and then at slow (S-4: each corner its own
+    Magic style): the tt Check still simulates the tt extraction after the slow Check was made
+    (each point extracts into a folder of its own; a shared folder let the second extraction
+    overwrite the first one's netlist)."""
+    from erla import extract
+    from erla.ffbench.deck import Point
+    tt = F.Check("erla_tgff_1", Point.of("tt"), tmp_path / "run", 1)
+    want = tt.netlist.read_text()
+    slow = F.Check("erla_tgff_1", Point.of("slow"), tmp_path / "run", 1)
+    assert tt.netlist != slow.netlist and tt.buf_netlist != slow.buf_netlist
+    assert tt.netlist.read_text() == want
+    fresh = extract.extract(cell_gds["erla_tgff_1"], "erla_tgff_1", "tt", tmp_path / "fresh").read_text()
+    assert _elements(tt.netlist.read_text()) == _elements(fresh)
+    assert _elements(slow.netlist.read_text()) != _elements(fresh), "the two corners' styles give one netlist"
+
+
+def _elements(text: str) -> list:
+    """A Magic netlist's lines without comments, each capacitor as (its two nodes in order, its
+    value): Magic numbers and orders the capacitors differently from run to run."""
+    out = []
+    for line in text.splitlines():
+        f = line.split()
+        if not f or line.startswith("*"):
+            continue
+        out.append((tuple(sorted(f[1:3])), f[3]) if f[0][0] == "C" and len(f) == 4 else tuple(f))
+    return sorted(out, key=repr)

@@ -14,10 +14,12 @@ import shutil
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
+from erla.char.pool import jobs_default
 from erla.spec import ROOT
 
 WORD = "nokit"
@@ -106,24 +108,55 @@ def test_everything_is_found():
     assert {"all", "setup", "gds", "lib", "grade", "block", "figures", "pictures", "test"} <= set(TARGETS)
 
 
+def _neutral_base() -> Path:
+    d = Path(tempfile.mkdtemp(prefix="erla_w_"))
+    assert WORD not in str(d), d
+    (d / "w").mkdir()
+    return d
+
+
+@pytest.fixture(scope="module")
+def stopped():
+    """Every command and make target of the two tests below run without the kit, side by side in
+    a pool of ERLA_JOBS threads, each in a fresh neutral folder (as fixture ``base``):
+    {(command | target, args, kit): (cmd, process, what its run folder holds after)}."""
+    bases = []
+
+    def one(key):
+        what, args, kit = key
+        b = _neutral_base()
+        bases.append(b)
+        w = b / "w"
+        if what.startswith("make "):
+            cmd = ["make", "-s", what[5:]]
+        else:
+            cmd = [sys.executable, "-m", what, *(a.replace("{w}", str(w)) for a in args)]
+        p = subprocess.run(cmd, cwd=ROOT, env=env_without_kit(kit, b), capture_output=True, text=True,
+                           timeout=TIMEOUT)
+        return cmd, p, sorted(w.iterdir())
+
+    keys = ([(m, tuple(a), k) for m, a in COMMANDS for k in KITS] +
+            [(f"make {t}", (), k) for t in TARGETS for k in KITS])
+    with ThreadPoolExecutor(max_workers=max(1, jobs_default())) as ex:
+        futures = {key: ex.submit(one, key) for key in keys}
+        yield futures
+    for b in bases:
+        shutil.rmtree(b, ignore_errors=True)
+
+
 @pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("module,args", COMMANDS, ids=[" ".join([m, *a[:1]]) for m, a in COMMANDS])
-def test_command_stops_without_the_kit(module, args, kit, base):
+def test_command_stops_without_the_kit(module, args, kit, stopped):
     """`python3 -m erla.<module>` stops with nokit and writes nothing into its run folder."""
-    w = base / "w"
-    cmd = [sys.executable, "-m", module, *(a.replace("{w}", str(w)) for a in args)]
-    p = subprocess.run(cmd, cwd=ROOT, env=env_without_kit(kit, base), capture_output=True, text=True,
-                       timeout=TIMEOUT)
+    cmd, p, left = stopped[(module, tuple(args), kit)].result()
     assert_stops(p, cmd)
-    assert list(w.iterdir()) == [], f"{cmd} wrote into its run folder without the kit"
+    assert left == [], f"{cmd} wrote into its run folder without the kit"
 
 
 @pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("target", TARGETS)
-def test_make_target_stops_without_the_kit(target, kit, base):
-    cmd = ["make", "-s", target]
-    p = subprocess.run(cmd, cwd=ROOT, env=env_without_kit(kit, base), capture_output=True, text=True,
-                       timeout=TIMEOUT)
+def test_make_target_stops_without_the_kit(target, kit, stopped):
+    cmd, p, _ = stopped[(f"make {target}", (), kit)].result()
     assert_stops(p, cmd)
 
 

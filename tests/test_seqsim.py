@@ -1,9 +1,14 @@
-"""Sequential check after extraction (SPEC S-6.4) of the flip-flops: ngspice = Verilog model."""
+"""Sequential check after extraction (SPEC S-6.4) of the flip-flops: ngspice = Verilog model.
+
+The long simulations (the reference at each corner, the hand schematic, every damaged netlist,
+layout and model) run side by side in a pool (fixture ``sims``); each test reads its own."""
 from __future__ import annotations
 
 import math
 import re
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import pytest
 
@@ -11,6 +16,7 @@ import damage
 import netlist_damage
 from erla import build, seqsim, spec, spice
 from erla import verilog as vmod
+from erla.char import jobs_default
 from erla.spec import ROOT
 
 CASES = tomllib.loads((ROOT / "tests" / "cases" / "seqsim_damaged.toml").read_text())
@@ -68,17 +74,72 @@ def apply_ops(text: str, ops: list) -> str:
     return text
 
 
-# ----------------------------------------------------------------------------- the reference
+# ----------------------------------------------------------------------------- the simulations
 @pytest.fixture(scope="module")
-def reference(tmp_path_factory):
+def seq_root(tmp_path_factory) -> Path:
+    return tmp_path_factory.mktemp("seqsim")
+
+
+@pytest.fixture(scope="module")
+def sims(seq_root):
+    """Every long simulation of this file, started at once in a pool of ERLA_JOBS threads (each a
+    seqsim.run: Magic, ngspice with one thread, Icarus): {key: Future of its SeqResult}. The
+    reference runs are submitted first; the runs on a damaged copy of a reference's extraction
+    wait for it inside their job. Each test judges its own run's result alone."""
+    root = seq_root
+    ex = ThreadPoolExecutor(max_workers=max(1, jobs_default()))
+    f = {}
+    for c in CORNERS:            # the flip-flop built from source, extracted in each corner's style
+        f[("reference", c)] = ex.submit(seqsim.run, CELL, c, run_dir=root / c)
+
+    def on_reference(corner: str, ops: list, d: Path, **kw):
+        f[("reference", corner)].result()
+        net = d / "damaged.spice"
+        d.mkdir(parents=True, exist_ok=True)
+        net.write_text(apply_ops(reference_netlist(root, corner).read_text(), ops))
+        return seqsim.run(CELL, corner, netlist=net, run_dir=d / "run", **kw)
+
+    def layout(case: str, corner: str, d: Path):
+        gds = damage.make(case, d / f"{case}.gds")
+        return seqsim.run(damage.recipes()[case]["cell"], corner, gds=gds, run_dir=d / "run", hold=False)
+
+    def negedge_model(d: Path):
+        f[("reference", "tt")].result()
+        d.mkdir(parents=True, exist_ok=True)
+        model = d / "negedge.v"
+        dfn = build.definition(CELL)
+        model.write_text(vmod.ff_module_text(CELL, {**dfn, "ff": {**dfn["ff"], "clocked_on": "!CLK"}}))
+        return seqsim.run(CELL, "tt", netlist=reference_netlist(root, "tt"), run_dir=d / "run", model=model)
+
+    f["schematic"] = ex.submit(seqsim.run, CELL, "tt", run_dir=root / "schematic", schematic=True)
+    for case in CASES["hold"]:
+        f[("hold", case["name"])] = ex.submit(on_reference, "slow", case["ops"], root / "hold" / case["name"])
+        if "control" in case:
+            f[("control", case["name"])] = ex.submit(on_reference, "slow", case["control"], root / "control" / case["name"])
+    for case in CASES["capture"]:
+        for c in CORNERS:
+            f[("capture", case["name"], c)] = ex.submit(on_reference, c, case["ops"], root / "capture" / case["name"] / c,
+                                                        hold=False)
+    for case, c in LAYOUT_CASES:
+        f[("layout", case, c)] = ex.submit(layout, case, c, root / "layout" / case / c)
+    f["negedge_model"] = ex.submit(negedge_model, root / "negedge_model")
+    _RUNNING.extend(f.values())
+    yield f
+    ex.shutdown(wait=True, cancel_futures=True)
+
+
+_RUNNING: list = []             # the futures of the pool, once started
+
+
+def reference_netlist(root: Path, corner: str) -> Path:
+    return root / corner / "extract" / f"{CELL}.spice"
+
+
+@pytest.fixture(scope="module")
+def reference(sims, seq_root):
     """The flip-flop built from source, extracted in each corner's style and checked (the hold
     tests at slow): {corner: (result, extracted netlist)}."""
-    root = tmp_path_factory.mktemp("seqsim")
-    out = {}
-    for c in CORNERS:
-        r = seqsim.run(CELL, c, run_dir=root / c)
-        out[c] = (r, root / c / "extract" / f"{CELL}.spice")
-    return out
+    return {c: (sims[("reference", c)].result(), reference_netlist(seq_root, c)) for c in CORNERS}
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -104,9 +165,9 @@ def test_reference_holds_at_slow(reference):
         assert w.t1 - w.t0 >= seqsim.HOLD_TIME - seqsim.HOLD_SETTLE
 
 
-def test_schematic_passes(tmp_path):
+def test_schematic_passes(sims):
     """The bench on the hand schematic (CDL converted for ngspice) passes too."""
-    r = seqsim.run(CELL, "tt", run_dir=tmp_path, schematic=True)
+    r = sims["schematic"].result()
     assert r.ok, r.problems
     assert r.dut.startswith("hand schematic")
     assert_ran(r, hold=False)
@@ -115,10 +176,8 @@ def test_schematic_passes(tmp_path):
 # ----------------------------------------------------------------------------- damaged netlists
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("case", CASES["capture"], ids=lambda c: c["name"])
-def test_damaged_netlist_fails_capture(reference, tmp_path, corner, case):
-    bad = tmp_path / "damaged.spice"
-    bad.write_text(apply_ops(reference[corner][1].read_text(), case["ops"]))
-    r = seqsim.run(CELL, corner, netlist=bad, run_dir=tmp_path / "run", hold=False)
+def test_damaged_netlist_fails_capture(sims, corner, case):
+    r = sims[("capture", case["name"], corner)].result()
     assert_named_catch(r, case["reason"], hold=False)
     if case.get("next_cycle"):
         # the wrong cycle: every miss shows the D of the next cycle
@@ -128,45 +187,37 @@ def test_damaged_netlist_fails_capture(reference, tmp_path, corner, case):
 
 
 @pytest.mark.parametrize("case", CASES["hold"], ids=lambda c: c["name"])
-def test_damaged_netlist_fails_hold(reference, tmp_path, case):
+def test_damaged_netlist_fails_hold(sims, case):
     """A dynamic, leaky storage node passes the capture test and fails the hold test."""
-    bad = tmp_path / "damaged.spice"
-    bad.write_text(apply_ops(reference["slow"][1].read_text(), case["ops"]))
-    r = seqsim.run(CELL, "slow", netlist=bad, run_dir=tmp_path / "run")
+    r = sims[("hold", case["name"])].result()
     assert_named_catch(r, case["reason"], hold=True)
     assert all(HOLD.match(p) for p in r.problems), "the capture test saw it too: not a hold case"
 
 
 @pytest.mark.parametrize("case", [c for c in CASES["hold"] if "control" in c], ids=lambda c: c["name"])
-def test_leak_with_keeper_passes(reference, tmp_path, case):
+def test_leak_with_keeper_passes(sims, case):
     """The control: the same leak with the keeper in place is held (the hold catch above is the
     missing keeper, not the resistor)."""
-    net = tmp_path / "leaky.spice"
-    net.write_text(apply_ops(reference["slow"][1].read_text(), case["control"]))
-    r = seqsim.run(CELL, "slow", netlist=net, run_dir=tmp_path / "run")
+    r = sims[("control", case["name"])].result()
     assert r.ok, r.problems
     assert_ran(r, hold=True)
 
 
 @pytest.mark.parametrize("case,corner", LAYOUT_CASES, ids=[f"{c}-{k}" for c, k in LAYOUT_CASES])
-def test_damaged_layout_fails(tmp_path, case, corner):
+def test_damaged_layout_fails(sims, case, corner):
     """The flip-flop's damaged layouts of tests/cases/damaged_layout.toml with a function reason
     (the capture test, as the lab-2 grader's function rows run it)."""
     rec = damage.recipes()[case]
     reason = rec["reason"][f"function_{corner}"]
-    gds = damage.make(case, tmp_path / f"{case}.gds")
-    r = seqsim.run(rec["cell"], corner, gds=gds, run_dir=tmp_path / "run", hold=False)
+    r = sims[("layout", case, corner)].result()
     assert reason != "TODO", f"{case}: fill reason.function_{corner} from: {r.problems[:1]}"
     assert_named_catch(r, reason, hold=False)
 
 
-def test_damaged_model_fails(reference, tmp_path):
+def test_damaged_model_fails(sims):
     """The expected values come from simulating the Verilog model: a falling-edge model (the
     cell.toml ff group with clocked_on = "!CLK") fails the check with the wrong values named."""
-    d = build.definition(CELL)
-    model = tmp_path / "negedge.v"
-    model.write_text(vmod.ff_module_text(CELL, {**d, "ff": {**d["ff"], "clocked_on": "!CLK"}}))
-    r = seqsim.run(CELL, "tt", netlist=reference["tt"][1], run_dir=tmp_path / "run", model=model)
+    r = sims["negedge_model"].result()
     # the falling edge half a period later takes the same D: the model agrees except where D
     # moved before that edge, i.e. where the next cycle's D differs
     assert_named_catch(r, "Q extracted = * V (*), Verilog model = *", hold=False)
@@ -349,7 +400,10 @@ def test_samples_lie_inside_their_cycles():
 def test_a_late_sample_is_refused_by_name(tmp_path, monkeypatch):
     """run() with the samples 50 ps after the next edge starts (SAMPLE_LEAD negated for this test)
     fails with SampleTimeError naming the first one, before anything is simulated (no SPICE
-    measure error)."""
+    measure error). The runs the pool started end first: the module constant is changed for
+    every thread."""
+    for f in _RUNNING:
+        f.exception()
     monkeypatch.setattr(seqsim, "SAMPLE_LEAD", -seqsim.SAMPLE_LEAD)
     r = seqsim.run(CELL, "tt", run_dir=tmp_path, schematic=True, hold=False)
     assert r.problems == ["SampleTimeError: cycle 0: Q sampled at t = 3.0500 ns, not before the next "

@@ -136,7 +136,9 @@ class Check:
         self.jobs = workers(jobs)
         self.lib_dir = Path(lib_dir) if lib_dir else spec.ROOT / "lib"
         kit.kit_dir()
-        ex = self.run_dir / "extract"
+        # each point's extraction in its own folder: a Check of another point (another corner's
+        # style) in the same run_dir must not overwrite the netlist this one simulates
+        ex = self.run_dir / point.tag() / "extract"
         if netlist is not None:
             self.netlist, what = Path(netlist).resolve(), f"netlist {Path(netlist).name}"
         else:
