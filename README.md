@@ -17,6 +17,14 @@ make          # the main job: install what is missing, build, sign off and chara
 make test     # install what is missing, then run every test (what CI runs: .ci/run)
 ```
 
+CI time (SPEC S-6.12: within 60 minutes): `taskset -c 0,1 bash .ci/run` on a clean clone with
+an empty HOME took 3297 s (55 min, 1229 tests passed) at commit 876a9f2, against 3973 s (66 min)
+at 8547e8c. The difference: the kit runs of a test file that ran one after another (DRC and LVS
+in `test_signoff.py`, the simulations of `test_seqsim.py`, the gradings of `test_graders.py`, the
+commands of `test_nokit.py`, the damaged-reference LVS of `test_block.py`, the DUT points of
+`test_indep_ffbench.py`) now run side by side in a pool of `ERLA_JOBS` threads, each test
+judging its own run; no run, case or check was dropped.
+
 Both set `PDK=ihp-sg13g2` themselves (this machine's `$PDK` says sky130A). Without the kit
 (`PDK_ROOT` unset, or no `ihp-sg13g2` in it) every command stops with a message containing
 `nokit`. `make help` lists every target (`gds drc lvs lib lef verilog block figures bench

@@ -14,4 +14,3 @@ while it holds a row. Each row names the SPEC item and the issue that will take 
 | S-9 | broken submissions: S2CFF with M15 removed and its stack closed, net2's precharge M8 disconnected (lab 4), a double-height cell with VDD on an outer rail (lab 5) | not built yet (their labs are not); D and CLK swapped and the TGFF clock inverter cut are lab 2's, built |
 | S-6.5 (issue 13) | `min_pulse_width` written as the lesser of capturing 0 and 1 (min for max) on a regenerated Liberty | caught only by the characterizer's unit test on unequal inputs (`tests/test_char_seq.py::test_min_pulse_width_is_the_worse_capture`, kept fault `char_seq_mpw_lesser`); on `erla_tgff_1` the two captures lie about 1 ps apart, under the independent bench's 10 ps constraint tolerance, so no independent check of the committed Liberty can tell; a skewed variant where they differ by well over 10 ps is not built |
 | S-6.5 (issue 13) | the independent bench's setup, hold and pulse-width tolerance is 5 % or 10 ps (`erla/indep/seqview.py`, set from the issue 7 kit calibration), wider than the 2 ps S-6.5 gives a re-simulated arc | not changed: whether S-6.5's 5 % / 2 ps applies to constraint entries is not settled; CLK→Q and transitions use S-6.5's 5 % / 2 ps |
-| S-6.12 (issue 13) | CI on 2 cores ends within 60 minutes | not met: `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME took 3973 s (66 min, 1228 tests passed, at commit 8547e8c; its first 30 minutes beside another 2-core run on other cores); the largest files: `test_ffbench.py` 829 s, `test_char.py` 728 s, `test_graders.py` 671 s, `test_signoff.py` 325 s. On 8 cores CI took 2812 s (47 min) at 890ed1c and 2394 s (40 min) at 05f2ffc. Issue 15 cuts the work per point |
