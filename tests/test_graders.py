@@ -87,6 +87,13 @@ def _cli_grade(root: Path, cell: str, case: str | None):
     return p, grade.load_report(kept)
 
 
+def _cli_pair(root: Path, cell: str) -> dict:
+    """The cell's reference, then its CLI copy, through `make grade`, one after the other: the CLI
+    grades a cell in one folder (build/grade/<lab>/<cell>), so two of its runs must not overlap.
+    {None: (process, report), case: (process, report)}."""
+    return {case: _cli_grade(root, cell, case) for case in (None, CLI_COPIES[cell])}
+
+
 def _graded_copy(run_root: Path, case: str) -> grade.Report:
     rec = damage.recipes()[case]
     gds = damage.make(case, run_root / "grade_damaged" / f"{case}.gds")
@@ -101,8 +108,8 @@ def _graded_student(run_root: Path, cell: str) -> grade.Report:
 @pytest.fixture(scope="module")
 def gradings(run_root):
     """Every grading of a submission in this file, started at once in a pool of ERLA_JOBS threads,
-    lab 2's first (the flip-flop's figure rows take longest): {key: Future}. ("cli", cell, case):
-    `make grade` of the reference (case None) or of the cell's CLI copy, (process, report);
+    lab 2's first (the flip-flop's figure rows take longest): {key: Future}. ("cli", cell):
+    `make grade` of the reference and then of the cell's CLI copy, {None | case: (process, report)};
     ("student", cell) and ("damaged", case): grade.grade in this process, the report. Gradings of
     one cell in threads measure its reference once (grade.measure waits per metric and layout).
     Each test judges its own grading alone. The tests that change the grader's metrics for
@@ -110,8 +117,7 @@ def gradings(run_root):
     order = sorted(LAB_OF, key=lambda c: LAB_OF[c] != LAB2)
     todo = []
     for cell in order:
-        todo += [(("cli", cell, None), _cli_grade, (run_root / "cli_grades", cell, None)),
-                 (("cli", cell, CLI_COPIES[cell]), _cli_grade, (run_root / "cli_grades", cell, CLI_COPIES[cell]))]
+        todo.append((("cli", cell), _cli_pair, (run_root / "cli_grades", cell)))
         todo += [(("damaged", c), _graded_copy, (run_root, c)) for c in GRADED
                  if damage.recipes()[c]["cell"] == cell and CLI_COPIES.get(cell) != c]
         todo.append((("student", cell), _graded_student, (run_root, cell)))
@@ -136,8 +142,7 @@ def settled():
 @pytest.fixture(scope="module")
 def cli(gradings) -> dict:
     """{(cell, None | damaged case): (the `make grade` process, its report read back)}."""
-    return {(cell, case): gradings[("cli", cell, case)].result()
-            for cell in CLI_REFS for case in (None, CLI_COPIES[cell])}
+    return {(cell, case): got for cell in CLI_REFS for case, got in gradings[("cli", cell)].result().items()}
 
 
 def test_report_reads_back(tmp_path):
@@ -338,7 +343,7 @@ def test_damaged_copy_loses_points(gradings, case):
     rows of `grader_errors` are error rows (0 points, no catch); every other row was measured."""
     rec = damage.recipes()[case]
     if CLI_COPIES.get(rec["cell"]) == case:          # graded through `make grade`
-        rep = gradings[("cli", rec["cell"], case)].result()[1]
+        rep = gradings[("cli", rec["cell"])].result()[case][1]
     else:
         rep = gradings[("damaged", case)].result()
     errors = rec.get("grader_errors", [])
