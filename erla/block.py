@@ -650,13 +650,14 @@ def timing_problems(r: dict) -> list[str]:
 def run_drc(gds: Path, run_dir: Path, cores: int = DEFAULT_CORES, timeout: float = 1200,
             topcell: str = BLOCK) -> dict:
     """The kit's KLayout DRC (erla.drc: all decks, extra rules included, but density; nothing
-    waived) with `cores` processes. Verdict: exit 0, no <item>, <category> entries present."""
+    waived) with `cores` processes. Verdict: exit 0, no <item>, a <category> for every rule of the
+    kit's decks (erla.drc raises when one did not run)."""
     try:
         r = drc.run(gds, run_dir, topcell, mp=cores, timeout=timeout)
     except (RuntimeError, subprocess.TimeoutExpired) as e:
         raise BlockError(f"DRC: {e}") from None
     return {"exit": r.returncode, "violations": r.violations, "categories": r.categories,
-            "lyrdb": str(r.lyrdb), "rules_hit": sorted(r.rules), "seconds": round(r.seconds, 1),
+            "families": r.families, "lyrdb": str(r.lyrdb), "rules_hit": sorted(r.rules), "seconds": round(r.seconds, 1),
             "log": str(r.log), "clean": r.clean}
 
 

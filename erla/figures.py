@@ -2,7 +2,10 @@
 
 ERLA values come from our Liberty files (lib/); the kit cell is measured by the same
 characterizer on its own layout (read from the kit GDS, Magic extraction of the same style,
-same corner conditions), and the kit's Liberty value is printed beside it for reference.
+same corner conditions), and the kit's Liberty value is printed beside it for reference. The
+input capacitance is compared like with like (issue 28): both cells measured by the
+characterizer at the figure point (ERLA on its built GDS); ERLA's Liberty pin capacitance, the
+mean over the 49 table points, is another average and is only quoted.
 Figure point (SPEC S-5): input slew 0.0966 ns, load 0.0234 pF for drive 1, the load x k for drive k.
 Flip-flops: their Liberty figures (CLK->Q, setup, hold, CLK capacitance, leakage) beside the kit's
 sg13g2_dfrbpq_1 from its Liberty (``ff_table``), and our characterizer's reading of that kit cell
@@ -71,10 +74,19 @@ def kit_lib_figures(name: str, corner_name: str) -> dict:
 
 
 def measured_figures(name: str, gds: Path, corner_names: list[str], run_root: Path) -> dict:
-    """Our characterizer at the figure point on a cell's layout (ERLA's or the kit's)."""
+    """Our characterizer at the figure point on a cell's layout (ERLA's or the kit's); "cin" is
+    the pin capacitance of that one point."""
     data = char.characterize(name, gds, corner_names, char.Options(points=[figure_point(name)]),
                              run_root=run_root)
     return {c: data_figures(d, name) for c, d in data.items()}
+
+
+def cin_at(name: str, gds: Path, corner_names: list[str], run_root: Path, point: tuple | None = None) -> dict:
+    """{corner: fF}: the pin capacitance of a run of the characterizer at one (slew ns, load pF)
+    point alone (default: the figure point; the kit cell's row is read from such a run too)."""
+    pt = tuple(point) if point else figure_point(name)
+    data = char.characterize(name, gds, corner_names, char.Options(points=[pt], leakage=False), run_root=run_root)
+    return {c: d["cells"][name]["pins"][char.cell_def(name).inputs[0]]["capacitance"] * 1e3 for c, d in data.items()}
 
 
 def data_figures(lib: dict, cell: str) -> dict:
@@ -92,10 +104,14 @@ def data_figures(lib: dict, cell: str) -> dict:
     return out
 
 
+# (key, label, format). The input cap compares like with like: both cells measured by the
+# characterizer at the figure point ("cin" of a run of that one point). ERLA's Liberty pin
+# capacitance is the mean over the 49 table points, another average: it is not set beside a
+# one-point value (issue 28).
 ROWS = [("area", "area (µm²)", "{:.4g}"), ("cell_rise", "delay rise (ps)", "{:.1f}"),
         ("cell_fall", "delay fall (ps)", "{:.1f}"), ("rise_transition", "transition rise (ps)", "{:.1f}"),
-        ("fall_transition", "transition fall (ps)", "{:.1f}"), ("cin", "input cap (fF)", "{:.3f}"),
-        ("leakage", "leakage (pW)", "{:.4g}")]
+        ("fall_transition", "transition fall (ps)", "{:.1f}"),
+        ("cin", "input cap at the figure point (fF)", "{:.3f}"), ("leakage", "leakage (pW)", "{:.4g}")]
 
 
 def table(cell: str) -> str:
@@ -103,16 +119,25 @@ def table(cell: str) -> str:
     other = d["compare"]
     cs = corners()
     ours = {c: lib_figures(liberty.read(ROOT / "lib" / corner(c)["lib"], cells=[cell]), cell) for c in cs}
+    lib_cin = {c: ours[c]["cin"] for c in cs}
+    gds = build.gds_path(cell) if build.gds_path(cell).is_file() else build.build_gds(cell)
+    fig = cin_at(cell, gds, cs, build_dir() / "figures" / cell)
     kit_gds = extract.kit_cell_gds(other, build_dir() / "figures")
     theirs = measured_figures(other, kit_gds, cs, build_dir() / "figures" / other)
     kitlib = {c: kit_lib_figures(other, c) for c in cs}
+    for c in cs:
+        ours[c]["cin"] = fig[c]
     slew, load = figure_point(cell)
     lines = [f"#### `{cell}` beside `{other}`",
              "",
              f"Figure point: input slew {slew} ns, load {load} pF (drive {char.cell_def(cell).drive}); "
              "Magic extraction (tt `ngspice()`, slow `ngspice(hrhc)`); ERLA from `lib/`, the kit cell "
              "measured by the same characterizer on its own layout; kit Liberty in brackets "
-             "(typ is 25 °C there).",
+             "(typ is 25 °C there). Input cap: both cells measured by the same characterizer at the "
+             "figure point (charge drawn from the pin from the start of its edge to its 50 % crossing, "
+             "over VDD/2; mean of the rising and the falling edge); ERLA's Liberty pin capacitance is "
+             "the mean over the 49 table points, another average ("
+             + ", ".join(f"{c} {lib_cin[c]:.3f} fF" for c in cs) + "), so it is not set beside these.",
              "",
              "| figure | corner | " + f"`{cell}` | `{other}` (ours) [kit lib] | ratio |",
              "|---|---|---|---|---|"]

@@ -156,7 +156,7 @@ def m_template_problems(ctx: Ctx) -> tuple[float, str]:
 
 def _drc_detail(res: drc.DrcResult) -> str:
     if not res.rules:
-        return f"clean ({res.categories} rule categories run)"
+        return f"clean ({res.ran_text()})"
     return ", ".join(f"{rule}: {n}" for rule, n in sorted(res.rules.items()))
 
 

@@ -20,7 +20,7 @@ def run_drc(cells: list[str]) -> bool:
         res = drc.run(gds, build_dir() / "drc" / top, top)
         ok &= res.clean
         print(f"DRC {top:<22} {res.violations:>4} violations {res.rules or ''} "
-              f"({res.categories} rule categories, {time.monotonic() - t0:.0f} s)")
+              f"({res.ran_text()}; {time.monotonic() - t0:.0f} s)")
     return ok
 
 

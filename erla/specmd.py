@@ -322,6 +322,9 @@ def _s7(t: str) -> dict:
     if len(bits) != int(pat.group(1)) or len(bits) != int(pat.group(4)) or changes != int(pat.group(3)):
         raise SpecMdError(f"SPEC.md {sid}: pattern {bits} is not {pat.group(1)} cycles with {pat.group(3)} changes")
     vmin = _find(t, rf"in ({NUM}) mV steps down from nominal, .*? at a ({NUM}) MHz clock", "the Vmin search", sid)
+    vbits = _find(t, r"captures a fixed (\d+)-bit pattern", "the Vmin pattern length", sid)
+    vq = _find(t, rf"\(Q within ({NUM}) % of a rail at mid-cycle\)", "the Vmin Q band", sid)
+    vd = _find(t, r"D changes at the clock's (falling|rising) edge", "the Vmin D edge", sid)
     return {"power_bench": {
         "duts": duts,
         "clock_mhz": _qty(clk.group(1), "MHz"),
@@ -333,6 +336,9 @@ def _s7(t: str) -> dict:
         "activity_pattern": bits,
         "vmin_step": _qty(vmin.group(1), "mV"),
         "vmin_clock_mhz": _qty(vmin.group(2), "MHz"),
+        "vmin_bits": int(vbits.group(1)),
+        "vmin_q_tol": _qty(vq.group(1), "%"),
+        "vmin_d_edge": vd.group(1),
     }}
 
 

@@ -2,8 +2,10 @@
 
 Every check ERLA runs must catch its damaged copy (SPEC S-6.7). The recipes are data; this
 module only knows the operations: bar_beside_pin, remove_cont_on, swap_pins, cut_site (a layer
-erased inside the boxes named in CUTS, placed from the cell generator's coordinates) and reframe
-(the cell redrawn in a template of another width).
+erased inside the boxes named in CUTS, placed from the cell generator's coordinates), reframe
+(the cell redrawn in a template of another width), set_edge (a front-end edge pulled in to a rule
+value, tests/cases/damaged_feol.toml) and box_beside_gate (an extra box beside the gate, as the
+issue 27 case draws it).
 """
 from __future__ import annotations
 
@@ -19,10 +21,11 @@ from erla.spec import ROOT
 from erla.spec import template as template_numbers
 
 RECIPES = ROOT / "tests" / "cases" / "damaged_layout.toml"
+FEOL = ROOT / "tests" / "cases" / "damaged_feol.toml"       # front-end copies, DRC only
 
 
-def recipes() -> dict:
-    with open(RECIPES, "rb") as f:
+def recipes(path: Path = RECIPES) -> dict:
+    with open(path, "rb") as f:
         return tomllib.load(f)
 
 
@@ -132,9 +135,70 @@ def reframe(cell: db.Cell, sites: int) -> None:
     template.frame(cell, sites)
 
 
+def _piece(cell: db.Cell, layer: str, at: tuple) -> db.Polygon:
+    """The merged shape of `layer` (the cell's own shapes, not a subcell's) that holds the point
+    `at` (µm); none or several raise."""
+    ly = cell.layout()
+    pt = db.Point(round(at[0] / ly.dbu), round(at[1] / ly.dbu))
+    hits = [p for p in db.Region(cell.shapes(li(ly, layer))).merged().each() if p.inside(pt)]
+    if len(hits) != 1:
+        raise ValueError(f"{len(hits)} {layer} shapes of {cell.name} itself hold {at}")
+    return hits[0]
+
+
+SIDES = {"left": -1, "bottom": -1, "right": 1, "top": 1}     # outward sign of each edge
+
+
+def edge_gap(cell: db.Cell, layer: str, at: list, side: str, ref_layer: str) -> float:
+    """How far (µm) the `side` edge of the `layer` shape holding `at` lies outside the same edge
+    of the `ref_layer` shape holding `at` (an enclosure, or an end cap)."""
+    um = cell.layout().dbu
+    piece, ref = _piece(cell, layer, at).bbox(), _piece(cell, ref_layer, at).bbox()
+    return (getattr(piece, side) - getattr(ref, side)) * SIDES[side] * um
+
+
+def set_edge(cell: db.Cell, layer: str, at: list, side: str, ref_layer: str, rule: str, delta: float) -> float:
+    """Pull the `side` edge ("left", "right", "bottom", "top") of the `layer` shape that holds the
+    point `at` (µm) in, so that it lies rule + delta (µm; the kit's rule value) outside the same
+    edge of the `ref_layer` shape holding `at`: an enclosure or end cap set just past or exactly
+    at its rule. The strip between the old and the new edge is cut across the shape; moving the
+    edge out, or not at all, raises. Returns the distance moved (µm)."""
+    ly = cell.layout()
+    um = ly.dbu
+    piece, ref = _piece(cell, layer, at).bbox(), _piece(cell, ref_layer, at).bbox()
+    d = round((kit.rule(rule) + delta) / um)
+    sign = SIDES[side]
+    old, new = getattr(piece, side), getattr(ref, side) + sign * d
+    moved = (old - new) * sign
+    if moved <= 0:
+        raise ValueError(f"{layer} {side} edge of {cell.name} at {old * um:g} µm: setting it {kit.rule(rule) + delta:g} µm "
+                         f"past {ref_layer} ({new * um:g} µm) would not pull it in")
+    if side in ("left", "right"):
+        strip = db.Box(min(old, new), piece.bottom, max(old, new), piece.top)
+    else:
+        strip = db.Box(piece.left, min(old, new), piece.right, max(old, new))
+    idx = li(ly, layer)
+    after = db.Region(cell.shapes(idx)) - db.Region(strip)
+    cell.shapes(idx).clear()
+    cell.shapes(idx).insert(after)
+    return moved * um
+
+
+def box_beside_gate(cell: db.Cell, layer: str, dx_um: list, y_um: list) -> None:
+    """A `layer` box from the gate's right edge + dx_um[0] to + dx_um[1] (µm), y from y_um[0] to
+    y_um[1]: the gate is the GatPoly that crosses Activ (its rightmost edge)."""
+    ly = cell.layout()
+    gp = db.Region(cell.begin_shapes_rec(li(ly, "GatPoly"))).merged()
+    gate = gp.interacting(db.Region(cell.begin_shapes_rec(li(ly, "Activ"))) & gp)
+    if gate.is_empty():
+        raise ValueError(f"{cell.name}: no GatPoly crosses Activ")
+    x = gate.bbox().right * ly.dbu
+    add_box(cell, layer, box(snap(x + dx_um[0]), y_um[0], snap(x + dx_um[1]), y_um[1]))
+
+
 OPS = {"bar_beside_pin": bar_beside_pin, "remove_cont_on": remove_cont_on, "swap_pins": swap_pins,
-       "cut_site": cut_site, "reframe": reframe}
-NOT_OP_ARGS = ("catch", "reason", "grader_errors")   # what the tests expect
+       "cut_site": cut_site, "reframe": reframe, "set_edge": set_edge, "box_beside_gate": box_beside_gate}
+NOT_OP_ARGS = ("catch", "reason", "grader_errors", "deck", "reference_at_rule")   # what the tests expect
 
 
 def reported(text: str, reason: str) -> bool:
@@ -143,14 +207,39 @@ def reported(text: str, reason: str) -> bool:
     return any(fnmatch.fnmatchcase(line, f"*{reason}*") for line in str(text).splitlines())
 
 
-def make(case: str, out: Path) -> Path:
-    """Write the damaged copy named `case` (a section of the recipes) as GDS to `out`."""
-    rec = dict(recipes()[case])
+def _damaged(ly: db.Layout, rec: dict, cell_name: str) -> db.Cell:
+    rec = dict(rec)
     name = rec.pop("cell")
     op = OPS[rec.pop("op")]
     for k in NOT_OP_ARGS:
         rec.pop(k, None)
-    ly = new_layout()
-    cell = build.generator(name).build(ly, name)
+    cell = build.generator(name).build(ly, cell_name or name)
     op(cell, **rec)
+    return cell
+
+
+def make(case: str, out: Path, path: Path = RECIPES, rec: dict | None = None) -> Path:
+    """Write the damaged copy named `case` (a section of the recipes in `path`, or the recipe
+    `rec`) as GDS to `out`, its top cell named as the cell."""
+    rec = rec if rec is not None else recipes(path)[case]
+    ly = new_layout()
+    cell = _damaged(ly, rec, rec["cell"])
     return write_gds(ly, out, cell)
+
+
+SIDE_BY_SIDE = 10.0            # µm between the origins of the copies in one layout (none is wider)
+
+
+def make_side_by_side(cases: list, out: Path, path: Path, top: str) -> Path:
+    """Every damaged copy of `cases` (sections of `path`) as a cell named after its case, placed
+    SIDE_BY_SIDE apart in one top cell `top`: one DRC run checks them all, each copy's verdict
+    being the items in its own cell."""
+    ly = new_layout()
+    t = ly.create_cell(top)
+    recs = recipes(path)
+    for k, case in enumerate(cases):
+        c = _damaged(ly, recs[case], case)
+        if c.dbbox().width() >= SIDE_BY_SIDE - 2:
+            raise ValueError(f"{case}: {c.dbbox().width():g} µm wide, too wide for {SIDE_BY_SIDE:g} µm apart")
+        t.insert(db.CellInstArray(c.cell_index(), db.Trans(db.Point(round(k * SIDE_BY_SIDE / ly.dbu), 0))))
+    return write_gds(ly, out, t)

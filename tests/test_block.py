@@ -15,7 +15,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from erla import block, kit, liberty
+from erla import block, drc, kit, liberty
 from erla.char import jobs_default
 from erla.spec import ROOT, spec
 
@@ -270,8 +270,9 @@ def test_opensta_read_our_sdc_as_spec(block_run, corner):
 
 
 def test_drc_clean(block_run):
+    """Clean, every rule family of the kit's decks run (erla.drc raises when a rule did not)."""
     d = block_run["drc"]
-    assert d["categories"] > 0, "no rule category in the lyrdb: the decks did not run"
+    assert set(d["families"]) == set(drc.TABLE_FAMILIES) | set(drc.EXTRA_DECKS), d["families"]
     assert d["exit"] == 0 and d["violations"] == 0, d
     # the maximal deck (extra rules) ran too
     text = Path(d["lyrdb"]).read_text()

@@ -17,6 +17,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import shared_cases
 from erla import build, liberty, spec, specmd
 from erla.ffbench import deck, dut, figures, power, report, timing, vmin
 from erla.ffbench.deck import Point
@@ -43,7 +44,8 @@ def values(f: dict) -> dict:
 def mismatches(got: dict, want: dict) -> list[tuple]:
     """Figures of `got` ({(dut, point tag): figures}) off the regenerated `want`: a time by more
     than the Liberty gate (1 %, or 0.5 ps, whichever is larger), any other figure by more than
-    1 %; a worst naming another edge; a DUT, point or figure missing. Each names (dut, point, key)."""
+    1 %; a worst naming another edge; what limits Vmin (its supply, pattern edge, DUT, direction,
+    kind) another; a DUT, point or figure missing. Each names (dut, point, key)."""
     bad = [(k, "missing") for k in want if k not in got] + [(k, "extra") for k in got if k not in want]
     if not want:
         bad.append(("no figures", "regenerated"))
@@ -66,6 +68,10 @@ def mismatches(got: dict, want: dict) -> list[tuple]:
                 bad.append((*k, x, f"{g[x]!r} != {w[x]!r}"))
         if got[k].get("worst") != want[k].get("worst"):
             bad.append((*k, "worst", f"{got[k].get('worst')} != {want[k].get('worst')}"))
+        gl, wl = got[k].get("vmin_limit"), want[k].get("vmin_limit")
+        keys = ("vdd", "edge", "dut", "from", "to", "kind")
+        if not isinstance(gl, dict) or any(gl.get(x) != wl.get(x) for x in keys):
+            bad.append((*k, "vmin_limit", f"{gl} != {wl}"))
     return bad
 
 
@@ -103,8 +109,6 @@ def _planted(figs: dict, dut_: str, corner: str, key: str, move) -> dict:
     if key.startswith("leakage["):
         w = key[8:-1]
         f["leakage_states"][w] = move(f["leakage_states"][w])
-    elif key == "worst":
-        f["worst"] = move(f["worst"])
     else:
         f[key] = move(f[key])
     return out
@@ -116,7 +120,7 @@ def _flip(w: dict) -> dict:
 
 # (DUT, corner, figure, change, caught?) -- one figure moved, every other as measured: each side of
 # each kind of limit (a long time: 1 % rules; a short one: 0.5 ps rules; a power, a leakage state,
-# Vmin, a worst's edge)
+# Vmin, a worst's edge, what limits Vmin: its kind or edge another, where a Q voltage moved is not)
 JUST_PAST = [
     ("erla_tgff_1", "slow", "clkq_rise", lambda v: v * 1.0102, True),
     ("erla_tgff_1", "slow", "clkq_rise", lambda v: v * 0.9898, True),
@@ -135,6 +139,9 @@ JUST_PAST = [
     ("sg13g2_dfrbp_1", "slow", "vmin", lambda v: v - 0.01, True),
     ("erla_tgff_1", "tt", "worst", _flip, True),
     ("erla_tgff_1", "slow", "setup_clkq_worst", lambda v: float("nan"), True),
+    ("erla_tgff_1", "slow", "vmin_limit", lambda v: {**v, "kind": "not captured" if v["kind"] != "not captured" else "too slow"}, True),
+    ("sg13g2_dfrbp_1", "tt", "vmin_limit", lambda v: {**v, "edge": v["edge"] + 1}, True),
+    ("sg13g2_dfrbp_1", "slow", "vmin_limit", lambda v: {**v, "q_sample": v["q_sample"] + 1e-3}, False),
 ]
 
 
@@ -315,40 +322,163 @@ def test_vmin_is_the_least_passing_grid_point(monkeypatch, threshold, want):
 
     def trial(b, v):
         seen.append(round(v, 6))
-        return [] if v >= threshold else [f"fails at {v}"]
+        lim = {"vdd": v, "edge": 1, "dut": 0, "from": 1, "to": 0, "kind": "too slow"}
+        return vmin.Trial(v) if v >= threshold else vmin.Trial(v, [f"fails at {v}"], lim)
     monkeypatch.setattr(vmin, "trial", trial)
     b = deck.Bench(None, Point("tt", 27.0, 1.2), Path("x"), Path("y"), Path("z"))
     r = vmin.measure(b)
     assert r["vmin"] == want and r["vmin_fail"] == round(want - 0.01, 6)
     assert want in seen and round(want - 0.01, 6) in seen        # both ends simulated
+    assert r["vmin_limit"]["vdd"] == round(want - 0.01, 6)       # the limit is the one at Vmin - 10 mV
+
+
+def _vmin_wave(tmp_path, vdd: float, planted: dict, n: int = 10) -> deck.Wave:
+    """A Vmin run's waveforms on a 1 ns grid: the DUT clock high for half a period after each
+    capture edge, every DUT's Q at the rail of the bit its last capture edge took (10 ns after
+    it), from the leading cycle's complement; `planted` {(pattern edge, DUT): how} changes that
+    DUT's Q over that edge's cycle: "not captured" (it keeps the stored bit), "too slow" (it
+    reaches the new bit 5 ns after the mid-cycle sample), "state lost" (it reaches the new bit,
+    then the other rail a quarter period after the edge), or a voltage held over the cycle."""
+    T = vmin.period()
+    t = np.arange(0.0, vmin.cycle_end(len(vmin.PATTERN) - 1) + 0.5e-9, 1e-9)
+    clk = np.zeros_like(t)
+    for k in range(-1, len(vmin.PATTERN)):
+        clk[(t >= vmin.capture_edge(k)) & (t < vmin.capture_edge(k) + T / 2)] = vdd
+    cols = [t, clk]
+    for i in range(n):
+        q = np.full_like(t, vmin.before(0) * vdd)
+        for k, bit in enumerate(vmin.PATTERN):
+            c0, c1 = vmin.capture_edge(k), vmin.cycle_end(k)
+            cyc = (t >= c0 + 10e-9) & (t < c1 + 10e-9)
+            how = planted.get((k, i))
+            q[cyc] = bit * vdd
+            if how == "not captured":
+                q[cyc] = vmin.before(k) * vdd
+            elif how == "too slow":
+                q[cyc & (t < vmin.sample_time(k) + 5e-9)] = vmin.before(k) * vdd
+            elif how == "state lost":
+                q[cyc & (t >= c0 + T / 4)] = (1 - bit) * vdd
+            elif how is not None:
+                q[cyc] = how
+        cols.append(q)
+    p = tmp_path / f"vmin_{len(planted)}_{abs(hash(tuple(sorted(planted.items(), key=repr))))}.dat"
+    np.savetxt(p, np.column_stack(cols), header=" ".join(["time", "v(clk)"] + [f"v(q{i})" for i in range(n)]),
+               comments=" ")
+    return deck.Wave(p)
 
 
 @pytest.mark.parametrize("wrong_at", [1, 3, 9, None])
-def test_vmin_trial_judges_every_edge(monkeypatch, wrong_at):
-    """A trial runs the first PREFIX edges, and the whole pattern only when they pass; a wrong
-    sample at any edge fails it (in the short run or in the whole one), none passes."""
+def test_vmin_trial_judges_every_edge(monkeypatch, tmp_path, wrong_at):
+    """A trial runs the leading cycle and the first PREFIX pattern edges, and the whole pattern
+    only when they pass; a wrong sample at any edge fails it (in the short run or in the whole
+    one), none passes."""
     vdd, runs = 0.33, []
+    w = _vmin_wave(tmp_path, vdd, {} if wrong_at is None else {(wrong_at, 4): vdd * 0.5})
 
     def fake_run(b, st, tstop, tstep, tag):
-        runs.append(tag)
-        moved = {} if wrong_at is None else {(wrong_at, 4): vdd * 0.5}
-        return FakeWave(vmin.PATTERN, vmin.T0, vmin.period(), vdd, 10, moved), {}
+        runs.append((tag, tstop))
+        return w, {}
     monkeypatch.setattr(vmin, "run", fake_run)
     b = deck.Bench(None, Point("tt", 27.0, 1.2), Path("x"), Path("y"), Path("z"))
     got = vmin.trial(b, vdd)
     short = wrong_at is not None and wrong_at < vmin.PREFIX
     assert len(runs) == (1 if short else 2), runs
-    assert got == ([] if wrong_at is None else [f"edge {wrong_at}: DUT 4 Q = 165.0 mV, captured {vmin.PATTERN[wrong_at]}"])
+    assert runs[0][1] == vmin.cycle_end(vmin.PREFIX - 1)          # each run goes to its last cycle's end
+    assert runs[-1][1] == (vmin.cycle_end(vmin.PREFIX - 1) if short else vmin.cycle_end(len(vmin.PATTERN) - 1))
+    assert got.wrong == ([] if wrong_at is None else
+                         [f"edge {wrong_at}: DUT 4 Q = 165.0 mV, captured {vmin.PATTERN[wrong_at]}"])
+    assert (got.limit is None) == (wrong_at is None)
 
 
 def test_vmin_without_a_bracket_stops(monkeypatch):
     b = deck.Bench(None, Point("tt", 27.0, 1.2), Path("x"), Path("y"), Path("z"))
-    monkeypatch.setattr(vmin, "trial", lambda b, v: ["wrong"])
+    monkeypatch.setattr(vmin, "trial", lambda b, v: vmin.Trial(v, ["wrong"]))
     with pytest.raises(BenchError, match="nominal"):
         vmin.measure(b)
-    monkeypatch.setattr(vmin, "trial", lambda b, v: [])
+    monkeypatch.setattr(vmin, "trial", lambda b, v: vmin.Trial(v))
     with pytest.raises(BenchError, match="lowest supply tried"):
         vmin.measure(b)
+
+
+def test_vmin_stimulus_is_spec_s7():
+    """SPEC S-7's Vmin stimulus (its words read from SPEC.md): a leading capture of the first
+    bit's complement, then the 16 bits, one per 1 µs period; D moving at the clock's falling edge
+    (its 50 % point on the clock source's rising 50 % point), half a period after one capture edge
+    and half a period before the next; Q judged at mid-cycle, after the capture edge and before
+    the clock or D moves, for the 16 pattern bits only."""
+    md = specmd.read()["power_bench"]
+    assert md["vmin_d_edge"] == "falling" and md["vmin_q_tol"] == vmin.q_tol()
+    assert len(vmin.PATTERN) == md["vmin_bits"]
+    T = vmin.period()
+    assert T == pytest.approx(1e-6 / md["vmin_clock_mhz"])
+    st = vmin.stimulus()
+    edges = st.clock_edges()
+    assert len(edges) == len(vmin.PATTERN) + 1 == st.cycles
+    assert edges[0] == vmin.capture_edge(-1) and edges[1:] == [vmin.capture_edge(k) for k in range(16)]
+    ((v0, ev),) = st.d
+    assert v0 == 1 - vmin.PATTERN[0]
+    rising_src = [t + T / 2 for t in edges]                        # the source's rising 50 %: DUT clock falls
+    assert [t for t, _ in ev] == pytest.approx(rising_src[:-1])
+    assert [b for _, b in ev] == vmin.PATTERN
+    for k in range(16):
+        assert vmin.capture_edge(k) - ev[k][0] == pytest.approx(T / 2)     # setup: half a period
+        assert ev[k][0] - vmin.capture_edge(k - 1) == pytest.approx(T / 2)  # hold of the one before
+        r = deck.ramp(md["clock_slew"] * 1e-9)
+        assert vmin.capture_edge(k) < vmin.sample_time(k) <= vmin.capture_edge(k) + T / 2 - r / 2
+        if k < 15:
+            assert vmin.sample_time(k) < ev[k + 1][0] - deck.ramp(md["d_slew"] * 1e-9) / 2
+
+
+def test_vmin_d_edge_other_than_spec_s7s_stops(monkeypatch):
+    pb = dict(deck.pb(), vmin_d_edge="rising")
+    monkeypatch.setattr(vmin, "pb", lambda: pb)
+    with pytest.raises(BenchError, match="'rising' edge is not built"):
+        vmin.stimulus()
+
+
+@pytest.mark.parametrize("how", vmin.KINDS)
+@pytest.mark.parametrize("k", [0, 1, 6])
+def test_vmin_limit_names_the_kind(tmp_path, how, k):
+    """Each way a sample goes wrong, planted at a 0 -> 1 and a 1 -> 0 capture (edges 0, 1, 6), is
+    named with its edge and direction; "too slow" with when Q reached the rail."""
+    vdd = 0.3
+    w = _vmin_wave(tmp_path, vdd, {(k, 2): how})
+    t = vmin.judge_trial(w, 10, vdd)
+    assert t.wrong and t.wrong[0].startswith(f"edge {k}: DUT 2 ")
+    lim = t.limit
+    assert (lim["edge"], lim["dut"], lim["from"], lim["to"], lim["kind"]) == \
+        (k, 2, vmin.before(k), vmin.PATTERN[k], how)
+    if how == "too slow":
+        want = vmin.sample_time(k) + 5e-9 - vmin.capture_edge(k)
+        assert lim["t_rail"] == pytest.approx(want, abs=1.5e-9)
+    assert lim["t_clock_fall"] == pytest.approx(vmin.period() / 2, abs=1.5e-9)
+    assert how in vmin.limit_text(lim)
+
+
+@pytest.mark.parametrize("order", ["lower DUT later", "lower DUT earlier"])
+def test_vmin_limit_is_the_first_wrong_sample(tmp_path, order):
+    """The limit is the earliest wrong sample (the least edge), whichever DUT holds it; of two at
+    one edge, the lower DUT (planted at captures that change Q: 1 -> 0 at edges 5 and 11, 0 -> 1 at 6)."""
+    vdd = 0.3
+    planted = {(11, 1): "not captured", (5, 7): "too slow"} if order == "lower DUT later" else \
+        {(5, 1): "too slow", (11, 7): "not captured"}
+    t = vmin.judge_trial(_vmin_wave(tmp_path, vdd, planted), 10, vdd)
+    first = min(planted)
+    assert (t.limit["edge"], t.limit["dut"], t.limit["kind"]) == (*first, planted[first])
+    assert len(t.wrong) == 2
+    t = vmin.judge_trial(_vmin_wave(tmp_path, vdd, {(6, 8): "not captured", (6, 3): "not captured"}), 10, vdd)
+    assert (t.limit["edge"], t.limit["dut"]) == (6, 3)
+
+
+def test_vmin_limit_needs_its_whole_cycle(tmp_path):
+    """A run that ends before the failing edge's cycle does cannot say what limits it: an error."""
+    vdd = 0.3
+    w = _vmin_wave(tmp_path, vdd, {(15, 0): "not captured"})
+    keep = w.t <= vmin.sample_time(15) + 10e-9
+    w.t = w.t[keep]
+    w.cols = {k: v[keep] for k, v in w.cols.items()}
+    with pytest.raises(BenchError, match="before edge 15's cycle ends"):
+        vmin.judge_trial(w, 10, vdd)
 
 
 # ---------------------------------------------------------------- judging samples, just past
@@ -379,13 +509,15 @@ def test_power_run_q_check_one_sample_just_past(frac, caught, bit_side):
 
 
 @pytest.mark.parametrize("frac,caught", [(0.1005, True), (0.0995, False)])
-def test_vmin_judge_one_sample_just_past(frac, caught):
+@pytest.mark.parametrize("k", [9, 15])
+def test_vmin_judge_one_sample_just_past(tmp_path, frac, caught, k):
+    """A Q sample just outside its 10 % band is wrong, just inside is right (a 1 and a 0 sample)."""
     vdd = 0.33
-    k = 9
     q = vdd * (1 - frac) if vmin.PATTERN[k] else vdd * frac
-    w = FakeWave(vmin.PATTERN, vmin.T0, vmin.period(), vdd, 10, {(k, 3): q})
+    w = _vmin_wave(tmp_path, vdd, {(k, 3): q})
     got = vmin.judge(w, 10, vdd)
-    assert got == ([f"edge {k}: DUT 3 Q = {q * 1e3:.1f} mV, captured {vmin.PATTERN[k]}"] if caught else [])
+    assert [x[2] for x in got] == ([f"edge {k}: DUT 3 Q = {q * 1e3:.1f} mV, captured {vmin.PATTERN[k]}"]
+                                   if caught else [])
 
 
 def test_wave_crossings_and_slew(tmp_path):
@@ -555,3 +687,80 @@ def test_make_temp_sweep_at_one_temperature(tmp_path):
     assert pts == [p] and block(out.read_text()) == report.render(got, pts)
     committed, _ = report.load(SWEEP_JSON)
     assert mismatches({k: v for k, v in committed.items() if k[1] == p.tag()}, got) == []
+
+
+# ---------------------------------------------------------------- the issue 26 case (c-s7-vmin)
+# A bench written apart from the project (SPEC S-7's Vmin words: a leading cycle, D at the clock's
+# falling edge) gives single-supply verdicts, the Vmin of each DUT at tt and slow, and what limits
+# it. Its points run through this bench; its table is compared with the committed figures.
+VMIN_CASE = shared_cases.load("c-s7-vmin")
+LIMITER_MISS = re.compile(r"`\[limiter\] (\w+)\.(\w+)` (edge|direction|kind)\b")
+
+
+@pytest.mark.parametrize("name", sorted(VMIN_CASE["point"]))
+def test_case_vmin_point(cell_gds, run_root, name):
+    """Each single-supply point of the case: every DUT captures every bit ("pass"), or some sample
+    is wrong and the first one is the case's (pattern bit, direction, kind)."""
+    pt = VMIN_CASE["point"][name]
+    d, p = dut.dut(pt["dut"]), Point.of(pt["corner"])
+    root = run_root / "case_vmin" / name
+    b = deck.Bench(d, p, dut.netlist(d, p.corner, root / "extract"), dut.buffer_netlist(p.corner, root / "extract"),
+                   root / "run")
+    (root / "run").mkdir(parents=True, exist_ok=True)
+    t = vmin.trial(b, pt["vdd"])
+    print(f"{name}: {pt['dut']} {pt['corner']} {pt['vdd']:g} V: {'fails' if t else 'passes'} "
+          f"{t.wrong[:2]} {vmin.limit_text(t.limit) if t.limit else ''}")
+    assert pt["expect"] in ("pass", "fail"), pt
+    if pt["expect"] == "pass":
+        assert not t, f"{name}: wrong samples at {pt['vdd']:g} V: {t.wrong[:3]}"
+        return
+    assert t, f"{name}: every sample right at {pt['vdd']:g} V, the case says it fails"
+    want = shared_cases.limit(pt["first_miss"])
+    got = {k: t.limit[k] for k in ("edge", "from", "to", "kind")}
+    assert got == {k: want[k] for k in got}, (vmin.limit_text(t.limit), pt["first_miss"])
+
+
+def _limiter_misses() -> set:
+    """(DUT, corner, what) of the case's limiter rows that UNMET.md lists as not met."""
+    return {m.groups() for m in LIMITER_MISS.finditer((ROOT / "UNMET.md").read_text())}
+
+
+def test_case_vmin_table(committed):
+    """Every Vmin of the case within its tolerance of the committed figure, and what limits it
+    (at Vmin - 10 mV: the pattern bit, the direction, the kind) the case's, but where UNMET.md
+    lists it as not met; a listed miss that now agrees is stale and fails too."""
+    figs, _ = committed
+    tol = VMIN_CASE["vmin"]["tolerance_mV"]
+    off = []
+    for name, by_corner in VMIN_CASE["vmin"].items():
+        if name == "tolerance_mV":
+            continue
+        for corner, mv in by_corner.items():
+            got = figs[(name, Point.of(corner).tag())]["vmin"] * 1e3
+            if not abs(got - mv) <= tol + 1e-6:
+                off.append(f"{name} {corner}: Vmin {got:.0f} mV, the case {mv} mV (± {tol} mV)")
+    assert not off, off
+    listed, misses = _limiter_misses(), set()
+    for name, by_corner in VMIN_CASE.get("limiter", {}).items():
+        for corner, text in by_corner.items():
+            want = shared_cases.limit(text)
+            got = figs[(name, Point.of(corner).tag())]["vmin_limit"]
+            if want["mv"] is not None:
+                assert round(got["vdd"] * 1e3) == want["mv"], (name, corner, got["vdd"], text)
+            for what, keys in (("edge", ("edge",)), ("direction", ("from", "to")), ("kind", ("kind",))):
+                if any(got[k] != want[k] for k in keys):
+                    misses.add((name, corner, what))
+                    print(f"{name} {corner} {what}: ours {vmin.limit_text(got)!r}; the case {text!r}")
+    assert misses <= listed, f"not met and not listed in UNMET.md: {sorted(misses - listed)}"
+    assert listed <= misses, f"UNMET.md lists limiter rows that now agree: {sorted(listed - misses)}"
+
+
+def test_case_limit_sentences_are_read():
+    """The case reader takes the bit, direction and kind of a limit sentence, and refuses one it
+    cannot read (never a pass on an unread text)."""
+    got = shared_cases.limit("300 mV: first wrong sample at the third pattern bit (0 → 0), Q leaves 0: state lost")
+    assert got == {"edge": 2, "from": 0, "to": 0, "kind": "state lost", "mv": 300}
+    for bad in ("the first bit (0 -> 1): not captured", "the second pattern bit: too slow",
+                "the first pattern bit (0 -> 1): slow", "the first pattern bit (0 -> 1): too slow, not captured"):
+        with pytest.raises(shared_cases.CaseError):
+            shared_cases.limit(bad)

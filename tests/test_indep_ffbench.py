@@ -5,7 +5,8 @@ erla/indep/ffbench.py on the figures of erla.ffbench.
     row of the check; the rows are printed (figure, bench, independent, ratio, difference).
 (b) Damaged copies (tests/cases/ffbench_damage.toml: each figure x2 and x1/2, C-Q rise<->fall,
     setup<->hold per edge, setup and hold rise<->fall, setup + C-Q rise<->fall, each worst as the
-    min, leakage states swapped, Vmin a step up and down) are each caught by name at every DUT
+    min, leakage states swapped, Vmin a step up and down, what limits Vmin moved to the next bit,
+    its direction swapped, another kind) are each caught by name at every DUT
     point (a copy that moves Vmin at one point: ``points_for``): a failing row names a figure the
     recipe changed. Where one is not, the damage must move
     the figure by at most twice the gate there (the real DUT cannot tell it apart) and the recipe
@@ -132,6 +133,18 @@ def damage(fig: dict, r: dict, pins: tuple) -> tuple[dict, list[str], list[tuple
         moved += [(ls[a], ls[b], "leakage"), (ls[b], ls[a], "leakage")]
         ls[a], ls[b] = ls[b], ls[a]
         names = [f"leakage_states[{a}]", f"leakage_states[{b}]"]
+    elif op == "limit":
+        lim, ch = out["vmin_limit"], r["change"]
+        if ch == "next_edge":
+            lim["edge"] += 1
+        elif ch == "swap_direction":
+            lim["from"], lim["to"] = lim["to"], lim["from"]
+        elif ch == "next_kind":
+            kinds = list(F.R.LIMIT_KINDS)
+            lim["kind"] = kinds[(kinds.index(lim["kind"]) + 1) % len(kinds)]
+        else:
+            raise ValueError(f"unknown limit change {ch}")
+        names = ["vmin_limit"]
     elif op == "vmin_step":
         for k in ("vmin", "vmin_fail"):
             out[k] = round(out[k] + r["steps"] * STEP, 6)
@@ -187,7 +200,7 @@ def checks(ffbench_figures, run_root):
 FIGURES = (["dut", "corner", "temp", "vdd", "sizes.devices", "sizes.clk_gate_w", "clk_slew_rise", "clk_slew_fall",
             "clk_delay"] + list(F.POWER_KEYS) +
            [f"{k}_{e}" for k in F.TWO_EDGE for e in ("rise", "fall", "worst")] +
-           [f"worst[{k}]" for k in F.TWO_EDGE] + ["leakage", "vmin", "vmin_fail"])
+           [f"worst[{k}]" for k in F.TWO_EDGE] + ["leakage", "vmin", "vmin_fail", "vmin_limit"])
 SKEW_FIGURES = [f for f in FIGURES if f not in F.POWER_KEYS and not f.startswith("vmin")]
 
 
@@ -327,6 +340,18 @@ def test_garbled_structures_fail(checks):
     g = copy.deepcopy(fig)
     g["vmin_pattern"] = [1, 0, 2]
     assert not any(r["ok"] for r in c.rows(g) if r["figure"] == "vmin")
+    for garble in ("missing", "no kind", "unknown kind", "not a dict"):
+        g = copy.deepcopy(fig)
+        if garble == "missing":
+            g.pop("vmin_limit")
+        elif garble == "no kind":
+            g["vmin_limit"].pop("kind")
+        elif garble == "unknown kind":
+            g["vmin_limit"]["kind"] = "slow"
+        else:
+            g["vmin_limit"] = "too slow"
+        rows = [r for r in c.rows(g) if r["figure"] == "vmin_limit"]
+        assert rows and not any(r["ok"] for r in rows), (garble, rows)
     g = copy.deepcopy(fig)
     w = sorted(g["leakage_states"])[0]
     g["leakage_states"]["CLK&D&X"] = g["leakage_states"].pop(w)

@@ -1,6 +1,8 @@
 """Sign-off of every ERLA cell (SPEC S-6.2, S-6.3, S-6.7): the kit's DRC on each cell alone,
-on an abutment array beside kit cells and on the PCell grid; strict-port LVS against the hand
-schematic; and the damaged copies of tests/cases/damaged_layout.toml caught by the named check.
+on an abutment array beside kit cells and on the PCell grid, every rule of the kit's decks run;
+strict-port LVS against the hand schematic; the damaged copies of tests/cases/damaged_layout.toml
+caught by the named check; the front-end copies of tests/cases/damaged_feol.toml and of the
+issue 27 case caught by their rule (and their twins at the rule clean).
 
 Every DRC and LVS run of this file is started at once by the fixture ``runs``, in a pool of
 ERLA_JOBS threads (each run is one kit process, DRC with --mp=1); each test waits for its own
@@ -9,9 +11,12 @@ from __future__ import annotations
 
 from concurrent.futures import Future, ThreadPoolExecutor
 
+import re
+
 import pytest
 
 import damage
+import shared_cases
 from erla import arrays, build, drc, lvs
 from erla.char import jobs_default
 
@@ -28,6 +33,9 @@ def runs(cell_gds, run_root):
     for name in build.cell_names():
         todo.append((("drc", name), drc.run, (cell_gds[name], run_root / "drc" / name)))
         todo.append((("lvs", name), lvs.run, (cell_gds[name], build.schematic(name), run_root / "lvs" / name)))
+    feol = damage.make_side_by_side(list(damage.recipes(damage.FEOL)), run_root / "gds" / "feol_damaged.gds",
+                                    damage.FEOL, FEOL_TOP)
+    todo.append((("drc", FEOL_TOP), drc.run, (feol, run_root / "drc" / FEOL_TOP, FEOL_TOP)))
     for case, rec in damage.recipes().items():
         gds = damage.make(case, run_root / "damaged" / f"{case}.gds")
         if rec["catch"] in ("drc", "none"):
@@ -43,12 +51,15 @@ def runs(cell_gds, run_root):
 
 
 _RUNNING: list = []             # the futures of the pool, once started
+FEOL_TOP = "erla_feol_damaged"  # the front-end damaged copies side by side (tests/cases/damaged_feol.toml)
 
 
 @pytest.mark.parametrize("name", build.cell_names())
 def test_drc_cell_alone(runs, name):
+    """Clean, with every rule of the kit's decks run (erla.drc raises otherwise): each rule
+    family by name."""
     res = runs[("drc", name)].result()
-    assert res.categories > 50, "the rule decks did not all run"
+    assert set(res.families) == set(drc.TABLE_FAMILIES) | set(drc.EXTRA_DECKS), res.families
     assert res.clean, res.rules
 
 
@@ -127,3 +138,158 @@ def test_drc_deck_crash_is_an_error_not_a_verdict(monkeypatch, tmp_path):
     with pytest.raises(RuntimeError, match="sg13g2_maximal generated an exception"):
         drc.run(gds, tmp_path / "drc")
     assert len(calls) == drc.CRASH_RETRIES + 1
+
+
+# ---------------------------------------------------------------- front end (issue 27)
+FEOL_CASES = damage.recipes(damage.FEOL)
+
+
+@pytest.mark.parametrize("case", list(FEOL_CASES))
+def test_feol_damaged_copy_is_caught(runs, case):
+    """Each front-end copy of tests/cases/damaged_feol.toml (one run of the kit's DRC over all of
+    them side by side): a copy just past its rule has items of that rule in its own cell and of no
+    other; a copy exactly at the rule has none."""
+    rec = FEOL_CASES[case]
+    res = runs[("drc", FEOL_TOP)].result()
+    got = res.by_cell.get(case, {})
+    if rec["delta"] < 0:
+        assert set(got) == {rec["rule"]}, f"{case}: {got} (want {rec['rule']} alone)"
+    else:
+        assert got == {}, f"{case}: {got}"
+    assert set(res.by_cell) <= set(FEOL_CASES), f"items outside the copies: {res.by_cell}"
+
+
+def test_feol_copies_span_both_decks_and_sides():
+    """The front-end copies cover the main deck's FEOL tables and the maximal deck, each rule
+    just past (delta -5 nm) and, where the reference is not itself exactly at the rule, exactly
+    at it."""
+    recs = FEOL_CASES.values()
+    assert {r["deck"] for r in recs} == {"feol", "maximal"}
+    for rule in {r["rule"] for r in recs}:
+        ds = {r["delta"] for r in recs if r["rule"] == rule}
+        at_ref = any(r.get("reference_at_rule") for r in recs if r["rule"] == rule)
+        assert -0.005 in ds and (0.0 in ds or at_ref), (rule, ds)
+    for name in ("feol", "maximal"):
+        rules = {r.name for r in drc.deck_rules() if r.family == name}
+        assert {r["rule"] for r in recs if r["deck"] == name} <= rules
+
+
+@pytest.mark.parametrize("case", [c for c, r in FEOL_CASES.items() if r.get("reference_at_rule")])
+def test_feol_reference_sits_at_the_rule(cell_gds, case):
+    """Where a copy has no "at" twin, the reference itself is exactly at the rule (so that its
+    own clean DRC, test_drc_cell_alone, is the twin)."""
+    import klayout.db as kdb
+    from erla import kit
+    rec = FEOL_CASES[case]
+    ly = kdb.Layout()
+    ly.read(str(cell_gds[rec["cell"]]))
+    gap = damage.edge_gap(ly.top_cell(), rec["layer"], rec["at"], rec["side"], rec["ref_layer"])
+    assert gap == pytest.approx(kit.rule(rec["rule"]), abs=1e-6), (case, gap)
+
+
+# The issue 27 case (c-drc-feol): two copies of erla_inv_1 with one extra GatPoly box beside the
+# gate, written apart from the project with the kit's verdicts; each run through the DRC gate
+# alone, its top cell the cell, in a pool of its own (so that it runs without the other runs).
+DRC_CASE = shared_cases.load("c-drc-feol")
+
+
+@pytest.fixture(scope="module")
+def case_drc(run_root):
+    ex = ThreadPoolExecutor(max_workers=max(1, jobs_default()))
+    futs = {}
+    for name, rec in DRC_CASE["copy"].items():
+        gds = damage.make(name, run_root / "case_drc" / f"{name}.gds", rec=shared_cases.feol_copy(rec))
+        futs[name] = ex.submit(drc.run, gds, run_root / "case_drc" / f"drc_{name}")
+    yield futs
+    ex.shutdown(wait=True, cancel_futures=True)
+
+
+@pytest.mark.parametrize("name", sorted(DRC_CASE["copy"]))
+def test_case_drc_feol(case_drc, name):
+    """The case's verdicts: "fail" with exactly its rules and item counts, "pass" clean; the run
+    with every rule of the kit's decks (a run without the front-end rules raises in erla.drc)."""
+    rec = DRC_CASE["copy"][name]
+    res = case_drc[name].result()
+    print(f"{name}: {res.violations} items {res.rules}; {res.ran_text()}")
+    assert set(res.families) == set(drc.TABLE_FAMILIES) | set(drc.EXTRA_DECKS)
+    if rec["expect"] == "pass":
+        assert res.clean, res.rules
+    else:
+        assert rec["expect"] == "fail", rec
+        assert not res.clean and res.rules == dict(rec["expect_rules"]), res.rules
+
+
+def test_case_drc_category_counts(case_drc):
+    """The case's category counts: a run with every deck lists the full count."""
+    res = case_drc[sorted(DRC_CASE["copy"])[0]].result()
+    assert res.categories == DRC_CASE["deck"]["full_categories"], res.categories
+
+
+# ---------------------------------------------------------------- every rule ran: the check itself
+def _clean_categories(runs) -> list:
+    res = runs[("drc", "erla_inv_1")].result()
+    cats, _, _ = drc._parse_lyrdb(res.lyrdb)
+    return cats
+
+
+@pytest.mark.parametrize("family", list(drc.TABLE_FAMILIES) + list(drc.EXTRA_DECKS))
+def test_a_family_not_run_is_no_verdict(runs, family):
+    """A clean run's categories with one rule family's taken out (the rest all there) raise,
+    naming that family alone; with one rule's categories taken out, that rule. (A rule written
+    with #{...} stands for several categories and counts as run when one of them is there.)"""
+    cats = _clean_categories(runs)
+    rules = drc.deck_rules()
+    fam = [r for r in rules if r.family == family]
+    gone = {c for c in cats if any(r.ran([c]) for r in fam) and not any(r.ran([c]) for r in rules if r.family != family)}
+    with pytest.raises(drc.DrcError) as e:
+        drc.check_every_rule_ran([c for c in cats if c not in gone], "planted")
+    assert f"{family}: " in str(e.value)
+    assert not any(f"{f}: " in str(e.value) for f in drc.families_ran(cats) if f != family), str(e.value)
+
+    def own(r):          # the categories of rule r that no other rule stands for
+        cs = [c for c in cats if r.ran([c])]
+        return cs if cs and not any(x.ran([c]) for x in rules if x is not r for c in cs) else []
+    one = next(r for r in fam if r.name not in drc.DATA_DEPENDENT and own(r))
+    left = [c for c in cats if c not in own(one)]
+    with pytest.raises(drc.DrcError, match=re.escape(f"{one.name} in {one.deck}")):
+        drc.check_every_rule_ran(left, "planted")
+    assert drc.check_every_rule_ran(cats, "planted")[family] == len(fam) - sum(r.name in drc.DATA_DEPENDENT for r in fam)
+
+
+def test_data_dependent_rules_are_the_decks_and_absent_on_a_cell(runs):
+    """The exempt rules are rules of the kit's decks, and no cell's run lists them (else the
+    exemption is not needed and must go)."""
+    cats = _clean_categories(runs)
+    names = {r.name for r in drc.deck_rules()}
+    for rule in drc.DATA_DEPENDENT:
+        assert rule in names, rule
+        assert rule not in cats, f"{rule} ran on a cell: not data dependent"
+
+
+@pytest.mark.parametrize("garble", ["family folder missing", "deck without a rule", "maximal deck missing"])
+def test_garbled_decks_stop(tmp_path, garble):
+    """Decks the check cannot read are an error, never an empty list of rules to check."""
+    import shutil
+    from erla import kit
+    src = kit.path("run_drc").parent / "rule_decks"
+    dst = tmp_path / "rule_decks"
+    shutil.copytree(src, dst)
+    if garble == "family folder missing":
+        shutil.rmtree(dst / "feol")
+        why = "no feol table"
+    elif garble == "deck without a rule":
+        (dst / "pin" / "7_4_pin.drc").write_text("# nothing\n")
+        why = "no rule output read"
+    else:
+        (dst / "sg13g2_maximal.drc").unlink()
+        why = "lack"
+    with pytest.raises(drc.DrcError, match=why):
+        drc.deck_rules(dst)
+
+
+def test_lyrdb_item_without_category_stops(tmp_path):
+    p = tmp_path / "x_full.lyrdb"
+    p.write_text("<report-database><categories><category><name>M1.b</name></category></categories>"
+                 "<items><item><cell>c</cell></item></items></report-database>")
+    with pytest.raises(drc.DrcError, match="an item without a category"):
+        drc._parse_lyrdb(p)

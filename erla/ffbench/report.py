@@ -9,7 +9,7 @@ The JSON files hold every figure at full precision (what CI compares the regener
 with); the Markdown tables are rendered from them (what CI compares with the JSON, exactly).
 
 The paper's gains are read from its text at run time, line by line (``paper_gains``), each with
-the line it stands on and the figure that line discusses.
+the figure its text discusses (the table cites the paper by that figure, never by line).
 """
 from __future__ import annotations
 
@@ -26,7 +26,7 @@ from .deck import Point, pb
 from .dut import BenchError, names, sizes_text
 from .figures import measure
 from .leakage import STATES
-from .vmin import PATTERN
+from .vmin import PATTERN, limit_text
 
 PAPER = spec.ROOT.parent / "shared" / "reference" / "s2cff-paper.txt"
 BEGIN, END = S7_BEGIN, S7_END
@@ -68,9 +68,8 @@ def paper_gains(path: Path = PAPER) -> dict:
 def gain_cell(g: dict, key: str) -> str:
     if key not in g:
         return "—"
-    _, text, n, fig = g[key]
-    where = f"text on Fig. {fig}, line {n}" if fig else f"line {n}"
-    return f"{text} ({where})"
+    _, text, _, fig = g[key]
+    return f"{text} (text on Fig. {fig})" if fig else text
 
 
 # ---------------------------------------------------------------- the table
@@ -109,6 +108,7 @@ def rows() -> list[tuple]:
     r += [(f"leakage, state {_generic(s)} (pW)", lambda f, s=s: f["leakage_states"][_when(f, s)], _pw, None)
           for s in STATES]
     r += [("Vmin, 16-bit pattern at 1 MHz (mV)", lambda f: f["vmin"], lambda x: f"{x * 1e3:.0f}", None),
+          ("what limits Vmin: at Vmin − 10 mV, the first wrong sample", lambda f: f["vmin_limit"], limit_text, None),
           ("clock slew at the DUT pins, rise (ps)", lambda f: f["clk_slew_rise"], _ps, None),
           ("clock slew at the DUT pins, fall (ps)", lambda f: f["clk_slew_fall"], _ps, None)]
     return r
@@ -156,7 +156,8 @@ def table(figs: dict, point: Point, ours: str, other: str, gains: dict) -> str:
              "|---|---|---|---|---|"]
     for row in rows():
         va, vb = row[1](a), row[1](b)
-        ratio = f"{va / vb:.3f}" if vb and va / vb > 0 else "—"
+        num = all(isinstance(x, (int, float)) for x in (va, vb))
+        ratio = f"{va / vb:.3f}" if num and vb and va / vb > 0 else "—"
         lines.append(f"| {row[0]} | {cell_text(a, row)} | {cell_text(b, row)} | {ratio} | "
                      f"{gain_cell(gains, row[3]) if row[3] else '—'} |")
     return "\n".join(lines) + "\n"
@@ -174,7 +175,11 @@ def figures_text(f: dict) -> str:
 def run_note(points: list[Point]) -> str:
     return ("Made by `python3 -m erla.ffbench.report" + (" --sweep" if points and points[0].temp != Point.of(points[0].corner).temp else "")
             + "` (ngspice-45 with the kit's PSP models on Magic extractions; corner points: "
-            + ", ".join(p.label() for p in points) + f"; Vmin pattern {''.join(map(str, PATTERN))}).\n")
+            + ", ".join(p.label() for p in points) + f"; Vmin pattern {''.join(map(str, PATTERN))} at "
+            f"{pb()['vmin_clock_mhz']:g} MHz after a leading cycle that stores its first bit's complement, D moving "
+            f"at the clock's falling edge, Q judged at mid-cycle within {pb()['vmin_q_tol'] * 100:g} % of VDD of "
+            "its rail; what limits Vmin: too slow when Q reaches the right rail later in the cycle, before the "
+            "next capture edge).\n")
 
 
 def compared() -> tuple[list[str], str]:

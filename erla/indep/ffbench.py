@@ -41,7 +41,12 @@ What each row compares (bench figure | independent value):
 * ``vmin`` | own deck of the whole bench at 1 MHz with the figures' vmin_pattern: every DUT right
   at vmin (pass) and some sample wrong at vmin - power_bench.vmin_step (fail), vmin on the 10 mV
   grid down from VDD; ``vmin_fail`` | equals vmin - vmin_step and fails there. Vmin itself is not
-  searched: the two grid points around the figure are what is checked.
+  searched: the two grid points around the figure are what is checked. The deck follows SPEC S-7's
+  words (a leading cycle storing the complement of the first bit, D moving at the clock's falling
+  edge, Q judged at mid-cycle). ``vmin_limit`` | the first wrong sample of this check's own run at
+  vmin - vmin_step: the same pattern edge, the same stored and captured bits, and the same way Q
+  fails (reaching the rail later in the cycle: too slow; having been there since the capture
+  edge: state lost; never: not captured).
 
 A figure missing, not a number, or whose simulation could not be made gives a failing row named
 for that figure (never a pass). Simulations are cached on the ``Check`` (a damaged copy of the
@@ -231,17 +236,18 @@ class Check:
         return self.get(("dq", edge), lambda: R.least_dq(
             self.sim(f"setup_{edge}"), self.clock(), new, self.search("setup", edge), self.ref(new), f"dq_{edge}"))
 
-    def vmin_wrong(self, vdd: float, pattern: tuple, expect_fail: bool = False) -> list:
-        """The wrong samples of the Vmin bench at `vdd`; expecting a failure, the first
-        R.VMIN_PREFIX edges first (a wrong sample there is one of the whole run)."""
+    def vmin_run(self, vdd: float, pattern: tuple, expect_fail: bool = False) -> dict:
+        """The Vmin bench at `vdd` (R.vmin_trial: the wrong samples and the first one's limit);
+        expecting a failure, the first R.VMIN_PREFIX bits first (a wrong sample there is one of
+        the whole run)."""
         key = ("vmin", round(vdd, 6), pattern)
         pk = key + ("prefix",)
         kind, pre = self._cache.get(pk, ("none", None))
-        if kind == "ok" and pre:
+        if kind == "ok" and pre["wrong"]:
             return pre
         if expect_fail and key not in self._cache:
             pre = self.get(pk, lambda: R.vmin_trial(self.sim("vmin"), vdd, list(pattern), upto=R.VMIN_PREFIX))
-            if pre:
+            if pre["wrong"]:
                 return pre
         return self.get(key, lambda: R.vmin_trial(self.sim("vmin"), vdd, list(pattern)))
 
@@ -480,10 +486,11 @@ class Check:
                 failed(["vmin_fail"], "vmin off its grid")
         below = round(vmin - step, 6)
         try:
-            wrong = self.vmin_wrong(vmin, pat)
-            wrong_below = None if wrong else self.vmin_wrong(below, pat, expect_fail=True)
+            wrong = self.vmin_run(vmin, pat)["wrong"]
+            run_below = None if wrong else self.vmin_run(below, pat, expect_fail=True)
         except (IndepError, spice.SpiceError) as e:
-            return failed(("vmin", "vmin_fail"), f"Vmin run: {e}")
+            return failed(("vmin", "vmin_fail", "vmin_limit"), f"Vmin run: {e}")
+        wrong_below = run_below["wrong"] if run_below else None
         ok = not wrong and bool(wrong_below)
         if wrong:
             note = f"fails at vmin {vmin:g} V: {'; '.join(wrong[:2])} ({len(wrong)} wrong)"
@@ -498,7 +505,26 @@ class Check:
                            "vmin - vmin_step, failing" if wrong_below else "not shown to fail", "V"))
         except Missing as e:
             out.append(row("vmin_fail", None, below, False, str(e), "V"))
+        out.append(self._limit_row(fig, run_below["first"] if wrong_below else None, below))
         return out
+
+    @staticmethod
+    def _limit_row(fig: dict, first: dict | None, below: float) -> dict:
+        """``vmin_limit``: the bench's first wrong sample at vmin - step (its pattern edge, the
+        stored and captured bits, how Q fails) against this check's own run there."""
+        lim = fig.get("vmin_limit")
+        keys = ("edge", "from", "to", "kind")
+        if not isinstance(lim, dict) or any(k not in lim for k in keys):
+            return row("vmin_limit", None, first, False, f"no vmin_limit with {', '.join(keys)}")
+        if lim["kind"] not in R.LIMIT_KINDS:
+            return row("vmin_limit", lim, first, False, f"kind {lim['kind']!r} is none of {R.LIMIT_KINDS}")
+        if first is None:
+            return row("vmin_limit", lim, None, False, f"no failing run at {below:g} V to compare with")
+        got = {k: lim[k] for k in keys}
+        mine = {k: first[k] for k in keys}
+        diff = [k for k in keys if got[k] != mine[k]]
+        return row("vmin_limit", got, mine, not diff,
+                   f"at {below:g} V" + (f": {', '.join(diff)} differ" if diff else ""))
 
 
 # ---------------------------------------------------------------- text

@@ -35,11 +35,14 @@ stimuli, timelines, searches and measures (waveforms written out and measured he
 * ``least_dq``: setup + C-Q, the least D->Q over x: the setup search's trials and more, each new
   one halving the wider gap beside the best so far, until both gaps are at most DQ_RES.
 * ``vmin_trial``: the whole bench (buffer + ten DUTs, one supply, every source swinging 0..V) at the
-  Vmin clock (1 MHz): source falling edges at T/2 + k T, edge k capturing pattern[k], D moving a
-  quarter period before (mid low phase); every DUT's Q sampled at mid-cycle (one source ramp time
-  before the source's next rising 50 % point: the DUT clock still high) against the rail of the
-  bit: the wrong samples. Where a failure is expected, the first VMIN_PREFIX edges are run first
-  (a wrong sample there settles it), the whole pattern only if they all pass.
+  Vmin clock (1 MHz), SPEC S-7's stimulus: source falling edges (DUT capture edges) at T/2 + j T, a
+  leading one that stores the complement of pattern[0] and is not judged, then one per bit; D
+  moving at the clock's falling edge (50 % on the source's rising 50 % point); every DUT's Q
+  sampled at mid-cycle (where the source's rising edge starts: the DUT clock still high) against
+  the rail of the bit: the wrong samples, and for the first one whether Q reaches the rail later
+  in its cycle, had been there since the capture edge, or never. Where a failure is expected, the
+  first VMIN_PREFIX bits are run first (a wrong sample there settles it), the whole pattern only
+  if they all pass.
 
 Every run's last time point must be tstop (ngspice-45 may stop early): the run is repeated with
 tstop nudged +0.1 %, at most NUDGES times, then raises.
@@ -88,7 +91,7 @@ LEAK_HOLD = 200e-6
 LEAK_STEPS = 200
 LEAK_SETTLE = 0.002            # power at the end and at half the hold agree within this
 LEAK_RETRIES = 2               # hold doublings at most
-VMIN_PREFIX = 4                # edges of the first, short run where a Vmin failure is expected
+VMIN_PREFIX = 2                # bits of the first, short run where a Vmin failure is expected
 VMIN_STEP_DIV = 20             # max step of a Vmin run: the period / VMIN_STEP_DIV (50 ns at 1 MHz).
                                # Measured on both DUTs at tt and slow: the verdicts at vmin and at
                                # vmin - step are those of T / 100 and of T / 10, in 60 % of the time of T / 100
@@ -583,29 +586,47 @@ def least_dq(sim: Sim, clk: Clock, new: int, setup: dict, ref_cq: float, tag: st
 
 
 # ---------------------------------------------------------------- Vmin
+LIMIT_KINDS = ("too slow", "state lost", "not captured")
+
+
 def vmin_period() -> float:
     return 1e-6 / pb()["vmin_clock_mhz"]
 
 
 def vmin_trial(sim: Sim, vdd: float, pattern: list, step_div: int = VMIN_STEP_DIV,
-               upto: int | None = None) -> list[str]:
-    """The bench at supply `vdd` capturing `pattern` at the Vmin clock: the wrong Q samples (max
-    step: the period / step_div). With `upto`, only the first `upto` edges are run and judged (a
-    wrong sample there is one of the whole pattern's run too: nothing later acts back)."""
-    T = vmin_period()
+               upto: int | None = None) -> dict:
+    """The bench at supply `vdd` capturing `pattern` at the Vmin clock (SPEC S-7's words): a leading
+    capture of the complement of pattern[0] (not judged), then one capture per bit; D moves at the
+    clock's falling edge (its 50 % point on the source's rising 50 % point, half a period before
+    the edge that captures it); every DUT's Q judged at mid-cycle (where the source's rising edge
+    starts) within Q_TOL of the bit's rail. The run goes on to the next capture edge after the
+    last bit judged. Returns {"wrong": [text], "first": the first wrong sample's edge, DUT,
+    direction and how Q fails (LIMIT_KINDS: reaching the right rail later in the cycle, having
+    been there since the capture edge, or never), or None}. Max step: the period / step_div. With
+    `upto`, only the first `upto` bits are run and judged (a wrong sample there is one of the whole
+    pattern's run too: nothing later acts back)."""
+    if pb()["vmin_d_edge"] != "falling":
+        raise IndepError(f"SPEC S-7 Vmin: D at the clock's {pb()['vmin_d_edge']} edge is not built")
+    T, tol = vmin_period(), pb()["vmin_q_tol"]
     r = ramp_time(pb()["clock_slew"] * 1e-9)
     n = len(pattern) if upto is None else min(upto, len(pattern))
-    t_src = [T / 2 + k * T for k in range(n)]
-    ev = [(t - T / 4, b) for t, b in zip(t_src, pattern)][1:]
-    sample = [t + T / 2 - r for t in t_src]
-    tstop = sample[-1] + r
-    w = bench_deck(sim, f"Vmin trial at {vdd:g} V, {n} edges", vdd, source_pts(t_src, T / 2, r, vdd),
-                   edges(pattern[0], ev, ramp_time(pb()["d_slew"] * 1e-9), vdd), tstop,
+    cap = [T / 2 + j * T for j in range(n + 2)]          # capture edges (source falling 50 %): lead, bits
+    ev = [(cap[k] + T / 2, b) for k, b in enumerate(pattern[:n])]
+    sample = [cap[k + 1] + T / 2 - r / 2 for k in range(n)]
+    w = bench_deck(sim, f"Vmin trial at {vdd:g} V, leading cycle and {n} bits", vdd,
+                   source_pts(cap[:n + 1], T / 2, r, vdd),
+                   edges(1 - pattern[0], ev, ramp_time(pb()["d_slew"] * 1e-9), vdd), cap[n + 1],
                    T / step_div, f"vmin_{round(vdd * 1e4)}_{n}")
-    wrong = []
+    wrong, first = [], None
     for k, (t, bit) in enumerate(zip(sample, pattern)):
         for i in range(int(pb()["duts"])):
             q = w.at(f"v(q{i})", t)
-            if abs(q - bit * vdd) > Q_TOL * vdd:
+            if abs(q - bit * vdd) > tol * vdd:
                 wrong.append(f"edge {k}: DUT {i} Q = {q * 1e3:.1f} mV, captured {bit}")
-    return wrong
+                if first is None:
+                    ok = np.abs(w.y(f"v(q{i})") - bit * vdd) <= tol * vdd
+                    kind = ("too slow" if ok[(w.t > t) & (w.t <= cap[k + 2])].any() else
+                            "state lost" if ok[(w.t >= cap[k + 1]) & (w.t < t)].any() else "not captured")
+                    first = {"edge": k, "dut": i, "from": pattern[k - 1] if k else 1 - pattern[0],
+                             "to": bit, "kind": kind}
+    return {"wrong": wrong, "first": first}

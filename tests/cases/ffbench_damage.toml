@@ -14,6 +14,9 @@
 #   swap_states  two leakage states' values exchanged; each of `a`, `b` a (CLK, D, Q) state as
 #                "c,d,q" bits, or "max" / "min" (the state of the largest / smallest value)
 #   vmin_step    vmin and vmin_fail both moved `steps` Vmin grid steps (a consistent figure)
+#   limit        what limits Vmin (vmin_limit) changed: `change` "next_edge" (the pattern bit after
+#                it), "swap_direction" (from and to exchanged), "next_kind" (the next of too slow,
+#                state lost, not captured)
 
 # ---------------------------------------------------------------- a factor of 2, each way
 # Every figure of the dict (each leakage state too: `states`), times 2 and times 1/2.
@@ -127,3 +130,19 @@ name = "vmin one step down"
 op = "vmin_step"
 steps = -1
 caught = ["vmin", "vmin_fail"]
+
+# ---------------------------------------------------------------- what limits Vmin, changed
+[[damage]]
+name = "vmin limit: the next pattern bit"
+op = "limit"
+change = "next_edge"
+
+[[damage]]
+name = "vmin limit: direction swapped"
+op = "limit"
+change = "swap_direction"
+
+[[damage]]
+name = "vmin limit: another kind"
+op = "limit"
+change = "next_kind"

@@ -111,6 +111,32 @@ new = 0.020
 text_old = "in 10 mV steps"
 text_new = "in 20 mV steps"
 
+# the Vmin stimulus (issue 26: the bench moved D a quarter period before the edge, not at the
+# clock's falling edge; its words are now read from SPEC.md)
+[[specmd]]
+section = "S-7"
+key = "power_bench.vmin_d_edge"
+old = "falling"
+new = "rising"
+text_old = "clock's falling edge, so that setup"
+text_new = "clock's rising edge, so that setup"
+
+[[specmd]]
+section = "S-7"
+key = "power_bench.vmin_q_tol"
+old = 0.10
+new = 0.20
+text_old = "(Q within 10 % of a rail"
+text_new = "(Q within 20 % of a rail"
+
+[[specmd]]
+section = "S-7"
+key = "power_bench.vmin_bits"
+old = 16
+new = 12
+text_old = "captures a fixed 16-bit pattern"
+text_new = "captures a fixed 12-bit pattern"
+
 # ----------------------------------------------------------------- S-8 (issue 5: both passed every test)
 [[specmd]]
 section = "S-8"
@@ -187,6 +213,11 @@ what = "row height"
 text_old = "(or 0.5 ps) of the regenerated"
 text_new = "(or half a picosecond) of the regenerated"
 what = "the Liberty gate"
+
+[[reworded]]
+text_old = "D changes at the"
+text_new = "D moves on the"
+what = "the Vmin D edge"
 
 [[reworded]]
 text_old = "max fanout 8"

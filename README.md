@@ -81,7 +81,7 @@ The abutment array that DRC signs off (three rows, kit cells at the ends and bet
 <!-- figures:begin -->
 #### `erla_inv_1` beside `sg13g2_inv_1`
 
-Figure point: input slew 0.0966 ns, load 0.0234 pF (drive 1); Magic extraction (tt `ngspice()`, slow `ngspice(hrhc)`); ERLA from `lib/`, the kit cell measured by the same characterizer on its own layout; kit Liberty in brackets (typ is 25 °C there).
+Figure point: input slew 0.0966 ns, load 0.0234 pF (drive 1); Magic extraction (tt `ngspice()`, slow `ngspice(hrhc)`); ERLA from `lib/`, the kit cell measured by the same characterizer on its own layout; kit Liberty in brackets (typ is 25 °C there). Input cap: both cells measured by the same characterizer at the figure point (charge drawn from the pin from the start of its edge to its 50 % crossing, over VDD/2; mean of the rising and the falling edge); ERLA's Liberty pin capacitance is the mean over the 49 table points, another average (tt 3.137 fF, slow 2.997 fF), so it is not set beside these.
 
 | figure | corner | `erla_inv_1` | `sg13g2_inv_1` (ours) [kit lib] | ratio |
 |---|---|---|---|---|
@@ -94,14 +94,14 @@ Figure point: input slew 0.0966 ns, load 0.0234 pF (drive 1); Magic extraction (
 | transition rise (ps) | slow | 162.4 | 162.4 [159.3] | 1.000 |
 | transition fall (ps) | tt | 90.1 | 90.2 [88.9] | 1.000 |
 | transition fall (ps) | slow | 134.7 | 134.7 [131.6] | 1.000 |
-| input cap (fF) | tt | 3.137 | 3.059 [2.867] | 1.025 |
-| input cap (fF) | slow | 2.997 | 2.933 [2.703] | 1.022 |
+| input cap at the figure point (fF) | tt | 3.075 | 3.059 [2.867] | 1.005 |
+| input cap at the figure point (fF) | slow | 2.949 | 2.933 [2.703] | 1.006 |
 | leakage (pW) | tt | 64.19 | 64.19 [63] | 1.000 |
 | leakage (pW) | slow | 304.2 | 304.2 [306.5] | 1.000 |
 
 #### `erla_inv_4` beside `sg13g2_inv_4`
 
-Figure point: input slew 0.0966 ns, load 0.0936 pF (drive 4); Magic extraction (tt `ngspice()`, slow `ngspice(hrhc)`); ERLA from `lib/`, the kit cell measured by the same characterizer on its own layout; kit Liberty in brackets (typ is 25 °C there).
+Figure point: input slew 0.0966 ns, load 0.0936 pF (drive 4); Magic extraction (tt `ngspice()`, slow `ngspice(hrhc)`); ERLA from `lib/`, the kit cell measured by the same characterizer on its own layout; kit Liberty in brackets (typ is 25 °C there). Input cap: both cells measured by the same characterizer at the figure point (charge drawn from the pin from the start of its edge to its 50 % crossing, over VDD/2; mean of the rising and the falling edge); ERLA's Liberty pin capacitance is the mean over the 49 table points, another average (tt 12.007 fF, slow 11.392 fF), so it is not set beside these.
 
 | figure | corner | `erla_inv_4` | `sg13g2_inv_4` (ours) [kit lib] | ratio |
 |---|---|---|---|---|
@@ -114,8 +114,8 @@ Figure point: input slew 0.0966 ns, load 0.0936 pF (drive 4); Magic extraction (
 | transition rise (ps) | slow | 159.5 | 160.1 [157.9] | 0.996 |
 | transition fall (ps) | tt | 89.0 | 89.2 [88.9] | 0.998 |
 | transition fall (ps) | slow | 132.5 | 132.9 [131.1] | 0.997 |
-| input cap (fF) | tt | 12.007 | 11.882 [11.221] | 1.011 |
-| input cap (fF) | slow | 11.392 | 11.348 [10.552] | 1.004 |
+| input cap at the figure point (fF) | tt | 11.747 | 11.882 [11.221] | 0.989 |
+| input cap at the figure point (fF) | slow | 11.196 | 11.348 [10.552] | 0.987 |
 | leakage (pW) | tt | 256.7 | 256.7 [251.9] | 1.000 |
 | leakage (pW) | slow | 1216 | 1216 [1226] | 1.000 |
 <!-- figures:end -->
@@ -300,23 +300,37 @@ pins, open outputs; an ERLA cell's pins come from its `cell.toml`).
   with a `.nodeset` of every node at its settled value, Q read back; P = VDD × I(VDD) + VDD ×
   I(each input held high); the mean of the 8 states and each state. For `erla_tgff_1` each state
   equals its Liberty's `leakage_power` (a test).
-- **Vmin**: the lowest VDD on the 10 mV grid down from nominal at which all ten DUTs capture the
-  16-bit pattern `1001101011100010` at 1 MHz (Q within 10 % of the right rail at mid-cycle; the
-  sources swing to the VDD under test), bisected on the grid between nominal (passes) and
-  0.05 V (fails); Vmin and Vmin − 10 mV are both simulated runs (each trial runs the pattern's
-  first four edges alone first: a supply that fails there is not run further).
+- **Vmin** (SPEC S-7's stimulus, its words read from SPEC.md: `erla/ffbench/vmin.py`): the lowest
+  VDD on the 10 mV grid down from nominal at which all ten DUTs capture the 16-bit pattern
+  `1001101011100010` at 1 MHz. A leading cycle stores the complement of the first bit (not
+  judged); D moves at the clock's falling edge (its 50 % point on the clock source's rising one),
+  so that setup and hold each get half a period; Q is judged at mid-cycle, within 10 % of VDD of
+  the right rail; the sources swing to the VDD under test. Bisected on the grid between nominal
+  (passes) and 0.05 V (fails); Vmin and Vmin − 10 mV are both simulated runs (each trial runs the
+  leading cycle and the pattern's first two bits alone first: a supply that fails there is not run
+  further). Beside each Vmin, what limits it (at Vmin − 10 mV): the first wrong sample's pattern
+  bit, its direction, and whether Q reaches the right rail later in that cycle, before the next
+  capture edge (too slow), had reached it after the capture edge and left it (state lost), or
+  never does (not captured). Until issue 26, D moved a quarter period before each capture edge
+  (setup 250 ns, hold 750 ns): `sg13g2_dfrbp_1` read 350 mV (tt) and 320 mV (slow), 20–30 mV
+  high, and the TGFF/kit ratio 0.943 and 0.938 where SPEC's stimulus gives 1.000 and 1.034. The
+  issue's case (a bench written apart) agrees on all four Vmin and on what limits the kit cell at
+  slow; at slow it calls the TGFF's limit "not captured" where this bench says "too slow" (UNMET.md).
 - **Independent check** (`erla/indep/ffbench*.py`, its own decks; it never imports `erla.ffbench`):
   every figure within 5 % or 2 ps. Power: one DUT on an ideal clock of the bench's slews, plus the
   clock pin's charging charge × VDD and the buffer's own energy ÷ 10 from `erla_inv_4`'s Liberty.
   Leakage: a 200 µs transient per state. C-Q: a Liberty at the bench's clock slew (the TGFF's
   committed one; `erla.char` on the kit cell's extracted layout). Setup, hold, setup + C-Q: one
-  DUT on the reproduced clock edge with its own bisection. Vmin: its own deck passes at Vmin and
-  fails 10 mV below. Damaged copies (×2, ×½, rise↔fall, setup↔hold, a worst taken as the min,
-  leakage states swapped, Vmin a step off) are caught by name; the pairs the two DUTs cannot tell
-  apart are caught on a deliberately skewed TGFF schematic (`tests/test_indep_ffbench.py`).
+  DUT on the reproduced clock edge with its own bisection. Vmin: its own deck (SPEC S-7's words:
+  leading cycle, D at the clock's falling edge) passes at Vmin and fails 10 mV below, where its
+  first wrong sample has the bench's pattern bit, direction and kind. Damaged copies (×2, ×½,
+  rise↔fall, setup↔hold, a worst taken as the min, leakage states swapped, Vmin a step off, what
+  limits Vmin moved to the next bit, its direction swapped or another kind) are caught by name;
+  the pairs the two DUTs cannot tell apart are caught on a deliberately skewed TGFF schematic
+  (`tests/test_indep_ffbench.py`).
 
 <!-- s7:begin -->
-Made by `python3 -m erla.ffbench.report` (ngspice-45 with the kit's PSP models on Magic extractions; corner points: tt 27 °C 1.2 V, slow 125 °C 1.08 V; Vmin pattern 1001101011100010).
+Made by `python3 -m erla.ffbench.report` (ngspice-45 with the kit's PSP models on Magic extractions; corner points: tt 27 °C 1.2 V, slow 125 °C 1.08 V; Vmin pattern 1001101011100010 at 1 MHz after a leading cycle that stores its first bit's complement, D moving at the clock's falling edge, Q judged at mid-cycle within 10 % of VDD of its rail; what limits Vmin: too slow when Q reaches the right rail later in the cycle, before the next capture edge).
 
 #### tt at 27 °C, VDD 1.2 V (`mos_tt`): `erla_tgff_1` beside `sg13g2_dfrbp_1`
 
@@ -324,22 +338,22 @@ S-7 bench: one `erla_inv_4` (Magic-extracted) driven by an ideal 500 MHz clock o
 
 | figure | `erla_tgff_1` | `sg13g2_dfrbp_1` | ratio | the S2CFF paper: S2CFF vs TGFF (45 nm; printed, never a pass mark) |
 |---|---|---|---|---|
-| clock power, 0 % activity, D = 0 (µW) | 14.16 | 17.06 | 0.830 | −41 % at 1V/1GHz (text on Fig. 27.8.5, line 22) |
+| clock power, 0 % activity, D = 0 (µW) | 14.16 | 17.06 | 0.830 | −41 % at 1V/1GHz (text on Fig. 27.8.5) |
 | clock power, 0 % activity, D = 1 (µW) | 14.17 | 17.13 | 0.827 | — |
-| total power, 20 % activity (µW) | 16.78 | 21.24 | 0.790 | −39 % at 1V/1GHz, −38 % at 0.4V/200MHz (text on Fig. 27.8.5, line 22) |
-| energy per cycle, 20 % activity (fJ) | 33.56 | 42.47 | 0.790 | −32 % at 1.0V, −34 % at 0.4V (text on Fig. 27.8.5, line 22) |
+| total power, 20 % activity (µW) | 16.78 | 21.24 | 0.790 | −39 % at 1V/1GHz, −38 % at 0.4V/200MHz (text on Fig. 27.8.5) |
+| energy per cycle, 20 % activity (fJ) | 33.56 | 42.47 | 0.790 | −32 % at 1.0V, −34 % at 0.4V (text on Fig. 27.8.5) |
 | C-Q rise (ps) | 239.3 | 237.5 | 1.007 | — |
 | C-Q fall (ps) | 281.8 | 229.0 | 1.231 | — |
 | setup + C-Q, D rise (ps) | 360.2 | 456.7 | 0.789 | — |
 | setup + C-Q, D fall (ps) | 367.8 | 434.6 | 0.846 | — |
-| setup + C-Q, worst (ps) | 367.8 (D fall) | 456.7 (D rise) | 0.805 | 15.5 % faster at 1.0V (text on Fig. 27.8.6, line 22) |
+| setup + C-Q, worst (ps) | 367.8 (D fall) | 456.7 (D rise) | 0.805 | 15.5 % faster at 1.0V (text on Fig. 27.8.6) |
 | setup, D rise (ps) | 98.9 | 198.7 | 0.498 | — |
 | setup, D fall (ps) | 60.8 | 184.0 | 0.330 | — |
 | setup, worst (ps) | 98.9 (D rise) | 198.7 (D rise) | 0.498 | — |
 | hold, D rise (ps) | -58.6 | -43.7 | 1.341 | — |
 | hold, D fall (ps) | 3.5 | -52.3 | — | — |
-| hold, worst (ps) | 3.5 (D fall) | -43.7 (D rise) | — | 3.4× smaller (3σ) at 0.32V (text on Fig. 27.8.3, line 18) |
-| leakage, mean of the 8 states (pW) | 341.3 | 601.6 | 0.567 | −35 % at 1.0V (text on Fig. 27.8.6, line 22) |
+| hold, worst (ps) | 3.5 (D fall) | -43.7 (D rise) | — | 3.4× smaller (3σ) at 0.32V (text on Fig. 27.8.3) |
+| leakage, mean of the 8 states (pW) | 341.3 | 601.6 | 0.567 | −35 % at 1.0V (text on Fig. 27.8.6) |
 | leakage, state !CLK&!D&!Q (pW) | 332.5 | 511.2 | 0.650 | — |
 | leakage, state !CLK&!D&Q (pW) | 342.7 | 653.2 | 0.525 | — |
 | leakage, state !CLK&D&!Q (pW) | 387.7 | 632.9 | 0.613 | — |
@@ -348,7 +362,8 @@ S-7 bench: one `erla_inv_4` (Magic-extracted) driven by an ideal 500 MHz clock o
 | leakage, state CLK&!D&Q (pW) | 337.5 | 633.6 | 0.533 | — |
 | leakage, state CLK&D&!Q (pW) | 392.9 | 597.4 | 0.658 | — |
 | leakage, state CLK&D&Q (pW) | 318.1 | 644.6 | 0.493 | — |
-| Vmin, 16-bit pattern at 1 MHz (mV) | 330 | 350 | 0.943 | — |
+| Vmin, 16-bit pattern at 1 MHz (mV) | 330 | 330 | 1.000 | — |
+| what limits Vmin: at Vmin − 10 mV, the first wrong sample | 320 mV: the second pattern bit (1 → 0), DUT 0: Q 270 mV at mid-cycle; too slow (at the 0 rail 566 ns after its capture edge, the clock falling at 534 ns) | 320 mV: the second pattern bit (1 → 0), DUT 0: Q 83 mV at mid-cycle; too slow (at the 0 rail 526 ns after its capture edge, the clock falling at 543 ns) | — | — |
 | clock slew at the DUT pins, rise (ps) | 42.8 | 53.0 | 0.807 | — |
 | clock slew at the DUT pins, fall (ps) | 35.1 | 41.1 | 0.854 | — |
 
@@ -358,22 +373,22 @@ S-7 bench: one `erla_inv_4` (Magic-extracted) driven by an ideal 500 MHz clock o
 
 | figure | `erla_tgff_1` | `sg13g2_dfrbp_1` | ratio | the S2CFF paper: S2CFF vs TGFF (45 nm; printed, never a pass mark) |
 |---|---|---|---|---|
-| clock power, 0 % activity, D = 0 (µW) | 11.64 | 13.92 | 0.836 | −41 % at 1V/1GHz (text on Fig. 27.8.5, line 22) |
+| clock power, 0 % activity, D = 0 (µW) | 11.64 | 13.92 | 0.836 | −41 % at 1V/1GHz (text on Fig. 27.8.5) |
 | clock power, 0 % activity, D = 1 (µW) | 11.65 | 13.98 | 0.833 | — |
-| total power, 20 % activity (µW) | 13.78 | 17.37 | 0.794 | −39 % at 1V/1GHz, −38 % at 0.4V/200MHz (text on Fig. 27.8.5, line 22) |
-| energy per cycle, 20 % activity (fJ) | 27.56 | 34.73 | 0.794 | −32 % at 1.0V, −34 % at 0.4V (text on Fig. 27.8.5, line 22) |
+| total power, 20 % activity (µW) | 13.78 | 17.37 | 0.794 | −39 % at 1V/1GHz, −38 % at 0.4V/200MHz (text on Fig. 27.8.5) |
+| energy per cycle, 20 % activity (fJ) | 27.56 | 34.73 | 0.794 | −32 % at 1.0V, −34 % at 0.4V (text on Fig. 27.8.5) |
 | C-Q rise (ps) | 391.9 | 378.8 | 1.034 | — |
 | C-Q fall (ps) | 462.9 | 374.3 | 1.237 | — |
 | setup + C-Q, D rise (ps) | 578.3 | 741.4 | 0.780 | — |
 | setup + C-Q, D fall (ps) | 583.7 | 699.7 | 0.834 | — |
-| setup + C-Q, worst (ps) | 583.7 (D fall) | 741.4 (D rise) | 0.787 | 15.5 % faster at 1.0V (text on Fig. 27.8.6, line 22) |
+| setup + C-Q, worst (ps) | 583.7 (D fall) | 741.4 (D rise) | 0.787 | 15.5 % faster at 1.0V (text on Fig. 27.8.6) |
 | setup, D rise (ps) | 149.0 | 330.8 | 0.450 | — |
 | setup, D fall (ps) | 78.8 | 289.0 | 0.273 | — |
 | setup, worst (ps) | 149.0 (D rise) | 330.8 (D rise) | 0.450 | — |
 | hold, D rise (ps) | -79.5 | -29.9 | 2.658 | — |
 | hold, D fall (ps) | 28.5 | -58.1 | — | — |
-| hold, worst (ps) | 28.5 (D fall) | -29.9 (D rise) | — | 3.4× smaller (3σ) at 0.32V (text on Fig. 27.8.3, line 18) |
-| leakage, mean of the 8 states (pW) | 1686 | 2789 | 0.605 | −35 % at 1.0V (text on Fig. 27.8.6, line 22) |
+| hold, worst (ps) | 28.5 (D fall) | -29.9 (D rise) | — | 3.4× smaller (3σ) at 0.32V (text on Fig. 27.8.3) |
+| leakage, mean of the 8 states (pW) | 1686 | 2789 | 0.605 | −35 % at 1.0V (text on Fig. 27.8.6) |
 | leakage, state !CLK&!D&!Q (pW) | 1714 | 2364 | 0.725 | — |
 | leakage, state !CLK&!D&Q (pW) | 1472 | 3143 | 0.468 | — |
 | leakage, state !CLK&D&!Q (pW) | 2157 | 3000 | 0.719 | — |
@@ -382,7 +397,8 @@ S-7 bench: one `erla_inv_4` (Magic-extracted) driven by an ideal 500 MHz clock o
 | leakage, state CLK&!D&Q (pW) | 1561 | 2865 | 0.545 | — |
 | leakage, state CLK&D&!Q (pW) | 2068 | 2767 | 0.748 | — |
 | leakage, state CLK&D&Q (pW) | 1580 | 3002 | 0.526 | — |
-| Vmin, 16-bit pattern at 1 MHz (mV) | 300 | 320 | 0.938 | — |
+| Vmin, 16-bit pattern at 1 MHz (mV) | 300 | 290 | 1.034 | — |
+| what limits Vmin: at Vmin − 10 mV, the first wrong sample | 290 mV: the second pattern bit (1 → 0), DUT 0: Q 148 mV at mid-cycle; too slow (at the 0 rail 546 ns after its capture edge, the clock falling at 535 ns) | 280 mV: the first pattern bit (0 → 1), DUT 0: Q 0 mV at mid-cycle; not captured (0 mV at the cycle's end, the clock falling at 555 ns) | — | — |
 | clock slew at the DUT pins, rise (ps) | 49.3 | 65.8 | 0.750 | — |
 | clock slew at the DUT pins, fall (ps) | 40.8 | 51.5 | 0.793 | — |
 <!-- s7:end -->
@@ -430,6 +446,15 @@ capture its pattern), and a copy one site too wide loses only the width points.
   cell, on an abutment array (three rows sharing VDD and VSS, cells mirrored; every ERLA cell
   beside kit `sg13g2_fill_1`, `sg13g2_inv_1`, `sg13g2_inv_4` read from the kit GDS, beside
   itself, and beside every other ERLA cell in all four edge pairings), and on a grid of PCell variants.
+  Every rule ran (`erla/drc.py`): the kit's decks write one category per rule they run, found or
+  not, so each run's result database is checked against every rule the decks themselves name
+  (each `.output('<rule>', …)` of the front-end, back-end, forbidden-layer, geometry and pin
+  tables and of the maximal deck: 395 rules, read from the kit at run time; two that a deck
+  writes only when the layout holds a sealring or an oversize MIM area are exempt). A run without
+  a family (`--no_feol`, say, which leaves 812 of 862 categories) or a single rule raises naming
+  them: never a clean verdict. Until issue 27 the only proof was "more than 50 categories", and a
+  wrapper passing `--no_feol` went through CI. Front-end damaged copies (below) are caught by
+  their rules, their twins at the rule clean.
 - **LVS** (`erla/lvs.py`): the kit's `run_lvs.py`, strict ports, against the hand schematic; the
   verdict is read from its log (its exit code is 0 on a mismatch). Beside the deck, ERLA compares
   the schematic's `.SUBCKT` port order with the cell's declared interface (`ports` in
@@ -503,7 +528,14 @@ capture its pattern), and a copy one site too wide loses only the width points.
 - **Damaged copies** (recipes in `tests/cases/`) must be caught, each by its named check
   reporting the fault: a Metal1 spacing 5 nm under M1.b (the DRC rule), the only gate contact
   removed and A/Y swapped (the LVS mismatch, the wrong logic values), a LEF pin moved off its
-  shape (the pin and offset), a Liberty delay halved. A crash, a missing tool or an empty result
+  shape (the pin and offset), a Liberty delay halved. On the front end
+  (`tests/cases/damaged_feol.toml`, one DRC run over all of them side by side, each judged by the
+  items in its own cell): the gate's end cap 5 nm under Gat.c, the drain Activ's enclosure of its
+  Cont 5 nm under Cnt.c (main deck), the NWell's enclosure of the PMOS Activ under NW.c and pSD's
+  of the PFET gate under pSD.i (maximal deck), each hitting that rule alone, and the NW.c and
+  pSD.i copies exactly at the rule clean (the reference sits exactly at Gat.c and Cnt.c); and the
+  issue 27 case's two copies (an extra GatPoly box 5 nm under Gat.b beside the gate: 3 Gat.b
+  items; exactly at Gat.b: clean), each run alone. A crash, a missing tool or an empty result
   fails the test instead; so in the graders, where a metric that errors is an error row.
 - **Originality**: a KLayout XOR of Activ, GatPoly and Metal1 against every kit cell, whatever its
   boundary size, aligned by boundary and by shapes, in all four orientations: no ERLA cell is
@@ -525,7 +557,10 @@ capture its pattern), and a copy one site too wide loses only the width points.
   the setup/hold tables transposed, the pulse width as the lesser of capturing 0 and 1; the
   independent bench's power tolerance raised to 10 %; the hold windows shortened to 0.3 µs, D
   left at the stored value in them, a mid-rail Q sample counted as a match, Q sampled after the
-  next edge (`erla.seqsim` refuses a sample outside its own cycle, `SampleTimeError`).
+  next edge (`erla.seqsim` refuses a sample outside its own cycle, `SampleTimeError`); the DRC
+  run with `--no_feol` (the rules that did not run, named); the S-7 Vmin with D moving a quarter
+  period before the capture edge (the issue 26 case's 300 mV point of `sg13g2_dfrbp_1` at slow
+  then fails).
 - **No kit, no run**: every `python3 -m erla.*` command and every make target that reads the kit
   stops with a message starting `nokit:` when `PDK_ROOT` is unset or holds no kit
   (`tests/test_nokit.py`).
