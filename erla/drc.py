@@ -24,6 +24,7 @@ again, at most CRASH_RETRIES times, and then raises naming the deck.
 """
 from __future__ import annotations
 
+import functools
 import re
 import shutil
 import subprocess
@@ -53,21 +54,32 @@ class DrcError(RuntimeError):
 @dataclass(frozen=True)
 class Rule:
     """One rule a deck runs: its family (a rule_decks folder, or "maximal"), its deck file, its
-    name as written there, and the category names it stands for."""
+    name as written there, and the category names it stands for (a regular expression)."""
     family: str
     deck: str
     name: str
     pattern: str
 
+    @functools.cached_property
+    def rx(self) -> re.Pattern:
+        return re.compile(self.pattern)
+
+    def stands_for(self, category: str) -> bool:
+        return self.rx.fullmatch(category) is not None
+
     def ran(self, categories) -> bool:
-        rx = re.compile(self.pattern)
-        return any(rx.fullmatch(c) for c in categories)
+        return any(self.stands_for(c) for c in categories)
 
 
 def deck_rules(decks_dir: Path | None = None) -> list[Rule]:
     """Every rule (``.output`` site) of the decks a ``--no_density --mp=1`` run executes, read
     from the kit's rule_decks folder. A family or deck missing, or one without a rule, raises."""
-    d = Path(decks_dir) if decks_dir else kit.path("run_drc").parent / "rule_decks"
+    return list(_deck_rules(str(Path(decks_dir) if decks_dir else kit.path("run_drc").parent / "rule_decks")))
+
+
+@functools.lru_cache(maxsize=None)
+def _deck_rules(decks_dir: str) -> tuple[Rule, ...]:
+    d = Path(decks_dir)
     files = []
     for fam in TABLE_FAMILIES:
         got = sorted((d / fam).glob("*.drc"))
@@ -87,7 +99,7 @@ def deck_rules(decks_dir: Path | None = None) -> list[Rule]:
             pat = "".join(".+" if part.startswith("#{") else re.escape(part)
                           for part in re.split(r"(#\{[^}]*\})", n) if part)
             out.append(Rule(fam, str(f.relative_to(d)), n, pat))
-    return out
+    return tuple(out)
 
 
 def unrun(categories, rules: list[Rule] | None = None) -> list[Rule]:

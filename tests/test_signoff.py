@@ -239,21 +239,21 @@ def test_a_family_not_run_is_no_verdict(runs, family):
     with #{...} stands for several categories and counts as run when one of them is there.)"""
     cats = _clean_categories(runs)
     rules = drc.deck_rules()
-    fam = [r for r in rules if r.family == family]
-    gone = {c for c in cats if any(r.ran([c]) for r in fam) and not any(r.ran([c]) for r in rules if r.family != family)}
+    of = {c: {i for i, r in enumerate(rules) if r.stands_for(c)} for c in cats}   # category -> its rules
+    fam = {i for i, r in enumerate(rules) if r.family == family}
+    gone = {c for c in cats if of[c] and of[c] <= fam}                 # the family's own categories
     with pytest.raises(drc.DrcError) as e:
         drc.check_every_rule_ran([c for c in cats if c not in gone], "planted")
     assert f"{family}: " in str(e.value)
     assert not any(f"{f}: " in str(e.value) for f in drc.families_ran(cats) if f != family), str(e.value)
-
-    def own(r):          # the categories of rule r that no other rule stands for
-        cs = [c for c in cats if r.ran([c])]
-        return cs if cs and not any(x.ran([c]) for x in rules if x is not r for c in cs) else []
-    one = next(r for r in fam if r.name not in drc.DATA_DEPENDENT and own(r))
-    left = [c for c in cats if c not in own(one)]
-    with pytest.raises(drc.DrcError, match=re.escape(f"{one.name} in {one.deck}")):
+    mine = {i: [c for c in cats if i in of[c]] for i in fam}
+    one = next(i for i in sorted(fam) if rules[i].name not in drc.DATA_DEPENDENT and mine[i]
+               and all(of[c] == {i} for c in mine[i]))                  # a rule no other rule shares a category with
+    left = [c for c in cats if of[c] != {one}]
+    with pytest.raises(drc.DrcError, match=re.escape(f"{rules[one].name} in {rules[one].deck}")):
         drc.check_every_rule_ran(left, "planted")
-    assert drc.check_every_rule_ran(cats, "planted")[family] == len(fam) - sum(r.name in drc.DATA_DEPENDENT for r in fam)
+    assert drc.check_every_rule_ran(cats, "planted")[family] == len(fam) - sum(
+        rules[i].name in drc.DATA_DEPENDENT for i in fam)
 
 
 def test_data_dependent_rules_are_the_decks_and_absent_on_a_cell(runs):
