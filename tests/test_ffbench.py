@@ -316,20 +316,34 @@ def test_setup_clkq_is_the_least_d_to_q(monkeypatch, xmin):
     assert r["value"] == pytest.approx(300e-12, abs=1e-15)
 
 
-@pytest.mark.parametrize("threshold,want", [(0.3345, 0.34), (0.3355, 0.34), (0.3305, 0.34), (0.8, 0.8)])
-def test_vmin_is_the_least_passing_grid_point(monkeypatch, threshold, want):
-    seen = []
+def _planted_trial(first: float, whole: float, seen: list):
+    """A trial stand-in: the first PREFIX edges pass from `first` V up, the whole pattern from
+    `whole` V up (a later edge failing in between)."""
+    def trial(b, v, whole_run=True):
+        seen.append((round(v, 6), whole_run))
+        lim = {"vdd": v, "edge": 1 if v < first else vmin.PREFIX + 3, "dut": 0, "from": 1, "to": 0,
+               "kind": "too slow"}
+        if v < first:
+            return vmin.Trial(v, [f"fails early at {v}"], lim)
+        if not whole_run:
+            return vmin.Trial(v, partial=True)
+        return vmin.Trial(v) if v >= whole else vmin.Trial(v, [f"fails late at {v}"], lim)
+    return trial
 
-    def trial(b, v):
-        seen.append(round(v, 6))
-        lim = {"vdd": v, "edge": 1, "dut": 0, "from": 1, "to": 0, "kind": "too slow"}
-        return vmin.Trial(v) if v >= threshold else vmin.Trial(v, [f"fails at {v}"], lim)
-    monkeypatch.setattr(vmin, "trial", trial)
+
+@pytest.mark.parametrize("first,whole,want", [(0.3345, 0.3345, 0.34), (0.3355, 0.3355, 0.34), (0.3305, 0.3305, 0.34),
+                                              (0.8, 0.8, 0.8), (0.3305, 0.4305, 0.44), (0.2005, 0.9005, 0.91)])
+def test_vmin_is_the_least_passing_grid_point(monkeypatch, first, whole, want):
+    """The least supply that passes the whole pattern, wherever the first PREFIX edges start to
+    pass below it; it passes a whole run, 10 mV below fails, both simulated."""
+    seen = []
+    monkeypatch.setattr(vmin, "trial", _planted_trial(first, whole, seen))
     b = deck.Bench(None, Point("tt", 27.0, 1.2), Path("x"), Path("y"), Path("z"))
     r = vmin.measure(b)
     assert r["vmin"] == want and r["vmin_fail"] == round(want - 0.01, 6)
-    assert want in seen and round(want - 0.01, 6) in seen        # both ends simulated
+    assert (want, True) in seen and round(want - 0.01, 6) in {v for v, _ in seen}   # both ends simulated
     assert r["vmin_limit"]["vdd"] == round(want - 0.01, 6)       # the limit is the one at Vmin - 10 mV
+    assert sum(w for _, w in seen) <= (3 if first == whole else 12), seen   # whole runs: nominal, floor, Vmin
 
 
 def _vmin_wave(tmp_path, vdd: float, planted: dict, n: int = 10) -> deck.Wave:
@@ -392,10 +406,10 @@ def test_vmin_trial_judges_every_edge(monkeypatch, tmp_path, wrong_at):
 
 def test_vmin_without_a_bracket_stops(monkeypatch):
     b = deck.Bench(None, Point("tt", 27.0, 1.2), Path("x"), Path("y"), Path("z"))
-    monkeypatch.setattr(vmin, "trial", lambda b, v: vmin.Trial(v, ["wrong"]))
+    monkeypatch.setattr(vmin, "trial", lambda b, v, whole=True: vmin.Trial(v, ["wrong"]))
     with pytest.raises(BenchError, match="nominal"):
         vmin.measure(b)
-    monkeypatch.setattr(vmin, "trial", lambda b, v: vmin.Trial(v))
+    monkeypatch.setattr(vmin, "trial", lambda b, v, whole=True: vmin.Trial(v, partial=not whole))
     with pytest.raises(BenchError, match="lowest supply tried"):
         vmin.measure(b)
 

@@ -30,8 +30,11 @@ in the cycle; ``not captured`` when Q is never within Q_TOL of the right rail in
 
 The search: grid points V_k = nominal - k x 10 mV. Nominal must pass and the grid point nearest
 FLOOR must fail (else the search stops: no bracket); the pass/fail boundary between them is
-bisected on the grid (pass and fail assumed to lie on either side of one boundary). Vmin is the
-bracket's passing end; it and the point 10 mV below it (which fails) are both simulated runs.
+bisected on the grid (pass and fail assumed to lie on either side of one boundary), first on the
+short runs of the first PREFIX edges alone; the lowest supply passing those is then run on the
+whole pattern (and if it fails there, the grid above it is bisected on whole patterns). Vmin is
+the bracket's passing end (a whole-pattern pass); it and the point 10 mV below it (which fails)
+are both simulated runs.
 """
 from __future__ import annotations
 
@@ -114,20 +117,24 @@ class Trial:
     vdd: float
     wrong: list = field(default_factory=list)
     limit: dict | None = None
+    partial: bool = False               # passed the first PREFIX edges, the rest not run
 
     def __bool__(self) -> bool:          # a trial is true when it fails
         return bool(self.wrong)
 
 
-def trial(b: Bench, vdd: float) -> Trial:
+def trial(b: Bench, vdd: float, whole: bool = True) -> Trial:
     """Run the pattern at `vdd`; the wrong Q samples and, if any, the limit. The leading edge and
     the first PREFIX pattern edges run first, alone: a sample wrong there fails the supply without
-    the rest of the pattern; otherwise the whole pattern runs and every edge is judged."""
+    the rest of the pattern; otherwise (with `whole`) the whole pattern runs and every edge is
+    judged. Without `whole` a trial whose first PREFIX edges pass is ``partial``: only they were
+    judged."""
     bv = b.at(vdd)
     tag = f"vmin_{round(vdd * 1000)}mV"
     w, _ = run(bv, stimulus(), cycle_end(PREFIX - 1), tstep(), f"{tag}_first{PREFIX}")
     t = judge_trial(w, b.n, vdd, PREFIX)
-    if t:
+    if t or not whole:
+        t.partial = not t
         return t
     w, _ = run(bv, stimulus(), cycle_end(len(PATTERN) - 1), tstep(), tag)
     return judge_trial(w, b.n, vdd)
@@ -201,30 +208,34 @@ def grid(b: Bench, k: int) -> float:
 
 
 def measure(b: Bench) -> dict:
-    """Vmin (V), the bracket's runs, the number of runs, and what limits it (at Vmin - 10 mV)."""
+    """Vmin (V), the bracket's ends, the number of supplies run, and what limits it (at Vmin -
+    10 mV). The grid is bisected on the short runs of the first PREFIX edges (a supply failing
+    there fails the whole pattern); the lowest supply that passes them is then run on the whole
+    pattern, and if it fails there, the grid between nominal and it is bisected on whole
+    patterns. Vmin passes the whole pattern and Vmin - 10 mV fails, both simulated."""
     seen: dict[int, Trial] = {}
 
-    def fails(k: int) -> bool:
-        if k not in seen:
-            seen[k] = trial(b, grid(b, k))
+    def fails(k: int, whole: bool) -> bool:
+        if k not in seen or (whole and seen[k].partial):
+            seen[k] = trial(b, grid(b, k), whole)
         return bool(seen[k])
 
-    if fails(0):
+    def bisect(lo: int, hi: int, whole: bool) -> tuple[int, int]:
+        for _ in range(BISECTS):
+            if hi - lo <= 1:
+                return lo, hi
+            m = (lo + hi) // 2
+            lo, hi = (lo, m) if fails(m, whole) else (m, hi)
+        raise BenchError(f"Vmin bisection not done in {BISECTS} steps")
+
+    if fails(0, True):
         raise BenchError(f"the bench does not capture the pattern at nominal {b.point.vdd:g} V: {seen[0].wrong[:3]}")
     kmax = int(round((b.point.vdd - FLOOR) / pb()["vmin_step"]))
-    if not fails(kmax):
+    if not fails(kmax, True):
         raise BenchError(f"the bench still captures the pattern at {grid(b, kmax):g} V: Vmin lies below "
                          f"the lowest supply tried ({FLOOR:g} V)")
-    lo, hi = 0, kmax                  # lo passes, hi fails
-    for _ in range(BISECTS):
-        if hi - lo <= 1:
-            break
-        m = (lo + hi) // 2
-        if fails(m):
-            hi = m
-        else:
-            lo = m
-    else:
-        raise BenchError(f"Vmin bisection not done in {BISECTS} steps")
+    lo, hi = bisect(0, kmax, whole=False)     # lo passes the first PREFIX edges, hi fails
+    if fails(lo, True):                       # lo fails later in the pattern: Vmin lies above it
+        lo, hi = bisect(0, lo, whole=True)
     return {"vmin": grid(b, lo), "vmin_fail": grid(b, hi), "vmin_runs": len(seen),
             "vmin_fail_detail": seen[hi].wrong[:3], "vmin_limit": seen[hi].limit}

@@ -306,12 +306,13 @@ pins, open outputs; an ERLA cell's pins come from its `cell.toml`).
   judged); D moves at the clock's falling edge (its 50 % point on the clock source's rising one),
   so that setup and hold each get half a period; Q is judged at mid-cycle, within 10 % of VDD of
   the right rail; the sources swing to the VDD under test. Bisected on the grid between nominal
-  (passes) and 0.05 V (fails); Vmin and Vmin − 10 mV are both simulated runs (each trial runs the
-  leading cycle and the pattern's first two bits alone first: a supply that fails there is not run
-  further). Beside each Vmin, what limits it (at Vmin − 10 mV): the first wrong sample's pattern
-  bit, its direction, and whether Q reaches the right rail later in that cycle, before the next
-  capture edge (too slow), had reached it after the capture edge and left it (state lost), or
-  never does (not captured). Until issue 26, D moved a quarter period before each capture edge
+  (passes the whole pattern) and 0.05 V (fails), first on short runs of the leading cycle and the
+  pattern's first two bits (a supply failing there fails the pattern); the lowest supply passing
+  those then runs the whole pattern (failing there, the grid above it is bisected on whole runs).
+  Vmin passes the whole pattern and Vmin − 10 mV fails, both simulated. Beside each Vmin, what
+  limits it (at Vmin − 10 mV): the first wrong sample's pattern bit, its direction, and whether
+  Q reaches the right rail later in that cycle, before the next capture edge (too slow), had
+  reached it after the capture edge and left it (state lost), or never does (not captured). Until issue 26, D moved a quarter period before each capture edge
   (setup 250 ns, hold 750 ns): `sg13g2_dfrbp_1` read 350 mV (tt) and 320 mV (slow), 20–30 mV
   high, and the TGFF/kit ratio 0.943 and 0.938 where SPEC's stimulus gives 1.000 and 1.034. The
   issue's case (a bench written apart) agrees on all four Vmin and on what limits the kit cell at
