@@ -18,16 +18,18 @@ make test     # install what is missing, then run every test (what CI runs: .ci/
 ```
 
 CI time (SPEC S-6.12: within 60 minutes): **not met on 2 cores of this machine** (UNMET.md).
-`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, alone on the machine, took
-3956 s (66 min, 1302 tests passed) at commit ca8918a and 3868 s at b29d54d; on all 8 cores 2634 s
-at ca8918a. An earlier machine took 3216 s on 2 cores at 8b9aa4a (1229 tests). Files whose code
-did not change since 8b9aa4a took 10 to 40 % longer here (`test_lvs.py` 61 → 87 s, `test_char.py`
-697 → 777 s, `test_graders.py` 469 → 609 s); the checks of issues 26 to 28 (the S-7 Vmin on
-SPEC S-7's stimulus, the front-end DRC copies and cases, input cap at the figure point) added the
-rest. The kit runs of a test file run side by side in a pool of `ERLA_JOBS` threads, each test
-judging its own run; in the 3868 s run at b29d54d (`/proc/stat` read every 5 s) the two cores
-together stood idle 333 core-seconds (the block flow's serial steps 57 of them), so running more
-side by side could save at most about 170 s. No run, case or check was dropped to save time.
+`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, alone on the machine, took 3868 s
+at b29d54d, 3956 s at ca8918a and 4196 s (70 min, 1302 tests passed) at d72a339 (its code is
+ca8918a's); on all 8 cores 2634 s at ca8918a and 1849 s at d72a339: the same code took 42 % longer
+in one run than in another. An earlier machine took 3216 s on 2 cores at 8b9aa4a (1229 tests). In
+the 2-core run at ca8918a, files whose code did not change since 8b9aa4a took 10 to 40 % longer than
+there (`test_lvs.py` 61 → 87 s, `test_char.py` 697 → 777 s, `test_graders.py` 469 → 609 s); the
+checks of issues 26 to 28 (the S-7 Vmin on SPEC S-7's stimulus, the front-end DRC copies and cases,
+input cap at the figure point) added the rest. The kit runs of a test file run side by side in a
+pool of `ERLA_JOBS` threads, each test judging its own run; `/proc/stat`, read every 5 s, shows the
+two cores together idle 333 core-seconds of the run at b29d54d (the block flow's serial steps 57 of
+them) and 363 of the run at d72a339, so running more side by side could save at most about 180 s. No
+run, case or check was dropped to save time.
 
 Both set `PDK=ihp-sg13g2` themselves (this machine's `$PDK` says sky130A). Without the kit
 (`PDK_ROOT` unset, or no `ihp-sg13g2` in it) every command stops with a message containing
