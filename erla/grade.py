@@ -166,9 +166,15 @@ def m_drc_violations(ctx: Ctx) -> tuple[float, str]:
 
 
 def m_abut_drc_violations(ctx: Ctx) -> tuple[float, str]:
+    """The kit's DRC on the abutment array of the submission (erla.arrays.build_array with the
+    lab's cell alone: three rows sharing VDD and VSS, the cell upright and mirrored, beside
+    itself in the four edge pairings and beside each kit neighbour), through the sign-off's gate
+    (erla.signoff.abutment_drc): the array is read back and checked first; one that lacks
+    anything raises (an error row, 0 points)."""
+    from . import signoff
     gds, top = arrays.build_array([ctx.cell], out=ctx.run_dir / "abut.gds", top=f"{ctx.cell}_abut",
                                   sources={ctx.cell: ctx.gds})
-    res = drc.run(gds, ctx.run_dir / "drc_abut", top)
+    res = signoff.abutment_drc(gds, ctx.run_dir / "drc_abut", top, [ctx.cell])
     return float(res.violations), _drc_detail(res)
 
 

@@ -5,19 +5,36 @@ from __future__ import annotations
 import argparse
 import sys
 import time
+from pathlib import Path
 
 from . import arrays, build, drc, kit, lvs, picture
 from .spec import ROOT, build_dir
 
 
+def abutment_drc(gds: Path, run_dir: Path, top: str, erla_cells: list[str] | None = None) -> drc.DrcResult:
+    """The abutment gate (SPEC S-6.2), called as erla.drc.run is: the array GDS `gds` (top cell
+    `top`) read back and compared with what it must hold (erla.arrays.problems: three rows
+    sharing VDD and VSS; each ERLA cell of `erla_cells` (default: every cell) upright and
+    mirrored about y, each of its edges beside each kit neighbour of arrays.KIT_NEIGHBOURS;
+    every ordered pair of ERLA cells in the four edge pairings), then the kit's DRC on that same
+    file. An array that lacks anything raises arrays.ArrayError naming it, and no DRC runs."""
+    arrays.check(gds, top, erla_cells or build.cell_names(), arrays.KIT_NEIGHBOURS)
+    return drc.run(gds, run_dir, top)
+
+
 def run_drc(cells: list[str]) -> bool:
     ok = True
-    jobs = [(build.gds_path(c), c) for c in cells]
-    jobs.append(arrays.build_array())
-    jobs.append(arrays.build_pcell_grid())
-    for gds, top in jobs:
+    jobs = [(build.gds_path(c), c, drc.run) for c in cells]
+    jobs.append((*arrays.build_array(), abutment_drc))
+    jobs.append((*arrays.build_pcell_grid(), drc.run))
+    for gds, top, gate in jobs:
         t0 = time.monotonic()
-        res = drc.run(gds, build_dir() / "drc" / top, top)
+        try:
+            res = gate(gds, build_dir() / "drc" / top, top)
+        except arrays.ArrayError as e:
+            print(f"DRC {top:<22} NOT RUN: {e}")
+            ok = False
+            continue
         ok &= res.clean
         print(f"DRC {top:<22} {res.violations:>4} violations {res.rules or ''} "
               f"({res.ran_text()}; {time.monotonic() - t0:.0f} s)")

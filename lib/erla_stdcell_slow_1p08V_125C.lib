@@ -385,11 +385,11 @@ library (erla_stdcell_slow_1p08V_125C) {
           values ( \
             "0.35383, 0.46425, 0.53225, 0.64391, 0.83042, 1.141, 1.6586", \
             "0.40255, 0.51298, 0.58097, 0.69263, 0.87915, 1.1898, 1.7073", \
-            "0.44393, 0.55436, 0.62235, 0.73401, 0.92048, 1.2312, 1.7487", \
-            "0.51238, 0.62295, 0.69091, 0.80254, 0.98904, 1.2996, 1.8172", \
-            "0.6187, 0.72923, 0.79711, 0.9088, 1.0952, 1.4059, 1.9234", \
-            "0.77328, 0.88408, 0.95208, 1.0637, 1.2502, 1.5609, 2.0784", \
-            "0.98933, 1.1004, 1.1685, 1.2801, 1.4666, 1.7773, 2.2949" \
+            "0.4439, 0.55434, 0.62235, 0.73401, 0.92048, 1.2312, 1.7487", \
+            "0.51234, 0.62277, 0.69081, 0.80254, 0.98904, 1.2996, 1.8172", \
+            "0.61832, 0.72877, 0.79681, 0.9086, 1.0952, 1.4059, 1.9234", \
+            "0.77318, 0.88378, 0.95178, 1.0636, 1.2502, 1.5609, 2.0784", \
+            "0.98903, 1.1, 1.168, 1.2799, 1.4666, 1.7773, 2.2949" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
@@ -398,11 +398,11 @@ library (erla_stdcell_slow_1p08V_125C) {
           values ( \
             "0.042139, 0.16691, 0.26163, 0.42026, 0.68683, 1.1315, 1.8726", \
             "0.04213, 0.16691, 0.26164, 0.42025, 0.68683, 1.1315, 1.8726", \
-            "0.042202, 0.16695, 0.26165, 0.42027, 0.68683, 1.1315, 1.8726", \
-            "0.042979, 0.16711, 0.26172, 0.4203, 0.68686, 1.1315, 1.8726", \
-            "0.043312, 0.16752, 0.26196, 0.42044, 0.68694, 1.1315, 1.8727", \
-            "0.046103, 0.16751, 0.26189, 0.42033, 0.6869, 1.1315, 1.8725", \
-            "0.046574, 0.16771, 0.26211, 0.42053, 0.68687, 1.1315, 1.8726" \
+            "0.04215, 0.16693, 0.26165, 0.42027, 0.68683, 1.1315, 1.8726", \
+            "0.042181, 0.16693, 0.26168, 0.4203, 0.68686, 1.1315, 1.8726", \
+            "0.04223, 0.16696, 0.2617, 0.42033, 0.68694, 1.1315, 1.8727", \
+            "0.042687, 0.16704, 0.26173, 0.42032, 0.6869, 1.1315, 1.8725", \
+            "0.043477, 0.16728, 0.26183, 0.42038, 0.68687, 1.1315, 1.8726" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
@@ -411,11 +411,11 @@ library (erla_stdcell_slow_1p08V_125C) {
           values ( \
             "0.42473, 0.5255, 0.58403, 0.6793, 0.838, 1.1021, 1.542", \
             "0.4734, 0.57419, 0.63273, 0.72793, 0.88663, 1.1507, 1.5906", \
-            "0.51514, 0.61593, 0.67444, 0.76964, 0.92834, 1.1924, 1.6323", \
-            "0.5845, 0.68547, 0.74387, 0.83907, 0.99777, 1.2619, 1.7018", \
-            "0.69176, 0.79276, 0.85126, 0.94646, 1.1052, 1.3692, 1.8091", \
-            "0.84833, 0.94913, 1.0076, 1.1027, 1.2614, 1.5255, 1.9654", \
-            "1.0658, 1.1666, 1.225, 1.3202, 1.4788, 1.7429, 2.1828" \
+            "0.5151, 0.6159, 0.67444, 0.76964, 0.92834, 1.1924, 1.6323", \
+            "0.58434, 0.68517, 0.74377, 0.83907, 0.99777, 1.2619, 1.7018", \
+            "0.69156, 0.79236, 0.85086, 0.94626, 1.1052, 1.3692, 1.8091", \
+            "0.84793, 0.94873, 1.0073, 1.1026, 1.2614, 1.5255, 1.9654", \
+            "1.0653, 1.1661, 1.2247, 1.32, 1.4788, 1.7429, 2.1828" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
@@ -424,11 +424,11 @@ library (erla_stdcell_slow_1p08V_125C) {
           values ( \
             "0.03876, 0.13976, 0.21397, 0.33938, 0.55141, 0.90572, 1.4965", \
             "0.038731, 0.13977, 0.21397, 0.33938, 0.55141, 0.90572, 1.4965", \
-            "0.038863, 0.13979, 0.214, 0.33938, 0.55142, 0.90572, 1.4965", \
-            "0.039082, 0.13996, 0.21409, 0.33944, 0.55146, 0.90574, 1.4965", \
-            "0.041959, 0.14046, 0.21435, 0.33958, 0.55154, 0.90578, 1.4965", \
-            "0.040125, 0.14013, 0.21408, 0.33953, 0.55151, 0.90576, 1.4965", \
-            "0.039591, 0.14, 0.21434, 0.33954, 0.55153, 0.9058, 1.4964" \
+            "0.038735, 0.13977, 0.214, 0.33938, 0.55142, 0.90572, 1.4965", \
+            "0.03877, 0.13978, 0.21399, 0.33944, 0.55146, 0.90574, 1.4965", \
+            "0.038801, 0.13978, 0.21398, 0.33947, 0.55154, 0.90578, 1.4965", \
+            "0.038848, 0.13978, 0.21399, 0.33939, 0.55151, 0.90576, 1.4965", \
+            "0.038872, 0.13975, 0.21402, 0.33945, 0.55153, 0.9058, 1.4964" \
           );
         }
       }
@@ -440,11 +440,11 @@ library (erla_stdcell_slow_1p08V_125C) {
           values ( \
             "0.019022, 0.019385, 0.019471, 0.019537, 0.019585, 0.019622, 0.019655", \
             "0.01872, 0.01915, 0.019234, 0.019299, 0.019346, 0.019383, 0.019416", \
-            "0.018643, 0.01902, 0.019103, 0.019166, 0.019213, 0.01925, 0.019282", \
-            "0.018526, 0.018903, 0.018982, 0.019045, 0.019091, 0.019127, 0.019159", \
-            "0.018546, 0.018906, 0.018987, 0.019048, 0.019094, 0.019129, 0.019161", \
-            "0.018845, 0.019138, 0.019216, 0.019276, 0.019322, 0.019357, 0.019387", \
-            "0.019674, 0.020011, 0.020085, 0.020147, 0.020194, 0.020229, 0.020259" \
+            "0.018642, 0.019019, 0.019103, 0.019166, 0.019213, 0.01925, 0.019282", \
+            "0.018543, 0.018906, 0.018988, 0.019045, 0.019091, 0.019127, 0.019159", \
+            "0.018547, 0.018898, 0.018979, 0.019042, 0.019094, 0.019129, 0.019161", \
+            "0.018817, 0.01915, 0.019227, 0.019293, 0.019322, 0.019357, 0.019387", \
+            "0.01966, 0.019974, 0.020054, 0.020122, 0.020194, 0.020229, 0.020259" \
           );
         }
         fall_power (POWER_7x7ds1) {
@@ -454,10 +454,10 @@ library (erla_stdcell_slow_1p08V_125C) {
             "0.020095, 0.020499, 0.020581, 0.020646, 0.020697, 0.02074, 0.020779", \
             "0.019664, 0.020298, 0.020377, 0.02044, 0.020491, 0.020533, 0.020571", \
             "0.019803, 0.020227, 0.020305, 0.020366, 0.020415, 0.020457, 0.020495", \
-            "0.019844, 0.020243, 0.020317, 0.020377, 0.020424, 0.020464, 0.020503", \
-            "0.019911, 0.020351, 0.020418, 0.020476, 0.020519, 0.020556, 0.020592", \
-            "0.020404, 0.020798, 0.020862, 0.020913, 0.020955, 0.02099, 0.021022", \
-            "0.021428, 0.021829, 0.021906, 0.021953, 0.02199, 0.022021, 0.02205" \
+            "0.019813, 0.020221, 0.020297, 0.020377, 0.020424, 0.020464, 0.020503", \
+            "0.019971, 0.02037, 0.020442, 0.020497, 0.020519, 0.020556, 0.020592", \
+            "0.02042, 0.020814, 0.02088, 0.020927, 0.020955, 0.02099, 0.021022", \
+            "0.021443, 0.021833, 0.021901, 0.021951, 0.02199, 0.022021, 0.02205" \
           );
         }
       }

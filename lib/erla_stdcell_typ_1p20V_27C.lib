@@ -385,11 +385,11 @@ library (erla_stdcell_typ_1p20V_27C) {
           values ( \
             "0.21673, 0.28724, 0.33073, 0.40211, 0.52132, 0.71982, 1.0505", \
             "0.25935, 0.32987, 0.37336, 0.44474, 0.56395, 0.76247, 1.0932", \
-            "0.29174, 0.36229, 0.40578, 0.47716, 0.59631, 0.79481, 1.1256", \
-            "0.34225, 0.41292, 0.45643, 0.52775, 0.64699, 0.84549, 1.1762", \
-            "0.41673, 0.48727, 0.5307, 0.60207, 0.72127, 0.91977, 1.2505", \
-            "0.51991, 0.59061, 0.63411, 0.70551, 0.82471, 1.0232, 1.3539", \
-            "0.6593, 0.7305, 0.7737, 0.8452, 0.9643, 1.1628, 1.4936" \
+            "0.29174, 0.36227, 0.40575, 0.47716, 0.59631, 0.79481, 1.1256", \
+            "0.34227, 0.41281, 0.45629, 0.52771, 0.64699, 0.84549, 1.1762", \
+            "0.41631, 0.48689, 0.53037, 0.60187, 0.72107, 0.91977, 1.2505", \
+            "0.51931, 0.59001, 0.63351, 0.70501, 0.82441, 1.0232, 1.3539", \
+            "0.6587, 0.7298, 0.7733, 0.8447, 0.9641, 1.1628, 1.4936" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
@@ -398,11 +398,11 @@ library (erla_stdcell_typ_1p20V_27C) {
           values ( \
             "0.026198, 0.1073, 0.16874, 0.27153, 0.44425, 0.73232, 1.2125", \
             "0.026194, 0.10731, 0.16874, 0.27153, 0.44425, 0.73232, 1.2125", \
-            "0.026508, 0.10738, 0.16877, 0.27155, 0.44425, 0.73232, 1.2125", \
-            "0.028026, 0.10754, 0.16883, 0.27164, 0.44425, 0.73237, 1.2126", \
-            "0.028613, 0.10798, 0.169, 0.27167, 0.44431, 0.73244, 1.2125", \
-            "0.030825, 0.10801, 0.16899, 0.27178, 0.44431, 0.73243, 1.2126", \
-            "0.030744, 0.10838, 0.16932, 0.27184, 0.44445, 0.73236, 1.2126" \
+            "0.026198, 0.10732, 0.16874, 0.27155, 0.44425, 0.73232, 1.2125", \
+            "0.026281, 0.10735, 0.16874, 0.27157, 0.44425, 0.73237, 1.2126", \
+            "0.026449, 0.10739, 0.16877, 0.27158, 0.44429, 0.73244, 1.2125", \
+            "0.026931, 0.10748, 0.16881, 0.2716, 0.44433, 0.73243, 1.2126", \
+            "0.027655, 0.10767, 0.1689, 0.27165, 0.44435, 0.73236, 1.2126" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
@@ -411,11 +411,11 @@ library (erla_stdcell_typ_1p20V_27C) {
           values ( \
             "0.2595, 0.32164, 0.3569, 0.41399, 0.50909, 0.66719, 0.93069", \
             "0.30229, 0.36442, 0.3997, 0.4568, 0.5519, 0.71, 0.9734", \
-            "0.3351, 0.39721, 0.43247, 0.48957, 0.58467, 0.74277, 1.0062", \
-            "0.38611, 0.44845, 0.48365, 0.54075, 0.63585, 0.79395, 1.0573", \
-            "0.46065, 0.52325, 0.55835, 0.61555, 0.71055, 0.86865, 1.1321", \
-            "0.56421, 0.62671, 0.66201, 0.71901, 0.81401, 0.97221, 1.2355", \
-            "0.70323, 0.76513, 0.80033, 0.85743, 0.95243, 1.1106, 1.3739" \
+            "0.33504, 0.39714, 0.43237, 0.48957, 0.58467, 0.74277, 1.0062", \
+            "0.386, 0.44815, 0.48335, 0.54055, 0.63585, 0.79395, 1.0573", \
+            "0.46045, 0.52265, 0.55785, 0.61505, 0.71025, 0.86865, 1.1321", \
+            "0.56391, 0.62601, 0.66131, 0.71851, 0.81371, 0.97221, 1.2355", \
+            "0.70243, 0.76453, 0.79983, 0.85693, 0.95213, 1.1106, 1.3739" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
@@ -424,11 +424,11 @@ library (erla_stdcell_typ_1p20V_27C) {
           values ( \
             "0.02407, 0.08509, 0.12964, 0.20513, 0.33302, 0.54695, 0.90372", \
             "0.024058, 0.085086, 0.12964, 0.20513, 0.33302, 0.54695, 0.90372", \
-            "0.024347, 0.085081, 0.12968, 0.20511, 0.33303, 0.54695, 0.90372", \
-            "0.025934, 0.085504, 0.12974, 0.20528, 0.33305, 0.54701, 0.90375", \
-            "0.026212, 0.085237, 0.13017, 0.20552, 0.33313, 0.54704, 0.90373", \
-            "0.028223, 0.086079, 0.12991, 0.20517, 0.33311, 0.54706, 0.9038", \
-            "0.028116, 0.086257, 0.13021, 0.20531, 0.33324, 0.54703, 0.90375" \
+            "0.024113, 0.085077, 0.12963, 0.20511, 0.33303, 0.54695, 0.90372", \
+            "0.024113, 0.0851, 0.12963, 0.20516, 0.33305, 0.54701, 0.90375", \
+            "0.023959, 0.085051, 0.12966, 0.20513, 0.33311, 0.54704, 0.90373", \
+            "0.024177, 0.085102, 0.12966, 0.20513, 0.33305, 0.54706, 0.9038", \
+            "0.02408, 0.085082, 0.12962, 0.20514, 0.33303, 0.54703, 0.90375" \
           );
         }
       }
@@ -440,11 +440,11 @@ library (erla_stdcell_typ_1p20V_27C) {
           values ( \
             "0.023202, 0.023689, 0.023796, 0.023878, 0.023937, 0.023981, 0.024016", \
             "0.02286, 0.02332, 0.023426, 0.023507, 0.023566, 0.02361, 0.023645", \
-            "0.022749, 0.023196, 0.0233, 0.02338, 0.023438, 0.023482, 0.023517", \
-            "0.022707, 0.02319, 0.023293, 0.023372, 0.023429, 0.023473, 0.023507", \
-            "0.023074, 0.023493, 0.023597, 0.023678, 0.023738, 0.023782, 0.023815", \
-            "0.024281, 0.024629, 0.024738, 0.024819, 0.024879, 0.024924, 0.02496", \
-            "0.0266, 0.027027, 0.02713, 0.02721, 0.027273, 0.027319, 0.027352" \
+            "0.022747, 0.023198, 0.023302, 0.02338, 0.023438, 0.023482, 0.023517", \
+            "0.022753, 0.023192, 0.023293, 0.023368, 0.023429, 0.023473, 0.023507", \
+            "0.023072, 0.023499, 0.023602, 0.023682, 0.023778, 0.023782, 0.023815", \
+            "0.024113, 0.02451, 0.02461, 0.024694, 0.024789, 0.024924, 0.02496", \
+            "0.026669, 0.027038, 0.027138, 0.027221, 0.027284, 0.027319, 0.027352" \
           );
         }
         fall_power (POWER_7x7ds1) {
@@ -453,11 +453,11 @@ library (erla_stdcell_typ_1p20V_27C) {
           values ( \
             "0.024532, 0.025094, 0.025193, 0.025269, 0.025327, 0.025373, 0.02541", \
             "0.024303, 0.024824, 0.02492, 0.024995, 0.025053, 0.025098, 0.025135", \
-            "0.024303, 0.024801, 0.024898, 0.024972, 0.025028, 0.025073, 0.02511", \
-            "0.024494, 0.025, 0.025077, 0.025156, 0.025206, 0.02525, 0.025287", \
-            "0.024971, 0.025431, 0.025551, 0.025617, 0.025668, 0.025709, 0.025741", \
-            "0.025993, 0.026661, 0.026744, 0.026815, 0.026862, 0.026899, 0.026932", \
-            "0.028774, 0.029399, 0.029514, 0.029558, 0.029602, 0.029637, 0.029664" \
+            "0.024287, 0.024803, 0.024901, 0.024972, 0.025028, 0.025073, 0.02511", \
+            "0.024451, 0.024954, 0.025048, 0.025114, 0.025206, 0.02525, 0.025287", \
+            "0.024956, 0.025456, 0.025547, 0.02564, 0.025664, 0.025709, 0.025741", \
+            "0.02616, 0.026662, 0.02675, 0.026813, 0.026893, 0.026899, 0.026932", \
+            "0.028843, 0.029336, 0.02942, 0.029475, 0.029494, 0.029637, 0.029664" \
           );
         }
       }

@@ -47,7 +47,7 @@ def ffbench_figures(cell_gds) -> dict:
 # CI order (SPEC S-6.12): the block first (it is the row cells' proof), then the central cells'
 # sign-off (every cell, the flip-flop included), then their Liberty arcs and views, then the
 # sequential cells' function (test_seqsim), the rest last. Files not named run at the end.
-ORDER = ["test_kit.py", "test_nokit.py", "test_spec.py", "test_block.py", "test_signoff.py", "test_lvs.py", "test_template.py",
+ORDER = ["test_kit.py", "test_nokit.py", "test_spec.py", "test_block.py", "test_signoff.py", "test_arrays.py", "test_lvs.py", "test_template.py",
          "test_char.py", "test_char_seq.py", "test_liberty.py", "test_calibration.py", "test_indep.py",
          "test_indep_seq.py", "test_lef.py", "test_verilog.py", "test_sta_reads.py", "test_yosys_map.py",
          "test_funcsim.py", "test_seqsim.py", "test_ffbench.py", "test_indep_ffbench.py", "test_original.py", "test_graders.py", "test_figures.py"]

@@ -5,7 +5,7 @@ module only knows the operations: bar_beside_pin, remove_cont_on, swap_pins, cut
 erased inside the boxes named in CUTS, placed from the cell generator's coordinates), reframe
 (the cell redrawn in a template of another width), set_edge (a front-end edge pulled in to a rule
 value, tests/cases/damaged_feol.toml) and box_beside_gate (an extra box beside the gate, as the
-issue 27 case draws it).
+issue 27 case draws it); box_at (a box at given coordinates, as the issue 33 case draws it).
 """
 from __future__ import annotations
 
@@ -243,3 +243,12 @@ def make_side_by_side(cases: list, out: Path, path: Path, top: str) -> Path:
             raise ValueError(f"{case}: {c.dbbox().width():g} µm wide, too wide for {SIDE_BY_SIDE:g} µm apart")
         t.insert(db.CellInstArray(c.cell_index(), db.Trans(db.Point(round(k * SIDE_BY_SIDE / ly.dbu), 0))))
     return write_gds(ly, out, t)
+
+
+def box_at(cell: db.Cell, layer: str, x_um: list, y_um: list) -> None:
+    """A `layer` box at x from x_um[0] to x_um[1], y from y_um[0] to y_um[1] (µm, the cell's own
+    coordinates; off the manufacturing grid raises)."""
+    add_box(cell, layer, box(x_um[0], y_um[0], x_um[1], y_um[1]))
+
+
+OPS["box_at"] = box_at

@@ -67,3 +67,23 @@ def feol_copy(rec: dict) -> dict:
         raise CaseError(f"{word!r} is no kit layer")
     return {"cell": rec["cell"], "op": "box_beside_gate", "layer": layer[0], "dx_um": list(rec[k]),
             "y_um": list(rec[f"{word}_box_y_um"])}
+
+
+def box_copy(rec: dict) -> dict:
+    """A damaged-copy recipe (tests/damage.py, op box_at) of a c-abut-array copy: its one
+    `<layer>_box_x_um` and `<layer>_box_y_um` (µm), the layer named as the kit names it (case
+    aside: "metal1" -> Metal1). The case's expectations (`expect*`) are left out. Any other key,
+    or no such box, raises."""
+    from erla import kit
+    keys = {k for k in rec if k.endswith("_box_x_um")}
+    known = {"cell"} | keys | {k.replace("_x_um", "_y_um") for k in keys}
+    if len(keys) != 1 or set(k for k in rec if not k.startswith("expect")) - known or not known <= set(rec):
+        raise CaseError(f"cannot read the copy {rec}: one <layer>_box_x_um and its _y_um wanted")
+    (k,) = keys
+    word = k[: -len("_box_x_um")]
+    names = {n.split(".")[0] for n in kit.layers()}
+    layer = [n for n in names if n.lower() == word.lower()]
+    if len(layer) != 1:
+        raise CaseError(f"{word!r} is no kit layer")
+    return {"cell": rec["cell"], "op": "box_at", "layer": layer[0], "x_um": list(rec[k]),
+            "y_um": list(rec[f"{word}_box_y_um"])}

@@ -3,9 +3,12 @@ stretcher, internal energy, and each cell's committed Liberty against its
 regeneration (the writer/reader and the gate itself: tests/test_liberty.py)."""
 from __future__ import annotations
 
+import functools
+
 import numpy as np
 import pytest
 
+import shared_cases
 from erla import build, char, extract, liberty, spec, spice
 
 ROOT = spec.ROOT
@@ -221,14 +224,113 @@ def test_committed_internal_power_non_negative():
 
 
 # ---------------------------------------------------------------- committed Liberty (S-6.5)
+@functools.cache
+def regenerated(cell: str) -> dict:
+    """`cell` rebuilt from source now and re-characterized at every corner (once per session):
+    ({corner: the regenerated Liberty, written out and read back (erla.liberty Group)},
+    {corner: characterize's library-data dict})."""
+    root = spec.build_dir() / "char" / "regen" / cell
+    gds = build.build_gds(cell, root / f"{cell}.gds")
+    data = char.characterize(cell, gds, spec.corners(), run_root=root)
+    return {n: liberty.parse(liberty.write_library(data[n])) for n in spec.corners()}, data
+
+
 @pytest.mark.parametrize("cell", build.cell_names())
 def test_committed_liberty_matches_regeneration(cell):
     """Each cell rebuilt from source now, re-characterized at every corner (the flip-flop too:
     its full tables, erla.char.seq): the committed lib/ files' header and the cell's entry equal
     the regenerated ones (text and indices exactly, every measured value within 1 % or 0.5 ps;
     erla.liberty.compare)."""
-    root = spec.build_dir() / "char" / "regen" / cell
-    gds = build.build_gds(cell, root / f"{cell}.gds")
-    bad = char.check_committed(cell, gds, ROOT / "lib", run_root=root)
+    bad = char.compare_committed(cell, regenerated(cell)[1], ROOT / "lib")
     assert set(bad) == set(spec.corners())
     assert all(not rows for rows in bad.values()), bad
+
+
+# ---------------------------------------------------------------- the issue 34 and 35 cases
+# Benches written apart from the project give erla_tgff_1's Q transitions at the smallest load
+# over the CLK slew index (c-ff-qtran: the time step must follow Q's own edge) and CLK->Q delays
+# off the tables' diagonal (c-clkq-offdiag: a table with its axes exchanged reads otherwise).
+# Each point's entry of the committed Liberty and of the regenerated one is compared with them.
+QTRAN, OFFDIAG = shared_cases.load("c-ff-qtran"), shared_cases.load("c-clkq-offdiag")
+FF = "erla_tgff_1"
+ARC = f"{FF}/Q/timing[CLK,rising_edge]"
+
+
+def table_entry(flat: dict, table: str, slew: float, load: float) -> float:
+    """The entry of `table` (cell_rise, rise_transition, ...) of erla_tgff_1's CLK->Q arc at the
+    index point (CLK slew ns, load pF); a point off the indices, or a missing table, raises."""
+    v, i1, i2 = (flat[f"{ARC}/{table}{k}"] for k in ("", "/index_1", "/index_2"))
+    i = [k for k, x in enumerate(i1) if abs(x - slew) <= 1e-9]
+    j = [k for k, x in enumerate(i2) if abs(x - load) <= 1e-9]
+    if len(i) != 1 or len(j) != 1:
+        raise KeyError(f"({slew}, {load}) is not an index point of {table}: {list(i1)} x {list(i2)}")
+    return float(v[i[0], j[0]])
+
+
+def case_misses(flats: dict, case: dict, tables: dict) -> list[str]:
+    """Every (point, table) of a case whose Liberty entry lies off the case's value: `flats`
+    {corner: liberty.flat}, `tables` {table: (the case's key, unit to ns)}; the tolerance is the
+    case's tolerance_ps (absolute) or tolerance_rel (relative)."""
+    out = []
+    for name, pt in sorted(case["point"].items()):
+        for table, (key, unit) in tables.items():
+            got, want = table_entry(flats[pt["corner"]], table, pt["clk_slew_ns"], pt["load_pF"]), pt[key] * unit
+            tol = case["tolerance_ps"] * 1e-3 if "tolerance_ps" in case else case["tolerance_rel"] * abs(want)
+            if not abs(got - want) <= tol + 1e-12:
+                out.append(f"{name} {table}: Liberty {got * 1e3:.1f} ps, the case {want * 1e3:.1f} ps")
+    return out
+
+
+QTRAN_TABLES = {"rise_transition": ("rise_transition_ps", 1e-3), "fall_transition": ("fall_transition_ps", 1e-3)}
+OFFDIAG_TABLES = {"cell_rise": ("cell_rise_ps", 1e-3), "cell_fall": ("cell_fall_ps", 1e-3)}
+CASES = {"c-ff-qtran": (QTRAN, QTRAN_TABLES), "c-clkq-offdiag": (OFFDIAG, OFFDIAG_TABLES)}
+
+
+def committed_flats() -> dict:
+    return {n: liberty.flat(liberty.read(ROOT / "lib" / spec.corner(n)["lib"]), cells=[FF])
+            for n in spec.corners()}
+
+
+@pytest.mark.parametrize("case", sorted(CASES))
+def test_case_committed_liberty(case):
+    """Each point of the case on the committed Liberty: within the case's tolerance."""
+    c, tables = CASES[case]
+    assert case_misses(committed_flats(), c, tables) == []
+
+
+@pytest.mark.parametrize("case", sorted(CASES))
+def test_case_regenerated_liberty(case):
+    """Each point of the case on the Liberty regenerated now (the regeneration above)."""
+    c, tables = CASES[case]
+    flats = {n: liberty.flat(g, cells=[FF]) for n, g in regenerated(FF)[0].items()}
+    assert case_misses(flats, c, tables) == []
+
+
+def test_case_comparison_fails_just_past_its_tolerance():
+    """Planted on the committed Liberty, one point at a time: an entry moved just past the
+    case's tolerance (either side) fails on that point alone; one moved just inside passes; the
+    CLK->Q tables with their axes exchanged fail at the off-diagonal points; a point off the
+    indices raises."""
+    import copy
+    base = committed_flats()
+    for case, (c, tables) in CASES.items():
+        name, pt = sorted(c["point"].items())[-1]
+        table, (key, unit) = next(iter(tables.items()))
+        want = pt[key] * unit
+        tol = c["tolerance_ps"] * 1e-3 if "tolerance_ps" in c else c["tolerance_rel"] * want
+        for sign in (1, -1):
+            for k, expect in ((1.001, [f"{name} {table}"]), (0.999, [])):
+                f = copy.deepcopy(base)
+                v, i1, i2 = (f[pt["corner"]][f"{ARC}/{table}{s}"] for s in ("", "/index_1", "/index_2"))
+                i, j = list(i1).index(pt["clk_slew_ns"]), list(i2).index(pt["load_pF"])
+                v[i, j] = want + sign * k * tol
+                got = [m.split(":")[0] for m in case_misses(f, c, tables) if m.startswith(f"{name} {table}:")]
+                assert got == expect, (case, sign, k, got)
+    f = copy.deepcopy(base)
+    for n in f:
+        for t in ("cell_rise", "cell_fall"):
+            f[n][f"{ARC}/{t}"] = f[n][f"{ARC}/{t}"].T.copy()
+    bad = case_misses(f, OFFDIAG, OFFDIAG_TABLES)
+    assert {m.split(":")[0] for m in bad} == {f"{p} {t}" for p in OFFDIAG["point"] for t in OFFDIAG_TABLES}, bad
+    with pytest.raises(KeyError):
+        table_entry(base["tt"], "cell_rise", 0.5, 0.001)

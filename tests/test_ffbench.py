@@ -734,6 +734,55 @@ def test_case_vmin_point(cell_gds, run_root, name):
     assert got == {k: want[k] for k in got}, (vmin.limit_text(t.limit), pt["first_miss"])
 
 
+LIMITER_ROWS = sorted((n, c) for n, by in VMIN_CASE.get("limiter", {}).items() for c in by)
+
+
+@pytest.mark.parametrize("name,corner", LIMITER_ROWS, ids=[f"{n}-{c}" for n, c in LIMITER_ROWS])
+def test_case_vmin_limiter_run(cell_gds, run_root, name, corner):
+    """Each limiter row of the case run through this bench at the row's own supply (its Vmin -
+    10 mV): the run fails, and its first wrong sample has the case's pattern bit, direction and
+    kind, but where UNMET.md lists it as not met (then it must still differ). The trial stops at
+    the short first run when a sample of the pattern's first PREFIX bits is wrong, so a row whose
+    bit lies there costs one short transient."""
+    text = VMIN_CASE["limiter"][name][corner]
+    want = shared_cases.limit(text)
+    assert want["mv"] is not None, f"{name}.{corner}: the row names no supply: {text!r}"
+    d, p = dut.dut(name), Point.of(corner)
+    root = run_root / "case_vmin_limiter" / f"{name}_{corner}"
+    b = deck.Bench(d, p, dut.netlist(d, p.corner, root / "extract"), dut.buffer_netlist(p.corner, root / "extract"),
+                   root / "run")
+    (root / "run").mkdir(parents=True, exist_ok=True)
+    t = vmin.trial(b, want["mv"] * 1e-3)
+    print(f"{name} {corner}: ours {vmin.limit_text(t.limit) if t else 'passes'}; the case {text!r}")
+    assert t, f"{name} {corner}: every sample right at {want['mv']} mV, the case says {text!r}"
+    listed = {w for n, c, w in _limiter_misses() if (n, c) == (name, corner)}
+    assert _differs(t.limit, want) == listed, (
+        f"{name} {corner}: ours {vmin.limit_text(t.limit)!r}, the case {text!r}; differing "
+        f"{sorted(_differs(t.limit, want))}, listed in UNMET.md {sorted(listed)}")
+
+
+LIMIT_PARTS = (("edge", ("edge",)), ("direction", ("from", "to")), ("kind", ("kind",)))
+
+
+def _differs(got: dict, want: dict) -> set:
+    """Which parts of a limit ("edge", "direction", "kind") differ between ours and the case's."""
+    return {what for what, keys in LIMIT_PARTS if any(got[k] != want[k] for k in keys)}
+
+
+def test_limit_comparison_names_each_part():
+    """The limiter comparison names exactly the part that differs: the next pattern bit, the
+    other direction, each other kind, and two parts at once; an equal limit differs in none."""
+    base = {"edge": 1, "from": 1, "to": 0, "kind": "too slow"}
+    assert _differs(base, dict(base)) == set()
+    assert _differs(base, dict(base, edge=2)) == {"edge"}
+    assert _differs(base, dict(base, edge=0)) == {"edge"}
+    assert _differs(base, dict(base, **{"from": 0, "to": 1})) == {"direction"}
+    assert _differs(base, dict(base, to=1)) == {"direction"}
+    for k in shared_cases.KINDS:
+        assert _differs(base, dict(base, kind=k)) == ({"kind"} if k != base["kind"] else set())
+    assert _differs(base, dict(base, edge=3, kind="not captured")) == {"edge", "kind"}
+
+
 def _limiter_misses() -> set:
     """(DUT, corner, what) of the case's limiter rows that UNMET.md lists as not met."""
     return {m.groups() for m in LIMITER_MISS.finditer((ROOT / "UNMET.md").read_text())}
@@ -761,10 +810,9 @@ def test_case_vmin_table(committed):
             got = figs[(name, Point.of(corner).tag())]["vmin_limit"]
             if want["mv"] is not None:
                 assert round(got["vdd"] * 1e3) == want["mv"], (name, corner, got["vdd"], text)
-            for what, keys in (("edge", ("edge",)), ("direction", ("from", "to")), ("kind", ("kind",))):
-                if any(got[k] != want[k] for k in keys):
-                    misses.add((name, corner, what))
-                    print(f"{name} {corner} {what}: ours {vmin.limit_text(got)!r}; the case {text!r}")
+            for what in _differs(got, want):
+                misses.add((name, corner, what))
+                print(f"{name} {corner} {what}: ours {vmin.limit_text(got)!r}; the case {text!r}")
     assert misses <= listed, f"not met and not listed in UNMET.md: {sorted(misses - listed)}"
     assert listed <= misses, f"UNMET.md lists limiter rows that now agree: {sorted(listed - misses)}"
 

@@ -13,7 +13,9 @@ The originality gate (issue 13 item 2; SPEC S-1, S-6.6): each lab's rubric has i
 copied under the lab's cell name (tests/cases/kit_copies.toml: as it is, pins moved onto the
 tracks, an extra Metal1 bar, a kit flip-flop as erla_tgff_1) scores 0 on the whole lab with the
 kit cell named, no other row run, each saying it was not graded and why (table and JSON), also
-through `make grade`; a gate that cannot run zeroes the lab the same way."""
+through `make grade`; a gate that cannot run zeroes the lab the same way. The issue 33 case
+(c-abut-array, its [copy]): a copy clean alone loses exactly the abutment row, which names the
+case's rule (the grader's array is read back and checked before its DRC: tests/test_arrays.py)."""
 from __future__ import annotations
 
 import json
@@ -28,6 +30,7 @@ import pytest
 
 import damage
 import kit_copies
+import shared_cases
 from erla import build, char, grade, original
 from erla.char import calib, jobs_default
 from erla.spec import ROOT, spec
@@ -105,6 +108,17 @@ def _graded_student(run_root: Path, cell: str) -> grade.Report:
     return grade.grade(lab, lab / grade.rubric(lab)["student"][cell], cell=cell, run_dir=run_root / "grade_student" / cell)
 
 
+# The issue 33 case (c-abut-array, part [copy]): a copy caught only by abutment, graded by its
+# cell's lab as `make grade` grades it (grade.grade, the labs' entry point), in the pool below.
+ABUT_CASE = shared_cases.load("c-abut-array")
+
+
+def _graded_abut_copy(run_root: Path, name: str) -> grade.Report:
+    rec = ABUT_CASE["copy"][name]
+    gds = damage.make(name, run_root / "grade_abut_case" / name / f"{rec['cell']}.gds", rec=shared_cases.box_copy(rec))
+    return grade.grade(LAB_OF[rec["cell"]], gds, cell=rec["cell"], run_dir=run_root / f"grade_abut_case_{name}")
+
+
 @pytest.fixture(scope="module")
 def gradings(run_root):
     """Every grading of a submission in this file, started at once in a pool of ERLA_JOBS threads,
@@ -121,6 +135,7 @@ def gradings(run_root):
         todo += [(("damaged", c), _graded_copy, (run_root, c)) for c in GRADED
                  if damage.recipes()[c]["cell"] == cell and CLI_COPIES.get(cell) != c]
         todo.append((("student", cell), _graded_student, (run_root, cell)))
+    todo += [(("abut_case", name), _graded_abut_copy, (run_root, name)) for name in sorted(ABUT_CASE["copy"])]
     ex = ThreadPoolExecutor(max_workers=max(1, jobs_default()))
     f = {key: ex.submit(fn, *args) for key, fn, args in todo}
     _RUNNING.extend(f.values())
@@ -335,6 +350,25 @@ def test_starting_cell_is_legal_but_incomplete(gradings, cell):
     lvs = rep.row("lvs")
     assert lvs.measured and not lvs.passed and "Netlists don't match" in lvs.detail, rep.table()
     assert rep.total < 100, rep.table()
+
+
+@pytest.mark.parametrize("name", sorted(ABUT_CASE["copy"]))
+def test_case_abut_copy_fails_abutment_only(gradings, name):
+    """The case's copy through its lab's grader: the abutment row (the copy in the grader's
+    array, read back and checked by the sign-off's gate, then the kit's DRC) was measured, lost
+    its points and names exactly the case's rules; the cell-alone DRC row and every other row
+    pass, so the score is 100 less the abutment row's points."""
+    rec = ABUT_CASE["copy"][name]
+    rep = gradings[("abut_case", name)].result()
+    print(rep.table())
+    abut = rep.row("abutment")
+    assert abut.metric == "abut_drc_violations" and abut.measured and abut.score == 0 and abut.value > 0, rep.table()
+    rules = dict(re.findall(r"([\w.]+): (\d+)", abut.detail))
+    assert set(rules) == set(rec["expect_abutment_rules"]), abut.detail
+    alone = rep.row("drc")
+    assert rec["expect_cell_alone"] == "pass" and alone.measured and alone.passed and alone.value == 0, rep.table()
+    assert all(r.measured and r.passed for r in rep.rows if r.name != "abutment"), rep.table()
+    assert rep.total == 100 - abut.points < 100, rep.table()
 
 
 @pytest.mark.parametrize("case", GRADED)

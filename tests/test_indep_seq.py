@@ -3,11 +3,15 @@ S-6.9, S-6.10), erla/indep/seq.py.
 
 (a) erla_tgff_1 (rebuilt from source, Magic extraction) simulated by the independent bench at tt
     and slow agrees with every sequential entry type of lib/*.lib at the figure point and at the
-    far corner of each table (points and tolerances: erla.indep.seq).
+    far corner of each table, the CLK->Q and the setup and hold tables also off their diagonal
+    (points: erla.indep.seqview.points; tolerances: erla.indep.seqview). Off the CLK->Q diagonal
+    the bench itself agrees with the shared cases c-clkq-offdiag and c-ff-qtran (a bench written
+    apart), Q's fast edge at 0.001 pF included (the max time step follows it).
 (b) Damaged Liberty copies (written out and read back) are each caught by the entry they damage,
     on a row that passed on the undamaged file: a factor of 2 on a CLK->Q delay, rise/fall,
-    setup/hold and min-pulse high/low swapped, min for max, a setup or hold table transposed
-    (caught at the off-diagonal point), two leakage states swapped, a power value halved (DAMAGES).
+    setup/hold and min-pulse high/low swapped, min for max, a setup, hold, CLK->Q delay,
+    transition or Q power table transposed (caught at a point off the diagonal), two leakage
+    states swapped, a power value halved (DAMAGES).
 (c) Every tolerance has a value just past it on each side that fails, and one just inside that
     passes, through the comparison itself.
 (d) Pairs too close at the reference to tell apart (SKEW["pairs"]; (e) checks the list is
@@ -21,11 +25,14 @@ import copy
 import re
 import time
 
+import numpy as np
 import pytest
 
 from erla import build, char, liberty, seqsim, spec
 from erla.indep import common, seq, seqview
 from erla.spec import ROOT
+
+import shared_cases
 
 CELL = "erla_tgff_1"
 CORNERS = spec.corners()
@@ -49,8 +56,14 @@ ENTRY_TYPES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
 
 # Damaged copies, each made from the committed Liberty at test time (ops: scale an entry by
 # `factor`; swap entries a and b; flip = a table read from the opposite end of its index, min
-# for max; transpose = a 4x4 table with index_1 and index_2 exchanged). Each must fail at every
-# corner, on a row of its own entry that passed undamaged.
+# for max; transpose = a square table, the 4x4 setup and hold or the 7x7 CLK->Q ones, with
+# index_1 and index_2 exchanged). Each must fail at every corner (or at `corners`), on a row of
+# its own entry that passed undamaged; a transposed table at a point off the diagonal.
+# `corners`: Q power is nearly symmetric in its two indices at slow (the table and its transpose
+# within 0.1 % (rise) and 3.2 % (fall) at the CLK->Q off points, 5.6 % and 7.1 % at most
+# anywhere), so a transposed Q power table is a fault the 5 % power gate is asked to tell at tt
+# only (10-11 % and 12-14 % there at the off points); at the other corners the test shows the
+# damage within the gate at every point compared.
 DAMAGES = [
     {"op": "scale", "entry": "cell_rise", "factor": 2.0},
     {"op": "scale", "entry": "cell_fall", "factor": 0.5},
@@ -70,6 +83,12 @@ DAMAGES = [
     {"op": "transpose", "entry": "setup.fall_constraint"},
     {"op": "transpose", "entry": "hold.rise_constraint"},
     {"op": "transpose", "entry": "hold.fall_constraint"},
+    {"op": "transpose", "entry": "cell_rise"},
+    {"op": "transpose", "entry": "cell_fall"},
+    {"op": "transpose", "entry": "rise_transition"},
+    {"op": "transpose", "entry": "fall_transition"},
+    {"op": "transpose", "entry": "Q.rise_power", "corners": ["tt"]},
+    {"op": "transpose", "entry": "Q.fall_power", "corners": ["tt"]},
     {"op": "swap", "a": "mpw.rise_constraint", "b": "mpw.fall_constraint"},
     {"op": "scale", "entry": "mpw.rise_constraint", "factor": 2.0},
     {"op": "flip", "entry": "mpw.rise_constraint"},
@@ -230,11 +249,15 @@ def sims(tmp_path_factory):
         out[n][3] = res
     print(f"{CELL}: independent bench at {', '.join(CORNERS)} in {time.monotonic() - t0:.1f} s, "
           + ", ".join(f"{n}: {out[n][2].runs} transients {out[n][2].stats}" for n in CORNERS))
+    for n in CORNERS:
+        for tag, used, edge, new in out[n][2].reruns:
+            print(f"{n}: {tag} rerun: Q's {edge * 1e12:.2f} ps edge at a {used * 1e12:.2f} ps max step, "
+                  f"again at {new * 1e12:.2f} ps")
     return {n: tuple(x) for n, x in out.items()}
 
 
 def test_reference_agrees(sims):
-    """(a) Every sequential entry type of the committed Liberty, both corners, both points."""
+    """(a) Every sequential entry type of the committed Liberty, both corners, every point."""
     bad = []
     for n, (_, v, b, res) in sims.items():
         rows = seqview.rows(v, res)
@@ -247,15 +270,26 @@ def test_reference_agrees(sims):
 
 
 # ---------------------------------------------------------------- (b) damaged copies
-@pytest.mark.parametrize("recipe", DAMAGES, ids=lambda r: "-".join(str(x) for x in r.values()))
+@pytest.mark.parametrize("recipe", DAMAGES,
+                         ids=lambda r: "-".join(str(x) for k, x in r.items() if k != "corners"))
 def test_damaged_copy_caught(sims, recipe, tmp_path):
     for n, (data, v, _, res) in sims.items():
         text = liberty.write_library(damage(data, recipe))
         p = tmp_path / f"damaged_{n}.lib"
         p.write_text(text)
         dv = seqview.view(liberty.library_data(liberty.read(p)), CELL)
-        caught = _caught(seqview.rows(v, res), seqview.rows(dv, res), _kinds(recipe))
+        good, bad = seqview.rows(v, res), seqview.rows(dv, res)
+        caught = _caught(good, bad, _kinds(recipe))
+        if recipe["op"] == "transpose":          # on the diagonal a transposed table reads the same
+            caught = [r for r in caught if "@off" in r["what"]]
         print(n, recipe, "->", [(r["what"], round(r["ratio"], 3)) for r in caught])
+        if n not in recipe.get("corners", CORNERS):
+            # not asked here: the damaged entry within its row's gate of the undamaged one everywhere
+            was = {r["what"]: r for r in good}
+            moved = [(r["what"], r["lib"], was[r["what"]]["lib"]) for r in bad if _kinds(recipe) & set(r["kinds"])
+                     and not liberty.within(r["lib"], was[r["what"]]["lib"], r["tol"], r["tol_abs"])]
+            assert not moved, f"{n}: {recipe} moves an entry past its gate, so it must be caught: {moved}"
+            continue
         assert caught, f"{n}: damaged copy {recipe} passed the independent bench"
 
 
@@ -354,6 +388,90 @@ def test_off_point_tells_a_transposed_table(corner):
         for g in seqview.CONSTRAINTS:
             x, y = v.entry(f"{kind}.{g}", a, b), v.entry(f"{kind}.{g}", b, a)
             assert abs(x - y) > 3 * max(rel * abs(x), ab), (corner, kind, g, x, y)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_clkq_off_points_tell_a_transposed_table(corner):
+    """The bench's figure and far CLK->Q points lie on the 7x7 tables' diagonal (a table with its
+    CLK-slew and load axes exchanged reads the same there); at each of its points off the
+    diagonal every CLK->Q delay and transition table of the committed Liberty differs from its
+    own value at the mirrored index point by more than three times the gate (5 % or 2 ps): a
+    table written transposed fails the comparison there."""
+    v = seqview.view(liberty.library_data(liberty.read(lib_path(corner))), CELL)
+    pts = seqview.points()["clkq"]
+    off = [r for r in pts if r.startswith("off")]
+    assert off and set(pts) - set(off) == {"figure", "far"}
+    for role, (s, ld) in pts.items():
+        for g in seqview.TIMING:
+            i1, i2, a = v.tables[g]
+            assert a.shape == (7, 7), (g, a.shape)
+            i, j = common.index_pos(i1, s), common.index_pos(i2, ld)
+            assert (i == j) == (role not in off), (role, i, j)
+            if i != j:
+                x, y = a[i, j], a[j, i]
+                assert abs(x - y) > 3 * max(REL * abs(x), ABS), (corner, role, g, x, y)
+
+
+def test_q_edge_sets_the_step(sims):
+    """Every CLK->Q run measured Q's edges with a max step no longer than its fastest edge /
+    Q_STEP_PER_SLEW (at the off point (2.5074 ns, 0.001 pF) the input edges alone would give
+    25 ps against a 25-40 ps Q edge: issue 34); no setup, hold, settled or pulse-width run was
+    run again for it (those searches' cost is unchanged)."""
+    for n, (_, _, b, res) in sims.items():
+        for role, r in res["clkq"].items():
+            edge = min(r["rise_transition"], r["fall_transition"])
+            assert r["max_step"] <= edge / seq.Q_STEP_PER_SLEW * (1 + 1e-6), (n, role, r)
+        s, _ = res["at"]["clkq"]["off"]              # there Q's edge, not the inputs', set the step
+        assert res["clkq"]["off"]["max_step"] < s / seq.TSTEP_PER_SLEW, (n, res["clkq"]["off"])
+        assert not {tag.split("_")[0] for tag, *_ in b.reruns} & {"setup", "hold", "settled", "mpw"}, b.reruns
+
+
+def test_wave_edges():
+    """Wave.edges (what Q's step is asked from): complete 20-80 % edges only, a glitch that turns
+    back before the second threshold is none."""
+    t = np.arange(0.0, 10e-9, 1e-12)
+    y = np.zeros_like(t)
+    for t0, dur, a, b in ((1e-9, 100e-12, 0, 1.2), (3e-9, 50e-12, 1.2, 0), (5e-9, 50e-12, 0, 0.7),
+                          (5.2e-9, 50e-12, 0.7, 0), (7e-9, 200e-12, 0, 1.2), (8e-9, 40e-12, 1.2, 0.5),
+                          (8.1e-9, 40e-12, 0.5, 1.2)):
+        k = (t >= t0) & (t < t0 + dur)
+        y[k] = a + (b - a) * (t[k] - t0) / dur
+        y[t >= t0 + dur] = b
+    w = seq.Wave(t, {"time": t, "v(p_out)": y})
+    got = [(r, round(a * 1e12, 3), round(x * 1e12, 3)) for r, a, x in w.edges(y, 1.2)]
+    assert got == [(True, 1020.0, 60.0), (False, 3010.0, 30.0), (True, 7040.0, 120.0)], got
+    ask, edge = w.q_step(1.2)
+    assert abs(edge - 30e-12) < 1e-15 and abs(ask - 30e-12 / seq.Q_STEP_PER_SLEW) < 1e-16
+
+
+def test_off_points_agree_with_cases(sims):
+    """Off the CLK->Q diagonal the bench agrees with the shared cases' bench written apart:
+    c-clkq-offdiag (cell_rise and cell_fall, its tolerance_rel) and c-ff-qtran (rise and fall
+    transition, its tolerance_ps), at every case point the bench simulates (both off points at tt
+    and slow of the first; (2.5074 ns, 0.001 pF) of the second)."""
+    checked, bad = 0, []
+    for case, keys, within in (
+            ("c-clkq-offdiag", ("cell_rise", "cell_fall"),
+             lambda x, ref, c: liberty.within(x, ref, c["tolerance_rel"])),
+            ("c-ff-qtran", ("rise_transition", "fall_transition"),
+             lambda x, ref, c: abs(x - ref) <= c["tolerance_ps"])):
+        c = shared_cases.load(case)
+        for name, pt in c["point"].items():
+            if pt["corner"] not in sims:
+                continue
+            res = sims[pt["corner"]][3]
+            role = next((r for r, (s, ld) in res["at"]["clkq"].items()
+                         if abs(s - pt["clk_slew_ns"]) < 1e-9 and abs(ld - pt["load_pF"]) < 1e-9), None)
+            if role is None:
+                continue
+            for k in keys:
+                x, ref = res["clkq"][role][k] * 1e3, pt[f"{k}_ps"]
+                checked += 1
+                print(f"{case} {name} {k}: bench {x:.2f} ps, case {ref:.2f} ps ({x / ref - 1:+.2%})")
+                if not within(x, ref, c):
+                    bad.append((case, name, k, round(x, 2), ref))
+    assert checked == 6 * len(CORNERS), checked
+    assert not bad, bad
 
 
 def test_tolerances_are_specs():

@@ -2,7 +2,10 @@
 on an abutment array beside kit cells and on the PCell grid, every rule of the kit's decks run;
 strict-port LVS against the hand schematic; the damaged copies of tests/cases/damaged_layout.toml
 caught by the named check; the front-end copies of tests/cases/damaged_feol.toml and of the
-issue 27 case caught by their rule (and their twins at the rule clean).
+issue 27 case caught by their rule (and their twins at the rule clean); the abutment array read
+back and checked by the sign-off's gate before its DRC (erla.signoff.abutment_drc; the checks of
+the check: tests/test_arrays.py), and the issue 33 case's copy clean alone and caught in the
+sign-off's array by exactly its rule.
 
 Every DRC and LVS run of this file is started at once by the fixture ``runs``, in a pool of
 ERLA_JOBS threads (each run is one kit process, DRC with --mp=1); each test waits for its own
@@ -17,19 +20,22 @@ import pytest
 
 import damage
 import shared_cases
-from erla import arrays, build, drc, lvs
+from erla import arrays, build, drc, lvs, signoff
 from erla.char import jobs_default
 
 
 @pytest.fixture(scope="module")
 def runs(cell_gds, run_root):
     """{key: Future of the run's result}: ("drc", cell), ("drc", top of the abutment array and of
-    the PCell grid), ("lvs", cell), ("damaged", case, "drc" | "lvs"). The layouts are written
-    here, in order; the kit runs go to the pool, the longest (the PCell grid) first."""
+    the PCell grid), ("lvs", cell), ("damaged", case, "drc" | "lvs"), ("abut_case", copy, "alone"
+    | "array"). The layouts are written here, in order; the kit runs go to the pool, the longest
+    (the PCell grid) first. The abutment arrays go through the sign-off's gate
+    (erla.signoff.abutment_drc: the array read back and checked, then the DRC)."""
     grid, grid_top = arrays.build_pcell_grid(out=run_root / "gds" / "erla_pcell_grid.gds")
     arr, arr_top = arrays.build_array(out=run_root / "gds" / "erla_abut.gds")
     todo = [(("drc", "pcell_grid"), drc.run, (grid, run_root / "drc" / grid_top, grid_top)),
-            (("drc", "abutment_array"), drc.run, (arr, run_root / "drc" / arr_top, arr_top))]
+            (("drc", "abutment_array"), signoff.abutment_drc, (arr, run_root / "drc" / arr_top, arr_top))]
+    todo += abut_case_runs(run_root)
     for name in build.cell_names():
         todo.append((("drc", name), drc.run, (cell_gds[name], run_root / "drc" / name)))
         todo.append((("lvs", name), lvs.run, (cell_gds[name], build.schematic(name), run_root / "lvs" / name)))
@@ -64,6 +70,8 @@ def test_drc_cell_alone(runs, name):
 
 
 def test_drc_abutment_array(runs):
+    """The sign-off's array through its gate: read back, it holds everything (else the gate
+    raises naming what it lacks, tests/test_arrays.py), and the DRC is clean."""
     res = runs[("drc", "abutment_array")].result()
     assert res.clean, res.rules
 
@@ -293,3 +301,47 @@ def test_lyrdb_item_without_category_stops(tmp_path):
                  "<items><item><cell>c</cell></item></items></report-database>")
     with pytest.raises(drc.DrcError, match="an item without a category"):
         drc._parse_lyrdb(p)
+
+
+# ---------------------------------------------------------------- abutment (issue 33)
+# The issue 33 case (c-abut-array, part [copy]): erla_inv_1 with one floating Metal1 box near its
+# left edge, clean alone, caught only by abutment (mirrored beside itself the two boxes stand
+# 0.04 µm apart). Each copy runs once alone (the cell-alone gate, erla.drc.run) and once in the
+# sign-off's abutment array (every ERLA cell, the copy read from its GDS in place of the
+# generator's cell) through the sign-off's gate; both in the pool of ``runs``. The lab grader's
+# abutment row on the same copy is tests/test_graders.py's.
+ABUT_CASE = shared_cases.load("c-abut-array")
+
+
+def abut_case_runs(run_root) -> list:
+    """(key, function, args) of the kit runs of every copy of the case: alone and in the array."""
+    todo = []
+    for name, rec in ABUT_CASE["copy"].items():
+        d = run_root / "abut_case"
+        gds = damage.make(name, d / name / f"{rec['cell']}.gds", rec=shared_cases.box_copy(rec))
+        arr, top = arrays.build_array(out=d / f"{name}_abut.gds", top=f"erla_abut_{name}", sources={rec["cell"]: gds})
+        todo.append((("abut_case", name, "alone"), drc.run, (gds, d / f"drc_{name}")))
+        todo.append((("abut_case", name, "array"), signoff.abutment_drc, (arr, d / f"drc_{name}_abut", top)))
+    return todo
+
+
+@pytest.mark.parametrize("name", sorted(ABUT_CASE["copy"]))
+def test_case_abut_cell_alone(runs, name):
+    """The copy alone: as the case expects ("pass": 0 items), every rule of the kit's decks run."""
+    rec = ABUT_CASE["copy"][name]
+    res = runs[("abut_case", name, "alone")].result()
+    print(f"{name} alone: {res.violations} items {res.rules}; {res.ran_text()}")
+    assert set(res.families) == set(drc.TABLE_FAMILIES) | set(drc.EXTRA_DECKS)
+    assert rec["expect_cell_alone"] == "pass" and res.clean and res.violations == 0, res.rules
+
+
+@pytest.mark.parametrize("name", sorted(ABUT_CASE["copy"]))
+def test_case_abut_signoff_array(runs, name):
+    """The copy in the sign-off's abutment array: the array holds everything (the gate read it
+    back), and the DRC fails with exactly the case's rules."""
+    rec = ABUT_CASE["copy"][name]
+    res = runs[("abut_case", name, "array")].result()
+    print(f"{name} in the sign-off's array: {res.violations} items {res.rules}")
+    assert set(res.families) == set(drc.TABLE_FAMILIES) | set(drc.EXTRA_DECKS)
+    assert rec["expect_abutment"] == "fail" and not res.clean
+    assert set(res.rules) == set(rec["expect_abutment_rules"]), res.rules

@@ -105,6 +105,13 @@ def check_committed(cell: str, gds, lib_dir="lib", corners=None, opts: Options |
     """
     corners = corners or spec.corners()
     data = characterize(cell, gds, corners, opts, run_root=run_root)
+    return compare_committed(cell, data, lib_dir, corners)
+
+
+def compare_committed(cell: str, data: dict, lib_dir="lib", corners=None) -> dict:
+    """``check_committed``'s comparison of a regeneration already made (`data`: characterize's
+    {corner: library-data dict}) with the committed files in lib_dir."""
+    corners = corners or spec.corners()
     out = {}
     for n in corners:
         p = Path(lib_dir) / spec.corner(n)["lib"]

@@ -17,6 +17,10 @@ from .waveform import Shape, pwl_crossing, pwl_edges, pwl_text, stretch
 TSTEP_DIV = 20                     # max time step = slew / TSTEP_DIV ...
 TSTEP_MIN = 0.5e-12                # ... clamped to [TSTEP_MIN, TSTEP_MAX] (s)
 TSTEP_MAX = 5e-12
+# The output's edge is measured with the same step; the shortest output edge per step in the
+# committed tables is erla_inv_4's fall at (0.0966 ns, 0.001 pF, tt), 21.5 ps with a 4.83 ps step.
+# That deck rerun with a 0.25 ps max step gave its delays and transitions within 0.01 ps (also
+# erla_inv_1 there): the input PWL's breakpoints hold the step short while the output switches.
 T_START = 0.05e-9                  # first input edge starts here (s)
 SETTLE_BASE = 0.3e-9               # settling window after an edge (s): SETTLE_BASE + ...
 SETTLE_PER_PF = 30e-9              # ... SETTLE_PER_PF * C_L (pF)

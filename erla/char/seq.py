@@ -10,7 +10,8 @@ edge's 20-80 % slew). The edges that a measurement is about carry the table's in
 others (the capture that sets the stored state, a data change long before the edge) carry the
 figure slew. Benches: benches/char/ff.cir (transients), benches/leak1.cir (operating points).
 Thresholds: delays at 50 % of VDD, transitions 20-80 % (slew_derate 1). Every run checks that it
-reached tstop (erla.spice); the max time step follows the measured edges' slews (``tstep``).
+reached tstop (erla.spice); the max time step follows the measured edges' slews (``tstep``), Q's own edges included in a
+CLK->Q run (``_q_edges_run``).
 
 Definitions (what each number of the Liberty means):
 
@@ -107,9 +108,17 @@ Q_TOL = 0.1              # Q within 10 % of VDD of its rail at the end of a capt
 # 0.93 ps run (slew / 20, the combinational rule) in half the time, 10 ps within 0.3 ps; at slow
 # with D and CLK slews of 0.5-2.5 ns a 20 ps max step moved setup by at most 0.6 ps (of a 1 ps
 # search) for 30 % less time. The PWL breakpoints of every edge are time points anyway.
+# Q's own edges count among a CLK->Q run's measured edges (``_q_edges_run``, issue 34): at
+# (CLK 2.5074 ns, Q 0.001 pF, tt) the 20 ps step of the CLK edge alone gave rise/fall_transition
+# 30.7 / 28.1 ps; with Q's ~25 ps edges asking the 5 ps floor, 27.7 / 24.1 ps (the case c-ff-qtran,
+# a bench written apart with a 1 ps step: 27.3 / 23.8). The setup, hold and pulse-width runs keep the step of their input
+# edges (the 0.6 ps above); their Q edges give no Liberty entry.
 TSTEP = 5e-12
 TSTEP_SLOW = 20e-12
 TSTEP_DIV = 25
+STEP_RERUNS = 2          # a CLK->Q run is run again at most this often for Q's edges' step ...
+STEP_SLACK = 1.1         # ... when its step is more than this times what they ask (a rerun's own
+                         # Q edges read a little differently: 139.8 ps against 139.6 ps at slow)
 # First warm start of a row (s), and its growth with the D slew (s per s): the first search of a
 # row starts near where such flip-flops put setup and hold (a guess only: the search brackets it)
 GUESS = {"setup": 0.1e-9, "hold": 0.0}
@@ -272,7 +281,7 @@ def clkq_job(job: dict) -> dict:
                    f".meas tran qs{k} INTEG i(vvss) FROM={_f(a)} TO={_f(b)}",
                    f".meas tran y{k}a FIND v({o}) AT={_f(a)}",
                    f".meas tran y{k}b FIND v({o}) AT={_f(b)}"]
-        m = _run(job, ck, d, tstop, ms, job["tag"], [s])
+        m = _q_edges_run(job, ck, d, tstop, ms, s)
         if abs(m["y2b"] - vdd) <= SETTLE_TOL * vdd and abs(m["y3b"]) <= SETTLE_TOL * vdd \
                 and m["tq2"] > t2 and m["tq3"] > t3:
             break
@@ -283,6 +292,22 @@ def clkq_job(job: dict) -> dict:
     return {"d_rise": m["tq2"] - c2, "d_fall": m["tq3"] - c3, "s_rise": m["s2"], "s_fall": m["s3"],
             "e_rise": energy(vdd, m["q2"], m["qs2"], cl, m["y2a"], m["y2b"]),
             "e_fall": energy(vdd, m["q3"], m["qs3"], cl, m["y3a"], m["y3b"])}
+
+
+def _q_edges_run(job: dict, ck: Pin, d: Pin, tstop: float, ms: list[str], clk_slew: float) -> dict:
+    """A CLK->Q run whose max time step follows every edge it measures: CLK's (the index slew)
+    and Q's two (s2, s3: 20-80 %). Q's slews are known only once it ran, so a run whose measured Q
+    edges ask a step (``tstep``) smaller than the one it used by more than STEP_SLACK is run again
+    with that step, at most STEP_RERUNS times (Q's edge at the smallest load is the output inverter's own, ~25 ps at tt,
+    whatever the CLK slew: with the 20 ps step a 2.5 ns CLK edge alone asks, it read 3-4 ps long)."""
+    slews = [clk_slew]
+    for _ in range(STEP_RERUNS + 1):
+        m = _run(job, ck, d, tstop, ms, job["tag"], slews)
+        want = [clk_slew, m["s2"], m["s3"]]
+        if tstep(slews) <= STEP_SLACK * tstep(want):
+            return m
+        slews = want
+    raise CharError(f"clkq {job['tag']}: Q's edges still ask a smaller max step after {STEP_RERUNS} reruns")
 
 
 # ---------------------------------------------------------------- captures: setup, hold, pulse width

@@ -25,12 +25,27 @@ ramp start to the next holds one whole edge. The crossings, slews and offsets us
 are the ones measured in the run (every slew checked within SLEW_CHECK).
 
 **Points** (``points``; the spec's indices, nothing retyped): CLK->Q and Q power at the figure
-point (figure_slew, figure_load) and at the far corner (last slew, last load); setup and hold at
-the constraint index point nearest the figure slew for both D and CLK (0.0186, 0.0186: index
-points only, never interpolated) and at the far corner (last, last); min pulse width at the same
-two CLK slews; CLK and D internal power at the figure slew and the last slew; leakage in all 8
-states of (CLK, D, Q); pin capacitance of D and CLK over the edges of the power runs. Setup, hold
-and pulse-width runs load Q by ``constraint_load`` (0.0648 pF), the others by the point's load.
+point (figure_slew, figure_load), at the far corner (last slew, last load), and at the table's
+two corners off its diagonal, (last slew, first load) = (2.5074 ns, 0.001 pF) and (first slew,
+last load) = (0.0186 ns, 0.3 pF), where a table with its CLK-slew and load axes exchanged reads
+otherwise; setup and hold at the constraint index point nearest the figure slew for both D and
+CLK (0.0186, 0.0186: index points only, never interpolated), at the far corner (last, last) and
+at one point off the diagonal (D 1.263 ns, CLK 0.51636 ns); min pulse width at the same two CLK
+slews as the first two; CLK and D internal power at the figure slew and the last slew; leakage
+in all 8 states of (CLK, D, Q); pin capacitance of D and CLK over the edges of the power runs.
+Setup, hold and pulse-width runs load Q by ``constraint_load`` (0.0648 pF), the others by the
+point's load.
+
+**Time step** (``Plan.tstep``, ``Bench.run``): a run's max step follows every edge in it, Q's
+included: TSTEP_MIN, or the slowest driven edge's slew / TSTEP_PER_SLEW if longer, and no more
+than Q's fastest complete 20-80 % edge in the run / Q_STEP_PER_SLEW: a run whose step was longer
+than its own Q edges ask for is run again with Q_STEP_RERUN x the step asked. On erla_tgff_1
+two runs per corner at most ask for it: the CLK->Q run at (2.5074 ns, 0.001 pF), where Q's edge
+is about 25 ps (tt) / 40 ps (slow) whatever the CLK slew, against a 25 ps step from the CLK edge
+(rerun at 3.7 / 5.3 ps); and at tt the CLK power run at 2.5074 ns (its first CLK edge stores
+D = 1: a 109 ps Q edge at the figure load asks for 22 ps, rerun at 13 ps). At the constraint load (0.0648 pF) Q's edges (200 ps
+and more) ask for 40 ps or more, more than any of those runs' steps: no setup, hold or
+pulse-width trial is rerun (tests/test_indep_seq.py).
 
 **Definitions** (the contract's, re-derived):
 * CLK->Q (``run_clkq``): D (same slew) set long before each of three CLK rising edges capturing
@@ -108,7 +123,24 @@ RESOLUTION = round(spec.conventions()["constraint_resolution"] * 1e-9, 15)   # s
 PUSH_MIN = 0.002            # push-outs above this are in the exponential regime ``boundary`` uses
 SEARCH_STEPS = 30           # at most this many trials per search (bracketing included)
 TSTEP_MIN = 5e-12           # s: max time step of a transient (KIT-NOTES: 5 ps is within 0.1 ps of 1 ps) ...
-TSTEP_PER_SLEW = 100        # ... or its slowest driven edge's slew / TSTEP_PER_SLEW if longer
+TSTEP_PER_SLEW = 100        # ... or its slowest driven edge's slew / TSTEP_PER_SLEW if longer, ...
+# ... but never more than Q's fastest complete 20-80 % edge in the run / Q_STEP_PER_SLEW: a run
+# whose step was longer is run again (``Bench.run``). The input edges alone do not bound Q's edge:
+# at CLK slew 2.5074 ns the input rule gives 25 ps, while Q at 0.001 pF has a 24-28 ps edge (tt)
+# whatever the CLK slew. Measured there on erla_tgff_1 (Magic extraction, the CLK->Q run, CLK and
+# D driven), Q's rise / fall transition against the max step: tt 36.0 / 32.1 ps at 25 ps,
+# 29.09 / 25.06 at 10 ps, 27.84 / 24.10 at 5 ps, 27.62 / 24.06 at 4 ps, 27.51 / 23.85 at 1 ps,
+# 27.50 / 23.84 at 0.5 ps; slow 49.6 / 45.0 at 25 ps, 43.96 / 39.69 at 10 ps, 43.86 / 39.04 at
+# 8 ps, 43.61 / 38.99 at 6 ps, 43.31 / 38.73 at 1 ps; CLK->Q within 0.5 ps of the 1 ps run at
+# every step. A step of the edge / 5 (tt 5 ps, slow 8 ps) reads it within 1.3 % (0.55 ps) of the
+# 1 ps run. The cost is the rerun's: one run of that point took 3.7 s at 25 ps, 16 s at 5 ps,
+# 66 s at 1 ps (tt).
+Q_STEP_PER_SLEW = 5
+# The rerun takes Q_STEP_RERUN x the step asked: a run with too long a step reads Q's edge long
+# (at 25 ps: 30.9 ps for 23.85 ps above; the kit's sg13g2_dfrbpq_1 at tt, 21.4 ps for 14.0 ps),
+# so its ask is too long; 0.6 of it lets the rerun's own, shorter edge accept the rerun (one
+# rerun in each of those four; 0.7 took two for the kit cell at tt). At most Q_STEP_TRIES.
+Q_STEP_RERUN, Q_STEP_TRIES = 0.6, 3
 SETTLE_STATE = 3e-9         # s: a static state is held this long before its nodes are read
 SWITCH_TIME = 1e-12         # s: the capacitor switch-over's control edge
 # Each measured pin slew within 5 % of its target, else the deck is wrong (a swapped or missing
@@ -222,6 +254,7 @@ class Bench:
         self._lock = threading.Lock()
         self.runs = 0
         self.stats: dict = {}             # run kind -> (transients, seconds)
+        self.reruns: list = []            # (tag, step used, Q's fastest edge, step of the rerun), s
         self.cache: dict = {}             # simulate()'s results, kept for other views of one DUT
 
     # ---- drivers
@@ -269,18 +302,24 @@ class Bench:
     # ---- transients
     def run(self, plan: "Plan", tag: str, check: bool = True) -> "Wave":
         """Simulate `plan`; the waveforms of the pins, Q and the supply and sense currents. With
-        `check`, every driven edge's slew is checked (Plan.check_slews)."""
+        `check`, every driven edge's slew is checked (Plan.check_slews). The max time step is
+        ``Plan.tstep``; when Q's fastest complete edge in the run asks for a shorter one
+        (``Wave.q_step``), the run is repeated with Q_STEP_RERUN x that step (``Plan.q_step``).
+        Each run asks for itself (no step is carried from run to run, so that a result does not
+        depend on the order the pool ran them in)."""
         d = self.d
         inputs, vec = plan.deck_inputs(d)
         wave_file = f"{tag}.dat"
         rd = self.run_dir / "runs"
         why = ""
-        for k in range(NUDGES + 1):
+        nudge = q_tries = 0
+        while nudge <= NUDGES:
             (rd / wave_file).unlink(missing_ok=True)      # never read a stale run's waveform
-            tstop = plan.tstop * (1 + 1e-3 * k)
+            tstop = plan.tstop * (1 + 1e-3 * nudge)
+            step = plan.tstep()
             p = dict(d.params(), what=plan.what, kit_spice=str(self.kit_spice),
                      inputs=inputs, xdut=d.xdut("p_clk", "p_d"), cload=spice.fmt(plan.load),
-                     wave=wave_file, tstep=spice.fmt(plan.tstep()), tstop=spice.fmt(tstop),
+                     wave=wave_file, tstep=spice.fmt(step), tstop=spice.fmt(tstop),
                      vectors=" ".join(vec))
             deck = spice.render(SEQ_BENCH, p)
             t0 = time.monotonic()
@@ -292,8 +331,19 @@ class Bench:
             w = Wave.read(rd / wave_file)
             if "Timestep too small" in out or abs(w.t[-1] - tstop) > 1e-6 * tstop:
                 why = f"stopped at {w.t[-1]:.6g} s of {tstop:.6g} s"
+                nudge += 1
                 continue
-            w.plan = plan
+            w.plan, w.tstep = plan, step
+            ask, edge = w.q_step(d.vdd)
+            if ask is not None and step > ask * (1 + 1e-9):
+                q_tries += 1
+                if q_tries > Q_STEP_TRIES:
+                    raise IndepError(f"{tag}: Q's {edge * 1e12:.4g} ps edge still asks for a max "
+                                     f"step under {step * 1e12:.4g} ps after {Q_STEP_TRIES} reruns")
+                plan.q_step = Q_STEP_RERUN * ask
+                with self._lock:
+                    self.reruns.append((tag, step, edge, plan.q_step))
+                continue
             bad = plan.slew_problems(w) if check else []
             if bad:
                 raise IndepError(f"{tag}: " + "; ".join(bad))
@@ -322,10 +372,13 @@ class Plan:
         self.tstop = 0.0
         self.d = bench.d
         self.kit_spice = bench.kit_spice
+        self.q_step: float | None = None     # s: the max step Q's edges asked for (Bench.run)
 
     def tstep(self) -> float:
-        """Max time step: TSTEP_MIN, or the slowest driven slew / TSTEP_PER_SLEW if longer."""
-        return max(TSTEP_MIN, max((x.slew for x in self.drv.values()), default=0.0) / TSTEP_PER_SLEW)
+        """Max time step: TSTEP_MIN, or the slowest driven slew / TSTEP_PER_SLEW if longer; but
+        no more than ``q_step`` when Q's edges asked for one."""
+        s = max(TSTEP_MIN, max((x.slew for x in self.drv.values()), default=0.0) / TSTEP_PER_SLEW)
+        return s if self.q_step is None else min(s, self.q_step)
 
     def lead(self) -> float:
         """The earliest 50 % time an edge may have (its ramp then starts at T0)."""
@@ -431,6 +484,7 @@ class Wave:
         self.t = t
         self.cols = cols
         self.plan: Plan | None = None
+        self.tstep: float | None = None     # s: the run's max time step
 
     @classmethod
     def read(cls, path) -> "Wave":
@@ -479,6 +533,42 @@ class Wave:
             return None
         b = self.cross(y, hi if rising else lo, rising, a)
         return None if b is None else b - a
+
+    def _crossings(self, y, level: float) -> list[tuple[float, bool]]:
+        """Every crossing of `level` by y: (time, rising), as ``cross`` finds them."""
+        a = y - level
+        up = np.nonzero((a[:-1] < 0) & (a[1:] >= 0))[0]
+        dn = np.nonzero((a[:-1] > 0) & (a[1:] <= 0))[0]
+        out = []
+        for idx, rising in ((up, True), (dn, False)):
+            t0, t1, y0, y1 = self.t[idx], self.t[idx + 1], y[idx], y[idx + 1]
+            out += [(float(t), rising) for t in t0 + (level - y0) * (t1 - t0) / (y1 - y0)]
+        return sorted(out)
+
+    def edges(self, y, vdd: float) -> list[tuple[bool, float, float]]:
+        """Every complete 20-80 % edge of y: (rising, its start, its 20-80 % time), s. An edge
+        counts from its last crossing of the first threshold to the crossing of the second; a
+        move that turns back before the second threshold is no edge."""
+        conv = spec.conventions()
+        lo, hi = conv["slew_lower"] * vdd, conv["slew_upper"] * vdd
+        ev = sorted([(t, r, "lo") for t, r in self._crossings(y, lo)]
+                    + [(t, r, "hi") for t, r in self._crossings(y, hi)])
+        out, start = [], {True: None, False: None}
+        for t, r, lv in ev:
+            start[not r] = None                 # a move the other way has turned back
+            if (lv == "lo") == r:               # the threshold an edge of this direction meets first
+                start[r] = t
+            else:
+                if start[r] is not None:
+                    out.append((r, start[r], t - start[r]))
+                start[r] = None
+        return out
+
+    def q_step(self, vdd: float) -> tuple[float | None, float | None]:
+        """(the max step Q's fastest complete 20-80 % edge asks for, that edge), s; (None, None)
+        when Q made no complete edge."""
+        e = [x for _, _, x in self.edges(self.v("p_out"), vdd)]
+        return (None, None) if not e else (min(e) / Q_STEP_PER_SLEW, min(e))
 
     def at(self, y, t: float) -> float:
         return float(np.interp(t, self.t, y))
@@ -541,7 +631,8 @@ def capture(w: Wave, d: SeqDut, clk_edge: Edge, value: int, t_end: float) -> dic
 # ---------------------------------------------------------------- the runs
 def run_clkq(b: Bench, slew_ns: float, load_pf: float) -> dict:
     """cell_rise/fall, rise/fall_transition (ns) and Q.rise/fall_power (pJ) at (CLK slew ns,
-    load pF): D (same slew) set long before each of three CLK rising edges capturing 0, 1, 0."""
+    load pF): D (same slew) set long before each of three CLK rising edges capturing 0, 1, 0;
+    and max_step (ns), the max time step of the run measured (Q's edges included: Bench.run)."""
     d = b.d
     p = Plan(f"CLK->Q at CLK slew {slew_ns} ns, load {load_pf} pF", b, {d.clk: slew_ns, d.d: slew_ns},
              {d.clk: 0, d.d: 0}, load_pf)
@@ -568,6 +659,7 @@ def run_clkq(b: Bench, slew_ns: float, load_pf: float) -> dict:
         out[f"cell_{kind}"] = c["clkq"] * 1e9
         out[f"{kind}_transition"] = w.slew(w.v("p_out"), bool(val), c["t_clk"]) * 1e9
         out[f"Q.{kind}_power"] = w.energy(t0, t1, d.vdd, p.load) * 1e12
+    out["max_step"] = w.tstep * 1e9               # ns: the run's max time step (Bench.run)
     return out
 
 

@@ -35,14 +35,17 @@ def _get(tree: dict, path: tuple):
 # the points above, the entries where the two agree on the definition (the others: the rows
 # tests/test_indep_seq.py prints), and on the skewed variant; each tolerance lies well below what a
 # damaged entry moves, which tests/test_indep_seq.py shows entry by entry (a factor of 2; rise
-# and fall, setup and hold, high and low swapped; min for max; a setup or hold table transposed;
-# two leakage states swapped; on the skewed variant the CLK power's two `when` states swapped):
+# and fall, setup and hold, high and low swapped; min for max; a setup, hold, CLK->Q delay or
+# transition table transposed, and at tt a Q power table; two leakage states swapped; on the
+# skewed variant the CLK power's two `when` states swapped):
 # * CLK->Q delays and transitions: the re-simulation gate itself, gates.resim_rel or resim_abs,
 #   5 % or 2 ps (SPEC S-6.5) [0.51 %, 2.8 ps].
 TOL_POWER = 0.05            # internal energies (Q, CLK, D power) [0.84 %; skewed 0.51 %]
 # setup, hold, min pulse width: 5 % or 10 ps, the larger [5.4 ps; the kit's sg13g2_dfrbpq_1 from
-# its CDL against the kit's own Liberty, another characterizer: 12.9 ps = 5.0 % at the far
-# corner, within 6 ps at the figure point]. 10 ps is what issue 7 asks of the kit calibration;
+# its CDL against the kit's own Liberty, another characterizer, at tt: 12.9 ps = 5.0 % at the far
+# corner, within 6 ps at the figure point; at slow the hold entries at the far corner and at the
+# off point lie 38, 68 and 22 ps off it (reports/indep_kit_calibration.txt, UNMET.md)]. 10 ps is
+# what issue 7 asks of the kit calibration;
 # the swaps it must catch move 27 ps or more at the figure point, a factor of 2 at the far corner
 # over 100 ps.
 TOL_CONSTRAINT = (0.05, 0.010)
@@ -52,24 +55,33 @@ TOL_LEAK = 0.01             # leakage per state and cell_leakage_power: the same
 
 
 # ---------------------------------------------------------------- points
-ROLES = ("figure", "far", "off")
+ROLES = ("figure", "far", "off", "off2")
 
 
 def points(roles=ROLES) -> dict:
-    """The points simulated, by table kind and role ("figure", "far", "off"; `roles` keeps some),
-    from the spec's indices: CLK->Q / Q power (clk slew ns, load pF); constraints (D slew, CLK
-    slew); min pulse width and passive power (slew). The constraints have a third point off the
-    diagonal ("off": D slew 1.263 ns, CLK slew 0.51636 ns, the third and the second index points):
-    the figure and far points lie on the diagonal, where a table written transposed (index_1 and
-    index_2 exchanged) reads the same; at the off point it does not (tests/test_indep_seq.py: by
-    more than three times the tolerance). (The slowest D edge against the fastest CLK edge does
-    not run here: the runs' time step follows the slowest edge, 25 ps, and the 18.6 ps CLK edge
-    then fails the bench's own slew check.)"""
+    """The points simulated, by table kind and role ("figure", "far", "off", "off2"; `roles`
+    keeps some), from the spec's indices: CLK->Q / Q power (clk slew ns, load pF); constraints
+    (D slew, CLK slew); min pulse width and passive power (slew). The figure and far points lie
+    on the tables' diagonals, where a table written transposed (index_1 and index_2 exchanged)
+    reads the same; the points off the diagonal are where it does not (tests/test_indep_seq.py:
+    setup, hold, CLK->Q delays and transitions by more than three times the tolerance; Q power,
+    nearly symmetric in its indices, by 10-14 % at tt and under 3.5 % at slow):
+    * constraints, "off": D slew 1.263 ns, CLK slew 0.51636 ns (the third and the second index
+      points);
+    * CLK->Q and Q power (7x7), "off": the last CLK slew and the first load (2.5074 ns,
+      0.001 pF), and "off2": the first CLK slew and the last load (0.0186 ns, 0.3 pF), the
+      table's two corners off its diagonal (each reads the other's value in a transposed table).
+      At "off" Q's own edge (about 25 ps at tt) is far faster than the 2.5 ns CLK edge: the runs'
+      max step follows it too (erla.indep.seq.Q_STEP_PER_SLEW).
+    (The slowest D edge against the fastest CLK edge does not run here: the runs' time step
+    follows the slowest driven edge, 25 ps, and the 18.6 ps CLK edge then fails the bench's own
+    slew check.)"""
     conv = spec.conventions()
     sl, ld, cs = conv["index_slews"], conv["index_loads"], conv["constraint_slews"]
     fig = conv["figure_slew"]
     near = min(cs, key=lambda x: abs(x - fig))
-    pts = {"clkq": {"figure": (fig, conv["figure_load"]), "far": (sl[-1], ld[-1])},
+    pts = {"clkq": {"figure": (fig, conv["figure_load"]), "far": (sl[-1], ld[-1]),
+                    "off": (sl[-1], ld[0]), "off2": (sl[0], ld[-1])},
            "constraint": {"figure": (near, near), "far": (cs[-1], cs[-1]), "off": (cs[2], cs[1])},
            "mpw": {"figure": near, "far": cs[-1]},
            "passive": {"figure": fig, "far": sl[-1]}}

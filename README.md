@@ -321,8 +321,9 @@ pins, open outputs; an ERLA cell's pins come from its `cell.toml`).
   reached it after the capture edge and left it (state lost), or never does (not captured). Until issue 26, D moved a quarter period before each capture edge
   (setup 250 ns, hold 750 ns): `sg13g2_dfrbp_1` read 350 mV (tt) and 320 mV (slow), 20–30 mV
   high, and the TGFF/kit ratio 0.943 and 0.938 where SPEC's stimulus gives 1.000 and 1.034. The
-  issue's case (a bench written apart) agrees on all four Vmin and on what limits the kit cell at
-  slow; at slow it calls the TGFF's limit "not captured" where this bench says "too slow" (UNMET.md).
+  issue's case c-s7-vmin (a bench written apart) agrees on all four Vmin and on what limits each
+  DUT at tt and slow (pattern bit, direction, kind); CI runs its limiter rows and its two
+  single-supply points through this bench, and compares its Vmin table with the committed one.
 - **Independent check** (`erla/indep/ffbench*.py`, its own decks; it never imports `erla.ffbench`):
   every figure within 5 % or 2 ps. Power: one DUT on an ideal clock of the bench's slews, plus the
   clock pin's charging charge × VDD and the buffer's own energy ÷ 10 from `erla_inv_4`'s Liberty.
@@ -422,7 +423,9 @@ Lab 1 has two cells, `erla_inv_1` (the default) and `erla_inv_4`, each with its 
 cell (`student.py`, `student_inv_4.py`). Without `SUB` it grades the cell's reference, which
 scores 100. Each row names what it found (the DRC rules hit, the LVS verdict, the wrong logic
 values) or is an error row (the metric could not be measured: 0 points, and never counted as
-catching a damaged submission). The rubric is data (`labs/lab1_inverter/rubric.toml`: metric,
+catching a damaged submission). The abutment row builds the same kind of array around the graded
+cell alone and goes through the sign-off's abutment gate; an array that does not hold everything
+is an error row. The rubric is data (`labs/lab1_inverter/rubric.toml`: metric,
 comparison, limit, points) checked by one generic checker (`erla/grade.py`).
 
 `make grade LAB=2 [SUB=…]` grades the flip-flop `erla_tgff_1` (`labs/lab2_tgff/`): template, DRC,
@@ -453,6 +456,18 @@ capture its pattern), and a copy one site too wide loses only the width points.
   cell, on an abutment array (three rows sharing VDD and VSS, cells mirrored; every ERLA cell
   beside kit `sg13g2_fill_1`, `sg13g2_inv_1`, `sg13g2_inv_4` read from the kit GDS, beside
   itself, and beside every other ERLA cell in all four edge pairings), and on a grid of PCell variants.
+  The abutment gate (`erla.signoff.abutment_drc`, also the lab graders' abutment row) first reads
+  the array back from the very GDS it hands to the DRC (`erla.arrays.problems`) and refuses it,
+  naming what is missing, unless it holds: three rows sharing VSS and VDD (MX, R0, MX), cells
+  boundary to boundary; in every row each ERLA cell upright and mirrored about y, each of its two
+  edges beside each of the kit's `sg13g2_fill_1`, `sg13g2_inv_1`, `sg13g2_inv_4` (equal to the
+  kit GDS's cells), and every ordered pair of ERLA cells, a cell with itself included, in all four
+  edge pairings (a|b, a|b mirrored, a mirrored|b, a mirrored|b mirrored). Until issue 33 nothing
+  read the array back: a builder placing each cell once, upright, in one row passed CI, and the
+  landed array itself lacked three of the four pairings of every cell pair. The issue's case
+  (`erla_inv_1` with a floating Metal1 box 0.02 µm from its left edge) is clean alone and fails
+  the sign-off's array on M1.b alone (9 items) and lab 1's abutment row (`M1.b: 3`, 90/100)
+  (`tests/test_signoff.py`, `tests/test_graders.py`; damaged builders: `tests/test_arrays.py`).
   Every rule ran (`erla/drc.py`): the kit's decks write one category per rule they run, found or
   not, so each run's result database is checked against every rule the decks themselves name
   (each `.output('<rule>', …)` of the front-end, back-end, forbidden-layer, geometry and pin
@@ -501,7 +516,13 @@ capture its pattern), and a copy one site too wide loses only the width points.
   capacitance; leakage in all 8 (CLK, D, Q) states, one `.op` each with `.nodeset` and Q read
   back. The same code run on the kit's `sg13g2_dfrbpq_1` (its CDL schematic, RESET_B tied high)
   is the calibration table above (`tests/test_calibration.py`; gates 5 % on CLK→Q, 10 ps on setup
-  and hold, 10 % on the CLK capacitance and on each RESET_B = 1 leakage state). The Verilog model
+  and hold, 10 % on the CLK capacitance and on each RESET_B = 1 leakage state). A CLK→Q run's
+  max time step follows every edge it measures, Q's own included (a run whose Q edges ask a finer
+  step is run again with it): until issue 34 it followed the CLK slew alone, and at CLK slews of
+  0.33 ns and more Q's ~25 ps edge at 0.001 pF was measured with up to a 20 ps step and read
+  2–4.4 ps long. CI compares the committed and the regenerated Liberty with two cases written
+  apart: Q's transitions at 0.001 pF over the CLK slews (c-ff-qtran, 2 ps) and CLK→Q off the
+  tables' diagonal (c-clkq-offdiag, 5 %; `tests/test_char.py`). The Verilog model
   takes its delays, `$setuphold` and `$width` limits from the Liberty; yosys `dfflibmap` maps
   `$_DFF_P_` onto `erla_tgff_1` (`tests/test_yosys_map.py`).
 - **Independent bench** (`erla/indep/`, its own decks): every Liberty entry type of every cell
@@ -509,10 +530,17 @@ capture its pattern), and a copy one site too wide loses only the width points.
   (`sg13g2_buf_1` for `erla_inv_1`, `sg13g2_buf_4` for `erla_inv_4`) tuned to the slew. For the
   flip-flop (`erla/indep/seq.py`, `tests/test_indep_seq.py`): CLK→Q and transitions, setup and
   hold for both D edges (its own search), both pulse widths, Q, CLK and D power, D and CLK
-  capacitance and every leakage state, at the figure point and at the far corner of each table,
-  and the setup and hold tables also at one point off their diagonal (D 1.263 ns, CLK 0.51636 ns),
-  where a transposed table reads otherwise; damaged copies (a factor of 2, rise/fall, setup/hold
-  and high/low swaps, min for max, a transposed table) are each caught, and the pairs too close to
+  capacitance and every leakage state, at the figure point and at the far corner of each table;
+  the setup and hold tables also at one point off their diagonal (D 1.263 ns, CLK 0.51636 ns), and
+  the CLK→Q tables (delays, transitions, Q power) at their two corners off the diagonal (CLK slew
+  2.5074 ns with 0.001 pF, 0.0186 ns with 0.3 pF), where a transposed table reads otherwise (until
+  issue 35 CLK→Q was re-simulated on the diagonal only, and a Liberty with those tables transposed
+  passed CI). Every run's max time step also follows Q's own fastest edge (at most a fifth of it;
+  a run with a longer step is run again), so Q's 25–40 ps edge at 0.001 pF is read within 1.3 % of
+  a 1 ps run; there the bench agrees with the cases c-clkq-offdiag and c-ff-qtran. Damaged copies
+  (a factor of 2, rise/fall, setup/hold and high/low swaps, min for max, a transposed setup, hold,
+  CLK→Q delay or transition table, and at tt a transposed Q power table: at slow that table
+  differs from its transpose by less than the 5 % power gate) are each caught, and the pairs too close to
   tell apart are proven on a skewed variant (weak output pull-up, clock and data inverters skewed,
   the slave keeper's clocked PMOS and the master keeper's clocked NMOS widened so that the CLK
   pin's two `when` states differ by 9–11 %) characterized by `erla.char`.
