@@ -50,22 +50,28 @@ def limit(text: str) -> dict:
             "kind": kinds[0], "mv": int(mv.group(1)) if mv else None}
 
 
+def kit_layer(word: str) -> str:
+    """The kit's name of a layer named in a case, case aside ("metal1" -> Metal1); raises when
+    the kit has no such layer."""
+    from erla import kit
+    names = {n.split(".")[0] for n in kit.layers()}
+    layer = [n for n in names if n.lower() == word.lower()]
+    if len(layer) != 1:
+        raise CaseError(f"{word!r} is no kit layer")
+    return layer[0]
+
+
 def feol_copy(rec: dict) -> dict:
     """A damaged-copy recipe (tests/damage.py, op box_beside_gate) of a c-drc-feol copy: its one
     `<layer>_box_dx_from_gate_right_um` and `<layer>_box_y_um`, the layer named as the kit names
     it (case aside: "gatpoly" -> GatPoly). Any other key, or none of these, raises."""
-    from erla import kit
     keys = {k for k in rec if k.endswith("_box_dx_from_gate_right_um")}
     known = {"cell", "expect", "expect_rules"} | keys | {k.replace("_dx_from_gate_right_um", "_y_um") for k in keys}
     if len(keys) != 1 or set(rec) - known:
         raise CaseError(f"cannot read the copy {rec}: one <layer>_box_dx_from_gate_right_um and its _y_um wanted")
     (k,) = keys
     word = k[: -len("_box_dx_from_gate_right_um")]
-    names = {n.split(".")[0] for n in kit.layers()}
-    layer = [n for n in names if n.lower() == word.lower()]
-    if len(layer) != 1:
-        raise CaseError(f"{word!r} is no kit layer")
-    return {"cell": rec["cell"], "op": "box_beside_gate", "layer": layer[0], "dx_um": list(rec[k]),
+    return {"cell": rec["cell"], "op": "box_beside_gate", "layer": kit_layer(word), "dx_um": list(rec[k]),
             "y_um": list(rec[f"{word}_box_y_um"])}
 
 
@@ -74,16 +80,11 @@ def box_copy(rec: dict) -> dict:
     `<layer>_box_x_um` and `<layer>_box_y_um` (µm), the layer named as the kit names it (case
     aside: "metal1" -> Metal1). The case's expectations (`expect*`) are left out. Any other key,
     or no such box, raises."""
-    from erla import kit
     keys = {k for k in rec if k.endswith("_box_x_um")}
     known = {"cell"} | keys | {k.replace("_x_um", "_y_um") for k in keys}
     if len(keys) != 1 or set(k for k in rec if not k.startswith("expect")) - known or not known <= set(rec):
         raise CaseError(f"cannot read the copy {rec}: one <layer>_box_x_um and its _y_um wanted")
     (k,) = keys
     word = k[: -len("_box_x_um")]
-    names = {n.split(".")[0] for n in kit.layers()}
-    layer = [n for n in names if n.lower() == word.lower()]
-    if len(layer) != 1:
-        raise CaseError(f"{word!r} is no kit layer")
-    return {"cell": rec["cell"], "op": "box_at", "layer": layer[0], "x_um": list(rec[k]),
+    return {"cell": rec["cell"], "op": "box_at", "layer": kit_layer(word), "x_um": list(rec[k]),
             "y_um": list(rec[f"{word}_box_y_um"])}
