@@ -20,13 +20,19 @@ A deck whose KLayout process crashed is reported by run_drc.py only in its log (
 exception: ... returned non-zero exit status"; seen: KLayout 0.30.8 with signal 11 in a worker
 thread of the maximal deck on a routed block, once in several runs), while its exit code stays 0
 and the merged database simply lacks that deck's rules. Such a run is never a verdict: it is run
-again, at most CRASH_RETRIES times, and then raises naming the deck.
+again, at most CRASH_RETRIES times, and then raises naming the deck. A run that hangs is treated
+the same way: seen once on this machine, KLayout 0.30.8's maximal deck on the PCell grid spun one
+core for 35 minutes with nothing in its log after "deep mode is enabled" (in a CI run on 2 cores),
+where the same GDS takes about 40 s; a run over DRC_TIMEOUT_S (over ten times the slowest deck
+seen, about 50 s under full load) is killed with its KLayout processes and run again, then raises.
 """
 from __future__ import annotations
 
 import functools
 import re
+import os
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -36,6 +42,7 @@ from pathlib import Path
 from . import kit
 
 CRASH_RETRIES = 2
+DRC_TIMEOUT_S = 600         # s: one run_drc.py run (a hang is killed and run again; see above)
 _CRASH = re.compile(r"(\S+) generated an exception|returned non-zero exit status|Signal number")
 TABLE_FAMILIES = ("feol", "beol", "forbidden", "geometry", "pin")   # rule_decks/<family>/*.drc
 EXTRA_DECKS = {"maximal": "sg13g2_maximal.drc"}                      # rule_decks/<file>
@@ -174,10 +181,27 @@ def _parse_lyrdb(path: Path) -> tuple[list, dict, dict]:
     return cats, counts, by_cell
 
 
+def _call(cmd: list[str], cwd: Path, timeout: float) -> tuple[int | None, str]:
+    """Run `cmd` in a process group of its own: (exit code, stdout and stderr), or (None, what it
+    wrote) when it ran over `timeout` s, the whole group (run_drc.py and the KLayout processes it
+    started) then killed."""
+    p = subprocess.Popen(cmd, cwd=cwd, env=kit.env(), stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                         text=True, start_new_session=True)
+    try:
+        out, _ = p.communicate(timeout=timeout)
+        return p.returncode, out
+    except subprocess.TimeoutExpired:
+        os.killpg(p.pid, signal.SIGKILL)
+        out, _ = p.communicate()
+        return None, out
+
+
 def run(gds: Path, run_dir: Path, top: str | None = None, mp: int = 1,
         timeout: float | None = None) -> DrcResult:
     """Run the kit's DRC on `gds` (its top cell, or `top`) in `run_dir` with `mp` processes
-    (1 is fastest for a cell; a block wants more)."""
+    (1 is fastest for a cell; a block wants more). A run over `timeout` s (default
+    DRC_TIMEOUT_S) or with a crashed deck is run again, at most CRASH_RETRIES times, then raises."""
+    timeout = DRC_TIMEOUT_S if timeout is None else timeout
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     kit.kit_dir()                      # no kit: stop (nokit) before wiping run_dir
     if run_dir.exists():
@@ -192,27 +216,30 @@ def run(gds: Path, run_dir: Path, top: str | None = None, mp: int = 1,
         if attempt:
             shutil.rmtree(run_dir)
             run_dir.mkdir(parents=True)
-        p = subprocess.run(cmd, cwd=run_dir, env=kit.env(), capture_output=True, text=True,
-                           timeout=timeout)
+        rc, out = _call(cmd, run_dir, timeout)
         log = run_dir / "run_drc.stdout.log"
-        log.write_text(p.stdout + p.stderr)
-        crash = _CRASH.search(p.stdout + p.stderr)
+        log.write_text(out)
+        if rc is None:
+            why = f"ran over {timeout:g} s and was killed"
+            continue
+        crash = _CRASH.search(out)
         if crash is None:
             break
+        why = crash.group(0)
     else:
-        raise DrcError(f"DRC: a rule deck crashed in each of {CRASH_RETRIES + 1} runs "
-                       f"({crash.group(0)}); see {log}")
+        raise DrcError(f"DRC: a rule deck crashed or hung in each of {CRASH_RETRIES + 1} runs "
+                       f"({why}); see {log}")
     dbs = sorted(run_dir.glob("*_full.lyrdb"))
     if not dbs:
-        raise DrcError(f"DRC wrote no *_full.lyrdb in {run_dir} (exit {p.returncode}):\n{p.stdout[-2000:]}{p.stderr[-2000:]}")
+        raise DrcError(f"DRC wrote no *_full.lyrdb in {run_dir} (exit {rc}):\n{out[-4000:]}")
     cats, counts, by_cell = _parse_lyrdb(dbs[0])
     n = sum(counts.values())
     if not cats:
         raise DrcError(f"DRC result {dbs[0]} has no rule categories: the rules did not run")
     families = check_every_rule_ran(cats, str(dbs[0]))
-    if p.returncode not in (0, 1) or (p.returncode == 1) != (n > 0):
-        raise DrcError(f"DRC exit {p.returncode} disagrees with {n} items in {dbs[0]}")
-    return DrcResult(gds, top or "", n, len(cats), counts, families, p.returncode, dbs[0], log,
+    if rc not in (0, 1) or (rc == 1) != (n > 0):
+        raise DrcError(f"DRC exit {rc} disagrees with {n} items in {dbs[0]}")
+    return DrcResult(gds, top or "", n, len(cats), counts, families, rc, dbs[0], log,
                      time.monotonic() - t0, by_cell)
 
 

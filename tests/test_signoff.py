@@ -131,21 +131,67 @@ def test_drc_deck_crash_is_an_error_not_a_verdict(monkeypatch, tmp_path):
     subprocess.run for every thread."""
     for f in _RUNNING:
         f.exception()
-    import subprocess as sp
     from erla import drc
     calls = []
     crashed = ("ERROR | sg13g2_maximal generated an exception: Command 'klayout -b -r ...' "
                "returned non-zero exit status 11.\n")
 
-    def fake(cmd, **kw):
+    def fake(cmd, cwd, timeout):
         calls.append(cmd)
-        return sp.CompletedProcess(cmd, 0, stdout=crashed, stderr="")
-    monkeypatch.setattr(drc.subprocess, "run", fake)
+        return 0, crashed
+    monkeypatch.setattr(drc, "_call", fake)
     gds = tmp_path / "x.gds"
     gds.write_bytes(b"")
     with pytest.raises(RuntimeError, match="sg13g2_maximal generated an exception"):
         drc.run(gds, tmp_path / "drc")
     assert len(calls) == drc.CRASH_RETRIES + 1
+
+
+def test_drc_run_that_hangs_is_an_error_not_a_verdict(monkeypatch, tmp_path):
+    """A run_drc.py run over its time limit (a KLayout deck that spins, as seen once) is killed
+    and run again with the same limit, and after CRASH_RETRIES more raises saying so: never a
+    verdict. (The runs the pool started end first, as above.)"""
+    for f in _RUNNING:
+        f.exception()
+    from erla import drc
+    calls = []
+
+    def fake(cmd, cwd, timeout):
+        calls.append(timeout)
+        return None, "deep mode is enabled for sg13g2_maximal runset.\n"
+    monkeypatch.setattr(drc, "_call", fake)
+    gds = tmp_path / "x.gds"
+    gds.write_bytes(b"")
+    with pytest.raises(drc.DrcError, match="ran over 600 s and was killed"):
+        drc.run(gds, tmp_path / "drc")
+    assert calls == [drc.DRC_TIMEOUT_S] * (drc.CRASH_RETRIES + 1) and drc.DRC_TIMEOUT_S == 600
+    calls.clear()
+    with pytest.raises(drc.DrcError, match="ran over 5 s"):
+        drc.run(gds, tmp_path / "drc", timeout=5)
+    assert calls == [5] * (drc.CRASH_RETRIES + 1)
+
+
+def test_drc_call_kills_the_whole_group_over_its_limit(tmp_path):
+    """erla.drc._call over its limit returns no exit code and kills the command's whole process
+    group, the grandchild too (run_drc.py starts KLayout in processes of its own); within its
+    limit it returns the exit code and the output."""
+    import os
+    import time
+    from erla import drc
+    pid_file = tmp_path / "pid"
+    t0 = time.monotonic()
+    rc, out = drc._call(["sh", "-c", f"sleep 60 & echo $! > {pid_file}; echo started; wait"], tmp_path, 1)
+    assert rc is None and "started" in out and time.monotonic() - t0 < 30
+    pid = int(pid_file.read_text())
+    for _ in range(50):
+        try:
+            os.kill(pid, 0)
+        except ProcessLookupError:
+            break
+        time.sleep(0.1)
+    else:
+        raise AssertionError(f"the grandchild {pid} still runs")
+    assert drc._call(["sh", "-c", "echo done; exit 3"], tmp_path, 10) == (3, "done\n")
 
 
 # ---------------------------------------------------------------- front end (issue 27)

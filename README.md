@@ -474,7 +474,9 @@ capture its pattern), and a copy one site too wide loses only the width points.
   tables and of the maximal deck: 395 rules, read from the kit at run time; two that a deck
   writes only when the layout holds a sealring or an oversize MIM area are exempt). A run without
   a family (`--no_feol`, say, which leaves 812 of 862 categories) or a single rule raises naming
-  them: never a clean verdict. Until issue 27 the only proof was "more than 50 categories", and a
+  them: never a clean verdict. A run whose KLayout deck crashed (seen: signal 11 in the maximal
+  deck) or hung (seen once: the maximal deck on the PCell grid spinning for 35 minutes where it
+  takes 40 s; limit `DRC_TIMEOUT_S`, 600 s) is killed, run again, and after two more raises. Until issue 27 the only proof was "more than 50 categories", and a
   wrapper passing `--no_feol` went through CI. Front-end damaged copies (below) are caught by
   their rules, their twins at the rule clean.
 - **LVS** (`erla/lvs.py`): the kit's `run_lvs.py`, strict ports, against the hand schematic; the
