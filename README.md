@@ -18,18 +18,18 @@ make test     # install what is missing, then run every test (what CI runs: .ci/
 ```
 
 CI time (SPEC S-6.12: within 60 minutes): **not met on 2 cores of this machine** (UNMET.md).
-`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, alone on the machine, took 3868 s
-at b29d54d, 3956 s at ca8918a and 4196 s (70 min, 1302 tests passed) at d72a339 (its code is
-ca8918a's); on all 8 cores 2634 s at ca8918a and 1849 s at d72a339: the same code took 42 % longer
-in one run than in another. An earlier machine took 3216 s on 2 cores at 8b9aa4a (1229 tests). In
-the 2-core run at ca8918a, files whose code did not change since 8b9aa4a took 10 to 40 % longer than
-there (`test_lvs.py` 61 → 87 s, `test_char.py` 697 → 777 s, `test_graders.py` 469 → 609 s); the
-checks of issues 26 to 28 (the S-7 Vmin on SPEC S-7's stimulus, the front-end DRC copies and cases,
-input cap at the figure point) added the rest. The kit runs of a test file run side by side in a
-pool of `ERLA_JOBS` threads, each test judging its own run; `/proc/stat`, read every 5 s, shows the
-two cores together idle 333 core-seconds of the run at b29d54d (the block flow's serial steps 57 of
-them) and 363 of the run at d72a339, so running more side by side could save at most about 180 s. No
-run, case or check was dropped to save time.
+At e10174c (issues 32 to 35), `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME took
+5801 s (97 min, 1355 tests passed, green), for its first 51 minutes beside a second CI run of the
+same commit on the other six cores (`taskset -c 2-7`: 3070 s, green). Before: 3868 s at b29d54d,
+3956 s at ca8918a and 4196 s (70 min, 1302 tests) at d72a339 alone on the machine; an earlier
+machine took 3216 s at 8b9aa4a (1229 tests). Per file on 2 cores, d72a339 → e10174c:
+`test_char.py` 738 → 1211 s (the flip-flop's CLK→Q runs now step with Q's own edge, issue 34, and
+re-run where it is fast), `test_ffbench.py` 1036 → 1300 s, `test_graders.py` 781 → 862 s,
+`test_signoff.py` 171 → 321 s (the issue 33 case alone and in the array), `test_indep_seq.py` 271 →
+453 s (CLK→Q off the diagonal, issue 35); how much of the rise the run beside it caused was not
+measured apart. In the run at d72a339 `/proc/stat` showed the two cores together idle 363
+core-seconds, so running more side by side could save at most about 180 s. No run, case or check
+was dropped to save time.
 
 Both set `PDK=ihp-sg13g2` themselves (this machine's `$PDK` says sky130A). Without the kit
 (`PDK_ROOT` unset, or no `ihp-sg13g2` in it) every command stops with a message containing
