@@ -79,15 +79,6 @@ def test_grader_array_holds_everything(cell_gds, tmp_path):
     assert arrays.problems(gds, top, ["erla_inv_1"]) == []
 
 
-def test_case_fixture_is_the_shared_copy():
-    """The committed fallback copy of the case (tests/fixtures/cases) is the shared case as it
-    stands beside the project, when it is there."""
-    shared = shared_cases.SHARED / "c-abut-array" / "case.toml"
-    if not shared.is_file():
-        pytest.skip(f"no {shared} beside the project: the committed copy is the case")
-    assert (shared_cases.FIXTURES / "c-abut-array.toml").read_text() == shared.read_text()
-
-
 @pytest.mark.parametrize("garble", ["no box", "no y", "two boxes", "unknown key", "no such layer"])
 def test_case_copy_that_cannot_be_read_stops(garble):
     """A copy of the case that box_copy cannot read raises, never a recipe without the fault."""

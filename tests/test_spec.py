@@ -443,3 +443,15 @@ def test_device_row_limits(monkeypatch, readme, device, edge, past):
     else:
         assert errs and {e.split(":", 1)[0] for e in errs} == {"device rows"}, errs
         assert device in errs[0]
+
+
+# ---------------------------------------------------------------- the issues' cases
+@pytest.mark.parametrize("path", sorted((ROOT / "tests" / "fixtures" / "cases").glob("*.toml")), ids=lambda p: p.stem)
+def test_case_fixture_is_the_shared_copy(path):
+    """Each committed fallback copy of an issue's case (tests/fixtures/cases/<name>.toml) is the
+    shared case beside the project, byte for byte; with no shared case there to compare, the
+    test fails (a copy that cannot be compared is not a pass)."""
+    import shared_cases
+    shared = shared_cases.SHARED / path.stem / "case.toml"
+    assert shared.is_file(), f"no {shared} beside the project: the copy {path.name} cannot be compared"
+    assert path.read_text() == shared.read_text(), f"{path} differs from {shared}"
